@@ -1,0 +1,93 @@
+Design review of the ring monitor
+=================================
+
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the request, the plan and the specification table.
+They worked concrete cases through the plan by hand and reported faults with a failing case each.
+The plan was fixed as the table below states, and no limit was eased.
+Where the part that covers a finding is not built yet, the table names the open item of ``signoff/pending`` that holds it.
+
+Decisions taken before the review
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The request gives the NMOS-weighted ring stacked pull-ups. A stacked pull-up slows the rising edge, so that ring's period follows PMOS current (in scouting decks it ran faster at sf than at fs).
+     - high
+     - Each ring is named by the device that sets its period. ``ring_nmos`` has stacked NMOS pull-downs and one PMOS pull-up.
+     - ``channel_freq`` at sf_27 and fs_27 in every sign-off run shows the sense for ``ring_nmos``. The goal ``skew_sense`` and the planted fault ``outputs swapped`` come with the top cell (``open:fault_outputs``).
+   * - D2
+     - At a full 1.2 V rail, stacked inverter rings gave 6.6 % skew separation against the 10 % row, and 24 uA for one ring core.
+     - high
+     - An NMOS source-follower header sets a ring rail near 0.8 V.
+     - ``channel_rail`` and ``channel_current`` after extraction. The skew and active-current rows of the monitor wait for the top cell (``ring_monitor:spec``, ``ring_monitor:goals``).
+   * - D3
+     - While the ring is held the follower carries almost no current and VR sits high, so the first periods after the release are short and a reading that counts from the release reads fast.
+     - medium
+     - The first counted periods must be within 20 % of the settled period. See ``doc/ring_nmos_study.md`` for the measured droop and the chosen remedy.
+     - ``t_edge_ns`` of the start-up bench counts only an edge followed by three periods within 20 % of the settled period (``tests/test_measure.py`` covers the definition).
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With the feedback net opened, a tap on a node that the hold keeps high, or a shifter that wakes up high, gives one full-swing edge within a few ns of EN, so the start-up row passes with no oscillation.
+     - high
+     - The tap is an odd ring node, low while held. The shifter is reset low by ``db`` and the output NAND is gated by ``d``. ``t_edge_ns`` is the first rising 90 % crossing followed by three periods each within 20 % of the settled period, and the bench prints the end of a window past 1000 ns where there is none.
+     - Planted fault ``feedback_open_startup`` fails ``spec:channel_startup``. ``tests/test_measure.py`` shows that one edge with no oscillation reads the window end.
+   * - R2
+     - VR follows the header's gate rather than VDD where EN drives the gate, so a PSRR deck reads almost no shift and the EN pin carries the header's gate load.
+     - medium
+     - The header gate ``hg`` is driven by two inverters on the channel's own VDD, so EN is a plain logic input and VR follows VDD.
+     - The PSRR bench is still to come (``open:cross_benches`` and the monitor's ``psrr`` rows).
+   * - R3
+     - The mismatch margin was under 20 % with a small header and 31 stages, and a long return wire across an abutted row loads one node.
+     - high
+     - Stage count of 41 to 51 at unchanged width, a header of 50 to 90 um2 with W/L near 8, and a folded ring in which no wire spans more than two stages.
+     - The mismatch rows run on the top cell (``ring_monitor:spec``). The 500-sample split of ring and header shares is ``open:corner_study``.
+   * - R4
+     - Oscillation and start-up at 15 corners plus 40 samples on an RC-extracted netlist would take about 40 minutes on two cores before DRC, LVS and the fault rebuilds.
+     - high
+     - Short windows: frequency over five periods after 100 ns of settling, start-up over about 400 ns, rerun longer only where no settled edge is seen. Only outputs and supply currents are saved.
+     - The closing note of each sign-off change records the run time on two cores.
+   * - R5
+     - A fit that reads the rings at 1.2 V only gives a slow part read at 1.32 V a Vmin below the replica's, and one law across temperatures has a slope near zero.
+     - medium
+     - Read the rings at 1.08, 1.2 and 1.32 V, fit per temperature, flag a slope that is not positive, print a combined law with its margin.
+     - ``open:fit`` and ``open:fit_supply``.
+   * - R6
+     - Swapping OUT_N and OUT_P leaves the skew row unchanged, because the row is symmetric in the two ratios.
+     - medium
+     - The locked goal ``skew_sense`` requires ratio_fs above ratio_sf by 10 % of the larger.
+     - ``open:fault_outputs``.
+   * - R7
+     - A planted skew fault that copies widths onto the PMOS ring's pull-up stack, or rebuilds only the netlist, leaves the goal passing.
+     - medium
+     - The patch gives the PMOS-weighted ring the NMOS ring's stage-table entry and is built with ``make netlist layout``.
+     - ``open:fault_skew``.
+   * - R8
+     - The output gate, shifters and tap buffers add about 6 uA to the ring cores, so wider ring devices would push the active current past 20 uA.
+     - medium
+     - Mismatch is bought with stage count, the output gate is minimum size, and the channel's current is printed at every sign-off run.
+     - ``channel_current`` at tt_27 after extraction. The header's share is printed by the schematic study (``doc/ring_nmos_study.md``), because the extracted netlist renumbers devices.
+   * - R9
+     - The two rings at nearly equal frequencies on shared supplies could pull each other, and a pulling bench with ideal supplies would show nothing.
+     - low
+     - Nominal frequencies at least 20 % apart through the stage counts, and a pulling bench with 2 ohm and 0.5 nH in each supply and a substrate resistor.
+     - ``open:pulling``.

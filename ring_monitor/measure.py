@@ -1,0 +1,130 @@
+"""Measurements on written waveforms, run as post scripts of the benches."""
+import math
+import os
+import sys
+from pathlib import Path
+
+EDGE_LEVEL = 0.9  # of the supply, rising
+LOW_LEVEL = 0.1  # the output must fall below this between counted edges
+PERIOD_TOLERANCE = 0.2
+PERIODS_AFTER_EDGE = 3
+SETTLED_PERIODS = 3
+LIMIT_NS = 1000.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty waveform file")
+    header = [name.lower() for name in lines[0]]
+    wanted = ["time"] + [name.lower() for name in names]
+    if header != wanted:
+        raise MeasureError(f"{path}: columns {' '.join(header)}, expected {' '.join(wanted)}")
+    columns = [[] for _ in wanted]
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(wanted):
+            raise MeasureError(f"{path}:{number}: {len(words)} values, expected {len(wanted)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value that is not finite")
+        for column, value in zip(columns, values):
+            column.append(value)
+    time = columns[0]
+    if len(time) < 2 or any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not rise through the file")
+    return columns
+
+
+def crossings(time, values, level, rising=True):
+    """Interpolated times where the signal passes the level in one direction."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if (rising and before < level <= after) or (not rising and before > level >= after):
+            fraction = (level - before) / (after - before)
+            found.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    return found
+
+
+def full_swing_edges(time, values, vdd):
+    """Rising crossings of 90 % of the supply, each after a fall below 10 %."""
+    high, low = EDGE_LEVEL * vdd, LOW_LEVEL * vdd
+    edges, armed = [], False
+    for index in range(len(time)):
+        if values[index] < low:
+            armed = True
+        if index and armed and values[index - 1] < high <= values[index]:
+            fraction = (high - values[index - 1]) / (values[index] - values[index - 1])
+            edges.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+            armed = False
+    return edges
+
+
+def first_settled_edge(edges):
+    """The first edge followed by three periods each within 20 % of the settled period, or None."""
+    periods = [later - earlier for earlier, later in zip(edges, edges[1:])]
+    if len(periods) < max(PERIODS_AFTER_EDGE, SETTLED_PERIODS):
+        return None
+    settled = sum(periods[-SETTLED_PERIODS:]) / SETTLED_PERIODS
+    for index in range(len(periods) - PERIODS_AFTER_EDGE + 1):
+        following = periods[index:index + PERIODS_AFTER_EDGE]
+        if all(abs(period - settled) <= PERIOD_TOLERANCE * settled for period in following):
+            return edges[index]
+    return None
+
+
+def startup_delay_ns(time, out, enable, supply):
+    """Enable to the first settled full-swing edge, or the window's end where there is none."""
+    vdd = max(supply)
+    if vdd <= 0:
+        raise MeasureError("the supply never rises above zero")
+    starts = crossings(time, enable, vdd / 2)
+    if not starts:
+        raise MeasureError("the enable never rises")
+    start = starts[0]
+    edge = first_settled_edge([edge for edge in full_swing_edges(time, out, vdd) if edge > start])
+    if edge is not None:
+        return (edge - start) * 1e9
+    window = (time[-1] - start) * 1e9
+    if window <= LIMIT_NS:
+        raise MeasureError(f"no settled edge in a window of {window:.1f} ns, which ends before the {LIMIT_NS:.0f} ns limit")
+    return window
+
+
+def startup(folder):
+    time, out, enable, supply = read_wrdata(Path(folder) / "startup.txt", ["v(out)", "v(en)", "v(vdd)"])
+    return {"t_edge_ns": startup_delay_ns(time, out, enable, supply)}
+
+
+POSTS = {"startup": startup}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in POSTS:
+        print(f"usage: python3 -m ring_monitor.measure {{{','.join(POSTS)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = POSTS[argv[0]](folder)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,230 @@
+# NMOS
+[[mos]]
+model = "sg13_lv_nmos"
+w = 0.15  # um, total over all fingers
+l = 0.13
+ng = 1
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 0.22
+l = 0.13
+ng = 1
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 0.3
+l = 0.13
+ng = 1
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 0.6
+l = 0.13
+ng = 1
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 0.15
+l = 1.0
+ng = 1
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 0.15
+l = 0.5
+ng = 1
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 1.0
+l = 0.13
+ng = 2
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 2.0
+l = 0.2
+ng = 4
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 3.0
+l = 0.135
+ng = 5
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 1.0
+l = 2.5
+ng = 1
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 20.0
+l = 2.5
+ng = 4
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 24.0
+l = 3.0
+ng = 8
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 1.125  # label centre on half a database unit
+l = 0.15
+ng = 3
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 2.0  # label centre on half a database unit
+l = 0.135
+ng = 8
+
+# PMOS
+[[mos]]
+model = "sg13_lv_pmos"
+w = 0.15
+l = 0.13
+ng = 1
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 0.22
+l = 0.13
+ng = 1
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 0.3
+l = 0.13
+ng = 1
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 0.6
+l = 0.13
+ng = 1
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 0.15
+l = 1.0
+ng = 1
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 0.15
+l = 0.5
+ng = 1
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 1.0
+l = 0.13
+ng = 2
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 2.0
+l = 0.2
+ng = 4
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 3.0
+l = 0.135
+ng = 5
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 1.0
+l = 2.5
+ng = 1
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 20.0
+l = 2.5
+ng = 4
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 24.0
+l = 3.0
+ng = 8
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 0.375  # label centre on half a database unit
+l = 0.13
+ng = 1
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 1.46  # label centre on half a database unit
+l = 0.135
+ng = 4
+
+# TAPS
+[[tap]]
+kind = "ptap1"
+w = 0.78
+l = 0.78
+
+[[tap]]
+kind = "ptap1"
+w = 1.0
+l = 0.78
+
+[[tap]]
+kind = "ptap1"
+w = 5.0
+l = 0.78
+
+[[tap]]
+kind = "ptap1"
+w = 2.0
+l = 2.0
+
+[[tap]]
+kind = "ptap1"
+w = 0.785
+l = 1.3
+
+[[tap]]
+kind = "ntap1"
+w = 0.78
+l = 0.78
+
+[[tap]]
+kind = "ntap1"
+w = 1.0
+l = 0.78
+
+[[tap]]
+kind = "ntap1"
+w = 5.0
+l = 0.78
+
+[[tap]]
+kind = "ntap1"
+w = 2.0
+l = 2.0
+
+[[tap]]
+kind = "ntap1"
+w = 0.785
+l = 1.3
+
+[[tap]]
+kind = "ptap1"
+w = 0.965  # label centre on half a database unit
+l = 0.78
+
+[[tap]]
+kind = "ntap1"
+w = 1.005  # label centre on half a database unit
+l = 0.78

@@ -1,0 +1,175 @@
+import os
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ring_monitor import primitives, sizing
+
+TESTS = Path(__file__).resolve().parent
+SCRIPT = TESTS / "xor_pcell.py"
+CASES = TESTS / "cases" / "primitives.toml"
+
+
+def run_xor(tmp_path, klayout_path=None, **options):
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not installed"
+    if klayout_path is None:
+        assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+        klayout_path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    home = tmp_path / "klayout_home"
+    home.mkdir(exist_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=str(klayout_path), KLAYOUT_HOME=str(home))
+    command = [klayout, "-zz", "-r", str(SCRIPT)]
+    for name, value in options.items():
+        command += ["-rd", f"{name}={value}"]
+    # a hung KLayout fails the test instead of blocking CI
+    result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=600)
+    return result.returncode, result.stdout + result.stderr
+
+
+def case_count():
+    with open(CASES, "rb") as handle:
+        table = tomllib.load(handle)
+    return len(table.get("mos", [])) + len(table.get("tap", []))
+
+
+def case_keys():
+    with open(CASES, "rb") as handle:
+        table = tomllib.load(handle)
+    mos = {(e["model"], round(e["w"], 3), round(e["l"], 3), e["ng"]) for e in table["mos"]}
+    taps = {(e["kind"], round(e["w"], 3), round(e["l"], 3)) for e in table["tap"]}
+    return mos, taps
+
+
+# XOR AGAINST THE KIT
+def test_every_set_matches_the_pcell(tmp_path):
+    status, output = run_xor(tmp_path)
+    count = case_count()
+    assert status == 0, output
+    assert output.count("PASS ") == count, output
+    assert "FAIL" not in output
+    assert f"{count} of {count} parameter sets match SG13_dev" in output
+
+
+def test_one_dbu_shift_fails_every_set(tmp_path):
+    status, output = run_xor(tmp_path, shift_dbu=1)
+    count = case_count()
+    assert status == 1, output
+    assert "PASS " not in output
+    assert f"0 of {count} parameter sets match" in output
+
+
+def test_wrong_technology_fails(tmp_path):
+    status, output = run_xor(tmp_path, tech="nokit")
+    assert status == 2, output
+    assert "technology nokit is not sg13g2" in output
+
+
+def test_missing_pcell_library_fails(tmp_path):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    status, output = run_xor(tmp_path, klayout_path=empty)
+    assert status == 2, output
+    assert "library SG13_dev is not loaded" in output
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text('[[mos]\nmodel = "sg13_lv_nmos"\nw = 0.3u\n')
+    status, output = run_xor(tmp_path, cases=garbled)
+    assert status == 2, output
+    assert "cannot read" in output
+
+
+def test_incomplete_parameter_set_fails(tmp_path):
+    incomplete = tmp_path / "incomplete.toml"
+    incomplete.write_text('[[mos]]\nmodel = "sg13_lv_nmos"\nw = 0.3\nng = 1\n')
+    status, output = run_xor(tmp_path, cases=incomplete)
+    assert status == 2, output
+    assert "needs exactly" in output
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    status, output = run_xor(tmp_path, cases=tmp_path / "absent.toml")
+    assert status == 2, output
+    assert "cannot read" in output
+
+
+# PARAMETER COVERAGE
+def test_required_sets_are_listed():
+    mos, taps = case_keys()
+    for model in primitives.MODELS:
+        kind_sets = {key for key in mos if key[0] == model}
+        assert len(kind_sets) >= 6
+        for w, l, ng in [(0.15, 0.13, 1), (0.3, 0.13, 1), (0.6, 0.13, 1), (0.15, 1.0, 1), (20.0, 2.5, 4), (24.0, 3.0, 8)]:
+            assert (model, w, l, ng) in mos
+        assert {2, 4, 5} <= {key[3] for key in kind_sets}
+        assert any(key[2] == 2.5 for key in kind_sets)
+    assert ("ntap1", 1.0, 0.78) in taps
+    assert any(key[0] == "ptap1" for key in taps)
+
+
+def test_every_ring_size_is_listed():
+    mos, _ = case_keys()
+    for channel in sizing.CHANNELS.values():
+        for device in sizing.devices(channel):
+            size = device.size
+            assert (device.model, round(size.w, 3), round(size.l, 3), size.ng) in mos, device
+
+
+# GENERATOR
+def test_cell_is_made_once_per_parameter_set():
+    layout = db.Layout()
+    first = primitives.mos(layout, "sg13_lv_nmos", 0.6, 0.13, 2)
+    second = primitives.mos(layout, "sg13_lv_nmos", 0.6, 0.13, 2)
+    assert first.cell.cell_index() == second.cell.cell_index()
+    assert first.cell.name == "nmos_w0p60_l0p13_ng2"
+    assert layout.cells() == 1
+
+
+def test_columns_alternate_source_and_drain():
+    layout = db.Layout()
+    device = primitives.mos(layout, "sg13_lv_pmos", 2.0, 0.2, 5)
+    assert (len(device.source), len(device.drain), len(device.gates)) == (3, 3, 5)
+    columns = sorted(device.source + device.drain, key=lambda box: box.left)
+    assert columns[0] == device.source[0] and columns[1] == device.drain[0]
+    for gate, left, right in zip(device.gates, columns, columns[1:]):
+        assert left.right < gate.left < gate.right < right.left
+
+
+@pytest.mark.parametrize("w, l, accepted", [(0.15, 0.13, True), (0.145, 0.13, False), (0.15, 0.125, False)])
+def test_minimum_finger(w, l, accepted):
+    layout = db.Layout()
+    if accepted:
+        assert primitives.mos(layout, "sg13_lv_nmos", w, l).gates
+    else:
+        with pytest.raises(ValueError):
+            primitives.mos(layout, "sg13_lv_nmos", w, l)
+
+
+@pytest.mark.parametrize("w, l, ng", [(1.0, 0.13, 3), (0.3, 0.131, 1), (0.302, 0.13, 1)])
+def test_off_grid_size_is_refused(w, l, ng):
+    with pytest.raises(ValueError, match="multiple of 5 nm"):
+        primitives.mos(db.Layout(), "sg13_lv_pmos", w, l, ng)
+
+
+@pytest.mark.parametrize("w, l, accepted", [(0.78, 0.78, True), (0.775, 0.78, False), (0.78, 0.775, False)])
+def test_minimum_tap(w, l, accepted):
+    layout = db.Layout()
+    if accepted:
+        assert primitives.tap(layout, "ntap1", w, l).metal.width() > 0
+    else:
+        with pytest.raises(ValueError):
+            primitives.tap(layout, "ntap1", w, l)
+
+
+def test_unknown_model_and_tap_are_refused():
+    layout = db.Layout()
+    with pytest.raises(ValueError):
+        primitives.mos(layout, "sg13_hv_nmos", 0.3, 0.45)
+    with pytest.raises(ValueError):
+        primitives.tap(layout, "ptap2", 1.0, 1.0)

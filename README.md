@@ -1,0 +1,37 @@
+# Ring-oscillator process monitor on IHP SG13G2
+
+The monitor holds two free-running ring oscillators, one NMOS-weighted and one PMOS-weighted, each behind an NMOS source-follower header that sets a ring rail near 0.8 V and switches the ring off.
+A level shifter and a gated buffer bring each ring's output back to VDD.
+Software reads the frequencies as a measure of silicon speed and maps the slower one to the lowest safe supply with a conservative linear law.
+
+The first channel, `ring_nmos`, is built end to end: sizing, schematic, layout, extraction and its benches.
+The PMOS-weighted channel, the top cell, the views and the fit are still open and are listed in `signoff/pending`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make signoff` | builds every netlist and layout from source, then runs `signoff run signoff/ring_monitor.toml` |
+| `make test` | runs the project's own tests (pytest) |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`.
+`.ci/run` installs what it needs and runs both commands, in that order.
+
+## Tools
+
+`signoff` is a required tool. It is installed on the build machine, and the project never wraps or copies its checks.
+The other tools are ngspice 45, xschem 3.4 (the request names 3.4, and 3.4.7 is installed), KLayout 0.30 with its Python module, Magic, Netgen, GNU make, and Python 3.11 with pytest.
+The IHP SG13G2 PDK must lie in `$PDK_ROOT/ihp-sg13g2`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `ring_monitor/` | Python package: stage tables (`sizing.py`), device primitives, layout generator, post-script measurements |
+| `xschem/` | schematics and symbols, with the generator of the channel schematics |
+| `benches/` | ngspice benches that signoff runs on the extracted netlists |
+| `signoff/` | the sign-off configuration, the locked limits copy and the pending list |
+| `doc/` | design review, design study and notes |
+| `tests/` | pytest, `tests/cases` (own inputs), `tests/fixtures` (files from elsewhere), `tests/faults` (planted faults) |
+
+Built files go to `build/` and are never committed.
