@@ -10,12 +10,22 @@ let level = 0
 let probe = -1
 
 * SHORT WINDOW
-tran 20p 405n
+* The run pauses at 250 ns and 500 ns, and goes on only while fewer than seven full-swing edges are seen,
+* so that a missing start runs past the 1000 ns limit and reads as a late one.
+* A time step cap of 100 ps is under 1 % of the fastest period, which a 20 % tolerance does not notice.
+stop when time > 250n
+tran 20p 1105n 0 100p
 let level = v(vdd)[0] * 0.9
-meas tran probe when v(out)=$&level rise=8
+meas tran probe when v(out)=$&level rise=7
 if probe < 0
-  * Fewer than eight full-swing edges: rerun past the 1000 ns limit so that a missing start reads as a late one.
-  tran 20p 1105n
+  delete all
+  stop when time > 500n
+  resume
+  meas tran probe when v(out)=$&level rise=7
+end
+if probe < 0
+  delete all
+  resume
 end
 set wr_singlescale
 set wr_vecnames

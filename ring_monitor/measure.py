@@ -102,9 +102,29 @@ def startup_delay_ns(time, out, enable, supply):
     return window
 
 
+def early_period_error(time, out, enable, supply):
+    """Largest deviation of the first three periods after the enable from the settled period, or None."""
+    vdd = max(supply)
+    starts = crossings(time, enable, vdd / 2)
+    if vdd <= 0 or not starts:
+        return None
+    edges = [edge for edge in full_swing_edges(time, out, vdd) if edge > starts[0]]
+    periods = [later - earlier for earlier, later in zip(edges, edges[1:])]
+    if len(periods) <= PERIODS_AFTER_EDGE:
+        return None
+    settled = sum(periods[-SETTLED_PERIODS:]) / SETTLED_PERIODS
+    return max(abs(period / settled - 1) for period in periods[:PERIODS_AFTER_EDGE])
+
+
 def startup(folder):
     time, out, enable, supply = read_wrdata(Path(folder) / "startup.txt", ["v(out)", "v(en)", "v(vdd)"])
-    return {"t_edge_ns": startup_delay_ns(time, out, enable, supply)}
+    figures = {"t_edge_ns": startup_delay_ns(time, out, enable, supply)}
+
+    # A ring that never settles has no early periods to judge, so the figure is left out and its row fails.
+    error = early_period_error(time, out, enable, supply)
+    if error is not None:
+        figures["early_period_error"] = error
+    return figures
 
 
 POSTS = {"startup": startup}

@@ -54,13 +54,14 @@ class Channel:
 # RING TABLE
 RING_NMOS = Channel(
     name="ring_nmos",
-    stages=41,
+    stages=51,
     stack=3,
     weighted="nmos",
     ring_n=Size(0.3, 0.13),
     ring_p=Size(0.3, 0.13),
-    header=Size(20.0, 2.5, 4),
-    tap=39,
+    header=Size(18.0, 3.6, 4),
+    tap=49,
+    bleeder=Size(0.15, 1.0),
 )
 
 CHANNELS = {RING_NMOS.name: RING_NMOS}

@@ -61,7 +61,7 @@ def environment():
 def header(process, temp, vdd, seed):
     section = f"mos_{process}" + ("_mismatch" if seed else "")
     return (f".lib {MODELS}/cornerMOSlv.lib {section}\n"
-            f".option seed={seed or 1}\n.temp {temp}\n.param vdd={vdd}\n.include ring_nmos.spi\n")
+            f".option seed={seed or 1} klu\n.temp {temp}\n.param vdd={vdd}\n.include ring_nmos.spi\n")
 
 
 def run(job):

@@ -100,6 +100,54 @@ def test_enable_that_never_rises_fails():
         measure.startup_delay_ns(time, out, [0.0] * len(time), [VDD] * len(time))
 
 
+# EARLY PERIODS
+def early(edges, end):
+    time, out = square_wave(edges, end)
+    return measure.early_period_error(time, out, enable_wave(time), [VDD] * len(time))
+
+
+def test_steady_oscillation_has_no_early_error():
+    assert early(edges_from(20e-9, [15e-9] * 12), 220e-9) == pytest.approx(0.0, abs=0.005)
+
+
+def test_short_first_period_just_inside_tolerance():
+    assert early(edges_from(20e-9, [15e-9 * 0.81] + [15e-9] * 10), 220e-9) == pytest.approx(0.19, abs=0.005)
+
+
+def test_short_first_period_just_past_tolerance():
+    assert early(edges_from(20e-9, [15e-9 * 0.79] + [15e-9] * 10), 220e-9) == pytest.approx(0.21, abs=0.005)
+
+
+def test_long_third_period_just_past_tolerance():
+    assert early(edges_from(20e-9, [15e-9, 15e-9, 15e-9 * 1.21] + [15e-9] * 10), 220e-9) == pytest.approx(0.21, abs=0.005)
+
+
+def test_fourth_period_is_not_early():
+    assert early(edges_from(20e-9, [15e-9] * 3 + [15e-9 * 1.5] + [15e-9] * 10), 300e-9) == pytest.approx(0.0, abs=0.005)
+
+
+@pytest.mark.parametrize("first, second", [(0.9, 1.15), (1.15, 0.9)])
+def test_worst_of_unequal_periods_in_either_order(first, second):
+    edges = edges_from(20e-9, [15e-9 * first, 15e-9 * second] + [15e-9] * 10)
+    assert early(edges, 250e-9) == pytest.approx(0.15, abs=0.005)
+
+
+def test_runt_pulse_after_release_reads_short_period():
+    edges = edges_from(20e-9, [15e-9 * 0.63] + [15e-9] * 10)
+    assert early(edges, 220e-9) == pytest.approx(0.37, abs=0.005)
+
+
+def test_too_few_edges_give_no_early_figure():
+    assert early(edges_from(20e-9, [15e-9] * 3), 220e-9) is None
+
+
+def test_stopped_ring_leaves_early_figure_out(tmp_path):
+    time, out = square_wave([20e-9], 1105e-9, step=0.5e-9)
+    rows = ["time v(out) v(en) v(vdd)"] + [f"{t:.6e} {o:.6e} {e:.6e} {VDD}" for t, o, e in zip(time, out, enable_wave(time))]
+    (tmp_path / "startup.txt").write_text("\n".join(rows) + "\n")
+    assert measure.startup(tmp_path) == {"t_edge_ns": pytest.approx(1100.0, abs=0.6)}
+
+
 # FILES
 def write(tmp_path, text):
     (tmp_path / "startup.txt").write_text(text)
@@ -163,3 +211,4 @@ wrdata startup.txt v(out) v(en) v(vdd)
     subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True, capture_output=True)
     figures = measure.startup(tmp_path)
     assert figures["t_edge_ns"] == pytest.approx(40.0 + 0.18 - 0.0005, abs=0.01)
+    assert figures["early_period_error"] == pytest.approx(0.0, abs=1e-4)

@@ -67,6 +67,12 @@ ng = 4
 
 [[mos]]
 model = "sg13_lv_nmos"
+w = 18.0
+l = 3.6
+ng = 4
+
+[[mos]]
+model = "sg13_lv_nmos"
 w = 24.0
 l = 3.0
 ng = 8
