@@ -64,7 +64,7 @@ Findings
    * - R4
      - Oscillation and start-up at 15 corners plus 40 samples on an RC-extracted netlist would take about 40 minutes on two cores before DRC, LVS and the fault rebuilds.
      - high
-     - Short windows: frequency over five periods after 100 ns of settling, start-up over about 400 ns, rerun longer only where no settled edge is seen. Only outputs and supply currents are saved.
+     - Short windows: frequency over four periods after 60 ns of settling, and start-up runs that pause at 250 ns and go on only where seven full-swing edges are not seen yet. Only outputs, the rail and supply currents are saved, and the KLU solver factors the extracted netlist.
      - The closing note of each sign-off change records the run time on two cores.
    * - R5
      - A fit that reads the rings at 1.2 V only gives a slow part read at 1.32 V a Vmin below the replica's, and one law across temperatures has a slope near zero.
@@ -85,7 +85,7 @@ Findings
      - The output gate, shifters and tap buffers add about 6 uA to the ring cores, so wider ring devices would push the active current past 20 uA.
      - medium
      - Mismatch is bought with stage count, the output gate is minimum size, and the channel's current is printed at every sign-off run.
-     - ``channel_current`` at tt_27 after extraction. The header's share is printed by the schematic study (``doc/ring_nmos_study.md``), because the extracted netlist renumbers devices.
+     - ``channel_current`` at tt_27 and ``channel_header_current`` beside it after extraction. The oscillation bench finds the header fingers in the extracted netlist by their nets and sums their drain currents (``tests/test_oscillation.py``).
    * - R9
      - The two rings at nearly equal frequencies on shared supplies could pull each other, and a pulling bench with ideal supplies would show nothing.
      - low

@@ -26,6 +26,7 @@ RAIL_HEIGHT = 480
 STRIP_GAP = 240  # Metal1 of the VDD rail to the substrate tie strip
 LOGIC_CLUSTERS = (("tap",), ("shifter", "output"), ("bleeder", "delay"), ("enable",))  # left to right, each one well run
 HEADER_GAP = 1000  # guard ring or logic row to the header
+WELL_RUN = 12000  # PMOS Activ per well tie, well inside the 20 um of rule LU.a
 
 
 def snap(value, grid=5):
@@ -426,9 +427,16 @@ def logic_slots(layout, devices):
                 slots.append(Slot("mos", device, cell=mos_cell(layout, NMOS, device.size)))
         for well in dict.fromkeys(device.bulk for device in members if device.model == PMOS):
             slots.append(Slot("tie", net=well))
+            run = 0
             for device in members:
                 if device.model == PMOS and device.bulk == well:
-                    slots.append(Slot("mos", device, cell=mos_cell(layout, PMOS, device.size)))
+                    cell = mos_cell(layout, PMOS, device.size)
+                    width = layer_box(layout, cell.cell, "Activ").width() + 2 * STUB_PITCH
+                    if run and run + width > WELL_RUN:
+                        slots.append(Slot("tie", net=well))
+                        run = 0
+                    run += width
+                    slots.append(Slot("mos", device, cell=cell))
     return slots
 
 

@@ -45,6 +45,7 @@ class Channel:
     delay_n: Size = Size(0.15, 1.0)
     delay_p: Size = Size(0.15, 1.0)
     delay_stages: int = 4
+    delay_load: Size | None = None  # NMOS capacitor on each delay node
     shifter_n: Size = Size(0.6, 0.13)
     shifter_p: Size = Size(0.15, 0.5)
     bleeder: Size | None = None
@@ -61,6 +62,9 @@ RING_NMOS = Channel(
     ring_p=Size(0.3, 0.13),
     header=Size(18.0, 3.6, 4),
     tap=49,
+    delay_n=Size(0.15, 4.0),
+    delay_p=Size(0.15, 4.0),
+    delay_load=Size(2.0, 2.0),
     bleeder=Size(0.15, 1.0),
 )
 
@@ -100,6 +104,8 @@ def devices(channel):
     for index in range(channel.delay_stages):
         following = "d" if index == channel.delay_stages - 1 else f"dl{index}"
         _inverter(out, f"dly{index}", node, following, "VDD", "VSS", channel.delay_n, channel.delay_p, "delay", index)
+        if channel.delay_load:
+            out.append(Device(f"dly{index}_c", "sg13_lv_nmos", "VSS", following, "VSS", "VSS", channel.delay_load, "delay", index))
         node = following
     _inverter(out, "rel", "d", "db", "VDD", "VSS", channel.logic_n, channel.logic_p, "delay", channel.delay_stages)
 

@@ -32,6 +32,12 @@ ng = 1
 [[mos]]
 model = "sg13_lv_nmos"
 w = 0.15
+l = 4.0
+ng = 1
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 0.15
 l = 0.5
 ng = 1
 
@@ -70,6 +76,12 @@ model = "sg13_lv_nmos"
 w = 18.0
 l = 3.6
 ng = 4
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 2.0
+l = 2.0
+ng = 1
 
 [[mos]]
 model = "sg13_lv_nmos"
@@ -118,6 +130,12 @@ ng = 1
 model = "sg13_lv_pmos"
 w = 0.15
 l = 1.0
+ng = 1
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 0.15
+l = 4.0
 ng = 1
 
 [[mos]]
