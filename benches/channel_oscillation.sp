@@ -10,24 +10,25 @@ let half = 0
 let probe = -1
 
 * SETTLE THEN COUNT FOUR PERIODS
-* The run pauses at 240 ns and 400 ns, and goes on to 800 ns only while four periods are not seen yet.
-* A time step cap of 50 ps reads within 0.2 % of 20 ps at a third of the run time.
-stop when time > 240n
-tran 20p 800n 0 50p
+* The release comes up to about 160 ns after EN on the extracted netlist, and its slow edges draw current, so counting starts at 250 ns.
+* The run pauses at 400 ns and 600 ns, and goes on to 1000 ns only while four periods are not seen yet.
+* A time step cap of 50 ps reads within 0.2 % of 20 ps in half the run time.
+stop when time > 400n
+tran 20p 1000n 0 50p
 let half = v(vdd)[0] / 2
-meas tran probe when v(out)=$&half td=60n rise=5
+meas tran probe when v(out)=$&half td=250n rise=5
 if probe < 0
   delete all
-  stop when time > 400n
+  stop when time > 600n
   resume
-  meas tran probe when v(out)=$&half td=60n rise=5
+  meas tran probe when v(out)=$&half td=250n rise=5
 end
 if probe < 0
   delete all
   resume
 end
-meas tran first when v(out)=$&half td=60n rise=1
-meas tran last when v(out)=$&half td=60n rise=5
+meas tran first when v(out)=$&half td=250n rise=1
+meas tran last when v(out)=$&half td=250n rise=5
 meas tran charge integ i(vdd) from=$&first to=$&last
 meas tran rail avg v(xdut.VR) from=$&first to=$&last
 

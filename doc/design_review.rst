@@ -31,8 +31,8 @@ Decisions taken before the review
    * - D3
      - While the ring is held the follower carries almost no current and VR sits high, so the first periods after the release are short and a reading that counts from the release reads fast.
      - medium
-     - The first counted periods must be within 20 % of the settled period. See ``doc/ring_nmos_study.md`` for the measured droop and the chosen remedy.
-     - ``t_edge_ns`` of the start-up bench counts only an edge followed by three periods within 20 % of the settled period (``tests/test_measure.py`` covers the definition).
+     - A bleeder on ``db`` holds VR near its running level while the ring is held, and the release ``d`` comes after a delay chain of long-gate inverters with NMOS loads, so the held chain has settled when the ring runs. See ``doc/ring_nmos_study.md``.
+     - The row ``channel_early_periods`` (at most 0.2) judges the first three OUT periods after EN against the settled period at every start-up corner, and ``t_edge_ns`` counts only an edge followed by three settled periods (``tests/test_measure.py``).
 
 Findings
 --------
@@ -59,7 +59,7 @@ Findings
    * - R3
      - The mismatch margin was under 20 % with a small header and 31 stages, and a long return wire across an abutted row loads one node.
      - high
-     - Stage count of 41 to 51 at unchanged width, a header of 50 to 90 um2 with W/L near 8, and a folded ring in which no wire spans more than two stages.
+     - 51 stages at unchanged width and a folded ring in which no wire spans more than two stages. The header is 64.8 um2 in four fingers of 4.5/3.6 um (W/L 5), below the suggested W/L of 8 because two channels at W/L 8 would pass 20 uA after extraction (``doc/ring_nmos_study.md``).
      - The mismatch rows run on the top cell (``ring_monitor:spec``). The 500-sample split of ring and header shares is ``open:corner_study``.
    * - R4
      - Oscillation and start-up at 15 corners plus 40 samples on an RC-extracted netlist would take about 40 minutes on two cores before DRC, LVS and the fault rebuilds.

@@ -79,6 +79,12 @@ ng = 4
 
 [[mos]]
 model = "sg13_lv_nmos"
+w = 14.0
+l = 4.5
+ng = 4
+
+[[mos]]
+model = "sg13_lv_nmos"
 w = 2.0
 l = 2.0
 ng = 1
