@@ -59,7 +59,7 @@ Findings
    * - R3
      - The mismatch margin was under 20 % with a small header and 31 stages, and a long return wire across an abutted row loads one node.
      - high
-     - 51 stages at unchanged width and a folded ring in which no wire spans more than two stages. The header is 64.8 um2 in four fingers of 4.5/3.6 um (W/L 5), below the suggested W/L of 8 because two channels at W/L 8 would pass 20 uA after extraction (``doc/ring_nmos_study.md``).
+     - 51 stages at unchanged width and a folded ring in which no wire spans more than two stages. The header is 63 um2 in four fingers of 3.5/4.5 um (W/L 3.1), below the suggested W/L of 8 because two channels at W/L 8 would pass 20 uA after extraction, and 40-sample runs show no measurable mismatch cost (``doc/ring_nmos_study.md``).
      - The mismatch rows run on the top cell (``ring_monitor:spec``). The 500-sample split of ring and header shares is ``open:corner_study``.
    * - R4
      - Oscillation and start-up at 15 corners plus 40 samples on an RC-extracted netlist would take about 40 minutes on two cores before DRC, LVS and the fault rebuilds.

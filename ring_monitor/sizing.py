@@ -100,14 +100,17 @@ def devices(channel):
     _inverter(out, "en1", "enb", "hg", "VDD", "VSS", channel.logic_n, channel.logic_p, "enable", 1)
 
     # RELEASE DELAY
+    # The long-gate chain ramps slowly, so two logic inverters square it up: the ring, the shifter reset and the
+    # output gate then switch together, and no tap edge can arrive while the shifter is still held low.
     node = "hg"
     for index in range(channel.delay_stages):
-        following = "d" if index == channel.delay_stages - 1 else f"dl{index}"
+        following = f"dl{index}"
         _inverter(out, f"dly{index}", node, following, "VDD", "VSS", channel.delay_n, channel.delay_p, "delay", index)
         if channel.delay_load:
             out.append(Device(f"dly{index}_c", "sg13_lv_nmos", "VSS", following, "VSS", "VSS", channel.delay_load, "delay", index))
         node = following
-    _inverter(out, "rel", "d", "db", "VDD", "VSS", channel.logic_n, channel.logic_p, "delay", channel.delay_stages)
+    _inverter(out, "rel", node, "db", "VDD", "VSS", channel.logic_n, channel.logic_p, "delay", channel.delay_stages)
+    _inverter(out, "relb", "db", "d", "VDD", "VSS", channel.logic_n, channel.logic_p, "delay", channel.delay_stages + 1)
 
     # HEADER
     out.append(Device("header", "sg13_lv_nmos", "VDD", "hg", rail, "VSS", channel.header, "header"))

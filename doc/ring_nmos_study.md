@@ -6,7 +6,7 @@ The stage table in `ring_monitor/sizing.py` is the single source of every size, 
 | Part | Devices (W/L in um) | Note |
 |---|---|---|
 | Ring | 51 stages, NMOS 0.3/0.13 three in series, PMOS 0.3/0.13 | stage 0 is a NAND2 on the release `d` |
-| Header | NMOS 18/3.6 in four fingers of 4.5 (64.8 um2, W/L 5) | gate `hg` from two inverters on VDD |
+| Header | NMOS 14/4.5 in four fingers of 3.5 (63 um2, W/L 3.1) | gate `hg` from two inverters on VDD |
 | Tap | node 49, low while the ring is held | two inverters on VR |
 | Level shifter | NMOS 0.6/0.13, cross-coupled PMOS 0.15/0.5, reset NMOS on `db` | low while `d` is low |
 | Release | four inverters of 0.15/4.0 with an NMOS load of 2.0/2.0 on each node, then `db` | `d` gates stage 0 and the output NAND |
@@ -31,8 +31,17 @@ The header was then chosen at about 64 um2 from its W/L, at tt_27 on the schemat
 | 24/3.0 | 72 | 8 | 54.07 | 9.11 | 7.56 | 0.858 |
 
 Extraction adds about 20 % to the supply current and takes about 28 % off the frequency, so a header at W/L 8 would put two channels near 21 uA against the 20 uA row.
-We chose 18/3.6 (W/L 5) as the compromise between the rail's mismatch slope, which grows as VR falls, and the current.
-MISMATCH_PLACEHOLDER
+A lower rail raises the frequency's slope against VR, so a narrower header should cost mismatch.
+Two 40-sample mismatch runs at tt_27 on the schematic (seeds 1 to 40, mismatch on every device) measured it:
+
+| Header | Mean (MHz) | Sigma (MHz) | Sigma/mean | Supply (uA) | Run |
+|---|---|---|---|---|---|
+| 18/3.6 | 49.30 | 0.210 | 0.426 % | 8.10 | `mc_final` |
+| 14/4.5 | 44.98 | 0.198 | 0.441 % | 7.23 | `mc_hdr_14_45` |
+
+A 40-sample sigma spreads by about 11 %, so the two cannot be told apart, and both are well inside the 0.75 % that design review R3 asks of the extracted netlist.
+We chose 14/4.5 (W/L 3.1), which saves about 0.9 uA a channel against 18/3.6, because the active current is the tighter of the two rows.
+Its skew separation at 27 C is unchanged: fs over sf is 1.128 with 14/4.5 (run `hdr_14_45_corners`) and 1.122 with 18/3.6 (run `s51b_osc`).
 
 ## Start-up and the release
 
