@@ -77,6 +77,34 @@ A 40-sample mismatch run at ss_m40 (run `mc_ss_m40_final`) shows no sample in a 
 The row `channel_early_periods` judges this in every sign-off run.
 It is the largest deviation of the first three OUT periods after EN from the settled period, at most 0.2 (design review D3), and it is left out, so that its row fails, where the ring never settles.
 
+## Corners on the schematic
+
+The final table at the 15 specification corners and the four crossings, on the schematic (runs `final_osc` and `final_startup`, `python3 study/drive.py oscillation final_osc --corners --crossings --param tstop=900n` and the start-up equivalent):
+
+| Corner | Supply (V) | Frequency (MHz) | Supply (uA) | Header (uA) | VR (V) | Release (ns) | Start-up (ns) |
+|---|---|---|---|---|---|---|---|
+| tt_m40 | 1.20 | 38.20 | 5.96 | 4.81 | 0.805 | 55.5 | 70.4 |
+| tt_27 | 1.20 | 45.29 | 7.27 | 5.97 | 0.817 | 72.1 | 84.3 |
+| tt_125 | 1.20 | 53.81 | 9.23 | 7.66 | 0.833 | 101.1 | 111.4 |
+| ss_m40 | 1.20 | 22.77 | 3.39 | 2.63 | 0.796 | 61.9 | 87.6 |
+| ss_27 | 1.20 | 29.23 | 4.42 | 3.56 | 0.811 | 80.2 | 99.9 |
+| ss_125 | 1.20 | 38.11 | 6.17 | 5.05 | 0.831 | 111.4 | 126.0 |
+| ff_m40 | 1.20 | 59.19 | 9.82 | 8.06 | 0.813 | 51.0 | 60.3 |
+| ff_27 | 1.20 | 65.96 | 11.25 | 9.33 | 0.821 | 66.2 | 74.6 |
+| ff_125 | 1.20 | 72.80 | 13.34 | 11.11 | 0.832 | 93.3 | 100.9 |
+| sf_m40 | 1.20 | 34.46 | 5.23 | 4.12 | 0.795 | 55.0 | 71.8 |
+| sf_27 | 1.20 | 42.01 | 6.55 | 5.28 | 0.807 | 70.9 | 84.2 |
+| sf_125 | 1.20 | 51.32 | 8.56 | 7.01 | 0.823 | 98.9 | 109.7 |
+| fs_m40 | 1.20 | 40.91 | 6.56 | 5.39 | 0.817 | 56.5 | 70.2 |
+| fs_27 | 1.20 | 47.38 | 7.88 | 6.53 | 0.828 | 73.8 | 85.4 |
+| fs_125 | 1.20 | 55.20 | 9.84 | 8.17 | 0.844 | 104.0 | 114.0 |
+| ss_m40 | 1.08 | 11.19 | 1.85 | 1.13 | 0.714 | 73.3 | 139.7 |
+| sf_m40 | 1.08 | 19.21 | 2.75 | 2.00 | 0.712 | 62.3 | 93.0 |
+| ff_125 | 1.08 | 57.17 | 9.46 | 7.87 | 0.754 | 102.9 | 112.6 |
+| ff_125 | 1.32 | 89.02 | 18.03 | 14.98 | 0.912 | 85.8 | 92.0 |
+
+The ring is slower at sf than at fs at every temperature, and the rail stays between 0.71 and 0.91 V.
+
 ## After extraction
 
 The sign-off run of the final table (`taskset -c 0,1 make signoff` on a copy of the repository, verdict SIGNOFF OPEN, all channel rows met) read these figures on the RC-extracted netlist at 1.2 V:
