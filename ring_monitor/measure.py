@@ -71,12 +71,20 @@ def full_swing_edges(time, values, vdd):
     return edges
 
 
+def periods_of(edges):
+    return [later - earlier for earlier, later in zip(edges, edges[1:])]
+
+
+def settled_period(periods):
+    return sum(periods[-SETTLED_PERIODS:]) / SETTLED_PERIODS
+
+
 def first_settled_edge(edges):
     """The first edge followed by three periods each within 20 % of the settled period, or None."""
-    periods = [later - earlier for earlier, later in zip(edges, edges[1:])]
+    periods = periods_of(edges)
     if len(periods) < max(PERIODS_AFTER_EDGE, SETTLED_PERIODS):
         return None
-    settled = sum(periods[-SETTLED_PERIODS:]) / SETTLED_PERIODS
+    settled = settled_period(periods)
     for index in range(len(periods) - PERIODS_AFTER_EDGE + 1):
         following = periods[index:index + PERIODS_AFTER_EDGE]
         if all(abs(period - settled) <= PERIOD_TOLERANCE * settled for period in following):
@@ -84,16 +92,21 @@ def first_settled_edge(edges):
     return None
 
 
-def startup_delay_ns(time, out, enable, supply):
-    """Enable to the first settled full-swing edge, or the window's end where there is none."""
+def edges_after_enable(time, out, enable, supply):
+    """The time the enable rises, and the full-swing edges of the output after it."""
     vdd = max(supply)
     if vdd <= 0:
         raise MeasureError("the supply never rises above zero")
     starts = crossings(time, enable, vdd / 2)
     if not starts:
         raise MeasureError("the enable never rises")
-    start = starts[0]
-    edge = first_settled_edge([edge for edge in full_swing_edges(time, out, vdd) if edge > start])
+    return starts[0], [edge for edge in full_swing_edges(time, out, vdd) if edge > starts[0]]
+
+
+def startup_delay_ns(time, out, enable, supply):
+    """Enable to the first settled full-swing edge, or the window's end where there is none."""
+    start, edges = edges_after_enable(time, out, enable, supply)
+    edge = first_settled_edge(edges)
     if edge is not None:
         return (edge - start) * 1e9
     window = (time[-1] - start) * 1e9
@@ -104,15 +117,10 @@ def startup_delay_ns(time, out, enable, supply):
 
 def early_period_error(time, out, enable, supply):
     """Largest deviation of the first three periods after the enable from the settled period, or None."""
-    vdd = max(supply)
-    starts = crossings(time, enable, vdd / 2)
-    if vdd <= 0 or not starts:
-        return None
-    edges = [edge for edge in full_swing_edges(time, out, vdd) if edge > starts[0]]
-    periods = [later - earlier for earlier, later in zip(edges, edges[1:])]
+    periods = periods_of(edges_after_enable(time, out, enable, supply)[1])
     if len(periods) <= PERIODS_AFTER_EDGE:
         return None
-    settled = sum(periods[-SETTLED_PERIODS:]) / SETTLED_PERIODS
+    settled = settled_period(periods)
     return max(abs(period / settled - 1) for period in periods[:PERIODS_AFTER_EDGE])
 
 

@@ -141,6 +141,12 @@ def test_too_few_edges_give_no_early_figure():
     assert early(edges_from(20e-9, [15e-9] * 3), 220e-9) is None
 
 
+def test_early_figure_with_enable_that_never_rises_fails():
+    time, out = square_wave(edges_from(20e-9, [15e-9] * 12), 220e-9)
+    with pytest.raises(measure.MeasureError, match="enable"):
+        measure.early_period_error(time, out, [0.0] * len(time), [VDD] * len(time))
+
+
 def test_stopped_ring_leaves_early_figure_out(tmp_path):
     time, out = square_wave([20e-9], 1105e-9, step=0.5e-9)
     rows = ["time v(out) v(en) v(vdd)"] + [f"{t:.6e} {o:.6e} {e:.6e} {VDD}" for t, o, e in zip(time, out, enable_wave(time))]
