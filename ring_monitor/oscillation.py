@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from ring_monitor import sizing
+
 BENCH = Path("benches/channel_oscillation.sp")
 DECK = "oscillation.sp"
 LOG = "oscillation.log"
@@ -22,6 +24,8 @@ WINDOW = re.compile(r"^\s*from=\s*(\S+)\s+to=\s*(\S+)\s*$")
 FAILED_MEASURE = re.compile(r"error:\s*measure\s+(\w+)|\bmeas\w*\s+\w+\s+(\w+)\s.*\bfailed!", re.I)
 ERROR = re.compile(r"\berror\b|\bfatal\b|timestep too small|simulation\(s\) aborted", re.I)
 PARAMETER = re.compile(r"""[^\s=]+=(?:\{[^{}]*\}|'[^']*'|[^\s{}'"]+)""")
+SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[fpnumkgt])?", re.I)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "mil": 25.4e-6, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 class BenchError(Exception):
@@ -32,6 +36,7 @@ class BenchError(Exception):
 class Finger:
     name: str
     sign: int  # +1 with its drain on VDD, -1 with its drain on VR
+    width: float  # um, over all its gate fingers and multipliers
 
 
 # NETLIST
@@ -80,7 +85,7 @@ def subckt_lines(text, cell, source):
 
 
 def parse_instance(line, where):
-    """Name, nodes and subcircuit of an X line."""
+    """Name, nodes, subcircuit and parameters of an X line."""
     if line.count("{") != line.count("}") or line.count("'") % 2:
         raise BenchError(f"{where}: unbalanced braces or quotes: {line}")
     text = re.sub(r"\s*=\s*", "=", line)
@@ -96,7 +101,34 @@ def parse_instance(line, where):
     parameters = words[positional:]
     if positional < 3 or any(not PARAMETER.fullmatch(word) for word in parameters):
         raise BenchError(f"{where}: can't read the instance: {line}")
-    return words[0], words[1:positional - 1], words[positional - 1]
+    values = {}
+    for word in parameters:
+        key, value = word.split("=", 1)
+        if key.lower() in values:
+            raise BenchError(f"{where}: {key} is given twice: {line}")
+        values[key.lower()] = value
+    return words[0], words[1:positional - 1], words[positional - 1], values
+
+
+def spice_number(text):
+    """A plain SPICE number with an optional scale suffix, or None."""
+    match = SPICE_NUMBER.fullmatch(text)
+    if not match:
+        return None
+    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
+
+
+def finger_width(name, parameters, where):
+    """Total width in um, w times m. On the kit's MOSFET w already spans every gate finger, so ng does not count."""
+    if "w" not in parameters:
+        raise BenchError(f"{where}: {name} has no w")
+    width = spice_number(parameters["w"])
+    multiplier = spice_number(parameters.get("m", "1"))
+    if width is None or width <= 0:
+        raise BenchError(f"{where}: can't read the width of {name}: w={parameters['w']}")
+    if multiplier is None or multiplier <= 0 or multiplier != int(multiplier):
+        raise BenchError(f"{where}: can't read the multiplier of {name}: m={parameters['m']}")
+    return width * multiplier * 1e6
 
 
 def header_fingers(text, cell, source="netlist"):
@@ -106,7 +138,7 @@ def header_fingers(text, cell, source="netlist"):
         if line[0].lower() != "x":
             continue
         where = f"{source}:{number}"
-        name, nodes, model = parse_instance(line, where)
+        name, nodes, model, parameters = parse_instance(line, where)
         if model.lower() != MODEL:
             continue
         if len(nodes) != 4:
@@ -114,9 +146,25 @@ def header_fingers(text, cell, source="netlist"):
         drain, gate, source_net = (base_name(net) for net in nodes[:3])
         if gate != GATE or {drain, source_net} != {SUPPLY, RAIL}:
             continue
-        fingers.append(Finger(name, 1 if drain == SUPPLY else -1))
+        fingers.append(Finger(name, 1 if drain == SUPPLY else -1, finger_width(name, parameters, where)))
     if not fingers:
         raise BenchError(f"{source}: no {MODEL} in {cell} with its gate on {GATE} between {SUPPLY.upper()} and {RAIL.upper()}")
+    return fingers
+
+
+def checked_fingers(text, cell, source="netlist"):
+    """The header fingers, which must add up to the stage table's header width."""
+    if cell not in sizing.CHANNELS:
+        raise BenchError(f"no stage table for {cell}")
+    fingers = header_fingers(text, cell, source)
+    expected = sizing.CHANNELS[cell].header.w
+    total = sum(finger.width for finger in fingers)
+
+    # Only float rounding is allowed for. One 5 nm grid step on one finger must already fail.
+    if not math.isclose(total, expected, rel_tol=1e-9):
+        names = ", ".join(finger.name for finger in fingers)
+        raise BenchError(f"{source}: the header fingers found in {cell} ({names}) add up to {total:.6g} um, "
+                         f"the stage table gives {expected:.6g} um")
     return fingers
 
 
@@ -254,7 +302,7 @@ def measure(cell, bench_path):
     paths = environment()
     netlist = read_file(paths["SIGNOFF_NETLIST"], "netlist")
     read_file(paths["SIGNOFF_HEADER"], "header")
-    fingers = header_fingers(netlist, cell, str(paths["SIGNOFF_NETLIST"]))
+    fingers = checked_fingers(netlist, cell, str(paths["SIGNOFF_NETLIST"]))
     bench = read_file(bench_path.resolve(), "bench")
     deck = build_deck(bench, paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], cell, fingers)
     folder = paths["SIGNOFF_DIR"]

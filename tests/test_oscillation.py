@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -14,6 +15,20 @@ BENCH = TESTS.parent / "benches" / "channel_oscillation.sp"
 
 def fingers_of(case, cell="ring_nmos"):
     return oscillation.header_fingers((CASES / case).read_text(), cell, case)
+
+
+def variant(case, old, new):
+    """The case's text with one piece replaced, which must occur exactly once."""
+    text = (CASES / case).read_text()
+    assert text.count(old) == 1, f"{old!r} occurs {text.count(old)} times in {case}"
+    return text.replace(old, new)
+
+
+def with_width(case, finger, width):
+    """The case with one finger's w replaced."""
+    text, count = re.subn(rf"(?m)^({finger} .*\sw=)\S+", rf"\g<1>{width}", (CASES / case).read_text())
+    assert count == 1, f"{finger} has {count} widths in {case}"
+    return text
 
 
 def output(header_currents, freq_mhz=35.9, idd_ua=9.76, vr_v=0.837, extra=""):
@@ -34,12 +49,12 @@ def output(header_currents, freq_mhz=35.9, idd_ua=9.76, vr_v=0.837, extra=""):
 # FINGERS
 def test_extracted_fingers_in_both_orientations():
     assert fingers_of("oscillation_fingers.spice") == [
-        Finger("X1", 1), Finger("X2", -1), Finger("X3", 1), Finger("X4", -1),
+        Finger("X1", 1, 4.5), Finger("X2", -1, 4.5), Finger("X3", 1, 4.5), Finger("X4", -1, 4.5),
     ]
 
 
 def test_schematic_header_is_one_instance():
-    assert fingers_of("oscillation_schematic.spice") == [Finger("XMheader", 1)]
+    assert fingers_of("oscillation_schematic.spice") == [Finger("XMheader", 1, 18.0)]
 
 
 def test_base_name_keeps_a_single_underscore():
@@ -78,9 +93,91 @@ def test_continuation_without_a_line_fails():
         oscillation.header_fingers("+ VDD hg VR VSS sg13_lv_nmos\n", "ring_nmos")
 
 
+# HEADER WIDTH
+def checked(text, cell="ring_nmos"):
+    return oscillation.checked_fingers(text, cell, "case")
+
+
+def test_extracted_header_adds_up():
+    fingers = checked((CASES / "oscillation_extracted.spice").read_text())
+    assert [(finger.name, finger.sign) for finger in fingers] == [("X1", 1), ("X2", -1), ("X3", -1), ("X4", 1)]
+    assert sum(finger.width for finger in fingers) == pytest.approx(14.0)
+
+
+def test_extracted_finger_off_its_gate_fails():
+    with pytest.raises(BenchError, match=r"\(X1, X2, X3\) add up to 10.5 um, the stage table gives 14 um"):
+        checked((CASES / "oscillation_extracted_gate_moved.spice").read_text())
+
+
+def test_width_formats_add_up():
+    fingers = checked((CASES / "oscillation_width_formats.spice").read_text())
+    assert [finger.width for finger in fingers] == pytest.approx([3.5] * 4)
+
+
+def test_schematic_width_spans_its_fingers():
+    assert checked((CASES / "oscillation_schematic_header.spice").read_text())[0].width == pytest.approx(14.0)
+
+
+def test_schematic_multiplier_counts():
+    text = variant("oscillation_schematic_header.spice", "w=14u l=4.5u ng=4 m=1", "w=7u l=4.5u ng=2 m=2")
+    assert checked(text)[0].width == pytest.approx(14.0)
+
+
+@pytest.mark.parametrize("finger, width", [
+    ("X4", "3.64u"), ("X2", "3.36u"), ("X1", "3.505u"), ("X3", "3.495u"),
+], ids=["one_percent_wide", "one_percent_narrow", "grid_step_wide", "grid_step_narrow"])
+def test_extracted_width_off_fails(finger, width):
+    with pytest.raises(BenchError, match="add up to"):
+        checked(with_width("oscillation_extracted.spice", finger, width))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("w=14u l=4.5u ng=4 m=1", "w=3.5u l=4.5u ng=4 m=1"),
+    ("w=14u l=4.5u ng=4 m=1", "w=14u l=4.5u ng=4 m=2"),
+    ("w=14u l=4.5u ng=4 m=1", "w=14.14u l=4.5u ng=4 m=1"),
+    ("w=14u l=4.5u ng=4 m=1", "w=13.86u l=4.5u ng=4 m=1"),
+], ids=["per_finger_width", "doubled", "one_percent_wide", "one_percent_narrow"])
+def test_schematic_width_off_fails(old, new):
+    with pytest.raises(BenchError, match="add up to"):
+        checked(variant("oscillation_schematic_header.spice", old, new))
+
+
+@pytest.mark.parametrize("parameters, message", [
+    ("l=4.5u ng=4 m=1", "XMheader has no w"),
+    ("w={14u} l=4.5u ng=4 m=1", "can't read the width"),
+    ("w=14x l=4.5u ng=4 m=1", "can't read the width"),
+    ("w=14um l=4.5u ng=4 m=1", "can't read the width"),
+    ("w=-14u l=4.5u ng=4 m=1", "can't read the width"),
+    ("w=14u l=4.5u ng=4 m=1 w=14u", "w is given twice"),
+    ("w=14u l=4.5u ng=4 m=one", "can't read the multiplier"),
+    ("w=14u l=4.5u ng=4 m=1.5", "can't read the multiplier"),
+])
+def test_unreadable_width_fails(parameters, message):
+    text = variant("oscillation_schematic_header.spice", "w=14u l=4.5u ng=4 m=1", parameters)
+    with pytest.raises(BenchError, match=f"case:6: {message}"):
+        checked(text)
+
+
+def test_cell_without_stage_table_fails():
+    with pytest.raises(BenchError, match="no stage table for ring_pmos"):
+        checked((CASES / "oscillation_other_cell.spice").read_text(), "ring_pmos")
+
+
+@pytest.mark.parametrize("text, value", [
+    ("3.5u", 3.5e-6), ("3.5e-06", 3.5e-6), ("3500N", 3.5e-6), (".5U", 0.5e-6), ("1meg", 1e6), ("2", 2.0), ("3.5E-6", 3.5e-6),
+])
+def test_spice_numbers(text, value):
+    assert oscillation.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["3.5x", "u", "3.5 u", "1e", "{w}", ""])
+def test_garbled_spice_number_is_none(text):
+    assert oscillation.spice_number(text) is None
+
+
 # DECK
 def test_deck_holds_bench_and_finger_measures():
-    fingers = [Finger("X24", 1), Finger("X59", -1)]
+    fingers = [Finger("X24", 1, 7.0), Finger("X59", -1, 7.0)]
     deck = oscillation.build_deck(BENCH.read_text(), Path("/run/header.spice"), Path("/run/cells.spice"), "ring_nmos", fingers)
     lines = deck.splitlines()
     assert lines[0] == BENCH.read_text().splitlines()[0]
@@ -95,13 +192,19 @@ def test_deck_holds_bench_and_finger_measures():
 def test_bench_without_figures_label_fails():
     bench = BENCH.read_text().replace("* FIGURES", "* RESULTS")
     with pytest.raises(BenchError, match="FIGURES"):
-        oscillation.build_deck(bench, Path("h"), Path("n"), "ring_nmos", [Finger("X1", 1)])
+        oscillation.build_deck(bench, Path("h"), Path("n"), "ring_nmos", [Finger("X1", 1, 3.5)])
 
 
 # OUTPUT
+@pytest.mark.parametrize("first, last", [("35.9", "71.8"), ("71.8", "35.9")])
+def test_name_printed_twice_keeps_the_last(first, last):
+    text = f"freq_mhz = {first}\nidd_ua = 9.76\nfreq_mhz = {last} from=  1e-07 to=  2e-07\n"
+    assert oscillation.read_values(text) == {"freq_mhz": (last, " from=  1e-07 to=  2e-07"), "idd_ua": ("9.76", "")}
+
+
 def test_signs_follow_orientation_in_both_orders():
-    forward = oscillation.figures(0, output([5e-6, -3e-6]), "", [Finger("X1", 1), Finger("X2", -1)])
-    backward = oscillation.figures(0, output([-3e-6, 5e-6]), "", [Finger("X2", -1), Finger("X1", 1)])
+    forward = oscillation.figures(0, output([5e-6, -3e-6]), "", [Finger("X1", 1, 3.5), Finger("X2", -1, 3.5)])
+    backward = oscillation.figures(0, output([-3e-6, 5e-6]), "", [Finger("X2", -1, 3.5), Finger("X1", 1, 3.5)])
     assert forward["header_ua"] == pytest.approx(8.0)
     assert backward["header_ua"] == pytest.approx(8.0)
     assert forward["header_fingers"] == 2
@@ -109,65 +212,65 @@ def test_signs_follow_orientation_in_both_orders():
 
 
 def test_header_current_just_above_zero_passes():
-    assert oscillation.figures(0, output([1e-12]), "", [Finger("X1", 1)])["header_ua"] == pytest.approx(1e-6)
+    assert oscillation.figures(0, output([1e-12]), "", [Finger("X1", 1, 3.5)])["header_ua"] == pytest.approx(1e-6)
 
 
 @pytest.mark.parametrize("value", [0.0, -1e-12])
 def test_header_current_not_positive_fails(value):
     with pytest.raises(BenchError, match="not positive"):
-        oscillation.figures(0, output([value]), "", [Finger("X1", 1)])
+        oscillation.figures(0, output([value]), "", [Finger("X1", 1, 3.5)])
 
 
 def test_missing_finger_measure_fails():
     with pytest.raises(BenchError, match="no header_2"):
-        oscillation.figures(0, output([5e-6]), "", [Finger("X1", 1), Finger("X2", -1)])
+        oscillation.figures(0, output([5e-6]), "", [Finger("X1", 1, 3.5), Finger("X2", -1, 3.5)])
 
 
 def test_missing_bench_figure_fails():
     text = output([5e-6]).replace("vr_v =", "vr =")
     with pytest.raises(BenchError, match="no vr_v"):
-        oscillation.figures(0, text, "", [Finger("X1", 1)])
+        oscillation.figures(0, text, "", [Finger("X1", 1, 3.5)])
 
 
 def test_garbled_value_fails():
     text = output([5e-6]).replace("idd_ua = ", "idd_ua = 9.7x")
     with pytest.raises(BenchError, match="not a number"):
-        oscillation.figures(0, text, "", [Finger("X1", 1)])
+        oscillation.figures(0, text, "", [Finger("X1", 1, 3.5)])
 
 
 def test_finger_measure_without_window_fails():
     text = output([5e-6]).replace(" from=  8.30840e-08 to=  1.94490e-07", "", 2)
     with pytest.raises(BenchError, match="header_1 without its window"):
-        oscillation.figures(0, text, "", [Finger("X1", 1)])
+        oscillation.figures(0, text, "", [Finger("X1", 1, 3.5)])
 
 
 def test_reversed_window_fails():
     text = output([5e-6]).replace("from=  8.30840e-08 to=  1.94490e-07", "from=  1.94490e-07 to=  8.30840e-08")
     with pytest.raises(BenchError, match="window of header_1"):
-        oscillation.figures(0, text, "", [Finger("X1", 1)])
+        oscillation.figures(0, text, "", [Finger("X1", 1, 3.5)])
 
 
 def test_failed_probe_is_allowed():
     stderr = "Error: measure  probe  when(WHEN) : out of interval\n"
     extra = " meas tran probe when v(out)=0.6 td=60n rise=5 failed!"
-    result = oscillation.figures(0, output([5e-6], extra=extra), stderr, [Finger("X1", 1)])
+    result = oscillation.figures(0, output([5e-6], extra=extra), stderr, [Finger("X1", 1, 3.5)])
     assert result["header_ua"] == pytest.approx(5.0)
 
 
 def test_failed_finger_measure_fails():
     stderr = "Error: measure  header_1  avg(AVG) : out of interval\n"
     with pytest.raises(BenchError, match="header_1"):
-        oscillation.figures(0, output([5e-6]), stderr, [Finger("X1", 1)])
+        oscillation.figures(0, output([5e-6]), stderr, [Finger("X1", 1, 3.5)])
 
 
 def test_error_line_fails():
     with pytest.raises(BenchError, match="Timestep too small"):
-        oscillation.figures(0, output([5e-6], extra="doAnalyses: TRAN:  Timestep too small"), "", [Finger("X1", 1)])
+        oscillation.figures(0, output([5e-6], extra="doAnalyses: TRAN:  Timestep too small"), "", [Finger("X1", 1, 3.5)])
 
 
 def test_nonzero_exit_fails():
     with pytest.raises(BenchError, match="code 1"):
-        oscillation.figures(1, output([5e-6]), "", [Finger("X1", 1)])
+        oscillation.figures(1, output([5e-6]), "", [Finger("X1", 1, 3.5)])
 
 
 # COMMAND
@@ -195,8 +298,16 @@ def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
     assert "can't read the netlist" in printed.err
 
 
-def test_ngspice_on_a_small_ring(tmp_path, monkeypatch, capsys):
-    """Only the header draws from VDD once the enable has settled, so its current must equal the total."""
+def test_command_checks_header_width(tmp_path, monkeypatch, capsys):
+    (tmp_path / "header.spice").write_text("* header\n")
+    code, printed = run_main(tmp_path, monkeypatch, capsys, netlist=CASES / "oscillation_extracted_gate_moved.spice")
+    assert code == 1
+    assert "(X1, X2, X3) add up to 10.5 um" in printed.err
+    assert not (tmp_path / oscillation.DECK).exists()
+
+
+def run_kit(tmp_path, monkeypatch, capsys, netlist):
+    """The command on a netlist with the kit's typical models at 1.2 V, as signoff would run it."""
     assert shutil.which("ngspice"), "ngspice is needed"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -207,10 +318,37 @@ def test_ngspice_on_a_small_ring(tmp_path, monkeypatch, capsys):
     (init / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", *osdi]) + "\n")
     (tmp_path / "header.spice").write_text(f".lib {kit}/models/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
-    code, printed = run_main(tmp_path, monkeypatch, capsys, netlist=CASES / "oscillation_ring.spice")
+    code, printed = run_main(tmp_path, monkeypatch, capsys, netlist=netlist)
     assert code == 0, printed.err
     values = dict(line.split(" = ") for line in printed.out.splitlines())
     assert list(values) == ["freq_mhz", "idd_ua", "vr_v", "header_ua", "header_fingers"]
+    return values
+
+
+def test_ngspice_on_a_small_ring(tmp_path, monkeypatch, capsys):
+    """Only the header draws from VDD once the enable has settled, so its current must equal the total."""
+    values = run_kit(tmp_path, monkeypatch, capsys, CASES / "oscillation_ring.spice")
     assert values["header_fingers"] == "2"
     assert float(values["header_ua"]) == pytest.approx(float(values["idd_ua"]), rel=0.005)
     assert float(values["freq_mhz"]) > 50
+
+
+@pytest.mark.parametrize("pulse, freq_mhz", [
+    ("pulse(0 1.2 0 0.1n 0.1n 4.9n 10n)", 100.0),
+    ("pulse(0 1.2 10n 0.1n 0.1n 24.9n 50n)", 20.0),
+    ("pulse(0 1.2 10n 0.1n 0.1n 49.9n 100n)", 10.0),
+], ids=["400ns", "600ns", "1000ns"])
+def test_ngspice_on_a_stand_in(tmp_path, monkeypatch, capsys, pulse, freq_mhz):
+    """A pulse on OUT, VR held at 0.5 V and 20 kOhm across the supply, through the real bench."""
+    netlist = tmp_path / "standin.spice"
+    netlist.write_text(variant("oscillation_standin.spice", "pulse(0 1.2 0 0.1n 0.1n 4.9n 10n)", pulse))
+    values = run_kit(tmp_path, monkeypatch, capsys, netlist)
+    resistor_ua = 1.2 / 20e3 * 1e6
+    assert values["header_fingers"] == "4"
+    assert float(values["freq_mhz"]) == pytest.approx(freq_mhz, rel=0.01)
+    assert float(values["vr_v"]) == pytest.approx(0.5, rel=0.01)
+
+    # The fingers' current is the model's, so only the rest of the supply current has a hand figure.
+    # A header of at least 20 uA makes a factor of 2 in either figure move that rest by a third or more.
+    assert float(values["header_ua"]) > 20
+    assert float(values["idd_ua"]) - float(values["header_ua"]) == pytest.approx(resistor_ua, rel=0.01)

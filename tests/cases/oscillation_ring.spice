@@ -3,8 +3,8 @@ XMen_n enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMen_p enb EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMhg_n hg enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMhg_p hg enb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMheader_a VDD hg VR VSS sg13_lv_nmos w=2u l=1u
-XMheader_b VR hg VDD VSS sg13_lv_nmos w=1u l=1u
+XMheader_a VDD hg VR VSS sg13_lv_nmos w=10u l=1u
+XMheader_b VR hg VDD VSS sg13_lv_nmos w=4u l=1u
 XMr0_n n0 n4 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XMr0_p n0 n4 VR VR sg13_lv_pmos w=0.6u l=0.5u
 XMr1_n n1 n0 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
