@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import tomllib
@@ -10,11 +11,16 @@ import pytest
 from ring_monitor import primitives, sizing
 
 TESTS = Path(__file__).resolve().parent
+ROOT = TESTS.parent
 SCRIPT = TESTS / "xor_pcell.py"
 CASES = TESTS / "cases" / "primitives.toml"
+PLANTED_CASES = TESTS / "cases" / "xor_planted.toml"
+FAULTS = TESTS / "faults"
+ORIENTATIONS = {"r0", "r90", "r180", "r270", "m0", "m45", "m90", "m135"}
+VERDICT = re.compile(r"(PASS|FAIL) (\S+ w=\S+ l=\S+(?: ng=\d+)?) at (\S+?)(?:: (.*))?")
 
 
-def run_xor(tmp_path, klayout_path=None, **options):
+def run_xor(tmp_path, klayout_path=None, script=SCRIPT, **options):
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not installed"
     if klayout_path is None:
@@ -23,12 +29,41 @@ def run_xor(tmp_path, klayout_path=None, **options):
     home = tmp_path / "klayout_home"
     home.mkdir(exist_ok=True)
     env = dict(os.environ, KLAYOUT_PATH=str(klayout_path), KLAYOUT_HOME=str(home))
-    command = [klayout, "-zz", "-r", str(SCRIPT)]
+    command = [klayout, "-zz", "-r", str(script)]
     for name, value in options.items():
         command += ["-rd", f"{name}={value}"]
     # a hung KLayout fails the test instead of blocking CI
     result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=600)
     return result.returncode, result.stdout + result.stderr
+
+
+def verdicts(output):
+    """Per parameter set: orientation and the list of FAIL texts, empty for a PASS."""
+    found = {}
+    for line in output.splitlines():
+        match = VERDICT.fullmatch(line)
+        if not match:
+            continue
+        result, name, orientation, text = match.groups()
+        entry = found.setdefault(name, (orientation, []))
+        assert entry[0] == orientation, line
+        if result == "FAIL":
+            entry[1].append(text)
+    return found
+
+
+def planted_copy(tmp_path, fault):
+    """Script and generator copied to a temporary tree, with one fault patch applied there."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "ring_monitor", copy / "ring_monitor", ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "tests").mkdir()
+    shutil.copy(SCRIPT, copy / "tests" / SCRIPT.name)
+    tool = shutil.which("patch")
+    assert tool, "patch is not installed"
+    result = subprocess.run([tool, "-p1", "--batch", "--forward", "-i", str(FAULTS / fault)],
+                            cwd=copy, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return copy / "tests" / SCRIPT.name
 
 
 def case_count():
@@ -46,13 +81,25 @@ def case_keys():
 
 
 # XOR AGAINST THE KIT
-def test_every_set_matches_the_pcell(tmp_path):
-    status, output = run_xor(tmp_path)
+@pytest.fixture(scope="module")
+def full_run(tmp_path_factory):
+    return run_xor(tmp_path_factory.mktemp("xor"))
+
+
+def test_every_set_matches_the_pcell(full_run):
+    status, output = full_run
     count = case_count()
     assert status == 0, output
     assert output.count("PASS ") == count, output
     assert "FAIL" not in output
     assert f"{count} of {count} parameter sets match SG13_dev" in output
+
+
+def test_every_orientation_is_used(full_run):
+    status, output = full_run
+    found = verdicts(output)
+    assert len(found) == case_count(), output
+    assert {orientation for orientation, _ in found.values()} == ORIENTATIONS, output
 
 
 def test_one_dbu_shift_fails_every_set(tmp_path):
@@ -97,6 +144,56 @@ def test_missing_parameter_file_fails(tmp_path):
     status, output = run_xor(tmp_path, cases=tmp_path / "absent.toml")
     assert status == 2, output
     assert "cannot read" in output
+
+
+# PLANTED FAULTS
+def test_planted_cases_match_without_a_fault(tmp_path):
+    status, output = run_xor(tmp_path, cases=PLANTED_CASES)
+    found = verdicts(output)
+    assert status == 0, output
+    assert len(found) == 8 and all(not failures for _, failures in found.values()), output
+    assert {orientation for orientation, _ in found.values()} == ORIENTATIONS, output
+
+
+def test_extra_layer_fails(tmp_path):
+    script = planted_copy(tmp_path, "xor_extra_layer.patch")
+    status, output = run_xor(tmp_path, script=script, cases=PLANTED_CASES)
+    found = verdicts(output)
+    assert status == 1 and len(found) == 8, output
+    for name, (_, failures) in found.items():
+        if name.startswith("sg13_lv_nmos"):
+            assert failures and all(text.startswith("Metal2 10/0: xor area") for text in failures), output
+        else:
+            assert not failures, output
+
+
+def test_label_difference_fails(tmp_path):
+    script = planted_copy(tmp_path, "xor_label.patch")
+    status, output = run_xor(tmp_path, script=script, cases=PLANTED_CASES)
+    found = verdicts(output)
+    assert status == 1 and len(found) == 8, output
+    for name, (_, failures) in found.items():
+        if name.startswith("sg13_lv_"):
+            assert failures and all(text.startswith("TEXT 63/0: labels differ") for text in failures), output
+        else:
+            assert not failures, output
+
+
+def test_turned_placement_fails(tmp_path):
+    script = planted_copy(tmp_path, "xor_orientation.patch")
+    status, output = run_xor(tmp_path, script=script, cases=PLANTED_CASES)
+    found = verdicts(output)
+    assert status == 1 and len(found) == 8, output
+    assert "0 of 8 parameter sets match SG13_dev" in output
+
+    # The taps and the single-finger nmos of this file look the same after a half turn,
+    # so only their labels differ. The other sets must also show the moved pin or tie.
+    for name, (_, failures) in found.items():
+        assert any(text.startswith("TEXT 63/0: labels differ") for text in failures), output
+        if name.startswith("sg13_lv_pmos"):
+            assert any(text.startswith("Substrate 40/0: xor area") for text in failures), output
+        elif name.startswith("sg13_lv_nmos") and not name.endswith("ng=1"):
+            assert any(text.startswith("Metal1.pin 8/2: xor area") for text in failures), output
 
 
 # PARAMETER COVERAGE

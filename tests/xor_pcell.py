@@ -119,6 +119,16 @@ def layer_name(key):
     return f"{key[0]}/{key[1]}"
 
 
+def label(text):
+    string, trans, size = text[:3]
+    return f"{string} {trans} size {size:g}"
+
+
+def orientation(view):
+    """Rotation and mirror code (r90, m45) of the instance in a view cell, read back from the layout."""
+    return next(view.each_inst()).dtrans.to_s().split()[0]
+
+
 def compare(layout, kit, own):
     kit_layers, own_layers = contents(layout, kit), contents(layout, own)
     if not kit_layers:
@@ -133,8 +143,8 @@ def compare(layout, kit, own):
             area = xor.area() * layout.dbu ** 2
             differences.append((layer_name(key), f"xor area {area:.6f} um2 in {xor.count()} polygons"))
         if kit_texts != own_texts:
-            missing = [t[0] for t in kit_texts if t not in own_texts]
-            extra = [t[0] for t in own_texts if t not in kit_texts]
+            missing = [label(t) for t in kit_texts if t not in own_texts]
+            extra = [label(t) for t in own_texts if t not in kit_texts]
             differences.append((layer_name(key), f"labels differ, kit only {missing}, own only {extra}"))
     return differences
 
@@ -165,24 +175,25 @@ def main():
         place = pya.DTrans(rotation, mirror, index * PITCH, 0.0)
         nudge = pya.DTrans(shift * layout.dbu, 0.0)
         kit = kit_cell(layout, item)
+        kit_view = layout.create_cell(f"kit_{index}")
+        kit_view.insert(pya.DCellInstArray(kit.cell_index(), place))
+        name = f"{describe(item)} at {orientation(kit_view)}"
         try:
             own = own_cell(layout, item)
         except ValueError as error:
             failed += 1
-            print(f"FAIL {describe(item)}: own primitive refused: {error}")
+            print(f"FAIL {name}: own primitive refused: {error}")
             continue
 
-        kit_view = layout.create_cell(f"kit_{index}")
         own_view = layout.create_cell(f"own_{index}")
-        kit_view.insert(pya.DCellInstArray(kit.cell_index(), place))
         own_view.insert(pya.DCellInstArray(own.cell_index(), nudge * place))
         differences = compare(layout, kit_view, own_view)
         if differences:
             failed += 1
             for layer, text in differences:
-                print(f"FAIL {describe(item)}: {layer}: {text}")
+                print(f"FAIL {name}: {layer}: {text}")
         else:
-            print(f"PASS {describe(item)}")
+            print(f"PASS {name}")
 
     print(f"{len(sets) - failed} of {len(sets)} parameter sets match {LIBRARY}")
     return 1 if failed else 0
