@@ -6,26 +6,58 @@ Cload out 0 10f
 
 .control
 save v(out) v(en) v(vdd)
-let level = 0
-let probe = -1
+let pause = 250n
+let index = 1
+let armed = 0
+let edges = 0
 
 * SHORT WINDOW
-* The run pauses at 250 ns and 500 ns, and goes on only while fewer than seven full-swing edges are seen,
-* so that a missing start runs past the 1000 ns limit and reads as a late one.
+* The run pauses every 50 ns from 250 ns and stops once nine full-swing OUT edges follow EN, counted as the post
+* script counts them: a rise through 90 % of VDD after a sample below 10 %. Seven edges hold the three judged and
+* the three reference periods, and two more allow for early periods that are not settled yet.
+* A ring that never gets there runs past the 1000 ns limit and reads as a late one.
 * A time step cap of 100 ps is under 1 % of the fastest period, which a 20 % tolerance does not notice.
 stop when time > 250n
 tran 20p 1105n 0 100p
-let level = v(vdd)[0] * 0.9
-meas tran probe when v(out)=$&level rise=7
-if probe < 0
-  delete all
-  stop when time > 500n
-  resume
-  meas tran probe when v(out)=$&level rise=7
+let high = v(vdd)[0] * 0.9
+let low = v(vdd)[0] * 0.1
+let half = v(vdd)[0] * 0.5
+meas tran enabled when v(en)=$&half rise=1
+if v(out)[0] < low
+  let armed = 1
 end
-if probe < 0
-  delete all
-  resume
+
+* FULL-SWING EDGES SINCE THE LAST PAUSE
+while pause < 1100n
+  let wave = v(out)
+  let count = length(wave)
+  while index < count
+    if wave[index] < low
+      let armed = 1
+    end
+    if armed > 0
+      if wave[index - 1] < high
+        if wave[index] >= high
+          let armed = 0
+          let crossing = time[index - 1] + (high - wave[index - 1]) / (wave[index] - wave[index - 1]) * (time[index] - time[index - 1])
+          if crossing > enabled
+            let edges = edges + 1
+          end
+        end
+      end
+    end
+    let index = index + 1
+  end
+  if edges >= 9
+    let pause = 1100n
+  else
+    delete all
+    let pause = pause + 50n
+    if pause < 1100n
+      stop when time > $&pause
+    end
+    resume
+  end
 end
 set wr_singlescale
 set wr_vecnames

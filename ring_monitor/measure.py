@@ -7,12 +7,17 @@ from pathlib import Path
 EDGE_LEVEL = 0.9  # of the supply, rising
 LOW_LEVEL = 0.1  # the output must fall below this between counted edges
 PERIOD_TOLERANCE = 0.2
-PERIODS_AFTER_EDGE = 3
-SETTLED_PERIODS = 3
+JUDGED_PERIODS = 3  # after the start-up edge, and the early periods after EN
+REFERENCE_PERIODS = 3  # the last periods of the record, after the judged ones
+REFERENCE_DRIFT = 0.02  # spread of the reference periods over their mean
 LIMIT_NS = 1000.0
 
 
 class MeasureError(Exception):
+    pass
+
+
+class NotSettled(MeasureError):
     pass
 
 
@@ -75,21 +80,27 @@ def periods_of(edges):
     return [later - earlier for earlier, later in zip(edges, edges[1:])]
 
 
-def settled_period(periods):
-    return sum(periods[-SETTLED_PERIODS:]) / SETTLED_PERIODS
+def reference_period(periods, judged):
+    """Mean of the last periods of the record, which must follow the judged ones and agree among themselves."""
+    if len(periods) < judged + REFERENCE_PERIODS:
+        raise NotSettled(f"{len(periods)} periods, fewer than {judged} judged and {REFERENCE_PERIODS} reference periods after them")
+    reference = periods[-REFERENCE_PERIODS:]
+    mean = sum(reference) / REFERENCE_PERIODS
+    drift = (max(reference) - min(reference)) / mean
+    if drift > REFERENCE_DRIFT:
+        raise NotSettled(f"the last {REFERENCE_PERIODS} periods drift by {100 * drift:.2f} %, more than {100 * REFERENCE_DRIFT:g} %")
+    return mean
 
 
 def first_settled_edge(edges):
-    """The first edge followed by three periods each within 20 % of the settled period, or None."""
+    """The first edge whose next three periods each lie within 20 % of the reference period after them."""
     periods = periods_of(edges)
-    if len(periods) < max(PERIODS_AFTER_EDGE, SETTLED_PERIODS):
-        return None
-    settled = settled_period(periods)
-    for index in range(len(periods) - PERIODS_AFTER_EDGE + 1):
-        following = periods[index:index + PERIODS_AFTER_EDGE]
+    settled = reference_period(periods, JUDGED_PERIODS)
+    for index in range(len(periods) - REFERENCE_PERIODS - JUDGED_PERIODS + 1):
+        following = periods[index:index + JUDGED_PERIODS]
         if all(abs(period - settled) <= PERIOD_TOLERANCE * settled for period in following):
             return edges[index]
-    return None
+    raise NotSettled(f"no edge is followed by {JUDGED_PERIODS} periods within {100 * PERIOD_TOLERANCE:g} % of the reference")
 
 
 def edges_after_enable(time, out, enable, supply):
@@ -106,36 +117,34 @@ def edges_after_enable(time, out, enable, supply):
 def startup_delay_ns(time, out, enable, supply):
     """Enable to the first settled full-swing edge, or the window's end where there is none."""
     start, edges = edges_after_enable(time, out, enable, supply)
-    edge = first_settled_edge(edges)
-    if edge is not None:
-        return (edge - start) * 1e9
-    window = (time[-1] - start) * 1e9
-    if window <= LIMIT_NS:
-        raise MeasureError(f"no settled edge in a window of {window:.1f} ns, which ends before the {LIMIT_NS:.0f} ns limit")
-    return window
+    try:
+        return (first_settled_edge(edges) - start) * 1e9
+    except NotSettled as reason:
+        window = (time[-1] - start) * 1e9
+        if window <= LIMIT_NS:
+            raise MeasureError(f"{reason}, in a window of {window:.1f} ns that ends before the {LIMIT_NS:.0f} ns limit") from None
+        return window
 
 
 def early_period_error(time, out, enable, supply):
-    """Largest deviation of the first three periods after the enable from the settled period, or None."""
+    """Largest deviation of the first three periods after the enable from the reference period."""
     periods = periods_of(edges_after_enable(time, out, enable, supply)[1])
-    if len(periods) <= PERIODS_AFTER_EDGE:
-        return None
-    settled = settled_period(periods)
-    return max(abs(period / settled - 1) for period in periods[:PERIODS_AFTER_EDGE])
+    settled = reference_period(periods, JUDGED_PERIODS)
+    return max(abs(period / settled - 1) for period in periods[:JUDGED_PERIODS])
+
+
+def startup_columns(folder):
+    return read_wrdata(Path(folder) / "startup.txt", ["v(out)", "v(en)", "v(vdd)"])
+
+
+FIGURES = {"t_edge_ns": startup_delay_ns, "early_period_error": early_period_error}
+POSTS = {"startup": "t_edge_ns", "early": "early_period_error"}
 
 
 def startup(folder):
-    time, out, enable, supply = read_wrdata(Path(folder) / "startup.txt", ["v(out)", "v(en)", "v(vdd)"])
-    figures = {"t_edge_ns": startup_delay_ns(time, out, enable, supply)}
-
-    # A ring that never settles has no early periods to judge, so the figure is left out and its row fails.
-    error = early_period_error(time, out, enable, supply)
-    if error is not None:
-        figures["early_period_error"] = error
-    return figures
-
-
-POSTS = {"startup": startup}
+    """Both start-up figures of one record."""
+    columns = startup_columns(folder)
+    return {name: figure(*columns) for name, figure in FIGURES.items()}
 
 
 def main(argv=None):
@@ -143,14 +152,13 @@ def main(argv=None):
     if len(argv) != 1 or argv[0] not in POSTS:
         print(f"usage: python3 -m ring_monitor.measure {{{','.join(POSTS)}}}", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    name = POSTS[argv[0]]
     try:
-        figures = POSTS[argv[0]](folder)
+        value = FIGURES[name](*startup_columns(os.environ.get("SIGNOFF_DIR", ".")))
     except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
+        print(f"error: {name}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -8,21 +8,28 @@ from ring_monitor import measure
 VDD = 1.2
 
 
-def square_wave(edges, end, rise=0.2e-9, step=0.05e-9, high_time=None):
-    """Samples of a 0 to VDD wave that rises at each given time and falls half a period later."""
+def square_wave(edges, end, rise=0.2e-9, step=0.05e-9, high_time=None, low=0.0, high=VDD, dip=None):
+    """Samples of a wave between two levels that rises at each given time and falls half a period later.
+
+    dip, a level, pulls the middle of every high phase down to it for one rise time.
+    """
     times, values = [], []
     periods = [later - earlier for earlier, later in zip(edges, edges[1:])] or [10e-9]
+    swing = high - low
     t = 0.0
     while t <= end:
-        level = 0.0
+        level = low
         for index, edge in enumerate(edges):
             width = high_time or periods[min(index, len(periods) - 1)] / 2
             if edge <= t < edge + rise:
-                level = VDD * (t - edge) / rise
+                level = low + swing * (t - edge) / rise
             elif edge + rise <= t < edge + width:
-                level = VDD
+                level = high
+                middle = edge + width / 2
+                if dip is not None and middle - rise <= t < middle + rise:
+                    level = dip + (high - dip) * abs(t - middle) / rise
             elif edge + width <= t < edge + width + rise:
-                level = VDD * (1 - (t - edge - width) / rise)
+                level = high - swing * (t - edge - width) / rise
         times.append(t)
         values.append(level)
         t += step
@@ -137,8 +144,14 @@ def test_runt_pulse_after_release_reads_short_period():
     assert early(edges, 220e-9) == pytest.approx(0.37, abs=0.005)
 
 
-def test_too_few_edges_give_no_early_figure():
-    assert early(edges_from(20e-9, [15e-9] * 3), 220e-9) is None
+@pytest.mark.parametrize("count", [3, 4, 5])
+def test_fewer_than_six_periods_give_no_early_figure(count):
+    with pytest.raises(measure.MeasureError, match="fewer than 3 judged and 3 reference"):
+        early(edges_from(20e-9, [15e-9] * count), 220e-9)
+
+
+def test_exactly_six_periods_give_an_early_figure():
+    assert early(edges_from(20e-9, [15e-9 * 1.1] + [15e-9] * 5), 220e-9) == pytest.approx(0.1, abs=0.005)
 
 
 def test_early_figure_with_enable_that_never_rises_fails():
@@ -147,11 +160,163 @@ def test_early_figure_with_enable_that_never_rises_fails():
         measure.early_period_error(time, out, [0.0] * len(time), [VDD] * len(time))
 
 
-def test_stopped_ring_leaves_early_figure_out(tmp_path):
+def write_columns(folder, time, out, enable, supply):
+    rows = ["time v(out) v(en) v(vdd)"] + [f"{t:.9e} {o:.6e} {e:.6e} {s:.6e}" for t, o, e, s in zip(time, out, enable, supply)]
+    (folder / "startup.txt").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+def test_stopped_ring_reads_window_end_and_fails_early_figure(tmp_path, monkeypatch, capsys):
     time, out = square_wave([20e-9], 1105e-9, step=0.5e-9)
-    rows = ["time v(out) v(en) v(vdd)"] + [f"{t:.6e} {o:.6e} {e:.6e} {VDD}" for t, o, e in zip(time, out, enable_wave(time))]
-    (tmp_path / "startup.txt").write_text("\n".join(rows) + "\n")
-    assert measure.startup(tmp_path) == {"t_edge_ns": pytest.approx(1100.0, abs=0.6)}
+    write_columns(tmp_path, time, out, enable_wave(time), [VDD] * len(time))
+    with pytest.raises(measure.MeasureError, match="0 periods"):
+        measure.startup(tmp_path)
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["startup"]) == 0
+    printed = capsys.readouterr()
+    assert printed.out.startswith("t_edge_ns = 1099.") and printed.err == ""
+    assert measure.main(["early"]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err.startswith("error: early_period_error: 0 periods, fewer than 3 judged")
+
+
+def test_both_posts_print_their_figure(tmp_path, monkeypatch, capsys):
+    time, out = square_wave(edges_from(20e-9, [15e-9 * 1.1] + [15e-9] * 8), 220e-9)
+    write_columns(tmp_path, time, out, enable_wave(time), [VDD] * len(time))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["early"]) == 0
+    assert measure.main(["startup"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == ["early_period_error", "t_edge_ns"]
+    assert float(printed["early_period_error"]) == pytest.approx(0.1, abs=0.001)
+    assert float(printed["t_edge_ns"]) == pytest.approx(15.18, abs=0.05)
+
+
+# REFERENCE PERIOD
+def test_short_early_periods_against_a_later_reference():
+    edges = edges_from(20e-9, [10.5e-9] * 3 + [15e-9] * 3)
+    assert early(edges, 220e-9) == pytest.approx(0.3, abs=0.005)
+    with pytest.raises(measure.MeasureError, match="no edge is followed"):
+        delay(edges, 220e-9)
+
+
+def test_four_periods_are_no_reference_for_three():
+    edges = edges_from(20e-9, [10.5e-9] * 3 + [15e-9])
+    with pytest.raises(measure.MeasureError, match="fewer than"):
+        early(edges, 220e-9)
+    with pytest.raises(measure.MeasureError, match="ends before"):
+        delay(edges, 220e-9)
+
+
+def test_drifting_ring_fails():
+    edges = edges_from(20e-9, [24e-9, 23e-9, 22e-9, 21e-9, 20e-9, 19.5e-9])
+    with pytest.raises(measure.MeasureError, match="drift by 7.4"):
+        early(edges, 220e-9)
+    with pytest.raises(measure.MeasureError, match="drift"):
+        delay(edges, 220e-9)
+
+
+def test_drifting_ring_in_a_long_window_reads_window_end():
+    edges = edges_from(20e-9, [60e-9, 55e-9, 50e-9, 45e-9, 40e-9, 35e-9])
+    assert delay(edges, 1105e-9) == pytest.approx(1100.0, abs=0.1)
+
+
+@pytest.mark.parametrize("growth, settles", [(0.0201, True), (0.0205, False)])
+def test_reference_drift_limit(growth, settles):
+    edges = edges_from(20e-9, [15e-9] * 3 + [15e-9, 15e-9, 15e-9 * (1 + growth)])
+    if settles:
+        assert early(edges, 220e-9) == pytest.approx(growth / 3, abs=0.001)
+    else:
+        with pytest.raises(measure.MeasureError, match="more than 2 %"):
+            early(edges, 220e-9)
+
+
+@pytest.mark.parametrize("count, found", [(5, False), (6, True)])
+def test_settled_edge_needs_three_judged_and_three_reference_periods(count, found):
+    edges = edges_from(20e-9, [15e-9] * count)
+    if found:
+        assert delay(edges, 220e-9) == pytest.approx(15.18, abs=0.05)
+    else:
+        with pytest.raises(measure.MeasureError, match="fewer than 3 judged and 3 reference"):
+            delay(edges, 220e-9)
+
+
+def test_judged_periods_never_overlap_the_reference():
+    """The two short periods at the end can only be judged against a reference that includes them."""
+    edges = edges_from(20e-9, [15e-9] * 4 + [11e-9] * 3)
+    with pytest.raises(measure.MeasureError, match="no edge is followed"):
+        delay(edges, 220e-9)
+
+
+# LEVELS
+def levels(low, high, dip=None, end=220e-9):
+    time, out = square_wave(edges_from(20e-9, [15e-9] * 12), end, low=low, high=high, dip=dip)
+    return time, out
+
+
+@pytest.mark.parametrize("low, armed", [(0.099 * VDD, True), (0.101 * VDD, False)])
+def test_low_level_limit(low, armed):
+    time, out = levels(low, VDD, end=1105e-9)
+    result = measure.startup_delay_ns(time, out, enable_wave(time), [VDD] * len(time))
+    assert result == pytest.approx(15.18 if armed else 1100.0, abs=0.05)
+
+
+@pytest.mark.parametrize("high, counted", [(0.901 * VDD, True), (0.899 * VDD, False)])
+def test_high_level_limit(high, counted):
+    time, out = levels(0.0, high, end=1105e-9)
+    result = measure.startup_delay_ns(time, out, enable_wave(time), [VDD] * len(time))
+    crossing = 20e-9 + 0.2e-9 * 0.9 / 0.901 - 4.975e-9
+    assert result == pytest.approx(crossing * 1e9 if counted else 1100.0, abs=0.05)
+
+
+def test_dip_through_the_high_level_is_no_new_edge():
+    time, out = levels(0.0, VDD, dip=0.5 * VDD)
+    assert len(measure.full_swing_edges(time, out, VDD)) == 13
+    assert len(measure.crossings(time, out, 0.9 * VDD)) == 26
+    assert measure.early_period_error(time, out, enable_wave(time), [VDD] * len(time)) == pytest.approx(0.0, abs=0.005)
+    assert measure.startup_delay_ns(time, out, enable_wave(time), [VDD] * len(time)) == pytest.approx(15.18, abs=0.05)
+
+
+# WINDOW
+def window_case(window_ns):
+    """A silent output and an enable that crosses half the supply at exactly 5 ns."""
+    start = 5e-9
+    time = [0.0, 4.9e-9, 5.1e-9, 100e-9, start + window_ns * 1e-9]
+    enable = [0.0, 0.0, VDD, VDD, VDD]
+    return time, [0.0] * len(time), enable, [VDD] * len(time)
+
+
+def test_window_just_past_the_limit_reads_its_end():
+    assert measure.startup_delay_ns(*window_case(1000.1)) == pytest.approx(1000.1, abs=1e-6)
+
+
+def test_window_just_short_of_the_limit_fails():
+    with pytest.raises(measure.MeasureError, match="999.9 ns that ends before the 1000 ns limit"):
+        measure.startup_delay_ns(*window_case(999.9))
+
+
+# PICKS
+@pytest.mark.parametrize("first, second", [(0.8, VDD), (VDD, 0.8)])
+def test_highest_supply_sets_the_levels(first, second):
+    """The wave reaches 1.0 V, above 90 % of 0.8 V but below 90 % of 1.2 V, so no edge counts."""
+    time, out = levels(0.0, 1.0, end=1105e-9)
+    supply = [first if t < 500e-9 else second for t in time]
+    assert measure.startup_delay_ns(time, out, enable_wave(time), supply) == pytest.approx(1100.0, abs=0.1)
+
+
+def test_supply_that_never_rises_fails():
+    time, out = levels(0.0, VDD)
+    with pytest.raises(measure.MeasureError, match="supply"):
+        measure.startup_delay_ns(time, out, enable_wave(time), [0.0] * len(time))
+
+
+@pytest.mark.parametrize("pulses", [[(5e-9, 8e-9), (60e-9, None)], [(5e-9, 50e-9), (60e-9, None)]])
+def test_enable_that_rises_twice_counts_from_the_first_rise(pulses):
+    time, out = levels(0.0, VDD)
+    enable = [VDD if any(on <= t and (off is None or t < off) for on, off in pulses) else 0.0 for t in time]
+    assert measure.startup_delay_ns(time, out, enable, [VDD] * len(time)) == pytest.approx(15.18 + 0.025, abs=0.05)
 
 
 # FILES
