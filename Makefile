@@ -1,12 +1,28 @@
 PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CHANNELS := ring_nmos
+TEST_TOOLS := ngspice xschem klayout
+SIGNOFF_TOOLS := $(TEST_TOOLS) magic netgen signoff patch
 
-export PDK := ihp-sg13g2
-
-.PHONY: all netlist layout schematics signoff test clean
+.PHONY: all netlist layout schematics signoff test clean setup-test setup-signoff
 
 all: netlist layout
+
+# SET-UP
+# Each step installs only what is missing, so a prepared machine installs nothing.
+# The tools and the PDK can't be installed here, so a missing one stops the run.
+setup-test:
+	@$(PYTHON) -c "import pytest, klayout.db" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest "klayout>=0.30"
+	@for tool in $(TEST_TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "missing PDK: $(PDK_ROOT)/ihp-sg13g2" >&2; exit 1; }
+	@mkdir -p "$(HOME)/.xschem"
+
+setup-signoff: setup-test
+	@command -v patch >/dev/null || { apt-get update -qq && apt-get install -y -qq patch; }
+	@for tool in $(SIGNOFF_TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 
 # SCHEMATICS
 schematics:
@@ -15,21 +31,21 @@ schematics:
 # NETLISTS
 netlist: $(CHANNELS:%=build/xschem/%.spice)
 
-build/xschem/%.spice: xschem/%.sch xschem/%.sym
-	mkdir -p build/xschem $(HOME)/.xschem
+build/xschem/%.spice: xschem/%.sch xschem/%.sym | setup-test
+	mkdir -p build/xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o ../build/xschem -N $*.spice $*.sch
 	grep -q '^\.subckt $* ' $@
 
 # LAYOUT
-layout:
+layout: setup-test
 	$(PYTHON) -m ring_monitor.layout build/gds
 
 # SIGN-OFF
-signoff: netlist layout
+signoff: setup-signoff netlist layout
 	signoff run signoff/ring_monitor.toml
 
-test:
+test: setup-test
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -15,7 +15,8 @@ The PMOS-weighted channel, the top cell, the views and the fit are still open an
 | `make test` | runs the project's own tests (pytest) |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`.
-`.ci/run` installs what it needs and runs both commands, in that order.
+Both commands install what they use where it is missing (pytest and the klayout module from PyPI, and patch from Debian's packages for `make signoff`), and stop with a message where a tool or the PDK is missing.
+`.ci/run` installs make where it is missing and runs both commands, in that order.
 
 ## Tools
 
