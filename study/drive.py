@@ -2,9 +2,9 @@
 import argparse
 import dataclasses
 import json
-import math
 import os
 import re
+import shlex
 import shutil
 import statistics
 import subprocess
@@ -14,16 +14,20 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parent))
-from ring_monitor import sizing  # noqa: E402
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT))
+from ring_monitor import measure, sizing  # noqa: E402
 from ring_monitor.sizing import Size  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
-RUNS = Path("/work/runs/study")
+RUNS = ROOT / "build" / "study"
+BENCHES = ["oscillation", "startup", "standby", "shifter", "stop"]
 CORNERS = [(process, temp, 1.2) for process in ("tt", "ss", "ff", "sf", "fs") for temp in (-40, 27, 125)]
 CROSSINGS = [("ss", -40, 1.08), ("sf", -40, 1.08), ("ff", 125, 1.08), ("ff", 125, 1.32)]
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+VALUE = re.compile(r"^([A-Za-z_]\w*) = ([-+0-9.eE]+)\s*$")  # print lines only, not meas lines
+MEASURED = ("t_edge_ns", "early_period_error", "t_release_ns", "vr_held_v", "vr_release_v", "t_rail_ns", "settled_period_ns")
+FAILURE = re.compile(r"(?im)^\s*error|timestep too small|simulation\(s\) aborted")
 
 
 # CHANNEL VARIANTS
@@ -50,89 +54,130 @@ def netlist(table, scope):
 
 
 # RUNS
-def environment():
-    folder = RUNS / "init"
-    folder.mkdir(parents=True, exist_ok=True)
-    text = (PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
-    (folder / ".spiceinit").write_text(text + "set num_threads=1\n")
+def header(process, temp, vdd, seed, solver):
+    section = f"mos_{process}" + ("_mismatch" if seed else "")
+    option = " klu" if solver == "klu" else ""
+    return (f".lib {MODELS}/cornerMOSlv.lib {section}\n"
+            f".option seed={seed or 1}{option}\n.temp {temp}\n.param vdd={vdd}\n.include ring_nmos.spi\n")
+
+
+def deck(bench, params):
+    title, rest = (HERE / f"{bench}.sp").read_text().split("\n", 1)
+    for name, value in params.items():
+        rest, count = re.subn(rf"(?m)(^\.param .*\b{name}=)\S+", rf"\g<1>{value}", rest)
+        if count != 1:
+            raise SystemExit(f"{bench}.sp has no parameter {name}")
+    return title, rest
+
+
+def simulator(folder):
+    """Environment for ngspice runs below the folder, with the kit's init file on one thread."""
+    init = (PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + "set num_threads=1\n")
     return dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
 
 
-def header(process, temp, vdd, seed):
-    section = f"mos_{process}" + ("_mismatch" if seed else "")
-    return (f".lib {MODELS}/cornerMOSlv.lib {section}\n"
-            f".option seed={seed or 1} klu\n.temp {temp}\n.param vdd={vdd}\n.include ring_nmos.spi\n")
-
-
 def run(job):
-    bench, (process, temp, vdd), seed, folder, table, scope, params = job
-    folder.mkdir(parents=True, exist_ok=True)
+    bench, (process, temp, vdd), seed, folder, table, scope, params, environment, solver = job
+    folder.mkdir(parents=True)
     (folder / "ring_nmos.spi").write_text(netlist(table, scope))
-    body = (HERE / f"{bench}.sp").read_text()
-    title, rest = body.split("\n", 1)
-    for name, value in params.items():
-        rest, count = re.subn(rf"(?m)(^\.param .*\b{name}=)\S+", rf"\g<1>{value}", rest)
-        assert count == 1, f"{bench} has no parameter {name}"
-    (folder / "deck.sp").write_text(f"{title}\n{header(process, temp, vdd, seed)}{rest}")
+    title, rest = deck(bench, params)
+    (folder / "deck.sp").write_text(f"{title}\n{header(process, temp, vdd, seed, solver)}{rest}")
     start = time.time()
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment(), capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     seconds = time.time() - start
     (folder / "run.log").write_text(done.stdout + done.stderr)
-    result = {"bench": bench, "process": process, "temp": temp, "vdd": vdd, "seed": seed, "scope": scope,
+    result = {"bench": bench, "process": process, "temp": temp, "vdd": vdd, "seed": seed, **params,
               "seconds": round(seconds, 1), "folder": str(folder)}
     for line in done.stdout.splitlines():
         match = VALUE.match(line)
         if match and match[1] not in result:
             result[match[1]] = float(match[2])
-    if bench == "startup" and (folder / "startup.dat").exists():
-        result.update(startup(folder / "startup.dat", vdd, float(params.get("tenable", "10n").rstrip("n")) * 1e-9))
-    if done.returncode or re.search(r"(?im)^\s*error|timestep too small|simulation\(s\) aborted", done.stdout + done.stderr):
-        result["error"] = True
+    if done.returncode or FAILURE.search(done.stdout + done.stderr):
+        result["ngspice"] = f"failed, see {folder / 'run.log'}"
+    return measured(result)
+
+
+def measured(result):
+    """The run with its waveform figures measured afresh, and its error line if any."""
+    result = {key: value for key, value in result.items() if key != "error"}
+    errors = [f"ngspice {result['ngspice']}"] if "ngspice" in result else []
+    if result["bench"] == "startup":
+        for key in MEASURED:
+            result.pop(key, None)
+        for figures in (measure.startup, study_figures):
+            try:
+                result.update(figures(Path(result["folder"])))
+            except measure.MeasureError as error:
+                errors.append(str(error))
+    if errors:
+        result["error"] = "; ".join(errors)
     return result
 
 
+def measure_version():
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
+    version = git("log", "-1", "--format=%h", "--", "ring_monitor/measure.py").stdout.strip()
+    changed = git("diff", "--quiet", "HEAD", "--", "ring_monitor/measure.py").returncode
+    return version + (" with uncommitted changes" if changed else "")
+
+
 # START-UP FIGURES
-def crossings(times, values, level, rising=True):
+def crossings(times, values, level, after, rising=True):
     found = []
     for index in range(1, len(times)):
-        before, after = values[index - 1] - level, values[index] - level
-        if (before < 0 <= after) if rising else (before > 0 >= after):
-            found.append(times[index - 1] + (times[index] - times[index - 1]) * before / (before - after))
+        before, now = values[index - 1] - level, values[index] - level
+        if times[index] > after and ((before < 0 <= now) if rising else (before > 0 >= now)):
+            found.append(times[index - 1] + (times[index] - times[index - 1]) * before / (before - now))
     return found
 
 
-def startup(path, vdd, enable):
-    rows = [list(map(float, line.split())) for line in path.read_text().splitlines() if line.strip()]
-    times = [row[0] for row in rows]
-    out, rail, release, tap, gate = ([row[column] for row in rows] for column in (1, 3, 5, 7, 9))
-    edges = crossings(times, out, 0.9 * vdd)
-    middles = crossings(times, out, 0.5 * vdd)
-    periods = [b - a for a, b in zip(middles, middles[1:])]
-    figures = {"edges": len(edges)}
-    released = crossings(times, release, 0.5 * vdd)
-    if released:
-        figures["t_release_ns"] = (released[0] - enable) * 1e9
-        at = next(i for i, t in enumerate(times) if t >= released[0])
-        figures["vr_release_v"] = rail[at]
-        figures["vr_min_v"] = min(rail[at:])
-    figures["vr_end_v"] = rail[-1]
-    held = crossings(times, tap, 0.5 * max(rail))
-    if held:
-        figures["t_hold_ns"] = (held[0] - enable) * 1e9
-    raised = crossings(times, gate, 0.9 * vdd)
-    if raised:
-        figures["t_gate_ns"] = (raised[0] - enable) * 1e9
-    if len(periods) >= 6:
-        settled = statistics.mean(periods[-3:])
-        figures["period_end_ns"] = settled * 1e9
-        figures["first_periods"] = [round(p / settled, 4) for p in periods[:4]]
-        for index, edge in enumerate(edges):
-            following = [b - a for a, b in zip(edges[index:index + 4], edges[index + 1:index + 4])]
-            if len(following) == 3 and all(abs(p / settled - 1) <= 0.2 for p in following):
-                figures["t_edge_ns"] = (edge - enable) * 1e9
-                break
-    figures.setdefault("t_edge_ns", math.nan)
+def first(found, what):
+    if not found:
+        raise measure.MeasureError(f"{what} never crosses its level")
+    return found[0]
+
+
+def study_figures(folder):
+    """Release, rail and settled period, which the sign-off does not measure."""
+    times, out, enable, supply = measure.read_wrdata(folder / "startup.txt", ["v(out)", "v(en)", "v(vdd)"])
+    _, rail, release, _, _ = measure.read_wrdata(folder / "nodes.txt", ["v(xdut.vr)", "v(xdut.d)", "v(xdut.tapb)", "v(xdut.hg)"])
+    vdd = max(supply)
+    enabled = first(crossings(times, enable, vdd / 2, 0), "EN")
+    released = first(crossings(times, release, vdd / 2, enabled), "d")
+    held = rail[next(index for index, t in enumerate(times) if t >= (enabled + released) / 2)]
+    figures = {"t_release_ns": (released - enabled) * 1e9, "vr_held_v": held,
+               "vr_release_v": rail[next(index for index, t in enumerate(times) if t >= released)],
+               "t_rail_ns": (first(crossings(times, rail, 0.9 * held, enabled), "VR") - enabled) * 1e9}
+    edges = crossings(times, out, vdd / 2, released)
+    if len(edges) < 4:
+        raise measure.MeasureError(f"{len(edges)} OUT edges after the release, too few for a period")
+    figures["settled_period_ns"] = (edges[-1] - edges[-4]) / 3 * 1e9
     return figures
+
+
+# SUMMARY
+def summary(results, swept=""):
+    """Least and greatest of every figure over the runs, with the run that gives each."""
+    lines = []
+    names = {key: None for result in results for key, value in result.items()
+             if isinstance(value, float) and key not in ("vdd", "seconds")}
+    for name in names:
+        found = [(result[name], label(result, swept)) for result in results if name in result]
+        if found:
+            least, greatest = min(found), max(found)
+            lines.append(f"{name}: {least[0]:.6g} ({least[1]}) to {greatest[0]:.6g} ({greatest[1]})")
+    return lines
+
+
+def label(result, swept=""):
+    text = f"{result['process']}_{result['temp']}_{result['vdd']}"
+    if result["seed"]:
+        text += f" seed {result['seed']}"
+    if swept:
+        text += f" {swept}={result[swept]}"
+    return text
 
 
 # COMMAND LINE
@@ -141,19 +186,25 @@ def corner(text):
     return process, float(temp) if "." in temp else int(temp), float(vdd)
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["oscillation", "startup", "standby", "shifter"])
+    parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("tag")
-    parser.add_argument("--corner", type=corner, action="append", default=[])
+    parser.add_argument("--corner", type=corner, action="append", default=[], help="PROCESS,TEMP,VDD, such as ss,-40,1.08")
     parser.add_argument("--corners", action="store_true", help="the 15 specification corners")
     parser.add_argument("--crossings", action="store_true", help="the four supply and temperature crossings")
-    parser.add_argument("--seeds", default="", help="first-last, mismatch samples at the first corner")
+    parser.add_argument("--seeds", default="", help="first-last, mismatch samples at every corner")
     parser.add_argument("--scope", choices=["all", "header", "ring"], default="all")
     parser.add_argument("--set", action="append", default=[], help="FIELD=EXPRESSION on the channel table")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE of a deck parameter")
+    parser.add_argument("--sweep", default="", help="NAME=V1,V2,... one run of the deck for each value")
+    parser.add_argument("--solver", choices=["klu", "sparse"], default="klu", help="sparse: ngspice's default solver")
+    parser.add_argument("--runs", type=Path, default=RUNS, help="folder that holds the run folder TAG")
+    parser.add_argument("--force", action="store_true", help="replace an existing run folder")
+    parser.add_argument("--remeasure", action="store_true", help="measure the stored waveforms of the run again")
     parser.add_argument("--jobs", type=int, default=3)
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
 
     table = channel(args.set)
     params = dict(item.split("=", 1) for item in args.param)
@@ -161,28 +212,76 @@ def main():
     points = points or [("tt", 27, 1.2)]
     seeds = [None]
     if args.seeds:
-        first, last = map(int, args.seeds.split("-"))
-        seeds = list(range(first, last + 1))
-    base = RUNS / args.tag
+        lowest, highest = map(int, args.seeds.split("-"))
+        seeds = list(range(lowest, highest + 1))
+    variants = [params]
+    if args.sweep:
+        name, values = args.sweep.split("=", 1)
+        variants = [dict(params, **{name: value}) for value in values.split(",")]
+    for variant in variants:
+        deck(args.bench, variant)
+
+    base = (args.runs / args.tag).resolve()
+    if args.remeasure:
+        try:
+            record = json.loads((base / "results.json").read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            print(f"can't read the record of {base}: {error}", file=sys.stderr)
+            return 1
+        record["results"] = [measured(result) for result in record["results"]]
+        record["remeasured"] = {"command": command(argv), "date": time.strftime("%Y-%m-%d %H:%M"), "measure": measure_version()}
+        (base / "results.json").write_text(json.dumps(record, indent=1))
+        return report(record)
     if base.exists():
+        if not args.force:
+            print(f"{base} exists, give --force to replace it", file=sys.stderr)
+            return 1
         shutil.rmtree(base)
-    jobs = [(args.bench, point, seed, base / f"{args.bench}_{point[0]}_{point[1]}_{point[2]}_{seed or 0}", table, args.scope, params)
-            for point in points for seed in seeds]
+    base.mkdir(parents=True)
+    environment = simulator(base)
+
+    jobs = []
+    for point in points:
+        for seed in seeds:
+            for variant in variants:
+                name = f"{args.bench}_{point[0]}_{point[1]}_{point[2]}_{seed or 0}"
+                if args.sweep:
+                    swept = args.sweep.split("=")[0]
+                    name += f"_{swept}_{variant[swept]}"
+                jobs.append((args.bench, point, seed, base / name, table, args.scope, variant, environment, args.solver))
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(run, jobs))
-    summary = {"table": repr(table), "settings": args.set, "params": params, "date": time.strftime("%Y-%m-%d %H:%M"), "results": results}
-    (base / "results.json").write_text(json.dumps(summary, indent=1))
+
+    commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    record = {"command": command(argv), "commit": commit, "measure": measure_version(), "table": repr(table),
+              "sweep": args.sweep.split("=")[0],
+              "date": time.strftime("%Y-%m-%d %H:%M"), "results": results}
+    (base / "results.json").write_text(json.dumps(record, indent=1))
+    return report(record)
+
+
+def command(argv):
+    return {"line": shlex.join(["python3", os.path.relpath(__file__), *argv]), "cwd": os.getcwd()}
+
+
+def report(record):
+    results = record["results"]
     for result in results:
-        shown = {key: (round(value, 4) if isinstance(value, float) else value) for key, value in result.items()
-                 if key not in ("bench", "folder", "scope")}
+        shown = {key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in result.items()
+                 if key not in ("bench", "folder")}
         print(" ".join(f"{key}={value}" for key, value in shown.items()))
-    if args.seeds:
-        name = "freq_n_mhz"
-        values = [result[name] for result in results if name in result]
-        mean = statistics.mean(values)
-        print(f"samples={len(values)} mean={mean:.4f} sigma={statistics.stdev(values):.4f} "
-              f"sigma/mean={100 * statistics.stdev(values) / mean:.3f} %")
+    swept = record.get("sweep", "")
+    for line in summary(results, swept):
+        print(line)
+    frequencies = [result["freq_n_mhz"] for result in results if result["seed"] and "freq_n_mhz" in result]
+    if len(frequencies) > 1:
+        mean, sigma = statistics.mean(frequencies), statistics.stdev(frequencies)
+        print(f"samples={len(frequencies)} mean={mean:.4f} sigma={sigma:.4f} sigma/mean={100 * sigma / mean:.3f} %")
+    failed = [result for result in results if "error" in result]
+    for result in failed:
+        print(f"error at {label(result, swept)}: {result['error']}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -8,8 +8,11 @@ XDUT vdd 0 en out ring_nmos
 CL out 0 10f
 
 .control
-save v(out) v(xdut.vr) v(xdut.d) v(xdut.tapb) v(xdut.hg)
+save v(out) v(en) v(vdd) v(xdut.vr) v(xdut.d) v(xdut.tapb) v(xdut.hg)
 tran 50p $&tstop
-wrdata startup.dat v(out) v(xdut.vr) v(xdut.d) v(xdut.tapb) v(xdut.hg)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(out) v(en) v(vdd)
+wrdata nodes.txt v(xdut.vr) v(xdut.d) v(xdut.tapb) v(xdut.hg)
 .endc
 .end
