@@ -32,7 +32,7 @@ Decisions taken before the review
      - While the ring is held the follower carries almost no current and VR sits high, so the first periods after the release are short and a reading that counts from the release reads fast.
      - medium
      - A bleeder on ``db`` holds VR near its running level while the ring is held, and the release ``d`` comes after a delay chain of long-gate inverters with NMOS loads, so the held chain has settled when the ring runs. See ``doc/ring_nmos_study.md``.
-     - The row ``channel_early_periods`` (at most 0.2) judges the first three OUT periods after EN against the settled period at every start-up corner, and ``t_edge_ns`` counts only an edge followed by three settled periods (``tests/test_measure.py``).
+     - The row ``channel_early_periods`` (at most 0.2) judges the first three OUT periods after EN against the settled period at every start-up corner, and ``t_edge_ns`` counts only an edge followed by three settled periods (``tests/test_measure.py``). The settled period is the mean of the last three periods of the run, which never overlap the judged ones and must agree within 2 %, so a ring that still drifts at the end of the run gives no figure.
 
 Findings
 --------
@@ -64,7 +64,7 @@ Findings
    * - R4
      - Oscillation and start-up at 15 corners plus 40 samples on an RC-extracted netlist would take about 40 minutes on two cores before DRC, LVS and the fault rebuilds.
      - high
-     - Short windows: frequency over four periods after 60 ns of settling, and start-up runs that pause at 250 ns and go on only where seven full-swing edges are not seen yet. Only outputs, the rail and supply currents are saved, and the KLU solver factors the extracted netlist.
+     - Short windows: frequency over four periods after 250 ns of settling, and start-up runs that pause every 50 ns from 250 ns and stop once nine full-swing OUT edges follow EN, counted as the post script counts them. Only outputs, the rail and supply currents are saved, and the KLU solver factors the extracted netlist.
      - The closing note of each sign-off change records the run time on two cores.
    * - R5
      - A fit that reads the rings at 1.2 V only gives a slow part read at 1.32 V a Vmin below the replica's, and one law across temperatures has a slope near zero.
@@ -91,3 +91,28 @@ Findings
      - low
      - Nominal frequencies at least 20 % apart through the stage counts, and a pulling bench with 2 ohm and 0.5 nH in each supply and a substrate resistor.
      - ``open:pulling``.
+
+Cases from a second review
+--------------------------
+
+A second review of the plan, by reading only, raised two more cases after ``ring_nmos`` was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R10
+     - OUT clocks an on-die counter, and EN falls at a time unrelated to the ring. If the output gate closes just after OUT rises, OUT gives a pulse of tens of picoseconds that some counter flip-flops take and others don't, so a carry can store a count wrong by a power of two. In ``ring_nmos`` EN low turns the header off at once and the output gate closes with the delayed release ``d`` 60 to 110 ns later, so the ring runs down on a collapsing rail with the gate open, and nothing closes the gate in step with OUT.
+     - high
+     - The output gate closes through a latch that changes only while the shifted tap is low, and only then are the ring held and the header turned off, so the last OUT pulse is whole or absent.
+     - The case holds for the built channel. A schematic stop study of ``ring_nmos`` (``doc/ring_nmos_study.md``, Stopping the ring) found the last pulse whole or stretched at 16 phases, but where EN falls 0.28 to 0.45 ns before OUT would fall, a window of 7 to 15 ps per period, OUT falls and rises again, with a second pulse as narrow as 0.068 of the settled high time at tt_27. A stop bench that lets EN fall at phases across one settled period, with rows on the narrowest last pulse (at least 0.8 of the settled high time) and on OUT edges after the gate has closed (none), comes with the fix (``open:stop_bench``).
+   * - R11
+     - The fit raises the law's offset by its largest residual, so the law just touches the replica's Vmin at the worst corner sample. A die at that corner whose ring is 3 sigma fast (3 % under the mismatch rows) is given a supply about b times 3 % of f below the replica's Vmin, and the replica's own mismatch and the counter's one-count error add to it. A check against the fitted samples alone passes.
+     - high
+     - Raise the offset further by the law's shift for a 3-sigma ring frequency error and one count of the reading, plus the replica's 3-sigma Vmin spread from its own mismatch runs.
+     - The law must lie above every ring and replica mismatch sample that was not used in the fit. The fit is not built yet (``open:fit`` and ``open:fit_margin``).
