@@ -124,13 +124,8 @@ def measure_version():
 
 
 # START-UP FIGURES
-def crossings(times, values, level, after, rising=True):
-    found = []
-    for index in range(1, len(times)):
-        before, now = values[index - 1] - level, values[index] - level
-        if times[index] > after and ((before < 0 <= now) if rising else (before > 0 >= now)):
-            found.append(times[index - 1] + (times[index] - times[index - 1]) * before / (before - now))
-    return found
+def crossings(times, values, level, after):
+    return [time for time in measure.crossings(times, values, level) if time > after]
 
 
 def first(found, what):

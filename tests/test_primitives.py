@@ -155,26 +155,18 @@ def test_planted_cases_match_without_a_fault(tmp_path):
     assert {orientation for orientation, _ in found.values()} == ORIENTATIONS, output
 
 
-def test_extra_layer_fails(tmp_path):
-    script = planted_copy(tmp_path, "xor_extra_layer.patch")
+@pytest.mark.parametrize("fault, hit, message", [
+    ("xor_extra_layer.patch", "sg13_lv_nmos", "Metal2 10/0: xor area"),
+    ("xor_label.patch", "sg13_lv_", "TEXT 63/0: labels differ"),
+], ids=["extra_layer", "label_difference"])
+def test_planted_difference_fails_only_where_planted(tmp_path, fault, hit, message):
+    script = planted_copy(tmp_path, fault)
     status, output = run_xor(tmp_path, script=script, cases=PLANTED_CASES)
     found = verdicts(output)
     assert status == 1 and len(found) == 8, output
     for name, (_, failures) in found.items():
-        if name.startswith("sg13_lv_nmos"):
-            assert failures and all(text.startswith("Metal2 10/0: xor area") for text in failures), output
-        else:
-            assert not failures, output
-
-
-def test_label_difference_fails(tmp_path):
-    script = planted_copy(tmp_path, "xor_label.patch")
-    status, output = run_xor(tmp_path, script=script, cases=PLANTED_CASES)
-    found = verdicts(output)
-    assert status == 1 and len(found) == 8, output
-    for name, (_, failures) in found.items():
-        if name.startswith("sg13_lv_"):
-            assert failures and all(text.startswith("TEXT 63/0: labels differ") for text in failures), output
+        if name.startswith(hit):
+            assert failures and all(text.startswith(message) for text in failures), output
         else:
             assert not failures, output
 
