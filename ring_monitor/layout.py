@@ -8,15 +8,16 @@ except ImportError:  # KLayout builds without the klayout module
     import pya as db
 
 from . import primitives, sizing
-from .wiring import (
+from .primitives import Canvas, centre, guard_ring, layer, pin, poly_contact, tie, to_box, via
+from .primitives.rules import (
     ACTIV_SPACE, CONT, GATE_EXTENSION, GATE_PAD_HEIGHT, METAL1_AREA, METAL1_SPACE, METAL_SPACE, METAL_WIDTH, NWELL_OVER_ACTIV,
     NWELL_OVER_TIE, NWELL_SPACE, NWELL_SPACE_OTHER, NWELL_TO_ACTIV, NWELL_TO_TIE, POLY_CONT_TO_ACTIV, POLY_PAD, POLY_SPACE,
     POLY_TO_ACTIV, PSD_OVER_ACTIV, PSD_OVER_GATE, PSD_OVER_TIE, PSD_SPACE, PSD_TO_GATE, PSD_TO_NACTIV, PSD_TO_NTIE, STRAP,
-    STUB_MIN, TIE_WIDTH, VIA, VIA_REACH, VIA_SPACE, Canvas, Channel, centre, guard_ring, layer, pin, poly_contact, tie, to_box, via,
+    STUB_MIN, STUB_PITCH, TIE_WIDTH, VIA, VIA_REACH, VIA_SPACE, snap, snap_down,
 )
+from .wiring import Channel
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
-STUB_PITCH = METAL_WIDTH + METAL_SPACE  # Metal2 stubs side by side
 BAND_PITCH = POLY_PAD + POLY_SPACE  # gate contact rows in a ring stage
 LANE_FIRST, LANE_SECOND, LANE_EXTRA = 0, 1, 2  # gate contact rows: the two lanes, then gates fed from outside
 COLUMN_GAP = ACTIV_SPACE
@@ -27,14 +28,6 @@ STRIP_GAP = 240  # Metal1 of the VDD rail to the substrate tie strip
 LOGIC_CLUSTERS = (("tap",), ("shifter", "output"), ("bleeder", "delay"), ("enable",))  # left to right
 HEADER_GAP = 1000  # guard ring or logic row to the header
 WELL_RUN = 12000  # PMOS slots per well tie, Activ and stubs, well inside the 20 um of rule LU.a
-
-
-def snap(value, grid=5):
-    return -(-value // grid) * grid
-
-
-def snap_down(value, grid=5):
-    return value // grid * grid
 
 
 def mos_cell(layout, model, size, count=1):

@@ -3,7 +3,7 @@ import dataclasses
 import klayout.db as db
 import pytest
 
-from ring_monitor import layout, sizing, wiring
+from ring_monitor import layout, primitives, sizing
 from ring_monitor.sizing import Size
 
 
@@ -17,10 +17,10 @@ def ring_cell(cut=None, drop=None):
     target = db.Layout()
     target.dbu = 0.001
     cell = target.create_cell("ring")
-    wiring.guard_ring(wiring.Canvas(cell), db.Box(0, 0, 10_000, 4_000))
+    primitives.guard_ring(primitives.Canvas(cell), db.Box(0, 0, 10_000, 4_000))
     side = db.Region(db.Box(4_000, -1_000, 6_000, 100))
     for name in filter(None, (cut, drop)):
-        index = wiring.layer(target, name)
+        index = primitives.layer(target, name)
         kept = db.Region(cell.shapes(index)) - side
         cell.shapes(index).clear()
         cell.shapes(index).insert(kept)
@@ -33,7 +33,7 @@ def test_channel_has_one_guard_ring_around_the_ring_only(built):
     rings = layout.guard_rings(top)
     assert len(rings) == 1
     region = rings[0].to_itype(target.dbu)
-    gates = db.Region(top.begin_shapes_rec(wiring.layer(target, "GatPoly"))) & db.Region(top.begin_shapes_rec(wiring.layer(target, "Activ")))
+    gates = db.Region(top.begin_shapes_rec(primitives.layer(target, "GatPoly"))) & db.Region(top.begin_shapes_rec(primitives.layer(target, "Activ")))
     inside = [polygon for polygon in gates.each() if polygon.bbox().inside(region)]
     devices = sizing.devices(sizing.RING_NMOS)
     assert len(inside) == sum(device.group == "ring" for device in devices)
@@ -53,7 +53,7 @@ def test_open_guard_ring_is_not_counted(name):
 
 def test_guard_ring_without_contacts_on_one_side_is_not_counted():
     target, cell = ring_cell()
-    index = wiring.layer(target, "Cont")
+    index = primitives.layer(target, "Cont")
     kept = [shape.box for shape in cell.shapes(index).each() if shape.box.bottom > 0]
     cell.shapes(index).clear()
     for box in kept:
@@ -87,7 +87,7 @@ def test_ports_are_labelled_on_their_metals(built):
     _, top = built
     found = {}
     for metal in ("Metal1", "Metal2", "Metal3"):
-        for shape in top.shapes(wiring.layer(top.layout(), f"{metal}.text")).each():
+        for shape in top.shapes(primitives.layer(top.layout(), f"{metal}.text")).each():
             found[shape.text.string] = metal
     assert found == {"VDD": "Metal2", "VSS": "Metal1", "EN": "Metal3", "OUT": "Metal3"}
 
@@ -95,8 +95,8 @@ def test_ports_are_labelled_on_their_metals(built):
 def test_header_gate_width_is_the_table_width(built):
     target, top = built
     header = sizing.RING_NMOS.header
-    gates = db.Region(top.begin_shapes_rec(wiring.layer(target, "GatPoly")))
-    activ = db.Region(top.begin_shapes_rec(wiring.layer(target, "Activ")))
+    gates = db.Region(top.begin_shapes_rec(primitives.layer(target, "GatPoly")))
+    activ = db.Region(top.begin_shapes_rec(primitives.layer(target, "Activ")))
     long = [polygon for polygon in (gates & activ).each() if polygon.bbox().width() == round(header.l * 1000)]
     assert len(long) == header.ng
     assert sum(polygon.bbox().height() for polygon in long) == round(header.w * 1000)

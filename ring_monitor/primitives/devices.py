@@ -2,62 +2,20 @@ import math
 from dataclasses import dataclass
 from fractions import Fraction
 
-try:
-    import klayout.db as db
-except ImportError:  # KLayout builds without the klayout module
-    import pya as db
-
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "GatPoly.pin": (5, 2),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "pSD": (14, 0),
-    "NWell": (31, 0),
-    "NWell.pin": (31, 2),
-    "nBuLay": (32, 0),
-    "Substrate": (40, 0),
-    "HeatTrans": (51, 0),
-    "TEXT": (63, 0),
-}
+from .rules import (
+    ACTIV_OVER_CONT, CONT, CONT_ARRAY_COUNT, CONT_SPACE, CONT_SPACE_ARRAY, DBU, GATE_EXTENSION, GATE_TO_CONT,
+    GATE_TO_CONT_NARROW, GRID, METAL1_ENDCAP, NWELL_OVER_ACTIV, NWELL_OVER_TIE, PAD, PSD_OVER_ACTIV, PSD_OVER_GATE,
+    PSD_OVER_TIE, TAP_MIN, db, layer,
+)
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 TAP_KINDS = ("ptap1", "ntap1")
-
-# RULES IN DATABASE UNITS (1 nm)
-DBU = 0.001
-GRID = 5  # PCell snapping grid
-CONT = 160  # Cnt.a
-CONT_SPACE = 180  # Cnt.b
-CONT_SPACE_ARRAY = 200  # Cnt.b1, arrays of 4 x 4 and more
-CONT_ARRAY_COUNT = 4
-ACTIV_OVER_CONT = 70  # Cnt.c
-METAL1_ENDCAP = 50  # M1.c1
-GATE_EXTENSION = 180  # Gat.c
-GATE_TO_CONT = 110  # Cnt.f
-GATE_TO_CONT_NARROW = 140  # Cnt.c + Gat.d, finger narrower than a contact pad
-PAD = 2 * ACTIV_OVER_CONT + CONT  # Activ square around one contact
-PSD_OVER_ACTIV = 180  # pSD.c
-PSD_OVER_GATE = 300  # pSD.i
-NWELL_OVER_ACTIV = 310  # NW.c
-PSD_OVER_TAP = 30  # pSD.c1
-NWELL_OVER_TAP = 240  # NW.e
-TAP_MIN = 780  # ptap1 and ntap1 minimum side in the kit
+# cell name: (group, model or kind, w, l, ng) of every device cell drawn here, for comparison with the kit
+DRAWN = {}
 LABEL_SIZE = 0.1
 TAP_LABEL_SIZE = 0.15
 HEAT_LABEL_SIZE = 0.001
 LABEL_FONT = 2
-
-
-def layer(layout, name):
-    number, datatype = LAYERS[name]
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if info.layer == number and info.datatype == datatype:
-            return index
-    return layout.layer(db.LayerInfo(number, datatype))
 
 
 @dataclass
@@ -239,6 +197,7 @@ def mos(layout, model, w, l, ng=1):
     if cell is None:
         cell = layout.create_cell(name)
         drawing.insert(layout, cell)
+    DRAWN[name] = ("mos", model, w, l, ng)
     return Mos(cell=cell, model=model, w=w, l=l, ng=ng,
                source=[dbox(c) for c in columns[0::2]],
                drain=[dbox(c) for c in columns[1::2]],
@@ -278,7 +237,7 @@ def tap_drawing(kind, width, height, label_x):
 
     if kind == "ptap1":
         drawing.box("Metal1.pin", left, bottom, right, top)
-        drawing.box("pSD", -PSD_OVER_TAP, -PSD_OVER_TAP, width + PSD_OVER_TAP, height + PSD_OVER_TAP)
+        drawing.box("pSD", -PSD_OVER_TIE, -PSD_OVER_TIE, width + PSD_OVER_TIE, height + PSD_OVER_TIE)
         drawing.box("Substrate", 0, 0, width, height)
         for name in ("TEXT", "Substrate"):
             drawing.text(name, "sub!", label_x, label_y, TAP_LABEL_SIZE)
@@ -286,9 +245,9 @@ def tap_drawing(kind, width, height, label_x):
         drawing.box("Metal1.pin", *metal)
         drawing.box("Metal1.pin", left, bottom, right, top)
         drawing.box("NWell.pin", 0, 0, width, height)
-        drawing.box("NWell", -NWELL_OVER_TAP, -NWELL_OVER_TAP, width + NWELL_OVER_TAP, height + NWELL_OVER_TAP)
+        drawing.box("NWell", -NWELL_OVER_TIE, -NWELL_OVER_TIE, width + NWELL_OVER_TIE, height + NWELL_OVER_TIE)
         # the kit cell puts nBuLay under every ntap1
-        drawing.box("nBuLay", -NWELL_OVER_TAP, -NWELL_OVER_TAP, width + NWELL_OVER_TAP, height + NWELL_OVER_TAP)
+        drawing.box("nBuLay", -NWELL_OVER_TIE, -NWELL_OVER_TIE, width + NWELL_OVER_TIE, height + NWELL_OVER_TIE)
         for name in ("TEXT", "NWell"):
             drawing.text(name, "well", label_x, label_y, TAP_LABEL_SIZE)
     return drawing, metal
@@ -306,4 +265,5 @@ def tap(layout, kind, w, l):
     if cell is None:
         cell = layout.create_cell(name)
         drawing.insert(layout, cell)
+    DRAWN[name] = ("tap", kind, w, l, None)
     return Tap(cell=cell, kind=kind, w=w, l=l, metal=dbox(metal), bbox=cell.dbbox())
