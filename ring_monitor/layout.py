@@ -1,5 +1,5 @@
 import argparse
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 try:
@@ -8,19 +8,16 @@ except ImportError:  # KLayout builds without the klayout module
     import pya as db
 
 from . import primitives, sizing
-from .primitives import Canvas, centre, guard_ring, layer, pin, poly_contact, tie, to_box, via
+from .primitives import Canvas, centre, guard_ring, layer, pin, poly_contact, tie, via
 from .primitives.rules import (
-    ACTIV_SPACE, CONT, GATE_EXTENSION, GATE_PAD_HEIGHT, METAL1_AREA, METAL1_SPACE, METAL_SPACE, METAL_WIDTH, NWELL_OVER_ACTIV,
-    NWELL_OVER_TIE, NWELL_SPACE, NWELL_SPACE_OTHER, NWELL_TO_ACTIV, NWELL_TO_TIE, POLY_CONT_TO_ACTIV, POLY_PAD, POLY_SPACE,
-    POLY_TO_ACTIV, PSD_OVER_ACTIV, PSD_OVER_GATE, PSD_OVER_TIE, PSD_SPACE, PSD_TO_GATE, PSD_TO_NACTIV, PSD_TO_NTIE, STRAP,
-    STUB_MIN, STUB_PITCH, TIE_WIDTH, VIA, VIA_REACH, VIA_SPACE, snap, snap_down,
+    ACTIV_SPACE, CONT, GATE_PAD_HEIGHT, METAL1_AREA, METAL1_SPACE, METAL_WIDTH, NWELL_OVER_ACTIV, NWELL_OVER_TIE,
+    NWELL_SPACE, NWELL_SPACE_OTHER, NWELL_TO_ACTIV, NWELL_TO_TIE, POLY_CONT_TO_ACTIV, POLY_PAD, PSD_OVER_ACTIV,
+    PSD_OVER_GATE, PSD_OVER_TIE, PSD_SPACE, PSD_TO_GATE, STRAP, STUB_MIN, STUB_PITCH, TIE_WIDTH, VIA, VIA_REACH,
+    VIA_SPACE, snap,
 )
+from .primitives.row import NMOS, PMOS, columns_of, gates_of, inverter_row, layer_box, mos_cell
 from .wiring import Channel
 
-NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
-BAND_PITCH = POLY_PAD + POLY_SPACE  # gate contact rows in a ring stage
-LANE_FIRST, LANE_SECOND, LANE_EXTRA = 0, 1, 2  # gate contact rows: the two lanes, then gates fed from outside
-COLUMN_GAP = ACTIV_SPACE
 GUARD_WIDTH = TIE_WIDTH
 EXIT_MARGIN = 300  # Metal3 exits reach this far past the guard ring
 RAIL_HEIGHT = 480
@@ -28,372 +25,6 @@ STRIP_GAP = 240  # Metal1 of the VDD rail to the substrate tie strip
 LOGIC_CLUSTERS = (("tap",), ("shifter", "output"), ("bleeder", "delay"), ("enable",))  # left to right
 HEADER_GAP = 1000  # guard ring or logic row to the header
 WELL_RUN = 12000  # PMOS slots per well tie, Activ and stubs, well inside the 20 um of rule LU.a
-
-
-def mos_cell(layout, model, size, count=1):
-    """The primitive of count series or parallel fingers of one size."""
-    return primitives.mos(layout, model, size.w * count, size.l, size.ng * count)
-
-
-def columns_of(mos):
-    return sorted((to_box(box) for box in mos.source + mos.drain), key=lambda box: box.left)
-
-
-def gates_of(mos):
-    return sorted((to_box(box) for box in mos.gates), key=lambda box: box.left)
-
-
-def layer_box(layout, cell, name):
-    return cell.bbox_per_layer(layer(layout, name))
-
-
-# RING STAGES
-@dataclass
-class Stage:
-    """One ring stage in its own frame: NMOS stack at the bottom with its output column on the right, PMOS above."""
-
-    index: int
-    out: str
-    nets: list  # NMOS column nets from the VSS end to the output
-    fingers: list  # NMOS finger gate nets, same order
-    nmos: object  # primitive
-    pmos: list = field(default_factory=list)  # (primitive, x offset, finger index)
-    contacts: dict = field(default_factory=dict)  # gate net: x of its contact
-    width: int = 0
-    origin: int = 0  # x of the NMOS primitive, past any pull-up that overhangs the VSS end
-
-    def columns(self):
-        return [box.moved(self.origin, 0) for box in columns_of(self.nmos)]
-
-    def gates(self):
-        return [box.moved(self.origin, 0) for box in gates_of(self.nmos)]
-
-    @property
-    def out_x(self):
-        return centre(self.columns()[-1])[0]
-
-    @property
-    def input(self):
-        return self.fingers[-1]
-
-
-def plan_stage(layout, index, devices):
-    out = sizing.ring_node(index)
-    nmos = [device for device in devices if device.model == NMOS]
-    pmos = [device for device in devices if device.model == PMOS]
-    nets, gates, node = [out], [], out
-    while node != "VSS":
-        found = [device for device in nmos if device.drain == node]
-        if len(found) != 1:
-            raise ValueError(f"stage {index}: no single NMOS below {node}")
-        gates.append(found[0].gate)
-        node = found[0].source
-        nets.append(node)
-    if len(gates) != len(nmos) or len({device.size for device in nmos}) != 1 or nmos[0].size.ng != 1:
-        raise ValueError(f"stage {index}: the pull-down is not one series stack of equal single-finger devices")
-    stage = Stage(index, out, nets[::-1], gates[::-1], mos_cell(layout, NMOS, nmos[0].size, len(nmos)))
-
-    fingers = gates_of(stage.nmos)
-    columns = columns_of(stage.nmos)
-    taken = set()
-    for device in sorted(pmos, key=lambda item: item.gate != stage.input):
-        if (device.drain, device.source) != (out, "VR"):
-            raise ValueError(f"{device.name}: a ring PMOS must pull {out} up from VR")
-        free = [k for k, net in enumerate(stage.fingers) if net == device.gate and k not in taken]
-        if not free:
-            raise ValueError(f"{device.name}: no NMOS finger with gate {device.gate} to sit on")
-        finger = free[-1]
-        taken.add(finger)
-        cell = mos_cell(layout, PMOS, device.size)
-        if finger == len(stage.fingers) - 1:
-            # the main pull-up's drain sits on the output column
-            offset = centre(columns[-1])[0] - centre(columns_of(cell)[-1])[0]
-        else:
-            offset = centre(fingers[finger])[0] - centre(gates_of(cell)[0])[0]
-        stage.pmos.append((cell, offset, finger))
-    if len(stage.fingers) - 1 not in taken:
-        raise ValueError(f"stage {index}: no pull-up on the output column")
-
-    for net in dict.fromkeys(stage.fingers):
-        first = stage.fingers.index(net)
-        stage.contacts[net] = centre(fingers[first])[0]
-    activ = [layer_box(layout, stage.nmos.cell, "Activ")]
-    activ += [layer_box(layout, cell.cell, "Activ").moved(offset, 0) for cell, offset, _ in stage.pmos]
-    stage.origin = -min(0, min(box.left for box in activ))
-    stage.pmos = [(cell, offset + stage.origin, finger) for cell, offset, finger in stage.pmos]
-    stage.contacts = {net: x + stage.origin for net, x in stage.contacts.items()}
-    stage.width = max(box.right for box in activ) + stage.origin
-    return stage
-
-
-@dataclass
-class Frame:
-    """Heights shared by every stage, in the ring's own frame (NMOS Activ starts at 0)."""
-
-    bands: list
-    pmos_y: int
-    pmos_span: tuple  # bottom and top of the pull-ups' Activ
-    psd: tuple  # bottom and top of the pSD strip
-    rail: tuple  # bottom and top of the VR tie strip
-    nwell: tuple
-    guard: tuple  # inner bottom and inner top of the guard ring
-    tail: int  # bottom of the Metal1 tails that bring small stack nodes up to the area rule
-
-
-def plan_frame(layout, stages, band_count):
-    nmos = [stage.nmos for stage in stages]
-    activ = [layer_box(layout, cell.cell, "Activ") for cell in nmos]
-    top = max(box.top for box in activ)
-    bottom = min(box.bottom for box in activ)
-    metal_top = max(box.top for cell in nmos for box in columns_of(cell))
-    first = snap(max(top + POLY_CONT_TO_ACTIV + CONT // 2, metal_top + METAL1_SPACE + GATE_PAD_HEIGHT // 2))
-    bands = [first + k * BAND_PITCH for k in range(band_count)]
-    last = bands[-1]
-
-    pmos = [cell for stage in stages for cell, _, _ in stage.pmos]
-    p_activ = [layer_box(layout, cell.cell, "Activ") for cell in pmos]
-    p_psd = [layer_box(layout, cell.cell, "pSD") for cell in pmos]
-    p_metal = [box for cell in pmos for box in columns_of(cell)]
-    low = min(box.bottom for box in p_activ)
-    y = max(top + NWELL_TO_ACTIV + NWELL_OVER_ACTIV - low,
-            last + GATE_PAD_HEIGHT // 2 + METAL1_SPACE - min(box.bottom for box in p_metal),
-            last + POLY_PAD // 2 + POLY_TO_ACTIV - low,
-            last + CONT // 2 + POLY_CONT_TO_ACTIV - low,
-            top + PSD_TO_GATE - min(min(box.bottom for box in p_psd), low - PSD_OVER_GATE))
-    y = snap(y)
-    high = max(box.top for box in p_activ)
-    psd = (y + min(min(box.bottom for box in p_psd), low - PSD_OVER_GATE),
-           y + max(max(box.top for box in p_psd), high + PSD_OVER_GATE))
-    rail_bottom = snap(max(psd[1] + PSD_TO_NTIE, y + max(box.top for box in p_metal) + METAL1_SPACE))
-    rail = (rail_bottom, rail_bottom + TIE_WIDTH)
-    nwell = (y + low - NWELL_OVER_ACTIV, rail[1] + NWELL_OVER_TIE)
-
-    tails = []
-    for cell in nmos:
-        for box in columns_of(cell)[1:-1]:
-            length = -(-METAL1_AREA // box.width())
-            tails.append(min(box.bottom, box.top - snap(length)))
-    tail = min(tails, default=bottom)
-    guard_bottom = min(bottom - PSD_OVER_TIE - PSD_TO_GATE, tail - METAL1_SPACE, bottom - GATE_EXTENSION - POLY_TO_ACTIV)
-    guard = (snap_down(guard_bottom), nwell[1] + NWELL_TO_TIE)
-    return Frame(bands, y, (y + low, y + high), psd, rail, nwell, guard, tail)
-
-
-def draw_stage(canvas, stage, frame, bands, out_band):
-    """Draw a stage in its own frame; bands maps each gate net to its contact row."""
-    canvas.place(stage.nmos.cell, stage.origin)
-    columns = stage.columns()
-    fingers = stage.gates()
-
-    # GATES
-    groups = {}
-    for k, net in enumerate(stage.fingers):
-        groups.setdefault(net, []).append(fingers[k])
-    pmos_gates = {}
-    for cell, offset, finger in stage.pmos:
-        canvas.place(cell.cell, offset, frame.pmos_y)
-        for gate in gates_of(cell):
-            pmos_gates.setdefault(stage.fingers[finger], []).append(gate.moved(offset, frame.pmos_y))
-    pads = {}
-    for net, gates in groups.items():
-        y = frame.bands[bands[net]]
-        x = stage.contacts[net]
-        half = POLY_PAD // 2
-        for gate in gates:
-            canvas.box("GatPoly", gate.left, gate.top - 10, gate.right, y)
-        for gate in pmos_gates.get(net, []):
-            canvas.box("GatPoly", gate.left, y, gate.right, gate.bottom + 10)
-        spread = gates + pmos_gates.get(net, [])
-        canvas.box("GatPoly", min(min(g.left for g in spread), x - half), y - half,
-                   max(max(g.right for g in spread), x + half), y + half)
-        poly_contact(canvas, x, y)
-        pads[net] = (x, y)
-
-    # OUTPUT STRAP
-    main = [entry for entry in stage.pmos if entry[2] == len(stage.fingers) - 1][0]
-    drain = columns_of(main[0])[-1].moved(main[1], frame.pmos_y)
-    x_out = stage.out_x
-    canvas.box("Metal1", x_out - STRAP // 2, columns[-1].bottom, x_out + STRAP // 2, drain.top)
-    out = (x_out, frame.bands[out_band])
-
-    # EXTRA PULL-UPS
-    y_link = sum(frame.pmos_span) // 2
-    for cell, offset, finger in stage.pmos:
-        cols = [box.moved(offset, frame.pmos_y) for box in columns_of(cell)]
-        for k, box in enumerate(cols):
-            if k % 2 == 0:
-                canvas.box("Metal1", box.left, box.bottom, box.right, frame.rail[1])
-        if cell is main[0] and offset == main[1]:
-            continue
-        x_drain = centre(cols[-1])[0]
-        length = snap(-(-METAL1_AREA // STRAP))
-        canvas.box("Metal1", x_drain - STRAP // 2, cols[-1].bottom, x_drain + STRAP // 2, max(cols[-1].top, cols[-1].bottom + length))
-        via(canvas, "Metal1", x_drain, y_link, "y", "x")
-        via(canvas, "Metal1", x_out, y_link, "y", "x")
-        canvas.box("Metal2", min(x_drain, x_out) - VIA_REACH, y_link - METAL_WIDTH // 2,
-                   max(x_drain, x_out) + VIA_REACH, y_link + METAL_WIDTH // 2)
-
-    # STACK COLUMNS
-    vss = columns[0]
-    canvas.box("Metal1", vss.left, frame.guard[0] - 10, vss.right, vss.top)
-    for box in columns[1:-1]:
-        canvas.box("Metal1", box.left, min(box.bottom, frame.tail), box.right, box.top)
-    return pads, out
-
-
-class Ring:
-    """The ring stages folded into one row (0, N-1, 1, N-2, ...) inside a p+ guard ring, in the ring's own frame."""
-
-    def __init__(self, layout, channel, devices):
-        self.channel = channel
-        count = channel.stages
-        by_stage = {}
-        for device in devices:
-            by_stage.setdefault(device.stage, []).append(device)
-        if sorted(by_stage) != list(range(count)):
-            raise ValueError("ring devices do not cover every stage")
-        self.stages = [plan_stage(layout, index, by_stage[index]) for index in range(count)]
-        self.order = [k // 2 if k % 2 == 0 else count - 1 - k // 2 for k in range(count)]
-        self.position = {stage: place for place, stage in enumerate(self.order)}
-
-        # columns left to right, odd places mirrored so that every wire runs towards its load
-        self.left = []
-        x = 0
-        for place, index in enumerate(self.order):
-            self.left.append(x)
-            x += self.stages[index].width + COLUMN_GAP
-        self.right = x - COLUMN_GAP
-        extra = any(len(set(stage.fingers)) > 1 for stage in self.stages)
-        self.frame = plan_frame(layout, self.stages, 3 if extra else 2)
-
-        self.wires = self.plan_wires()
-        self.bands = {index: {} for index in range(count)}
-        self.out_band = {}
-        for source, (band, _, _) in self.wires.items():
-            load = (source + 1) % count
-            self.out_band[source] = band
-            self.bands[load][sizing.ring_node(source)] = band
-        for stage in self.stages:
-            for net in stage.contacts:
-                self.bands[stage.index].setdefault(net, LANE_EXTRA)
-
-    def mirrored(self, index):
-        return self.position[index] % 2 == 1
-
-    def to_row(self, index, x):
-        stage = self.stages[index]
-        left = self.left[self.position[index]]
-        return left + stage.width - x if self.mirrored(index) else left + x
-
-    def plan_wires(self):
-        """Each stage output net: (lane, x of the driver's via, x of the load's contact), lanes without overlaps."""
-        count = len(self.stages)
-        ends = {}
-        for source in range(count):
-            load = (source + 1) % count
-            net = sizing.ring_node(source)
-            ends[source] = (self.to_row(source, self.stages[source].out_x), self.to_row(load, self.stages[load].contacts[net]))
-        lanes = {LANE_FIRST: [], LANE_SECOND: []}
-        wires = {}
-        fixed = [s for s in range(count) if self.position[s] % 2 == self.position[(s + 1) % count] % 2]
-        turns = [s for s in range(count) if s not in fixed]
-        for source in fixed + turns:
-            a, b = ends[source]
-            span = (min(a, b) - VIA_REACH, max(a, b) + VIA_REACH)
-            if source in fixed:
-                options = [LANE_FIRST if self.position[source] % 2 == 0 else LANE_SECOND]
-            else:
-                options = [LANE_FIRST, LANE_SECOND]
-            for lane in options:
-                if all(span[1] + METAL_SPACE <= low or high + METAL_SPACE <= span[0] for low, high in lanes[lane]):
-                    lanes[lane].append(span)
-                    wires[source] = (lane, a, b)
-                    break
-            else:
-                raise ValueError(f"no free lane for {sizing.ring_node(source)}")
-        return wires
-
-    def draw(self, canvas):
-        """Draw the ring; returns the exits: (net, x, y, metal) at the far side of the guard ring."""
-        frame = self.frame
-        exits = []
-        contacts = {}
-        for index, stage in enumerate(self.stages):
-            left = self.left[self.position[index]]
-            if self.mirrored(index):
-                trans = db.Trans(db.Trans.M90, left + stage.width, 0)
-            else:
-                trans = db.Trans(left, 0)
-            pads, _ = draw_stage(canvas.moved(trans), stage, frame, self.bands[index], self.out_band[index])
-            for net, (x, y) in pads.items():
-                contacts[(index, net)] = (trans * db.Point(x, y)).x
-
-        # LANES
-        half = METAL_WIDTH // 2
-        for source, (lane, a, b) in self.wires.items():
-            y = frame.bands[lane]
-            via(canvas, "Metal1", a, y, "y", "x")
-            via(canvas, "Metal1", b, y, "x", "x")
-            canvas.box("Metal2", min(a, b) - VIA_REACH, y - half, max(a, b) + VIA_REACH, y + half)
-
-        # WELL, IMPLANT AND RAIL
-        pmos_activ = []
-        for index, stage in enumerate(self.stages):
-            for cell, offset, _ in stage.pmos:
-                box = layer_box(canvas.layout, cell.cell, "Activ").moved(offset, frame.pmos_y)
-                a = self.to_row(index, box.left)
-                b = self.to_row(index, box.right)
-                pmos_activ.append((min(a, b), max(a, b)))
-        p_left = min(a for a, _ in pmos_activ)
-        p_right = max(b for _, b in pmos_activ)
-        nwell = db.Box(p_left - NWELL_OVER_ACTIV, frame.nwell[0], p_right + NWELL_OVER_ACTIV, frame.nwell[1])
-        canvas.box("NWell", nwell.left, nwell.bottom, nwell.right, nwell.top)
-        canvas.box("pSD", p_left - PSD_OVER_ACTIV, frame.psd[0], p_right + PSD_OVER_ACTIV, frame.psd[1])
-        rail = tie(canvas, "n", nwell.left + NWELL_OVER_TIE, frame.rail[0], nwell.right - NWELL_OVER_TIE, frame.rail[1])
-
-        # GUARD RING
-        clear = max(ACTIV_SPACE, PSD_TO_NACTIV + PSD_OVER_TIE)
-        inner = db.Box(min(-clear, nwell.left - NWELL_TO_TIE), frame.guard[0],
-                       max(self.right + clear, nwell.right + NWELL_TO_TIE), frame.guard[1])
-        self.guard = inner.enlarged(GUARD_WIDTH, GUARD_WIDTH)
-        guard_ring(canvas, inner, GUARD_WIDTH)
-        far = self.guard.top + EXIT_MARGIN
-
-        # EXITS
-        tap = sizing.ring_node(self.channel.tap)
-        lane, a, b = self.wires[self.channel.tap]
-        x = snap((a + b) // 2)
-        y = frame.bands[lane]
-        via(canvas, "Metal2", x, y, "x", "y")
-        canvas.box("Metal3", x - half, y - VIA_REACH, x + half, far + VIA_REACH)
-        exits.append((tap, x, far, "Metal3"))
-        for (index, net), x in contacts.items():
-            if self.bands[index][net] != LANE_EXTRA:
-                continue
-            y = frame.bands[LANE_EXTRA]
-            via(canvas, "Metal1", x, y, "x", "x")
-            length = STUB_MIN // 2 + 5
-            canvas.box("Metal2", x - length, y - half, x + length, y + half)
-            via(canvas, "Metal2", x, y, "x", "y")
-            canvas.box("Metal3", x - half, y - VIA_REACH, x + half, far + VIA_REACH)
-            exits.append((net, x, far, "Metal3"))
-        xs = sorted(x for _, x, _, _ in exits)
-        if any(b - a < 2 * STUB_PITCH for a, b in zip(xs, xs[1:])):
-            raise ValueError("ring exits too close to each other")
-        rail_y = (rail.bottom + rail.top) // 2
-        for x in self.rail_exits(rail, xs):
-            exits.append(("VR", x, rail_y, "Metal1"))
-        return exits
-
-    def rail_exits(self, rail, taken):
-        """Two rail connections, near the ends of the rail and clear of the other exits."""
-        found = []
-        for start, step in ((rail.right - 1000, -STUB_PITCH), (rail.left + 1000, STUB_PITCH)):
-            x = snap(start)
-            while any(abs(x - other) < 2 * STUB_PITCH for other in taken + found):
-                x += step
-            found.append(x)
-        return found
 
 
 # LOGIC ROW
@@ -647,16 +278,18 @@ def build(channel):
     canvas = Canvas(top)
     dry = Canvas(None, layout=layout)
     devices = sizing.devices(channel)
-    ring = Ring(layout, channel, [device for device in devices if device.group == "ring"])
+    ring = inverter_row(layout, channel.name, [device for device in devices if device.group in ("ring", "dummy")],
+                        [sizing.ring_node(index) for index in range(channel.stages)], taps=(channel.tap,), rail="VR",
+                        reach=GUARD_WIDTH + EXIT_MARGIN)
     headers = [device for device in devices if device.group == "header"]
     if len(headers) != 1:
         raise ValueError("a channel has one header")
     header = Header(layout, headers[0])
-    logic = Logic(layout, [device for device in devices if device.group not in ("ring", "header")])
+    logic = Logic(layout, [device for device in devices if device.group not in ("ring", "dummy", "header")])
 
     # FLOORPLAN
-    exits = ring.draw(dry)
-    guard = ring.guard
+    exits = ring.exits
+    guard = ring.enclosure.enlarged(GUARD_WIDTH, GUARD_WIDTH)
     shift = -guard.left  # outer edge of the guard ring on x = 0
     rail = (0, RAIL_HEIGHT)
     strip = (RAIL_HEIGHT + STRIP_GAP, RAIL_HEIGHT + STRIP_GAP + TIE_WIDTH)
@@ -682,7 +315,9 @@ def build(channel):
     final = Channel(bottom=routes.bottom, tracks=routes.tracks)
     logic.draw(canvas, row, strip[1], rail[1], final)
     ring_canvas = canvas.moved(db.Trans(db.Trans.M0, shift, ring_y))
-    for net, x, y, metal in ring.draw(ring_canvas):
+    ring_canvas.place(ring.cell)
+    guard_ring(ring_canvas, ring.enclosure, GUARD_WIDTH, kind="p")
+    for net, x, y, metal in exits:
         point = ring_canvas.point(x, y)
         final.add(net, point.x, point.y, metal)
     final.reach("EN", VIA_REACH)
@@ -705,31 +340,6 @@ def build(channel):
         y = final.track_y(net)
         pin(canvas, "Metal3", net, db.Box(left, y - METAL_WIDTH // 2, left + 2 * VIA_REACH, y + METAL_WIDTH // 2))
     return layout, top
-
-
-def guard_rings(cell):
-    """Boxes (um) of the closed p+ guard rings in cell: substrate tie rings under Metal1, with contacts on every side."""
-    layout = cell.layout()
-
-    def region(name):
-        return db.Region(cell.begin_shapes_rec(layer(layout, name)))
-
-    ties = (region("Activ") & region("pSD")) - region("NWell")
-    metal = region("Metal1")
-    contacts = region("Cont")
-    found = []
-    for polygon in ties.merged().each():
-        if polygon.holes() != 1:
-            continue
-        outer, inner = polygon.bbox(), db.Polygon(list(polygon.each_point_hole(0))).bbox()
-        sides = [db.Box(outer.left, outer.bottom, outer.right, inner.bottom), db.Box(outer.left, inner.top, outer.right, outer.top),
-                 db.Box(outer.left, inner.bottom, inner.left, inner.top), db.Box(inner.right, inner.bottom, outer.right, inner.top)]
-        shape = db.Region(polygon)
-        if not (shape - metal).is_empty():
-            continue
-        if all(not (contacts & shape & db.Region(side)).is_empty() for side in sides):
-            found.append(outer.to_dtype(layout.dbu))
-    return found
 
 
 def write(channel, folder):

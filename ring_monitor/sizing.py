@@ -22,7 +22,7 @@ class Device:
     source: str
     bulk: str
     size: Size
-    group: str  # enable, delay, header, bleeder, ring, tap, shifter, output
+    group: str  # enable, delay, header, bleeder, ring, dummy, tap, shifter, output
     stage: int = -1  # ring stage, or position in its group
 
     @property
@@ -132,6 +132,11 @@ def devices(channel):
             out.append(Device("r0_nrel", "sg13_lv_nmos", "s0_rel", "d", "VSS", "VSS", channel.ring_n, "ring", 0))
             out.append(Device("r0_prel", "sg13_lv_pmos", vout, "d", rail, rail, channel.ring_p, "ring", 0))
         out.append(Device(f"r{stage}_p", "sg13_lv_pmos", vout, vin, rail, rail, channel.ring_p, "ring", stage))
+
+    # RING END DUMMIES
+    for end in range(2):
+        out.append(Device(f"dummy_n{end}", "sg13_lv_nmos", "VSS", "VSS", "VSS", "VSS", channel.ring_n, "dummy", end))
+        out.append(Device(f"dummy_p{end}", "sg13_lv_pmos", rail, rail, rail, rail, channel.ring_p, "dummy", end))
 
     # TAP BUFFER
     _inverter(out, "tap0", ring_node(channel.tap), "tapb", rail, "VSS", channel.logic_n, channel.logic_p, "tap", 0)

@@ -1,10 +1,17 @@
 import dataclasses
+import subprocess
+import sys
+from collections import namedtuple
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from ring_monitor import layout, primitives, sizing
+from ring_monitor import layout, primitives, ring_count, sizing
+from ring_monitor.primitives import row
 from ring_monitor.sizing import Size
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
@@ -12,71 +19,32 @@ def built():
     return layout.build(sizing.RING_NMOS)
 
 
-def ring_cell(cut=None, drop=None):
-    """A bare guard ring around a 10 x 4 um box; cut opens a gap in a layer, drop clears a layer on one side."""
-    target = db.Layout()
-    target.dbu = 0.001
-    cell = target.create_cell("ring")
-    primitives.guard_ring(primitives.Canvas(cell), db.Box(0, 0, 10_000, 4_000))
-    side = db.Region(db.Box(4_000, -1_000, 6_000, 100))
-    for name in filter(None, (cut, drop)):
-        index = primitives.layer(target, name)
-        kept = db.Region(cell.shapes(index)) - side
-        cell.shapes(index).clear()
-        cell.shapes(index).insert(kept)
-    return target, cell
-
-
 # GUARD RINGS
 def test_channel_has_one_guard_ring_around_the_ring_only(built):
     target, top = built
-    rings = layout.guard_rings(top)
+    rings = ring_count.guard_rings(top)
     assert len(rings) == 1
     region = rings[0].to_itype(target.dbu)
     gates = db.Region(top.begin_shapes_rec(primitives.layer(target, "GatPoly"))) & db.Region(top.begin_shapes_rec(primitives.layer(target, "Activ")))
     inside = [polygon for polygon in gates.each() if polygon.bbox().inside(region)]
     devices = sizing.devices(sizing.RING_NMOS)
-    assert len(inside) == sum(device.group == "ring" for device in devices)
-    assert gates.count() - len(inside) == sum(device.size.ng for device in devices if device.group != "ring")
-
-
-def test_bare_guard_ring_is_found():
-    _, cell = ring_cell()
-    assert len(layout.guard_rings(cell)) == 1
-
-
-@pytest.mark.parametrize("name", ["Activ", "pSD"])
-def test_open_guard_ring_is_not_counted(name):
-    _, cell = ring_cell(cut=name)
-    assert layout.guard_rings(cell) == []
-
-
-def test_guard_ring_without_contacts_on_one_side_is_not_counted():
-    target, cell = ring_cell()
-    index = primitives.layer(target, "Cont")
-    kept = [shape.box for shape in cell.shapes(index).each() if shape.box.bottom > 0]
-    cell.shapes(index).clear()
-    for box in kept:
-        cell.shapes(index).insert(box)
-    assert layout.guard_rings(cell) == []
-
-
-def test_guard_ring_with_metal_gap_is_not_counted():
-    _, cell = ring_cell(drop="Metal1")
-    assert layout.guard_rings(cell) == []
-
-
-def test_empty_cell_has_no_guard_ring():
-    target = db.Layout()
-    assert layout.guard_rings(target.create_cell("empty")) == []
+    assert len(inside) == sum(device.group in ("ring", "dummy") for device in devices)
+    assert gates.count() - len(inside) == sum(device.size.ng for device in devices if device.group not in ("ring", "dummy"))
 
 
 # RING FOLDING
+def ring_devices(channel=sizing.RING_NMOS, groups=("ring", "dummy")):
+    return [device for device in sizing.devices(channel) if device.group in groups]
+
+
+def ring_outputs(channel=sizing.RING_NMOS):
+    return [sizing.ring_node(index) for index in range(channel.stages)]
+
+
 def test_no_ring_wire_spans_more_than_two_pitches():
     target = db.Layout()
-    devices = [device for device in sizing.devices(sizing.RING_NMOS) if device.group == "ring"]
-    ring = layout.Ring(target, sizing.RING_NMOS, devices)
-    pitch = (ring.right + layout.COLUMN_GAP) / len(ring.stages)
+    ring = row.InverterRow(target, ring_devices(), ring_outputs())
+    pitch = (ring.right + row.COLUMN_GAP) / len(ring.stages)
     spans = [abs(a - b) / pitch for _, a, b in ring.wires.values()]
     assert len(spans) == sizing.RING_NMOS.stages
     assert max(spans) <= 2.0
@@ -115,11 +83,191 @@ def test_area_is_below_the_channel_budget(built):
 ])
 def test_other_tables_build(changes):
     _, top = layout.build(dataclasses.replace(sizing.RING_NMOS, **changes))
-    assert len(layout.guard_rings(top)) == 1
+    assert len(ring_count.guard_rings(top)) == 1
 
 
 def test_stack_of_unequal_devices_is_refused():
-    devices = [device for device in sizing.devices(sizing.RING_NMOS) if device.group == "ring"]
+    devices = ring_devices()
     devices[0] = dataclasses.replace(devices[0], size=Size(0.6, 0.13))
     with pytest.raises(ValueError):
-        layout.Ring(db.Layout(), sizing.RING_NMOS, devices)
+        row.InverterRow(db.Layout(), devices, ring_outputs())
+
+
+# INVERTER ROW
+def gate_boxes(cell):
+    target = cell.layout()
+    gates = db.Region(cell.begin_shapes_rec(primitives.layer(target, "GatPoly")))
+    activ = db.Region(cell.begin_shapes_rec(primitives.layer(target, "Activ")))
+    return [polygon.bbox() for polygon in (gates & activ).each()]
+
+
+def test_row_cell_holds_the_ring_and_no_guard_ring(built):
+    target, top = built
+    cell = target.cell("inverter_row_ring_nmos")
+    assert cell is not None
+    assert [instance.cell.name for instance in top.each_inst()].count(cell.name) == 1
+    assert ring_count.guard_rings(cell) == []
+    assert len(gate_boxes(cell)) == len(ring_devices())
+
+
+def test_row_primitive_does_not_import_the_monitor():
+    code = ("import sys, ring_monitor.primitives.row; "
+            "print(sorted(name for name in sys.modules if name.startswith('ring_monitor') and 'primitives' not in name))")
+    done = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "['ring_monitor']"
+
+
+def test_end_dummies_sit_outside_both_rows():
+    bare_layout, ended_layout = db.Layout(), db.Layout()
+    bare = row.inverter_row(bare_layout, "bare", ring_devices(groups=("ring",)), ring_outputs())
+    ended = row.inverter_row(ended_layout, "ended", ring_devices(), ring_outputs())
+    before, after = gate_boxes(bare.cell), gate_boxes(ended.cell)
+    assert len(after) - len(before) == 4
+    middle = bare.frame.bands[0]
+    for lower in (True, False):
+        old = [box for box in before if (box.top < middle) == lower]
+        new = [box for box in after if (box.top < middle) == lower]
+        left, right = min(box.left for box in old), max(box.right for box in old)
+        assert len([box for box in new if box.right < left]) == 1
+        assert len([box for box in new if box.left > right]) == 1
+        assert len(new) - len(old) == 2
+    assert ended.enclosure.left < bare.enclosure.left and ended.enclosure.right > bare.enclosure.right
+    assert all(box.inside(ended.enclosure) for box in after)
+
+
+def test_end_dummies_are_tied_to_ground_and_rail():
+    target = db.Layout()
+    ended = row.inverter_row(target, "ended", ring_devices(), ring_outputs())
+    metal = db.Region(ended.cell.begin_shapes_rec(primitives.layer(target, "Metal1"))).merged()
+    contacts = db.Region(ended.cell.begin_shapes_rec(primitives.layer(target, "Cont")))
+    frame = ended.frame
+    rail = db.Region(db.Box(ended.enclosure.left, frame.rail[0], ended.enclosure.right, frame.rail[1]))
+    assert sorted(ended.ends) == [row.NMOS, row.PMOS]
+    for model, dummies in ended.ends.items():
+        assert len(dummies) == 2
+        for dummy in dummies:
+            strap = metal.interacting(db.Region(dummy.metal))
+            assert strap.count() == 1
+            own = contacts.interacting(db.Region(dummy.activ)) + contacts.inside(db.Region(dummy.metal))
+            assert own.count() >= 3 and (own - strap).is_empty()
+            if model == row.NMOS:
+                assert strap.bbox().bottom < ended.enclosure.bottom and strap.interacting(rail).is_empty()
+            else:
+                assert not strap.interacting(rail).is_empty() and strap.bbox().bottom > ended.enclosure.bottom
+
+
+def dummy(name, model, net, size=Size(0.3, 0.13)):
+    return sizing.Device(name, model, net, net, net, net if model == row.PMOS else "VSS", size, "dummy")
+
+
+@pytest.mark.parametrize("change, message", [
+    ("one_nmos", "1 tied sg13_lv_nmos"),
+    ("three_pmos", "3 tied sg13_lv_pmos"),
+    ("nmos_on_rail", "must be tied to VSS"),
+    ("pmos_on_ground", "must be tied to VR"),
+    ("wider_first", "equal single-finger"),
+    ("wider_second", "equal single-finger"),
+    ("two_fingers", "equal single-finger"),
+])
+def test_wrong_end_dummies_are_refused(change, message):
+    devices = ring_devices(groups=("ring",))
+    ends = [dummy("dn0", row.NMOS, "VSS"), dummy("dn1", row.NMOS, "VSS"),
+            dummy("dp0", row.PMOS, "VR"), dummy("dp1", row.PMOS, "VR")]
+    wide = Size(0.6, 0.13)
+    if change == "one_nmos":
+        ends.pop(0)
+    elif change == "three_pmos":
+        ends.append(dummy("dp2", row.PMOS, "VR"))
+    elif change == "nmos_on_rail":
+        ends[1] = dummy("dn1", row.NMOS, "VR")
+    elif change == "pmos_on_ground":
+        ends[3] = dummy("dp1", row.PMOS, "VSS")
+    elif change == "wider_first":
+        ends[0] = dummy("dn0", row.NMOS, "VSS", wide)
+    elif change == "wider_second":
+        ends[1] = dummy("dn1", row.NMOS, "VSS", wide)
+    else:
+        two = Size(0.6, 0.13, 2)
+        ends[2], ends[3] = dummy("dp0", row.PMOS, "VR", two), dummy("dp1", row.PMOS, "VR", two)
+    with pytest.raises(ValueError, match=message):
+        row.InverterRow(db.Layout(), devices + ends, ring_outputs())
+
+
+def plain_ring(count, stack, record, ground="VSS", rail="VR"):
+    """A ring of count stages, each a stack of NMOS under one PMOS, as plain records, with end dummies."""
+    size = Size(0.3, 0.13)
+    outputs = [f"o{index}" for index in range(count)]
+    devices = []
+    for stage, out in enumerate(outputs):
+        vin = outputs[stage - 1]
+        chain = [out] + [f"x{stage}_{k}" for k in range(1, stack)] + [ground]
+        for k in range(stack):
+            devices.append(record(f"n{stage}_{k}", row.NMOS, chain[k], vin, chain[k + 1], size, stage))
+        devices.append(record(f"p{stage}", row.PMOS, out, vin, rail, size, stage))
+    devices += [record(f"d{model}{end}", model, net, net, net, size, end)
+                for end in range(2) for model, net in ((row.NMOS, ground), (row.PMOS, rail))]
+    return devices, outputs
+
+
+def test_row_takes_plain_records():
+    Record = namedtuple("Record", "name model drain gate source size stage")
+    devices, outputs = plain_ring(3, 2, Record, ground="GND", rail="RAIL")
+    target = db.Layout()
+    target.dbu = primitives.DBU
+    result = row.inverter_row(target, "three", devices, outputs, taps=(1,), rail="RAIL", ground="GND", reach=500)
+    assert result.cell.name == "inverter_row_three"
+    assert len(gate_boxes(result.cell)) == 3 * 3 + 4
+    assert [net for net, *_ in result.exits] == ["o1", "RAIL", "RAIL"]
+    assert result.exits[0][2] == result.enclosure.top + 500
+
+    top = target.create_cell("top")
+    top.insert(db.CellInstArray(result.cell.cell_index(), db.Trans()))
+    primitives.guard_ring(primitives.Canvas(top), result.enclosure, kind="p")
+    assert len(ring_count.guard_rings(top)) == 1
+
+
+# The two Metal2 lanes need the input contact and the output column of a stage apart, as a stack gives them.
+# A stage of one NMOS and one PMOS puts them within a via of each other, and the lane planner finds no room.
+@pytest.mark.xfail(strict=True, raises=ValueError, reason="listed miss: single-device inverter stages do not fit two lanes")
+def test_row_of_single_device_inverters():
+    Record = namedtuple("Record", "name model drain gate source size stage")
+    devices, outputs = plain_ring(5, 1, Record)
+    assert len(row.InverterRow(db.Layout(), devices, outputs).stages) == 5
+
+
+def table_device(name, model, drain, gate, source, size, stage):
+    return sizing.Device(name, model, drain, gate, source, "VSS", size, "ring", stage)
+
+
+@pytest.mark.parametrize("count, accepted", [(2, False), (3, True), (4, False)])
+def test_stage_count_must_be_odd(count, accepted):
+    devices, outputs = plain_ring(count, 2, table_device)
+    if accepted:
+        assert len(row.InverterRow(db.Layout(), devices, outputs).stages) == count
+    else:
+        with pytest.raises(ValueError, match="odd number"):
+            row.InverterRow(db.Layout(), devices, outputs)
+
+
+@pytest.mark.parametrize("tap, accepted", [(-1, False), (0, True), (50, True), (51, False)])
+def test_tap_must_be_a_stage(tap, accepted):
+    if accepted:
+        assert row.InverterRow(db.Layout(), ring_devices(), ring_outputs(), taps=(tap,)).taps == [tap]
+    else:
+        with pytest.raises(ValueError, match="taps"):
+            row.InverterRow(db.Layout(), ring_devices(), ring_outputs(), taps=(tap,))
+
+
+def test_stage_without_the_previous_output_is_refused():
+    devices = [dataclasses.replace(device, gate="n7") if device.stage == 9 and device.group == "ring" else device
+               for device in ring_devices()]
+    with pytest.raises(ValueError, match="stage 9"):
+        row.InverterRow(db.Layout(), devices, ring_outputs())
+
+
+def test_row_cell_name_is_not_reused():
+    target = db.Layout()
+    row.inverter_row(target, "twice", ring_devices(), ring_outputs())
+    with pytest.raises(ValueError, match="exists"):
+        row.inverter_row(target, "twice", ring_devices(), ring_outputs())

@@ -47,3 +47,15 @@ def test_xschem_netlist_matches_stage_table(name, tmp_path):
         assert found[device][0] == nets and found[device][1] == model
         for key in ("w", "l", "ng"):
             assert found[device][2][key] == params[key], (device, key)
+
+
+@pytest.mark.parametrize("name", sorted(sizing.CHANNELS))
+def test_ring_end_dummies_are_tied_to_their_rails(name):
+    channel = sizing.CHANNELS[name]
+    dummies = [device for device in sizing.devices(channel) if device.group == "dummy"]
+    assert sorted((device.model, device.nets, device.size) for device in dummies) == [
+        ("sg13_lv_nmos", ("VSS",) * 4, channel.ring_n),
+        ("sg13_lv_nmos", ("VSS",) * 4, channel.ring_n),
+        ("sg13_lv_pmos", ("VR",) * 4, channel.ring_p),
+        ("sg13_lv_pmos", ("VR",) * 4, channel.ring_p),
+    ]

@@ -1,0 +1,150 @@
+# MATCHED PAIRS
+[[pair]]
+model = "sg13_lv_nmos"
+w = 2.0  # um per device, total over its fingers
+l = 0.13
+fingers = 4
+order = "interdigitated"
+dummies = true
+
+[[pair]]
+model = "sg13_lv_nmos"
+w = 2.0
+l = 0.13
+fingers = 4
+order = "common_centroid"
+dummies = true
+
+[[pair]]
+model = "sg13_lv_nmos"
+w = 0.6
+l = 0.5
+fingers = 2
+order = "interdigitated"
+dummies = false
+
+[[pair]]
+model = "sg13_lv_nmos"
+w = 0.3
+l = 1.0
+fingers = 2
+order = "common_centroid"
+dummies = false
+
+[[pair]]
+model = "sg13_lv_pmos"
+w = 1.2
+l = 0.13
+fingers = 3
+order = "interdigitated"
+dummies = true
+
+[[pair]]
+model = "sg13_lv_pmos"
+w = 0.6
+l = 0.2
+fingers = 2
+order = "common_centroid"
+dummies = true
+
+[[pair]]
+model = "sg13_lv_pmos"
+w = 0.3
+l = 0.13
+fingers = 1
+order = "interdigitated"
+dummies = false
+
+[[pair]]
+model = "sg13_lv_pmos"
+w = 4.0
+l = 0.5
+fingers = 4
+order = "common_centroid"
+dummies = false
+
+# CURRENT MIRRORS
+[[mirror]]
+model = "sg13_lv_nmos"
+w = 0.6  # um per unit
+l = 0.5
+ratio = 1
+dummies = true
+
+[[mirror]]
+model = "sg13_lv_nmos"
+w = 0.3
+l = 1.0
+ratio = 4
+dummies = true
+
+[[mirror]]
+model = "sg13_lv_nmos"
+w = 0.15
+l = 0.13
+ratio = 2
+dummies = false
+
+[[mirror]]
+model = "sg13_lv_pmos"
+w = 0.6
+l = 0.5
+ratio = 2
+dummies = true
+
+[[mirror]]
+model = "sg13_lv_pmos"
+w = 1.0
+l = 0.13
+ratio = 4
+dummies = false
+
+[[mirror]]
+model = "sg13_lv_pmos"
+w = 0.22
+l = 2.0
+ratio = 1
+dummies = true
+
+# DUMMY ENDS ALONE
+[[dummy]]
+model = "sg13_lv_nmos"
+w = 0.3
+l = 0.13
+span = 2.0  # um between the row's outer Activ edges
+gap = 0.21
+side = "below"
+
+[[dummy]]
+model = "sg13_lv_pmos"
+w = 0.15
+l = 0.5
+span = 1.0
+gap = 0.3
+side = "above"
+
+# GUARD RINGS
+[[guard]]
+kind = "p"
+well = "ring"
+width = 0.3
+inner_w = 10.0
+inner_h = 4.0
+
+[[guard]]
+kind = "n"
+well = "ring"
+width = 0.3
+inner_w = 6.0
+inner_h = 3.0
+
+[[guard]]
+kind = "n"
+well = "box"
+width = 0.4
+inner_w = 3.0
+inner_h = 2.0
+
+# WHOLE CHANNEL
+[[channel]]
+name = "ring_nmos"
