@@ -6,7 +6,7 @@ CHANNELS := ring_nmos
 TEST_TOOLS := ngspice xschem klayout
 SIGNOFF_TOOLS := $(TEST_TOOLS) magic netgen signoff patch
 
-.PHONY: all netlist layout schematics signoff test clean setup-test setup-signoff
+.PHONY: all netlist layout guard-rings schematics signoff test clean setup-test setup-signoff
 
 all: netlist layout
 
@@ -41,8 +41,13 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym | setup-test
 layout: setup-test
 	$(PYTHON) -m ring_monitor.layout build/gds
 
+# GUARD RINGS
+# RC extraction can't see a missing guard ring, so each channel's GDS is checked for its own closed p+ ring.
+guard-rings: layout
+	for channel in $(CHANNELS); do $(PYTHON) -m ring_monitor.ring_count build/gds/$$channel.gds $$channel || exit 1; done
+
 # SIGN-OFF
-signoff: setup-signoff netlist layout
+signoff: setup-signoff netlist layout guard-rings
 	signoff run signoff/ring_monitor.toml
 
 test: setup-test

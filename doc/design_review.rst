@@ -59,7 +59,7 @@ Findings
    * - R3
      - The mismatch margin was under 20 % with a small header and 31 stages, and a long return wire across an abutted row loads one node.
      - high
-     - 51 stages at unchanged width and a folded ring in which no wire spans more than two stages. The header is 63 um2 in four fingers of 3.5/4.5 um (W/L 3.1), below the suggested W/L of 8 because two channels at W/L 8 would pass 20 uA after extraction, and 40-sample runs show no measurable mismatch cost (``doc/ring_nmos_study.md``).
+     - 51 stages at unchanged width and a folded ring in which no wire spans more than two stages. The folded row is the library's inverter row (``doc/primitives.md``), with a gate-tied dummy at each end of the NMOS and the PMOS row, so that the end stages have the same neighbours as the others. The header is 63 um2 in four fingers of 3.5/4.5 um (W/L 3.1), below the suggested W/L of 8 because two channels at W/L 8 would pass 20 uA after extraction, and 40-sample runs show no measurable mismatch cost (``doc/ring_nmos_study.md``).
      - The mismatch rows run on the top cell (``ring_monitor:spec``). The 500-sample split of ring and header shares is ``open:corner_study``.
    * - R4
      - Oscillation and start-up at 15 corners plus 40 samples on an RC-extracted netlist would take about 40 minutes on two cores before DRC, LVS and the fault rebuilds.
@@ -90,7 +90,7 @@ Findings
      - The two rings at nearly equal frequencies on shared supplies could pull each other, and a pulling bench with ideal supplies would show nothing.
      - low
      - Nominal frequencies at least 20 % apart through the stage counts, and a pulling bench with 2 ohm and 0.5 nH in each supply and a substrate resistor.
-     - ``open:pulling``.
+     - ``open:pulling``. Each ring sits in its own closed p+ guard ring, which ``make guard-rings`` checks on the GDS because extraction can't see it. The planted fault ``guard_ring_deleted`` must fail that check.
 
 Cases from a second review
 --------------------------

@@ -11,8 +11,9 @@ The PMOS-weighted channel, the top cell, the views and the fit are still open an
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds every netlist and layout from source, then runs `signoff run signoff/ring_monitor.toml` |
+| `make signoff` | builds every netlist and layout from source, checks the guard rings, then runs `signoff run signoff/ring_monitor.toml` |
 | `make test` | runs the project's own tests (pytest) |
+| `make guard-rings` | checks that every ring oscillator in each channel's GDS has its own closed p+ guard ring |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`.
 Both commands install what they use where it is missing (pytest and the klayout module from PyPI, and patch from Debian's packages for `make signoff`), and stop with a message where a tool or the PDK is missing.
@@ -28,7 +29,8 @@ The IHP SG13G2 PDK must lie in `$PDK_ROOT/ihp-sg13g2`.
 
 | Path | Contents |
 |---|---|
-| `ring_monitor/` | Python package: stage tables (`sizing.py`), device primitives, layout generator, post-script measurements |
+| `ring_monitor/` | Python package: stage tables (`sizing.py`), layout generator, guard-ring count check, post-script measurements |
+| `ring_monitor/primitives/` | the device library, usable without the monitor (`doc/primitives.md`) |
 | `xschem/` | schematics and symbols, with the generator of the channel schematics |
 | `benches/` | ngspice benches that signoff runs on the extracted netlists |
 | `signoff/` | the sign-off configuration, the locked limits copy and the pending list |
