@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -10,37 +9,24 @@ import klayout.db as db
 import pytest
 
 import xor_composite
-from ring_monitor import primitives
+from kit_runs import copy_with_fault, kit_path, run_script
+from ring_monitor import primitives, ring_count
 
 TESTS = Path(__file__).resolve().parent
 ROOT = TESTS.parent
-FAULTS = TESTS / "faults"
 SCRIPT = TESTS / "xor_composite.py"
 CASES = TESTS / "cases" / "composites.toml"
 VERDICT = re.compile(r"(PASS|FAIL) case (\d+) (\w+) .*? at (\w+): (.*)")
 ORIENTATIONS = {"r0", "r90", "r180", "r270", "m0", "m45", "m90", "m135"}
+ROW_CASE = ("[[row]]\nstages = 5\nstack = 1\nnmos_w = 0.3\nnmos_l = 0.13\npmos_w = 0.3\npmos_l = 0.13\n"
+            "dummies = false\n")  # all but the taps
 CASE_SPACING = 6000  # nm between cases in the DRC layout
 RING_MARGIN = 600  # nm from a case to the tie ring around it
 
-# PLANTED BUGS
 
 # RUNNING THE SCRIPT
-def kit_path():
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
-
-
 def run_xor(tmp_path, klayout_path=None, script=SCRIPT, **options):
-    klayout = shutil.which("klayout")
-    assert klayout, "klayout is not installed"
-    home = tmp_path / "klayout_home"
-    home.mkdir(exist_ok=True)
-    env = dict(os.environ, KLAYOUT_PATH=str(klayout_path or kit_path()), KLAYOUT_HOME=str(home))
-    command = [klayout, "-zz", "-r", str(script)]
-    for name, value in options.items():
-        command += ["-rd", f"{name}={value}"]
-    result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=600)
-    return result.returncode, result.stdout + result.stderr
+    return run_script(tmp_path, script, klayout_path, **options)
 
 
 def verdicts(output):
@@ -64,16 +50,7 @@ def cases():
 
 
 def planted_copy(tmp_path, fault):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "ring_monitor", copy / "ring_monitor", ignore=shutil.ignore_patterns("__pycache__"))
-    (copy / "tests").mkdir()
-    shutil.copy(SCRIPT, copy / "tests" / SCRIPT.name)
-    tool = shutil.which("patch")
-    assert tool, "patch is not installed"
-    result = subprocess.run([tool, "-p1", "--batch", "--forward", "-i", str(FAULTS / fault)],
-                            cwd=copy, capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return copy / "tests" / SCRIPT.name
+    return copy_with_fault(tmp_path, SCRIPT, fault)
 
 
 # XOR OF EVERY CASE
@@ -106,6 +83,11 @@ def test_case_file_lists_every_kind():
     for model in primitives.MODELS:
         assert {1, 2, 4} <= {ratio for name, ratio in mirrors if name == model}
     assert {entry["kind"] for kind, entry in listed if kind == "guard"} == {"p", "n"}
+    rows = [entry for kind, entry in listed if kind == "row"]
+    assert {3, 7} <= {entry["stages"] for entry in rows if entry["stack"] == 1}
+    assert {1, 2, 3} <= {entry["stack"] for entry in rows}
+    assert {entry["dummies"] for entry in rows} == {True, False}
+    assert any(entry["taps"] for entry in rows)
 
 
 def test_device_numbers_follow_the_parameters(full_run):
@@ -119,6 +101,9 @@ def test_device_numbers_follow_the_parameters(full_run):
             expected = 2 * entry["fingers"] + (2 * rows if entry["dummies"] else 0)
         elif kind == "mirror":
             expected = entry["ratio"] + 1 + (2 if entry["dummies"] else 0)
+        elif kind == "row":
+            # a stage's NMOS stack is one device cell of stack fingers
+            expected = 2 * entry["stages"] + (4 if entry["dummies"] else 0)
         else:
             expected = {"dummy": 2, "guard": 0}[kind]
         assert found[index]["pass"] == f"{expected} devices", output
@@ -167,7 +152,7 @@ def test_flat_device_fails(tmp_path):
         if entry["kind"] in ("pair", "mirror"):
             assert any(text.startswith("gate outside every device instance") for text in entry["fail"]), output
             assert any(text.startswith("device count") for text in entry["fail"]), output
-        elif entry["kind"] in ("dummy", "guard"):
+        elif entry["kind"] in ("dummy", "guard", "row"):
             assert entry["pass"], output
 
 
@@ -179,25 +164,11 @@ def test_extra_device_fails(tmp_path):
     for entry in found.values():
         if entry["kind"] == "mirror":
             assert entry["fail"] and all(text.startswith("device count") for text in entry["fail"]), output
-        elif entry["kind"] in ("pair", "dummy", "guard"):
+        elif entry["kind"] in ("pair", "dummy", "guard", "row"):
             assert entry["pass"], output
 
 
 # REFUSED RUNS
-def test_wrong_technology_fails(tmp_path):
-    status, output = run_xor(tmp_path, tech="nokit")
-    assert status == 2, output
-    assert "technology nokit is not sg13g2" in output
-
-
-def test_missing_pcell_library_fails(tmp_path):
-    empty = tmp_path / "empty"
-    empty.mkdir()
-    status, output = run_xor(tmp_path, klayout_path=empty)
-    assert status == 2, output
-    assert "library SG13_dev is not loaded" in output
-
-
 def test_missing_case_file_fails(tmp_path):
     status, output = run_xor(tmp_path, cases=tmp_path / "absent.toml")
     assert status == 2, output
@@ -214,8 +185,13 @@ def test_missing_case_file_fails(tmp_path):
     ('[[channel]]\nname = "nokit"\n', "is not one of"),
     ('[[stack]]\nmodel = "sg13_lv_nmos"\n', "unknown tables"),
     ("# nothing\n", "no cases"),
+    (ROW_CASE, "needs exactly"),
+    (ROW_CASE + "taps = 3\n", "is not an array of integers"),
+    (ROW_CASE + "taps = [1.0]\n", "is not an array of integers"),
+    (ROW_CASE + "taps = [true]\n", "is not an array of integers"),
+    (ROW_CASE.replace("stages = 5", "stages = 5.0") + "taps = []\n", "wrong type"),
 ], ids=["garbled", "incomplete", "float_ratio", "integer_flag", "unknown_order", "unknown_channel", "unknown_kind",
-        "empty"])
+        "empty", "row_without_taps", "row_tap_number", "row_float_tap", "row_flag_tap", "row_float_stages"])
 def test_bad_case_file_fails(tmp_path, text, message):
     path = tmp_path / "cases.toml"
     path.write_text(text)
@@ -231,6 +207,19 @@ def test_refused_generator_fails_the_case(tmp_path):
     status, output = run_xor(tmp_path, cases=path)
     assert status == 1, output
     assert "generator refused: common_centroid pair of 3 fingers" in output
+    assert "0 of 1 composite cases match" in output
+
+
+@pytest.mark.parametrize("stages, taps, message", [
+    (4, "[]", "odd number of stages"),
+    (5, "[5]", "are not all stages"),
+])
+def test_refused_row_fails_the_case(tmp_path, stages, taps, message):
+    path = tmp_path / "cases.toml"
+    path.write_text(ROW_CASE.replace("stages = 5", f"stages = {stages}") + f"taps = {taps}\n")
+    status, output = run_xor(tmp_path, cases=path)
+    assert status == 1, output
+    assert "generator refused" in output and message in output
     assert "0 of 1 composite cases match" in output
 
 
@@ -314,6 +303,7 @@ def drc_layout():
     """Every case but the channel side by side, each NMOS case in a p tie ring and each PMOS case in an n ring.
 
     The rings satisfy the deck's latch-up rule LU.b and tie the NWell, which the primitives leave to their caller.
+    An inverter row gets the p+ guard ring on its enclosure, as in the channel.
     """
     layout = db.Layout()
     layout.dbu = primitives.DBU
@@ -323,19 +313,35 @@ def drc_layout():
     for kind, entry in cases():
         if kind == "channel":
             continue
-        case_layout, cell, _ = xor_composite.KINDS[kind].build(entry)
+        if kind == "row":
+            case_layout, block = xor_composite.make_row(entry)
+            cell = block.cell
+        else:
+            case_layout, cell, _ = xor_composite.KINDS[kind].build(entry)
         copy = layout.create_cell(cell.name)
         copy.copy_tree(cell)
         box = copy.bbox()
         place = db.Trans(x - box.left, -box.bottom)
         top.insert(db.CellInstArray(copy.cell_index(), place))
         box = box.transformed(place)
-        if kind != "guard":
+        if kind == "row":
+            box = primitives.guard_ring(canvas, block.enclosure.transformed(place), kind="p")
+        elif kind != "guard":
             pmos = entry["model"] == "sg13_lv_pmos"
             primitives.guard_ring(canvas, box.enlarged(RING_MARGIN, RING_MARGIN), kind="n" if pmos else "p",
                                   well="box")
         x = box.right + CASE_SPACING
     return layout
+
+
+def test_drc_layout_holds_each_row_in_a_p_guard_ring():
+    layout = drc_layout()
+    top = layout.top_cell()
+    rows = [instance.dbbox() for instance in top.each_inst() if instance.cell.name.startswith("inverter_row_")]
+    rings = ring_count.guard_rings(top, "p")
+    assert len(rows) == sum(kind == "row" for kind, _ in cases())
+    for box in rows:
+        assert sum(box.inside(ring) for ring in rings) == 1, box
 
 
 def test_every_case_is_drc_clean(tmp_path):

@@ -227,17 +227,119 @@ def test_row_takes_plain_records():
     assert len(ring_count.guard_rings(top)) == 1
 
 
-# The two Metal2 lanes need the input contact and the output column of a stage apart, as a stack gives them.
-# A stage of one NMOS and one PMOS puts them within a via of each other, and the lane planner finds no room.
-@pytest.mark.xfail(strict=True, raises=ValueError, reason="listed miss: single-device inverter stages do not fit two lanes")
-def test_row_of_single_device_inverters():
-    Record = namedtuple("Record", "name model drain gate source size stage")
-    devices, outputs = plain_ring(5, 1, Record)
-    assert len(row.InverterRow(db.Layout(), devices, outputs).stages) == 5
-
-
 def table_device(name, model, drain, gate, source, size, stage):
     return sizing.Device(name, model, drain, gate, source, "VSS", size, "ring", stage)
+
+
+def gate_pads(target, result):
+    """Contacts on each Metal1 island that holds a stage's gate contact; the end dummies' own ties are left out."""
+    def region(name):
+        return db.Region(result.cell.begin_shapes_rec(primitives.layer(target, name)))
+
+    metal, contacts, activ = region("Metal1").merged(), region("Cont"), region("Activ")
+    tied = db.Region([dummy.metal for dummies in result.ends.values() for dummy in dummies])
+    gates = contacts.not_interacting(activ).not_inside(tied)
+    return [contacts.interacting(db.Region(island)).count() for island in metal.each()
+            if not gates.interacting(db.Region(island)).is_empty()]
+
+
+def lane_overlaps(wires):
+    """Pairs of wires on one lane closer than the Metal2 space."""
+    spans = [(lane, min(a, b) - row.VIA_REACH, max(a, b) + row.VIA_REACH) for lane, a, b in wires.values()]
+    return [(first, second) for k, first in enumerate(spans) for second in spans[k + 1:] if first[0] == second[0]
+            and first[1] - row.METAL_SPACE < second[2] and second[1] - row.METAL_SPACE < first[2]]
+
+
+def drawn_row(count, stack, record=table_device):
+    devices, outputs = plain_ring(count, stack, record)
+    target = db.Layout()
+    target.dbu = primitives.DBU
+    return target, row.inverter_row(target, f"s{count}_k{stack}", devices, outputs)
+
+
+@pytest.mark.parametrize("count", range(3, 31, 2))
+def test_row_of_single_device_inverters(count):
+    Record = namedtuple("Record", "name model drain gate source size stage")
+    target, result = drawn_row(count, 1, Record)
+    assert len(result.stages) == count
+    assert gate_pads(target, result) == [1] * count
+    assert lane_overlaps(result.wires) == []
+
+
+@pytest.mark.parametrize("stack", [2, 3])
+@pytest.mark.parametrize("count", [*range(3, 31, 2), 51])
+def test_stacked_rows_draw(count, stack):
+    target, result = drawn_row(count, stack)
+    assert len(gate_boxes(result.cell)) == count * (stack + 1) + 4
+    assert gate_pads(target, result) == [1] * count
+    assert lane_overlaps(result.wires) == []
+
+
+def test_channel_row_gate_pads_stand_alone():
+    target = db.Layout()
+    result = row.inverter_row(target, "channel", ring_devices(), ring_outputs())
+    assert gate_pads(target, result) == [1] * sum(len(stage.contacts) for stage in result.stages)
+
+
+# The gate pad check must see a pad joined to its output strap, and must not pass a row without contacts.
+@pytest.mark.parametrize("change", ["bridge", "no_contacts"])
+def test_gate_pad_check_fails_on_a_broken_row(change):
+    target, result = drawn_row(5, 1)
+    if change == "bridge":
+        stage = result.stages[0]
+        x = result.to_row(0, stage.contacts[result.outputs[-1]])
+        y = result.frame.bands[result.bands[0][result.outputs[-1]]]
+        bridge = db.Box(x, y - 50, result.to_row(0, stage.out_x), y + 50)
+        result.cell.shapes(primitives.layer(target, "Metal1")).insert(bridge)
+    else:
+        result.cell.clear(primitives.layer(target, "Cont"))
+    assert gate_pads(target, result) != [1] * 5
+
+
+def test_lanes_open_where_wires_would_touch():
+    _, result = drawn_row(7, 1)
+    assert {lane for lane, _, _ in result.wires.values()} == {row.LANE_FIRST, row.LANE_SECOND}
+    # wires that share a lane meet at exactly the Metal2 space, so 5 nm closer needs a new lane
+    for stage in result.stages:
+        stage.contacts = {net: x + 5 for net, x in stage.contacts.items()}
+    crowded = result.plan_wires()
+    assert max(lane for lane, _, _ in crowded.values()) >= 2
+    assert lane_overlaps(crowded) == []
+    for stage in result.stages:
+        stage.contacts = {net: x - 5 for net, x in stage.contacts.items()}
+    assert result.plan_wires() == result.wires
+
+
+def enabled_ring(length):
+    """A ring of three stages, the first with an enable NMOS above its input NMOS and a pull-up on each gate."""
+    size, long = Size(0.3, 0.13), Size(0.3, length)
+    outputs = ["o0", "o1", "o2"]
+    devices = [table_device("n0_en", row.NMOS, "o0", "en", "m0", long, 0),
+               table_device("n0_in", row.NMOS, "m0", "o2", "VSS", long, 0),
+               table_device("p0_en", row.PMOS, "o0", "en", "VR", long, 0),
+               table_device("p0_in", row.PMOS, "o0", "o2", "VR", long, 0)]
+    for stage in (1, 2):
+        devices.append(table_device(f"n{stage}", row.NMOS, outputs[stage], outputs[stage - 1], "VSS", size, stage))
+        devices.append(table_device(f"p{stage}", row.PMOS, outputs[stage], outputs[stage - 1], "VR", size, stage))
+    return devices, outputs
+
+
+# An inner finger's contact cannot move off the output strap. With a gate length of 0.62 um its pad clears the strap
+# by exactly M1.b.
+@pytest.mark.parametrize("length, accepted", [(0.62, True), (0.61, False)])
+def test_inner_gate_contact_next_to_the_output_is_refused(length, accepted):
+    devices, outputs = enabled_ring(length)
+    if accepted:
+        target = db.Layout()
+        target.dbu = primitives.DBU
+        result = row.inverter_row(target, "enabled", devices, outputs)
+        stage = result.stages[0]
+        reach = primitives.poly_contact(primitives.Canvas(None, layout=target), 0, 0).right
+        assert stage.out_x - row.STRAP // 2 - (stage.contacts["en"] + reach) == row.METAL1_SPACE
+        assert gate_pads(target, result) == [1] * 4
+    else:
+        with pytest.raises(ValueError, match="no room for the gate contact of en"):
+            row.InverterRow(db.Layout(), devices, outputs)
 
 
 @pytest.mark.parametrize("count, accepted", [(2, False), (3, True), (4, False)])

@@ -1,13 +1,11 @@
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from kit_runs import copy_with_fault, run_script
 from ring_monitor import primitives, sizing
 
 TESTS = Path(__file__).resolve().parent
@@ -15,26 +13,12 @@ ROOT = TESTS.parent
 SCRIPT = TESTS / "xor_pcell.py"
 CASES = TESTS / "cases" / "primitives.toml"
 PLANTED_CASES = TESTS / "cases" / "xor_planted.toml"
-FAULTS = TESTS / "faults"
 ORIENTATIONS = {"r0", "r90", "r180", "r270", "m0", "m45", "m90", "m135"}
 VERDICT = re.compile(r"(PASS|FAIL) (\S+ w=\S+ l=\S+(?: ng=\d+)?) at (\S+?)(?:: (.*))?")
 
 
 def run_xor(tmp_path, klayout_path=None, script=SCRIPT, **options):
-    klayout = shutil.which("klayout")
-    assert klayout, "klayout is not installed"
-    if klayout_path is None:
-        assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-        klayout_path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
-    home = tmp_path / "klayout_home"
-    home.mkdir(exist_ok=True)
-    env = dict(os.environ, KLAYOUT_PATH=str(klayout_path), KLAYOUT_HOME=str(home))
-    command = [klayout, "-zz", "-r", str(script)]
-    for name, value in options.items():
-        command += ["-rd", f"{name}={value}"]
-    # a hung KLayout fails the test instead of blocking CI
-    result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=600)
-    return result.returncode, result.stdout + result.stderr
+    return run_script(tmp_path, script, klayout_path, **options)
 
 
 def verdicts(output):
@@ -53,17 +37,7 @@ def verdicts(output):
 
 
 def planted_copy(tmp_path, fault):
-    """Script and generator copied to a temporary tree, with one fault patch applied there."""
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "ring_monitor", copy / "ring_monitor", ignore=shutil.ignore_patterns("__pycache__"))
-    (copy / "tests").mkdir()
-    shutil.copy(SCRIPT, copy / "tests" / SCRIPT.name)
-    tool = shutil.which("patch")
-    assert tool, "patch is not installed"
-    result = subprocess.run([tool, "-p1", "--batch", "--forward", "-i", str(FAULTS / fault)],
-                            cwd=copy, capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return copy / "tests" / SCRIPT.name
+    return copy_with_fault(tmp_path, SCRIPT, fault)
 
 
 def case_count():
@@ -110,16 +84,19 @@ def test_one_dbu_shift_fails_every_set(tmp_path):
     assert f"0 of {count} parameter sets match" in output
 
 
-def test_wrong_technology_fails(tmp_path):
-    status, output = run_xor(tmp_path, tech="nokit")
+# both comparison scripts refuse a run that can't compare with the kit
+@pytest.mark.parametrize("script", [SCRIPT, TESTS / "xor_composite.py"], ids=["devices", "composites"])
+def test_wrong_technology_fails(tmp_path, script):
+    status, output = run_xor(tmp_path, script=script, tech="nokit")
     assert status == 2, output
     assert "technology nokit is not sg13g2" in output
 
 
-def test_missing_pcell_library_fails(tmp_path):
+@pytest.mark.parametrize("script", [SCRIPT, TESTS / "xor_composite.py"], ids=["devices", "composites"])
+def test_missing_pcell_library_fails(tmp_path, script):
     empty = tmp_path / "empty"
     empty.mkdir()
-    status, output = run_xor(tmp_path, klayout_path=empty)
+    status, output = run_xor(tmp_path, klayout_path=empty, script=script)
     assert status == 2, output
     assert "library SG13_dev is not loaded" in output
 

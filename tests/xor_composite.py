@@ -3,24 +3,18 @@
 # shift moves device K (or each device in turn) of the own composite by 1 nm after the kit view is built.
 import os
 import sys
-import tomllib
 from dataclasses import dataclass
 
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "tests"))
 from ring_monitor import primitives, sizing  # noqa: E402
 from ring_monitor.primitives import pair  # noqa: E402
+from xor_kit import LIBRARY, ORIENTATIONS, TECHNOLOGY, Refused, check_kit, compare, kit_cell, read_table  # noqa: E402
 
-LIBRARY = "SG13_dev"
-TECHNOLOGY = "sg13g2"
-ORIENTATIONS = [(rotation, mirror) for mirror in (False, True) for rotation in range(4)]
 WINDOW = 1000  # nm around a moved device that a shift run compares
-
-
-class Refused(Exception):
-    pass
 
 
 def option(name, default):
@@ -68,6 +62,39 @@ def build_guard(entry):
     return layout, cell, 0
 
 
+def row_devices(entry):
+    """Records of a ring of single-finger stages: a series NMOS stack under one PMOS, and the end dummies."""
+    nmos = sizing.Size(entry["nmos_w"], entry["nmos_l"])
+    pmos = sizing.Size(entry["pmos_w"], entry["pmos_l"])
+    outputs = [f"o{index}" for index in range(entry["stages"])]
+    devices = []
+    for stage, out in enumerate(outputs):
+        before = outputs[stage - 1]
+        chain = [out] + [f"x{stage}_{k}" for k in range(1, entry["stack"])] + ["VSS"]
+        for k in range(entry["stack"]):
+            devices.append(sizing.Device(f"n{stage}_{k}", "sg13_lv_nmos", chain[k], before, chain[k + 1], "VSS", nmos,
+                                         "ring", stage))
+        devices.append(sizing.Device(f"p{stage}", "sg13_lv_pmos", out, before, "VR", "VR", pmos, "ring", stage))
+    if entry["dummies"]:
+        for end in range(2):
+            devices.append(sizing.Device(f"dn{end}", "sg13_lv_nmos", "VSS", "VSS", "VSS", "VSS", nmos, "dummy", end))
+            devices.append(sizing.Device(f"dp{end}", "sg13_lv_pmos", "VR", "VR", "VR", "VR", pmos, "dummy", end))
+    return devices, outputs
+
+
+def make_row(entry):
+    """The row of a case and its layout; the DRC test draws the guard ring around the row's enclosure."""
+    layout = new_layout()
+    devices, outputs = row_devices(entry)
+    name = f"s{entry['stages']}_k{entry['stack']}"
+    return layout, primitives.inverter_row(layout, name, devices, outputs, taps=tuple(entry["taps"]))
+
+
+def build_row(entry):
+    layout, block = make_row(entry)
+    return layout, block.cell, entry["stages"] * (entry["stack"] + 1) + (4 if entry["dummies"] else 0)
+
+
 def build_channel(entry):
     from ring_monitor import layout as channel_layout
 
@@ -83,6 +110,7 @@ class Kind:
 
 
 NUMBER = (int, float)
+INTEGERS = list  # an array of integers
 MODEL = frozenset(primitives.MODELS)
 KINDS = {
     "pair": Kind({"model": MODEL, "w": NUMBER, "l": NUMBER, "fingers": int, "order": frozenset(pair.ORDERS),
@@ -93,6 +121,8 @@ KINDS = {
                    "side": frozenset(primitives.dummy.SIDES)}, build_dummy),
     "guard": Kind({"kind": frozenset(("p", "n")), "well": frozenset(("ring", "box")), "width": NUMBER,
                    "inner_w": NUMBER, "inner_h": NUMBER}, build_guard),
+    "row": Kind({"stages": int, "stack": int, "nmos_w": NUMBER, "nmos_l": NUMBER, "pmos_w": NUMBER, "pmos_l": NUMBER,
+                 "dummies": bool, "taps": INTEGERS}, build_row),
     "channel": Kind({"name": frozenset(sizing.CHANNELS)}, build_channel),
 }
 
@@ -106,6 +136,9 @@ def checked(kind, entry, path):
         if isinstance(allowed, frozenset):
             if not isinstance(value, str) or value not in allowed:
                 raise Refused(f"{kind} {key} = {value!r} is not one of {sorted(allowed)}")
+        elif allowed is INTEGERS:
+            if not isinstance(value, list) or not all(type(item) is int for item in value):
+                raise Refused(f"{kind} {key} = {value!r} is not an array of integers")
         # TOML booleans are Python ints, so a flag and a count must not stand in for each other
         elif isinstance(value, bool) != (allowed is bool) or not isinstance(value, allowed):
             raise Refused(f"{kind} {key} = {value!r} has the wrong type")
@@ -113,14 +146,7 @@ def checked(kind, entry, path):
 
 
 def load_cases(path):
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise Refused(f"cannot read {path}: {error}")
-    unknown = set(table) - set(KINDS)
-    if unknown:
-        raise Refused(f"unknown tables {sorted(unknown)} in {path}")
+    table = read_table(path, set(KINDS))
     cases = []
     for kind in KINDS:
         entries = table.get(kind, [])
@@ -160,18 +186,6 @@ def devices_of(layout, top):
                                 element.inst()))
         walker.next()
     return found
-
-
-def kit_cell(layout, item):
-    group, name, w, l, ng = item
-    params = {"w": f"{w:g}u", "l": f"{l:g}u"}
-    if group == "mos":
-        params["ng"] = str(ng)
-        name = primitives.MODELS[name]
-    cell = layout.create_cell(name, LIBRARY, params)
-    if cell is None:
-        raise Refused(f"{LIBRARY} has no PCell {name}")
-    return cell
 
 
 def kit_view(layout, top, devices, index):
@@ -214,55 +228,6 @@ def move(device, step):
     device.instance.transform(device.parent.inverted() * pya.ICplxTrans(step, 0) * device.parent)
 
 
-# COMPARISON
-def contents(layout, cell, window=None):
-    found = {}
-    for number in layout.layer_indexes():
-        info = layout.get_info(number)
-        shapes = cell.begin_shapes_rec(number)
-        if window is not None:
-            shapes.region = window
-        region, texts = pya.Region(shapes), []
-        while not shapes.at_end():
-            shape = shapes.shape()
-            if shape.is_text():
-                text = shape.text.transformed(shapes.trans())
-                if window is None or window.contains(text.position()):
-                    texts.append((text.string, str(text.trans), text.size, text.font, int(text.halign),
-                                  int(text.valign)))
-            shapes.next()
-        if window is not None:
-            region &= pya.Region(window)
-        if not region.is_empty() or texts:
-            found[(info.layer, info.datatype)] = (region.merged(), sorted(texts))
-    return found
-
-
-def layer_name(key):
-    for name, numbers in primitives.LAYERS.items():
-        if numbers == key:
-            return f"{name} {key[0]}/{key[1]}"
-    return f"{key[0]}/{key[1]}"
-
-
-def compare(layout, kit, own, window=None):
-    kit_layers, own_layers = contents(layout, kit, window), contents(layout, own, window)
-    empty = (pya.Region(), [])
-    differences = []
-    for key in sorted(set(kit_layers) | set(own_layers)):
-        kit_region, kit_texts = kit_layers.get(key, empty)
-        own_region, own_texts = own_layers.get(key, empty)
-        xor = kit_region ^ own_region
-        if not xor.is_empty():
-            area = xor.area() * layout.dbu ** 2
-            differences.append(f"{layer_name(key)}: xor area {area:.6f} um2 in {xor.count()} polygons")
-        if kit_texts != own_texts:
-            missing = [text[0] for text in kit_texts if text not in own_texts]
-            extra = [text[0] for text in own_texts if text not in kit_texts]
-            differences.append(f"{layer_name(key)}: labels differ, kit only {missing}, own only {extra}")
-    return differences
-
-
 # ONE CASE
 def check(index, kind, entry, shift):
     """FAIL texts of one case, after its verdict line name."""
@@ -289,7 +254,7 @@ def check(index, kind, entry, shift):
         failures.append(f"gate outside every device instance: {loose.count()} polygons in {box}")
 
     if shift is None:
-        failures += compare(layout, kit, top)
+        failures += [f"{layer}: {text}" for layer, text in compare(layout, kit, top)]
         return name, failures, len(devices)
 
     chosen = range(len(devices)) if shift == "each" else [int(shift)]
@@ -305,8 +270,8 @@ def check(index, kind, entry, shift):
         if not differences:
             failures.append(f"device {number} moved by 1 nm: no difference")
         else:
-            failures += [f"device {number} moved by 1 nm: {text}" for text in differences]
-    failures += [f"after the shifts: {text}" for text in compare(layout, kit, top)]
+            failures += [f"device {number} moved by 1 nm: {layer}: {text}" for layer, text in differences]
+    failures += [f"after the shifts: {layer}: {text}" for layer, text in compare(layout, kit, top)]
     return name, failures, len(devices)
 
 
@@ -317,12 +282,7 @@ def main():
     if shift and shift != "each" and not shift.isdigit():
         raise Refused(f"shift must be a device number or each, not {shift!r}")
 
-    if technology != TECHNOLOGY:
-        raise Refused(f"technology {technology} is not {TECHNOLOGY}")
-    if LIBRARY not in pya.Library.library_names():
-        raise Refused(f"library {LIBRARY} is not loaded, check KLAYOUT_PATH")
-    if not pya.Technology.has_technology(technology):
-        raise Refused(f"technology {technology} is not registered in KLayout")
+    check_kit(technology)
     cases = load_cases(cases_path)
 
     failed = 0

@@ -3,25 +3,18 @@
 # shift_dbu moves every own primitive by N database units in x; only the tests set it.
 import os
 import sys
-import tomllib
 
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "tests"))
 from ring_monitor import primitives  # noqa: E402
+from xor_kit import LIBRARY, ORIENTATIONS, TECHNOLOGY, Refused, check_kit, compare, kit_cell, read_table  # noqa: E402
 
-LIBRARY = "SG13_dev"
-TECHNOLOGY = "sg13g2"
 MOS_KEYS = {"model", "w", "l", "ng"}
 TAP_KEYS = {"kind", "w", "l"}
 PITCH = 40.0  # um between sets
-ORIENTATIONS = [(rotation, mirror) for mirror in (False, True) for rotation in range(4)]
-
-
-class Refused(Exception):
-    pass
-
 
 def option(name, default):
     return str(globals().get(name, default))
@@ -36,14 +29,7 @@ def field(entry, key, kind):
 
 
 def load_sets(path):
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise Refused(f"cannot read {path}: {error}")
-    unknown = set(table) - {"mos", "tap"}
-    if unknown:
-        raise Refused(f"unknown tables {sorted(unknown)} in {path}")
+    table = read_table(path, {"mos", "tap"})
 
     sets = []
     for entry in table.get("mos", []):
@@ -72,19 +58,7 @@ def describe(item):
     return text + f" ng={ng}" if group == "mos" else text
 
 
-# KIT AND OWN CELLS
-def kit_cell(layout, item):
-    group, name, w, l, ng = item
-    params = {"w": f"{w:g}u", "l": f"{l:g}u"}
-    if group == "mos":
-        params["ng"] = str(ng)
-        name = primitives.MODELS[name]
-    cell = layout.create_cell(name, LIBRARY, params)
-    if cell is None:
-        raise Refused(f"{LIBRARY} has no PCell {name}")
-    return cell
-
-
+# OWN CELLS
 def own_cell(layout, item):
     group, name, w, l, ng = item
     if group == "mos":
@@ -93,60 +67,9 @@ def own_cell(layout, item):
 
 
 # COMPARISON
-def contents(layout, cell):
-    """Merged region and text list of a cell tree, keyed by GDS layer and datatype."""
-    found = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        key = (info.layer, info.datatype)
-        region, texts = found.setdefault(key, (pya.Region(), []))
-        shapes = cell.begin_shapes_rec(index)
-        region.insert(shapes)
-        while not shapes.at_end():
-            shape = shapes.shape()
-            if shape.is_text():
-                text = shape.text.transformed(shapes.trans())
-                texts.append((text.string, str(text.trans), text.size, text.font, int(text.halign), int(text.valign)))
-            shapes.next()
-    return {key: (region.merged(), sorted(texts)) for key, (region, texts) in found.items()
-            if not region.is_empty() or texts}
-
-
-def layer_name(key):
-    for name, numbers in primitives.LAYERS.items():
-        if numbers == key:
-            return f"{name} {key[0]}/{key[1]}"
-    return f"{key[0]}/{key[1]}"
-
-
-def label(text):
-    string, trans, size = text[:3]
-    return f"{string} {trans} size {size:g}"
-
-
 def orientation(view):
     """Rotation and mirror code (r90, m45) of the instance in a view cell, read back from the layout."""
     return next(view.each_inst()).dtrans.to_s().split()[0]
-
-
-def compare(layout, kit, own):
-    kit_layers, own_layers = contents(layout, kit), contents(layout, own)
-    if not kit_layers:
-        return [("all layers", f"{LIBRARY} PCell drew nothing")]
-    empty = (pya.Region(), [])
-    differences = []
-    for key in sorted(set(kit_layers) | set(own_layers)):
-        kit_region, kit_texts = kit_layers.get(key, empty)
-        own_region, own_texts = own_layers.get(key, empty)
-        xor = kit_region ^ own_region
-        if not xor.is_empty():
-            area = xor.area() * layout.dbu ** 2
-            differences.append((layer_name(key), f"xor area {area:.6f} um2 in {xor.count()} polygons"))
-        if kit_texts != own_texts:
-            missing = [label(t) for t in kit_texts if t not in own_texts]
-            extra = [label(t) for t in own_texts if t not in kit_texts]
-            differences.append((layer_name(key), f"labels differ, kit only {missing}, own only {extra}"))
-    return differences
 
 
 def main():
@@ -157,12 +80,7 @@ def main():
     except ValueError:
         raise Refused(f"shift_dbu must be an integer, not {option('shift_dbu', '')!r}")
 
-    if technology != TECHNOLOGY:
-        raise Refused(f"technology {technology} is not {TECHNOLOGY}")
-    if LIBRARY not in pya.Library.library_names():
-        raise Refused(f"library {LIBRARY} is not loaded, check KLAYOUT_PATH")
-    if not pya.Technology.has_technology(technology):
-        raise Refused(f"technology {technology} is not registered in KLayout")
+    check_kit(technology)
     sets = load_sets(cases)
 
     layout = pya.Layout()
@@ -188,6 +106,8 @@ def main():
         own_view = layout.create_cell(f"own_{index}")
         own_view.insert(pya.DCellInstArray(own.cell_index(), nudge * place))
         differences = compare(layout, kit_view, own_view)
+        if kit.bbox().empty():
+            differences = [("all layers", f"{LIBRARY} PCell drew nothing")]
         if differences:
             failed += 1
             for layer, text in differences:

@@ -114,6 +114,16 @@ def tap_label_x(w):
     return (w * 1e-06) * 1e6 / 2
 
 
+def device_cell(layout, name, drawing, entry):
+    """The cell of one parameter set, drawn the first time it is asked for and listed in DRAWN."""
+    cell = layout.cell(name)
+    if cell is None:
+        cell = layout.create_cell(name)
+        drawing.insert(layout, cell)
+    DRAWN[name] = entry
+    return cell
+
+
 # MOS GEOMETRY
 def column_rows(span):
     return math.floor(Fraction(span - 2 * ACTIV_OVER_CONT + CONT_SPACE, CONT + CONT_SPACE) + Fraction(1, 1000))
@@ -193,11 +203,7 @@ def mos(layout, model, w, l, ng=1):
 
     drawing, columns, gates = mos_drawing(kind, finger, length, ng)
     name = f"{kind}_w{tag(w)}_l{tag(l)}_ng{ng}"
-    cell = layout.cell(name)
-    if cell is None:
-        cell = layout.create_cell(name)
-        drawing.insert(layout, cell)
-    DRAWN[name] = ("mos", model, w, l, ng)
+    cell = device_cell(layout, name, drawing, ("mos", model, w, l, ng))
     return Mos(cell=cell, model=model, w=w, l=l, ng=ng,
                source=[dbox(c) for c in columns[0::2]],
                drain=[dbox(c) for c in columns[1::2]],
@@ -261,9 +267,5 @@ def tap(layout, kind, w, l):
         raise ValueError(f"{kind} w={w} l={l} is below the kit minimum of 0.78 um")
     drawing, metal = tap_drawing(kind, width, height, tap_label_x(w))
     name = f"{kind}_w{tag(width * DBU)}_l{tag(height * DBU)}"
-    cell = layout.cell(name)
-    if cell is None:
-        cell = layout.create_cell(name)
-        drawing.insert(layout, cell)
-    DRAWN[name] = ("tap", kind, w, l, None)
+    cell = device_cell(layout, name, drawing, ("tap", kind, w, l, None))
     return Tap(cell=cell, kind=kind, w=w, l=l, metal=dbox(metal), bbox=cell.dbbox())

@@ -12,7 +12,7 @@ from .rules import (
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 BAND_PITCH = POLY_PAD + POLY_SPACE  # gate contact rows in a ring stage
-LANE_FIRST, LANE_SECOND, LANE_EXTRA = 0, 1, 2  # gate contact rows: the two lanes, then gates fed from outside
+LANE_FIRST, LANE_SECOND = 0, 1  # first choice of wires on the even and on the odd side of the fold
 COLUMN_GAP = ACTIV_SPACE
 
 
@@ -99,15 +99,26 @@ def plan_stage(layout, index, devices, out, rail="VR", ground="VSS"):
     if len(stage.fingers) - 1 not in taken:
         raise ValueError(f"stage {index}: no pull-up on the output column")
 
+    # GATE CONTACTS
+    # A contact whose Metal1 pad would reach the output strap moves towards the ground end, which only the first
+    # finger can do without its poly crossing another gate.
+    reach = poly_contact(Canvas(None, layout=layout), 0, 0).right
+    limit = snap_down(centre(columns[-1])[0] - STRAP // 2 - METAL1_SPACE - reach)
     for net in dict.fromkeys(stage.fingers):
         first = stage.fingers.index(net)
-        stage.contacts[net] = centre(fingers[first])[0]
-    activ = [layer_box(layout, stage.nmos.cell, "Activ")]
-    activ += [layer_box(layout, cell.cell, "Activ").moved(offset, 0) for cell, offset, _ in stage.pmos]
-    stage.origin = -min(0, min(box.left for box in activ))
+        x = centre(fingers[first])[0]
+        if x > limit:
+            if first != 0:
+                raise ValueError(f"stage {index}: no room for the gate contact of {net} beside the output strap")
+            x = limit
+        stage.contacts[net] = x
+    extent = [layer_box(layout, stage.nmos.cell, "Activ")]
+    extent += [layer_box(layout, cell.cell, "Activ").moved(offset, 0) for cell, offset, _ in stage.pmos]
+    extent += [db.Box(x - reach, 0, x + reach, 0) for x in stage.contacts.values()]
+    stage.origin = -min(0, min(box.left for box in extent))
     stage.pmos = [(cell, offset + stage.origin, finger) for cell, offset, finger in stage.pmos]
     stage.contacts = {net: x + stage.origin for net, x in stage.contacts.items()}
-    stage.width = max(box.right for box in activ) + stage.origin
+    stage.width = max(box.right for box in extent) + stage.origin
     return stage
 
 
@@ -298,10 +309,10 @@ class InverterRow:
             self.left.append(x)
             x += self.stages[index].width + COLUMN_GAP
         self.right = x - COLUMN_GAP
-        extra = any(len(set(stage.fingers)) > 1 for stage in self.stages)
-        self.frame = plan_frame(layout, self.stages, 3 if extra else 2, self.dummies)
-
         self.wires = self.plan_wires()
+        self.extra = 1 + max(lane for lane, _, _ in self.wires.values())  # contact row of gates fed from outside
+        outside = any(len(set(stage.fingers)) > 1 for stage in self.stages)
+        self.frame = plan_frame(layout, self.stages, self.extra + 1 if outside else self.extra, self.dummies)
         self.bands = {index: {} for index in range(count)}
         self.out_band = {}
         for source, (band, _, _) in self.wires.items():
@@ -310,7 +321,7 @@ class InverterRow:
             self.bands[load][self.outputs[source]] = band
         for stage in self.stages:
             for net in stage.contacts:
-                self.bands[stage.index].setdefault(net, LANE_EXTRA)
+                self.bands[stage.index].setdefault(net, self.extra)
         self.cell = None
         self.exits = []
         self.enclosure = None
@@ -325,14 +336,17 @@ class InverterRow:
         return left + stage.width - x if self.mirrored(index) else left + x
 
     def plan_wires(self):
-        """Each stage output net: (lane, x of the driver's via, x of the load's contact), lanes without overlaps."""
+        """Each stage output net: (lane, x of the driver's via, x of the load's contact), lanes without overlaps.
+
+        A wire takes the first lane of its choice that is free along its span, else a new lane above the others.
+        """
         count = len(self.stages)
         ends = {}
         for source in range(count):
             load = (source + 1) % count
             net = self.outputs[source]
             ends[source] = (self.to_row(source, self.stages[source].out_x), self.to_row(load, self.stages[load].contacts[net]))
-        lanes = {LANE_FIRST: [], LANE_SECOND: []}
+        lanes = []
         wires = {}
         fixed = [s for s in range(count) if self.position[s] % 2 == self.position[(s + 1) % count] % 2]
         turns = [s for s in range(count) if s not in fixed]
@@ -340,16 +354,15 @@ class InverterRow:
             a, b = ends[source]
             span = (min(a, b) - VIA_REACH, max(a, b) + VIA_REACH)
             if source in fixed:
-                options = [LANE_FIRST if self.position[source] % 2 == 0 else LANE_SECOND]
+                first = [LANE_FIRST if self.position[source] % 2 == 0 else LANE_SECOND]
             else:
-                options = [LANE_FIRST, LANE_SECOND]
-            for lane in options:
+                first = [LANE_FIRST, LANE_SECOND]
+            for lane in first + [lane for lane in range(len(lanes) + 1) if lane not in first]:
+                lanes += [[] for _ in range(lane + 1 - len(lanes))]
                 if all(span[1] + METAL_SPACE <= low or high + METAL_SPACE <= span[0] for low, high in lanes[lane]):
                     lanes[lane].append(span)
                     wires[source] = (lane, a, b)
                     break
-            else:
-                raise ValueError(f"no free lane for {self.outputs[source]}")
         return wires
 
     def draw(self, canvas):
@@ -386,8 +399,11 @@ class InverterRow:
                 canvas.box("Metal1", dummy.metal.left, frame.guard[0] - 10, dummy.metal.right, dummy.metal.top)
                 low, high = min(low, dummy.activ.left), max(high, dummy.activ.right)
         if PMOS in self.dummies:
+            # The PMOS dummies' gate contacts hang down among the stages' gate contacts, so they go outside the NMOS
+            # span too, not only outside the pull-ups that may stop short of it above a stack.
             cell = self.dummies[PMOS]
-            self.ends[PMOS] = dummy_ends(canvas, PMOS, cell.w, cell.l, p_left, p_right, frame.pmos_y, COLUMN_GAP, "below")
+            self.ends[PMOS] = dummy_ends(canvas, PMOS, cell.w, cell.l, min(p_left, n_left), max(p_right, n_right),
+                                         frame.pmos_y, COLUMN_GAP, "below")
             for dummy in self.ends[PMOS]:
                 source = to_box(dummy.device.source[0]).moved(dummy.x, dummy.y)
                 canvas.box("Metal1", source.left, source.bottom, source.right, frame.rail[1])
@@ -414,9 +430,9 @@ class InverterRow:
             canvas.box("Metal3", x - half, y - VIA_REACH, x + half, far + VIA_REACH)
             exits.append((self.outputs[tap], x, far, "Metal3"))
         for (index, net), x in contacts.items():
-            if self.bands[index][net] != LANE_EXTRA:
+            if self.bands[index][net] != self.extra:
                 continue
-            y = frame.bands[LANE_EXTRA]
+            y = frame.bands[self.extra]
             via(canvas, "Metal1", x, y, "x", "x")
             length = STUB_MIN // 2 + 5
             canvas.box("Metal2", x - length, y - half, x + length, y + half)

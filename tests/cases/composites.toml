@@ -145,6 +145,67 @@ width = 0.4
 inner_w = 3.0
 inner_h = 2.0
 
+# INVERTER ROWS
+[[row]]
+stages = 3
+stack = 1  # series NMOS under the one PMOS of each stage
+nmos_w = 0.3  # um
+nmos_l = 0.13
+pmos_w = 0.3
+pmos_l = 0.13
+dummies = false
+taps = []
+
+[[row]]
+stages = 7
+stack = 1
+nmos_w = 0.15
+nmos_l = 0.13
+pmos_w = 0.6
+pmos_l = 0.13
+dummies = true
+taps = []
+
+[[row]]
+stages = 9
+stack = 1
+nmos_w = 1.0
+nmos_l = 0.5
+pmos_w = 0.6
+pmos_l = 0.2
+dummies = false
+taps = [4]
+
+[[row]]
+stages = 5
+stack = 2
+nmos_w = 0.3
+nmos_l = 0.13
+pmos_w = 0.3
+pmos_l = 0.13
+dummies = true
+taps = [3]
+
+[[row]]
+stages = 7
+stack = 3
+nmos_w = 0.3
+nmos_l = 0.13
+pmos_w = 0.3
+pmos_l = 0.13
+dummies = true
+taps = [1, 5]
+
+[[row]]
+stages = 3
+stack = 3
+nmos_w = 0.5
+nmos_l = 1.0
+pmos_w = 0.15
+pmos_l = 1.0
+dummies = false
+taps = []
+
 # WHOLE CHANNEL
 [[channel]]
 name = "ring_nmos"
