@@ -5,7 +5,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import xor_composite
 from kit_runs import copy_with_fault, run_script
+from ring_monitor import layout as channel_layout
 from ring_monitor import primitives, sizing
 
 TESTS = Path(__file__).resolve().parent
@@ -185,6 +187,18 @@ def test_every_ring_size_is_listed():
         for device in sizing.devices(channel):
             size = device.size
             assert (device.model, round(size.w, 3), round(size.l, 3), size.ng) in mos, device
+
+
+def test_every_drawn_device_is_listed():
+    """Every device cell of the channels and of the composite cases is also compared alone with the kit."""
+    for channel in sizing.CHANNELS.values():
+        channel_layout.build(channel)
+    for kind, entry in xor_composite.load_cases(TESTS / "cases" / "composites.toml"):
+        xor_composite.KINDS[kind].build(entry)
+    mos, taps = case_keys()
+    listed = {("mos",) + key for key in mos} | {("tap",) + key + (None,) for key in taps}
+    drawn = {(group, name, round(w, 3), round(l, 3), ng) for group, name, w, l, ng in primitives.DRAWN.values()}
+    assert drawn and drawn <= listed, sorted(drawn - listed, key=str)
 
 
 # GENERATOR

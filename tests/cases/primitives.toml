@@ -198,6 +198,110 @@ w = 1.46  # label centre on half a database unit
 l = 0.135
 ng = 4
 
+# USED BY THE COMPOSITES AND THE CHANNEL
+[[mos]]
+model = "sg13_lv_nmos"
+w = 0.3
+l = 0.5
+ng = 1
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 0.3
+l = 1.0
+ng = 1
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 0.5
+l = 0.13
+ng = 1
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 0.6
+l = 0.13
+ng = 2
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 0.6
+l = 0.5
+ng = 1
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 0.9
+l = 0.13
+ng = 3
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 1.0
+l = 0.5
+ng = 1
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 1.2
+l = 0.13
+ng = 4
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 1.5
+l = 1.0
+ng = 3
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 7.0
+l = 4.5
+ng = 2
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 0.22
+l = 2.0
+ng = 1
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 0.3
+l = 0.2
+ng = 1
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 0.4
+l = 0.13
+ng = 1
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 0.6
+l = 0.2
+ng = 1
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 0.6
+l = 0.5
+ng = 1
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 1.0
+l = 0.13
+ng = 1
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 1.0
+l = 0.5
+ng = 1
+
+
 # TAPS
 [[tap]]
 kind = "ptap1"

@@ -37,7 +37,7 @@ The MOS device draws no gate contact, as the kit's PCell does not. A composite d
 
 Two KLayout scripts run the comparison in `klayout -zz` with the kit's PCell library loaded (KLAYOUT_PATH set to `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`, technology sg13g2):
 
-- `tests/xor_pcell.py` places each device parameter set of `tests/cases/primitives.toml` once as our cell and once as the SG13_dev PCell, at the same transformation, and compares every layer by XOR and every label.
+- `tests/xor_pcell.py` places each device parameter set of `tests/cases/primitives.toml` once as our cell and once as the SG13_dev PCell, at the same transformation, and compares every layer by XOR and every label. The sets include every device cell that the composites and the channels draw, so each of them is also compared alone, with no wiring over it.
 - `tests/xor_composite.py` builds each composite of `tests/cases/composites.toml`. For every device instance it places the SG13_dev PCell of the same parameters at the instance's own transformation, adds the composite's own shapes outside the devices, and compares the result with the flattened composite. A gate outside every device instance, or a device count other than the parameters give, fails the case.
 
 Each parameter set and case is placed in one of the eight orientations, and every orientation is used. The tests in `tests/test_primitives.py` and `tests/test_composites.py` run both scripts, and also require that a 1 nm shift of any one device fails its case. The guard ring has no devices, so its cases only show that it contains no gate.
