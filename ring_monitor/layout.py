@@ -8,14 +8,14 @@ except ImportError:  # KLayout builds without the klayout module
     import pya as db
 
 from . import primitives, sizing
-from .primitives import Canvas, centre, guard_ring, layer, pin, poly_contact, tie, via
+from .primitives import Canvas, centre, guard_ring, pin, poly_contact, tie, via
 from .primitives.rules import (
     ACTIV_SPACE, CONT, GATE_PAD_HEIGHT, METAL1_AREA, METAL1_SPACE, METAL_WIDTH, NWELL_OVER_ACTIV, NWELL_OVER_TIE,
     NWELL_SPACE, NWELL_SPACE_OTHER, NWELL_TO_ACTIV, NWELL_TO_TIE, POLY_CONT_TO_ACTIV, POLY_PAD, PSD_OVER_ACTIV,
     PSD_OVER_GATE, PSD_OVER_TIE, PSD_SPACE, PSD_TO_GATE, STRAP, STUB_MIN, STUB_PITCH, TIE_WIDTH, VIA, VIA_REACH,
     VIA_SPACE, snap,
 )
-from .primitives.row import NMOS, PMOS, columns_of, gates_of, inverter_row, layer_box, mos_cell
+from .primitives.row import NMOS, PMOS, inverter_row, mos_cell
 from .wiring import Channel
 
 GUARD_WIDTH = TIE_WIDTH
@@ -55,7 +55,7 @@ def logic_slots(layout, devices):
             for device in members:
                 if device.model == PMOS and device.bulk == well:
                     cell = mos_cell(layout, PMOS, device.size)
-                    width = layer_box(layout, cell.cell, "Activ").width() + 2 * STUB_PITCH
+                    width = cell.box("Activ").width() + 2 * STUB_PITCH
                     if run and run + width > WELL_RUN:
                         slots.append(Slot("tie", net=well))
                         run = 0
@@ -71,10 +71,10 @@ class Logic:
         self.layout = layout
         self.slots = logic_slots(layout, devices)
         mos = [slot.cell for slot in self.slots if slot.kind == "mos"]
-        heights = [layer_box(layout, cell.cell, "Activ").height() for cell in mos]
+        heights = [cell.box("Activ").height() for cell in mos]
         self.tie_height = max([TIE_WIDTH] + heights)
-        tops = [box.top for cell in mos for box in columns_of(cell)]
-        activ_tops = [layer_box(layout, cell.cell, "Activ").top for cell in mos]
+        tops = [box.top for cell in mos for box in cell.columns()]
+        activ_tops = [cell.box("Activ").top for cell in mos]
         self.runner = snap(max(max(tops) + METAL1_SPACE, max(activ_tops) + POLY_CONT_TO_ACTIV - (GATE_PAD_HEIGHT - CONT) // 2, self.tie_height + METAL1_SPACE))
 
     def place(self, start, reserved):
@@ -102,8 +102,8 @@ class Logic:
                 well = (slot.net, x + right_offset + NWELL_OVER_TIE)
                 continue
             cell = slot.cell
-            cols = columns_of(cell)
-            activ = layer_box(self.layout, cell.cell, "Activ")
+            cols = cell.columns()
+            activ = cell.box("Activ")
             first = centre(cols[0])[0]
             offsets = [-STUB_PITCH] + [centre(box)[0] - first for box in cols]
             low = activ.left - first  # Activ left relative to the first column
@@ -153,16 +153,16 @@ class Logic:
                 self.connect(canvas, slot.net, x, y, strip_top, rail_top, channel, box)
                 continue
             device, cell = slot.device, slot.cell
-            cols = columns_of(cell)
+            cols = cell.columns()
             first = centre(cols[0])[0]
             origin = slot.x + STUB_PITCH - first
             canvas.place(cell.cell, origin, row)
             if device.model == PMOS:
-                island["pmos"].append(layer_box(layout, cell.cell, "Activ").moved(origin, row))
-                island["psd"].append(layer_box(layout, cell.cell, "pSD").moved(origin, row))
+                island["pmos"].append(cell.box("Activ").moved(origin, row))
+                island["psd"].append(cell.box("pSD").moved(origin, row))
 
             # GATE
-            gates = [gate.moved(origin, row) for gate in gates_of(cell)]
+            gates = [gate.moved(origin, row) for gate in cell.gate_boxes()]
             x_gate = centre(gates[0])[0]
             y_gate = runner + GATE_PAD_HEIGHT // 2
             half = POLY_PAD // 2
@@ -215,9 +215,9 @@ class Header:
         fingers = device.size.ng
         self.rows = 2 if fingers % 2 == 0 else 1
         self.cell = primitives.mos(layout, NMOS, drawn_width / self.rows, device.size.l, fingers // self.rows)
-        self.columns = columns_of(self.cell)
-        self.gates = gates_of(self.cell)
-        self.activ = layer_box(layout, self.cell.cell, "Activ")
+        self.columns = self.cell.columns()
+        self.gates = self.cell.gate_boxes()
+        self.activ = self.cell.box("Activ")
         metal_top = max(box.top for box in self.columns)
         self.bar = snap(max(self.activ.top + POLY_CONT_TO_ACTIV + CONT // 2, metal_top + METAL1_SPACE + GATE_PAD_HEIGHT // 2))
         self.pitch = snap(self.bar + GATE_PAD_HEIGHT // 2 + METAL1_SPACE - min(box.bottom for box in self.columns))

@@ -51,14 +51,19 @@ def read_wrdata(path, names):
     return columns
 
 
+def crossing_time(time, values, index, level):
+    """Time where the signal passes the level between samples index - 1 and index."""
+    fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
 def crossings(time, values, level, rising=True):
     """Interpolated times where the signal passes the level in one direction."""
     found = []
     for index in range(1, len(time)):
         before, after = values[index - 1], values[index]
         if (rising and before < level <= after) or (not rising and before > level >= after):
-            fraction = (level - before) / (after - before)
-            found.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+            found.append(crossing_time(time, values, index, level))
     return found
 
 
@@ -70,8 +75,7 @@ def full_swing_edges(time, values, vdd):
         if values[index] < low:
             armed = True
         if index and armed and values[index - 1] < high <= values[index]:
-            fraction = (high - values[index - 1]) / (values[index] - values[index - 1])
-            edges.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+            edges.append(crossing_time(time, values, index, high))
             armed = False
     return edges
 

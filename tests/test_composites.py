@@ -1,7 +1,6 @@
 import re
 import shutil
 import subprocess
-import tomllib
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 

@@ -191,17 +191,11 @@ def test_every_ring_size_is_listed():
 
 def test_every_drawn_device_is_listed():
     """Every device cell of the channels and of the composite cases is also compared alone with the kit."""
-    # other tests draw cells of their own into the same registry, so only this test's cells are read
-    earlier = dict(primitives.DRAWN)
-    primitives.DRAWN.clear()
-    try:
-        for channel in sizing.CHANNELS.values():
-            channel_layout.build(channel)
-        for kind, entry in xor_composite.load_cases(TESTS / "cases" / "composites.toml"):
-            xor_composite.KINDS[kind].build(entry)
-        drawn = {(group, name, round(w, 3), round(l, 3), ng) for group, name, w, l, ng in primitives.DRAWN.values()}
-    finally:
-        primitives.DRAWN.update(earlier)
+    layouts = [channel_layout.build(channel)[0] for channel in sizing.CHANNELS.values()]
+    layouts += [xor_composite.KINDS[kind].build(entry)[0]
+                for kind, entry in xor_composite.load_cases(TESTS / "cases" / "composites.toml")]
+    drawn = {primitives.DRAWN[cell.name] for target in layouts for cell in target.each_cell() if cell.name in primitives.DRAWN}
+    drawn = {(group, name, round(w, 3), round(l, 3), ng) for group, name, w, l, ng in drawn}
     mos, taps = case_keys()
     listed = {("mos",) + key for key in mos} | {("tap",) + key + (None,) for key in taps}
     assert drawn and drawn <= listed, sorted(drawn - listed, key=str)

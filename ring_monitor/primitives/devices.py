@@ -30,6 +30,18 @@ class Mos:
     gates: list  # db.DBox of GatPoly per finger
     bbox: db.DBox
 
+    def columns(self):
+        """Metal1 of every source and drain column in nm, left to right."""
+        return sorted((box.to_itype(DBU) for box in self.source + self.drain), key=lambda box: box.left)
+
+    def gate_boxes(self):
+        """GatPoly of every finger in nm, left to right."""
+        return sorted((box.to_itype(DBU) for box in self.gates), key=lambda box: box.left)
+
+    def box(self, name):
+        """Bounding box in nm of one layer of the device cell."""
+        return self.cell.bbox_per_layer(layer(self.cell.layout(), name))
+
 
 @dataclass
 class Tap:

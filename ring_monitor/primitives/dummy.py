@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from .canvas import poly_contact
 from .devices import Mos, mos
-from .rules import ACTIV_SPACE, CONT, POLY_CONT_TO_ACTIV, POLY_PAD, POLY_TO_ACTIV, db, layer, to_box
+from .rules import ACTIV_SPACE, CONT, POLY_CONT_TO_ACTIV, POLY_PAD, POLY_TO_ACTIV, db, to_box
 
 SIDES = ("below", "above")
 
@@ -24,7 +24,7 @@ def contact_offset():
 def tied_off(canvas, device, x, y, side):
     """One single-finger device at x, y with gate, source and drain shorted on Metal1 beside its Activ."""
     canvas.place(device.cell, x, y)
-    activ = device.cell.bbox_per_layer(layer(canvas.layout, "Activ")).moved(x, y)
+    activ = device.box("Activ").moved(x, y)
     gate = to_box(device.gates[0]).moved(x, y)
     source, drain = to_box(device.source[0]).moved(x, y), to_box(device.drain[0]).moved(x, y)
     gate_x = (gate.left + gate.right) // 2
@@ -54,7 +54,7 @@ def dummy_ends(canvas, model, w, l, left, right, y, gap, side="below"):
         raise ValueError(f"row from {left} to {right} nm is empty")
 
     device = mos(canvas.layout, model, w, l, 1)
-    activ = device.cell.bbox_per_layer(layer(canvas.layout, "Activ"))
+    activ = device.box("Activ")
     first = tied_off(canvas, device, left - gap - activ.right, y, side)
     second = tied_off(canvas, device, right + gap - activ.left, y, side)
     return first, second

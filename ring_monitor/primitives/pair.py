@@ -5,12 +5,11 @@ from .canvas import Canvas, pin, poly_contact, via
 from .devices import MODELS, mos
 from .dummy import contact_offset, dummy_ends
 from .rules import (
-    ACTIV_SPACE, GATE_PAD_HEIGHT, METAL1_SPACE, METAL_WIDTH, POLY_PAD, POLY_SPACE, STRAP, STUB_MIN, TRACK_PITCH,
+    ACTIV_SPACE, BAND_PITCH, GATE_PAD_HEIGHT, METAL1_SPACE, METAL_WIDTH, STRAP, STUB_MIN, TRACK_PITCH,
     VIA_REACH, centre, db, layer, snap_down, to_box,
 )
 
 ORDERS = ("interdigitated", "common_centroid")
-BAND_PITCH = POLY_PAD + POLY_SPACE  # gate contact rows below a row
 UNIT_GAP = ACTIV_SPACE
 SIDE_MARGIN = 300  # Activ of the row ends to the Metal3 risers of a two-row pair
 
@@ -23,8 +22,8 @@ class Block:
 
 # ROWS OF UNITS
 def unit_geometry(unit, layout):
-    activ = unit.cell.bbox_per_layer(layer(layout, "Activ"))
-    columns = [to_box(box) for box in unit.source + unit.drain]
+    activ = unit.box("Activ")
+    columns = unit.columns()
     clear = min(box.bottom for box in columns) - METAL1_SPACE - GATE_PAD_HEIGHT // 2
     return activ, snap_down(min(activ.bottom - contact_offset(), clear)), activ.top + contact_offset()
 

@@ -4,14 +4,13 @@ from .canvas import Canvas, poly_contact, tie, via
 from .devices import mos
 from .dummy import contact_offset, dummy_ends
 from .rules import (
-    ACTIV_SPACE, CONT, GATE_EXTENSION, GATE_PAD_HEIGHT, METAL1_AREA, METAL1_SPACE, METAL_SPACE, METAL_WIDTH,
-    NWELL_OVER_ACTIV, NWELL_OVER_TIE, NWELL_TO_ACTIV, NWELL_TO_TIE, POLY_CONT_TO_ACTIV, POLY_PAD, POLY_SPACE,
+    ACTIV_SPACE, BAND_PITCH, CONT, GATE_EXTENSION, GATE_PAD_HEIGHT, METAL1_AREA, METAL1_SPACE, METAL_SPACE, METAL_WIDTH,
+    NWELL_OVER_ACTIV, NWELL_OVER_TIE, NWELL_TO_ACTIV, NWELL_TO_TIE, POLY_CONT_TO_ACTIV, POLY_PAD,
     POLY_TO_ACTIV, PSD_OVER_ACTIV, PSD_OVER_GATE, PSD_OVER_TIE, PSD_TO_GATE, PSD_TO_NACTIV, PSD_TO_NTIE, STRAP,
-    STUB_MIN, STUB_PITCH, TIE_WIDTH, VIA_REACH, centre, db, layer, snap, snap_down, to_box,
+    STUB_MIN, STUB_PITCH, TIE_WIDTH, VIA_REACH, centre, db, snap, snap_down, to_box,
 )
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
-BAND_PITCH = POLY_PAD + POLY_SPACE  # gate contact rows in a ring stage
 LANE_FIRST, LANE_SECOND = 0, 1  # first choice of wires on the even and on the odd side of the fold
 COLUMN_GAP = ACTIV_SPACE
 
@@ -19,18 +18,6 @@ COLUMN_GAP = ACTIV_SPACE
 def mos_cell(layout, model, size, count=1):
     """The primitive of count series or parallel fingers of one size."""
     return mos(layout, model, size.w * count, size.l, size.ng * count)
-
-
-def columns_of(device):
-    return sorted((to_box(box) for box in device.source + device.drain), key=lambda box: box.left)
-
-
-def gates_of(device):
-    return sorted((to_box(box) for box in device.gates), key=lambda box: box.left)
-
-
-def layer_box(layout, cell, name):
-    return cell.bbox_per_layer(layer(layout, name))
 
 
 # RING STAGES
@@ -49,10 +36,10 @@ class Stage:
     origin: int = 0  # x of the NMOS primitive, past any pull-up that overhangs the VSS end
 
     def columns(self):
-        return [box.moved(self.origin, 0) for box in columns_of(self.nmos)]
+        return [box.moved(self.origin, 0) for box in self.nmos.columns()]
 
     def gates(self):
-        return [box.moved(self.origin, 0) for box in gates_of(self.nmos)]
+        return [box.moved(self.origin, 0) for box in self.nmos.gate_boxes()]
 
     @property
     def out_x(self):
@@ -78,8 +65,8 @@ def plan_stage(layout, index, devices, out, rail="VR", ground="VSS"):
         raise ValueError(f"stage {index}: the pull-down is not one series stack of equal single-finger devices")
     stage = Stage(index, out, nets[::-1], gates[::-1], mos_cell(layout, NMOS, nmos[0].size, len(nmos)))
 
-    fingers = gates_of(stage.nmos)
-    columns = columns_of(stage.nmos)
+    fingers = stage.nmos.gate_boxes()
+    columns = stage.nmos.columns()
     taken = set()
     for device in sorted(pmos, key=lambda item: item.gate != stage.input):
         if (device.drain, device.source) != (out, rail):
@@ -92,9 +79,9 @@ def plan_stage(layout, index, devices, out, rail="VR", ground="VSS"):
         cell = mos_cell(layout, PMOS, device.size)
         if finger == len(stage.fingers) - 1:
             # the main pull-up's drain sits on the output column
-            offset = centre(columns[-1])[0] - centre(columns_of(cell)[-1])[0]
+            offset = centre(columns[-1])[0] - centre(cell.columns()[-1])[0]
         else:
-            offset = centre(fingers[finger])[0] - centre(gates_of(cell)[0])[0]
+            offset = centre(fingers[finger])[0] - centre(cell.gate_boxes()[0])[0]
         stage.pmos.append((cell, offset, finger))
     if len(stage.fingers) - 1 not in taken:
         raise ValueError(f"stage {index}: no pull-up on the output column")
@@ -112,8 +99,8 @@ def plan_stage(layout, index, devices, out, rail="VR", ground="VSS"):
                 raise ValueError(f"stage {index}: no room for the gate contact of {net} beside the output strap")
             x = limit
         stage.contacts[net] = x
-    extent = [layer_box(layout, stage.nmos.cell, "Activ")]
-    extent += [layer_box(layout, cell.cell, "Activ").moved(offset, 0) for cell, offset, _ in stage.pmos]
+    extent = [stage.nmos.box("Activ")]
+    extent += [cell.box("Activ").moved(offset, 0) for cell, offset, _ in stage.pmos]
     extent += [db.Box(x - reach, 0, x + reach, 0) for x in stage.contacts.values()]
     stage.origin = -min(0, min(box.left for box in extent))
     stage.pmos = [(cell, offset + stage.origin, finger) for cell, offset, finger in stage.pmos]
@@ -140,18 +127,18 @@ def plan_frame(layout, stages, band_count, dummies=None):
     """The heights; dummies maps NMOS and PMOS to the end dummy's primitive, whose gate contact sits below its Activ."""
     dummies = dummies or {}
     nmos = [stage.nmos for stage in stages] + [cell for model, cell in dummies.items() if model == NMOS]
-    activ = [layer_box(layout, cell.cell, "Activ") for cell in nmos]
+    activ = [cell.box("Activ") for cell in nmos]
     top = max(box.top for box in activ)
     bottom = min(box.bottom for box in activ)
-    metal_top = max(box.top for cell in nmos for box in columns_of(cell))
+    metal_top = max(box.top for cell in nmos for box in cell.columns())
     first = snap(max(top + POLY_CONT_TO_ACTIV + CONT // 2, metal_top + METAL1_SPACE + GATE_PAD_HEIGHT // 2))
     bands = [first + k * BAND_PITCH for k in range(band_count)]
     last = bands[-1]
 
     pmos = [cell for stage in stages for cell, _, _ in stage.pmos] + [cell for model, cell in dummies.items() if model == PMOS]
-    p_activ = [layer_box(layout, cell.cell, "Activ") for cell in pmos]
-    p_psd = [layer_box(layout, cell.cell, "pSD") for cell in pmos]
-    p_metal = [box for cell in pmos for box in columns_of(cell)]
+    p_activ = [cell.box("Activ") for cell in pmos]
+    p_psd = [cell.box("pSD") for cell in pmos]
+    p_metal = [box for cell in pmos for box in cell.columns()]
     low = min(box.bottom for box in p_activ)
     y = max(top + NWELL_TO_ACTIV + NWELL_OVER_ACTIV - low,
             last + GATE_PAD_HEIGHT // 2 + METAL1_SPACE - min(box.bottom for box in p_metal),
@@ -159,7 +146,7 @@ def plan_frame(layout, stages, band_count, dummies=None):
             last + CONT // 2 + POLY_CONT_TO_ACTIV - low,
             top + PSD_TO_GATE - min(min(box.bottom for box in p_psd), low - PSD_OVER_GATE))
     if PMOS in dummies:
-        pad = layer_box(layout, dummies[PMOS].cell, "Activ").bottom - contact_offset()
+        pad = dummies[PMOS].box("Activ").bottom - contact_offset()
         y = max(y, top + POLY_TO_ACTIV + POLY_PAD // 2 - pad, top + POLY_CONT_TO_ACTIV + CONT // 2 - pad,
                 metal_top + METAL1_SPACE + GATE_PAD_HEIGHT // 2 - pad)
     y = snap(y)
@@ -172,13 +159,13 @@ def plan_frame(layout, stages, band_count, dummies=None):
 
     tails = []
     for cell in nmos:
-        for box in columns_of(cell)[1:-1]:
+        for box in cell.columns()[1:-1]:
             length = -(-METAL1_AREA // box.width())
             tails.append(min(box.bottom, box.top - snap(length)))
     tail = min(tails, default=bottom)
     guard_bottom = min(bottom - PSD_OVER_TIE - PSD_TO_GATE, tail - METAL1_SPACE, bottom - GATE_EXTENSION - POLY_TO_ACTIV)
     if NMOS in dummies:
-        pad = layer_box(layout, dummies[NMOS].cell, "Activ").bottom - contact_offset()
+        pad = dummies[NMOS].box("Activ").bottom - contact_offset()
         guard_bottom = min(guard_bottom, pad - POLY_PAD // 2 - POLY_TO_ACTIV, pad - CONT // 2 - POLY_CONT_TO_ACTIV)
     guard = (snap_down(guard_bottom), nwell[1] + NWELL_TO_TIE)
     return Frame(bands, y, (y + low, y + high), psd, rail, nwell, guard, tail)
@@ -197,7 +184,7 @@ def draw_stage(canvas, stage, frame, bands, out_band):
     pmos_gates = {}
     for cell, offset, finger in stage.pmos:
         canvas.place(cell.cell, offset, frame.pmos_y)
-        for gate in gates_of(cell):
+        for gate in cell.gate_boxes():
             pmos_gates.setdefault(stage.fingers[finger], []).append(gate.moved(offset, frame.pmos_y))
     pads = {}
     for net, gates in groups.items():
@@ -216,7 +203,7 @@ def draw_stage(canvas, stage, frame, bands, out_band):
 
     # OUTPUT STRAP
     main = [entry for entry in stage.pmos if entry[2] == len(stage.fingers) - 1][0]
-    drain = columns_of(main[0])[-1].moved(main[1], frame.pmos_y)
+    drain = main[0].columns()[-1].moved(main[1], frame.pmos_y)
     x_out = stage.out_x
     canvas.box("Metal1", x_out - STRAP // 2, columns[-1].bottom, x_out + STRAP // 2, drain.top)
     out = (x_out, frame.bands[out_band])
@@ -224,7 +211,7 @@ def draw_stage(canvas, stage, frame, bands, out_band):
     # EXTRA PULL-UPS
     y_link = sum(frame.pmos_span) // 2
     for cell, offset, finger in stage.pmos:
-        cols = [box.moved(offset, frame.pmos_y) for box in columns_of(cell)]
+        cols = [box.moved(offset, frame.pmos_y) for box in cell.columns()]
         for k, box in enumerate(cols):
             if k % 2 == 0:
                 canvas.box("Metal1", box.left, box.bottom, box.right, frame.rail[1])
@@ -452,9 +439,9 @@ class InverterRow:
         edges = []
         for index, stage in enumerate(self.stages):
             if model == NMOS:
-                boxes = [layer_box(layout, stage.nmos.cell, "Activ").moved(stage.origin, 0)]
+                boxes = [stage.nmos.box("Activ").moved(stage.origin, 0)]
             else:
-                boxes = [layer_box(layout, cell.cell, "Activ").moved(offset, self.frame.pmos_y)
+                boxes = [cell.box("Activ").moved(offset, self.frame.pmos_y)
                          for cell, offset, _ in stage.pmos]
             edges += [self.to_row(index, x) for box in boxes for x in (box.left, box.right)]
         return min(edges), max(edges)

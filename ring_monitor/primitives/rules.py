@@ -78,6 +78,7 @@ STRAP = VIA + 2 * VIA_SIDE["Metal1"]  # Metal1 line that takes a Via1
 VIA_REACH = HALF_VIA + VIA_ENDCAP  # via centre to the end of the metal that caps it
 POLY_PAD = CONT + 2 * POLY_OVER_CONT  # side of the GatPoly square under a gate contact
 GATE_PAD_HEIGHT = VIA + 2 * VIA_SIDE["Metal1"]  # Metal1 of a gate contact with a Via1 on it
+BAND_PITCH = POLY_PAD + POLY_SPACE  # rows of gate contacts side by side
 TRACK_PITCH = 420  # Metal2 and Metal3 lines of 0.2 um with a little more than M2.b between them
 STUB_MIN = -(-METAL_AREA // METAL_WIDTH)  # shortest line of minimum width that meets the area rule
 STUB_PITCH = METAL_WIDTH + METAL_SPACE  # Metal2 lines side by side
