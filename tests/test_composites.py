@@ -17,8 +17,8 @@ SCRIPT = TESTS / "xor_composite.py"
 CASES = TESTS / "cases" / "composites.toml"
 VERDICT = re.compile(r"(PASS|FAIL) case (\d+) (\w+) .*? at (\w+): (.*)")
 ORIENTATIONS = {"r0", "r90", "r180", "r270", "m0", "m45", "m90", "m135"}
-ROW_CASE = ("[[row]]\nstages = 5\nstack = 1\nnmos_w = 0.3\nnmos_l = 0.13\npmos_w = 0.3\npmos_l = 0.13\n"
-            "dummies = false\n")  # all but the taps
+ROW_CASE = ('[[row]]\nstages = 5\nstack = 1\nweighted = "nmos"\nnmos_w = 0.3\nnmos_l = 0.13\npmos_w = 0.3\n'
+            "pmos_l = 0.13\nfingers = 1\ndummies = false\n")  # all but the taps
 CASE_SPACING = 6000  # nm between cases in the DRC layout
 RING_MARGIN = 600  # nm from a case to the tie ring around it
 
@@ -84,9 +84,14 @@ def test_case_file_lists_every_kind():
     assert {entry["kind"] for kind, entry in listed if kind == "guard"} == {"p", "n"}
     rows = [entry for kind, entry in listed if kind == "row"]
     assert {3, 7} <= {entry["stages"] for entry in rows if entry["stack"] == 1}
-    assert {1, 2, 3} <= {entry["stack"] for entry in rows}
-    assert {entry["dummies"] for entry in rows} == {True, False}
-    assert any(entry["taps"] for entry in rows)
+    assert {1, 2, 3} <= {entry["stack"] for entry in rows if entry["weighted"] == "nmos"}
+    assert {2, 3, 4} <= {entry["stack"] for entry in rows if entry["weighted"] == "pmos"}
+    for weighted in ("nmos", "pmos"):
+        chosen = [entry for entry in rows if entry["weighted"] == weighted]
+        assert {entry["dummies"] for entry in chosen} == {True, False}
+        assert any(entry["taps"] for entry in chosen)
+        assert {1, 2} <= {entry["fingers"] for entry in chosen}
+    assert {"ring_nmos", "ring_pmos"} <= {entry["name"] for kind, entry in listed if kind == "channel"}
 
 
 def test_device_numbers_follow_the_parameters(full_run):
@@ -189,8 +194,13 @@ def test_missing_case_file_fails(tmp_path):
     (ROW_CASE + "taps = [1.0]\n", "is not an array of integers"),
     (ROW_CASE + "taps = [true]\n", "is not an array of integers"),
     (ROW_CASE.replace("stages = 5", "stages = 5.0") + "taps = []\n", "wrong type"),
+    (ROW_CASE.replace('weighted = "nmos"', 'weighted = "both"') + "taps = []\n", "is not one of"),
+    (ROW_CASE.replace('weighted = "nmos"', "weighted = true") + "taps = []\n", "is not one of"),
+    (ROW_CASE.replace("fingers = 1", "fingers = 2.0") + "taps = []\n", "wrong type"),
+    (ROW_CASE.replace("fingers = 1\n", "") + "taps = []\n", "needs exactly"),
 ], ids=["garbled", "incomplete", "float_ratio", "integer_flag", "unknown_order", "unknown_channel", "unknown_kind",
-        "empty", "row_without_taps", "row_tap_number", "row_float_tap", "row_flag_tap", "row_float_stages"])
+        "empty", "row_without_taps", "row_tap_number", "row_float_tap", "row_flag_tap", "row_float_stages",
+        "row_unknown_weighting", "row_flag_weighting", "row_float_fingers", "row_without_fingers"])
 def test_bad_case_file_fails(tmp_path, text, message):
     path = tmp_path / "cases.toml"
     path.write_text(text)
@@ -209,13 +219,20 @@ def test_refused_generator_fails_the_case(tmp_path):
     assert "0 of 1 composite cases match" in output
 
 
-@pytest.mark.parametrize("stages, taps, message", [
-    (4, "[]", "odd number of stages"),
-    (5, "[5]", "are not all stages"),
-])
-def test_refused_row_fails_the_case(tmp_path, stages, taps, message):
+@pytest.mark.parametrize("stages, taps, changes, message", [
+    (4, "[]", {}, "odd number of stages"),
+    (5, "[5]", {}, "are not all stages"),
+    (5, "[]", {"stack = 1": "stack = 3", '"nmos"': '"pmos"', "pmos_l = 0.13": "pmos_l = 0.125"},
+     "below the minimum finger"),
+    (5, "[]", {'"nmos"': '"pmos"', "nmos_w = 0.3": "nmos_w = 0.305", "fingers = 1": "fingers = 2"},
+     "not a multiple of 5 nm"),
+], ids=["even", "tap", "pmos_short_stack", "pmos_finger_grid"])
+def test_refused_row_fails_the_case(tmp_path, stages, taps, changes, message):
+    text = ROW_CASE.replace("stages = 5", f"stages = {stages}") + f"taps = {taps}\n"
+    for old, new in changes.items():
+        text = text.replace(old, new)
     path = tmp_path / "cases.toml"
-    path.write_text(ROW_CASE.replace("stages = 5", f"stages = {stages}") + f"taps = {taps}\n")
+    path.write_text(text)
     status, output = run_xor(tmp_path, cases=path)
     assert status == 1, output
     assert "generator refused" in output and message in output

@@ -63,22 +63,31 @@ def build_guard(entry):
 
 
 def row_devices(entry):
-    """Records of a ring of single-finger stages: a series NMOS stack under one PMOS, and the end dummies."""
-    nmos = sizing.Size(entry["nmos_w"], entry["nmos_l"])
-    pmos = sizing.Size(entry["pmos_w"], entry["pmos_l"])
+    """Records of a ring: each stage a series stack of single-finger devices of the weighted model and one parallel
+    device of the other model in its fingers; each end dummy is one finger of its row's devices."""
+    sizes = {"sg13_lv_nmos": (entry["nmos_w"], entry["nmos_l"]), "sg13_lv_pmos": (entry["pmos_w"], entry["pmos_l"])}
+    supply = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VR"}
+    series = f"sg13_lv_{entry['weighted']}"
+    parallel = "sg13_lv_pmos" if series == "sg13_lv_nmos" else "sg13_lv_nmos"
+    stacked = sizing.Size(*sizes[series])
+    width, length = sizes[parallel]
+    pulled = sizing.Size(width, length, entry["fingers"])
+    ends = {series: stacked, parallel: sizing.Size(width / entry["fingers"], length)}
     outputs = [f"o{index}" for index in range(entry["stages"])]
     devices = []
     for stage, out in enumerate(outputs):
         before = outputs[stage - 1]
-        chain = [out] + [f"x{stage}_{k}" for k in range(1, entry["stack"])] + ["VSS"]
+        chain = [out] + [f"x{stage}_{k}" for k in range(1, entry["stack"])] + [supply[series]]
         for k in range(entry["stack"]):
-            devices.append(sizing.Device(f"n{stage}_{k}", "sg13_lv_nmos", chain[k], before, chain[k + 1], "VSS", nmos,
-                                         "ring", stage))
-        devices.append(sizing.Device(f"p{stage}", "sg13_lv_pmos", out, before, "VR", "VR", pmos, "ring", stage))
+            devices.append(sizing.Device(f"s{stage}_{k}", series, chain[k], before, chain[k + 1], supply[series],
+                                         stacked, "ring", stage))
+        devices.append(sizing.Device(f"q{stage}", parallel, out, before, supply[parallel], supply[parallel], pulled,
+                                     "ring", stage))
     if entry["dummies"]:
         for end in range(2):
-            devices.append(sizing.Device(f"dn{end}", "sg13_lv_nmos", "VSS", "VSS", "VSS", "VSS", nmos, "dummy", end))
-            devices.append(sizing.Device(f"dp{end}", "sg13_lv_pmos", "VR", "VR", "VR", "VR", pmos, "dummy", end))
+            for model, net in supply.items():
+                devices.append(sizing.Device(f"d{model[-4]}{end}", model, net, net, net, net, ends[model], "dummy",
+                                             end))
     return devices, outputs
 
 
@@ -86,13 +95,14 @@ def make_row(entry):
     """The row of a case and its layout; the DRC test draws the guard ring around the row's enclosure."""
     layout = new_layout()
     devices, outputs = row_devices(entry)
-    name = f"s{entry['stages']}_k{entry['stack']}"
+    name = f"s{entry['stages']}_k{entry['stack']}_{entry['weighted']}"
     return layout, primitives.inverter_row(layout, name, devices, outputs, taps=tuple(entry["taps"]))
 
 
 def build_row(entry):
     layout, block = make_row(entry)
-    return layout, block.cell, entry["stages"] * (entry["stack"] + 1) + (4 if entry["dummies"] else 0)
+    gates = entry["stages"] * (entry["stack"] + entry["fingers"])
+    return layout, block.cell, gates + (4 if entry["dummies"] else 0)
 
 
 def build_channel(entry):
@@ -121,8 +131,9 @@ KINDS = {
                    "side": frozenset(primitives.dummy.SIDES)}, build_dummy),
     "guard": Kind({"kind": frozenset(("p", "n")), "well": frozenset(("ring", "box")), "width": NUMBER,
                    "inner_w": NUMBER, "inner_h": NUMBER}, build_guard),
-    "row": Kind({"stages": int, "stack": int, "nmos_w": NUMBER, "nmos_l": NUMBER, "pmos_w": NUMBER, "pmos_l": NUMBER,
-                 "dummies": bool, "taps": INTEGERS}, build_row),
+    "row": Kind({"stages": int, "stack": int, "weighted": frozenset(("nmos", "pmos")), "nmos_w": NUMBER,
+                 "nmos_l": NUMBER, "pmos_w": NUMBER, "pmos_l": NUMBER, "fingers": int, "dummies": bool,
+                 "taps": INTEGERS}, build_row),
     "channel": Kind({"name": frozenset(sizing.CHANNELS)}, build_channel),
 }
 

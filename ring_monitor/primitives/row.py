@@ -5,12 +5,13 @@ from .devices import mos
 from .dummy import contact_offset, dummy_ends
 from .rules import (
     ACTIV_SPACE, BAND_PITCH, CONT, GATE_EXTENSION, GATE_PAD_HEIGHT, METAL1_AREA, METAL1_SPACE, METAL_SPACE, METAL_WIDTH,
-    NWELL_OVER_ACTIV, NWELL_OVER_TIE, NWELL_TO_ACTIV, NWELL_TO_TIE, POLY_CONT_TO_ACTIV, POLY_PAD,
+    NWELL_OVER_ACTIV, NWELL_OVER_TIE, NWELL_TO_ACTIV, NWELL_TO_TIE, POLY_CONT_TO_ACTIV, POLY_PAD, POLY_SPACE,
     POLY_TO_ACTIV, PSD_OVER_ACTIV, PSD_OVER_GATE, PSD_OVER_TIE, PSD_TO_GATE, PSD_TO_NACTIV, PSD_TO_NTIE, STRAP,
     STUB_MIN, STUB_PITCH, TIE_WIDTH, VIA_REACH, centre, db, snap, snap_down, to_box,
 )
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+NAMES = {NMOS: "NMOS", PMOS: "PMOS"}
 LANE_FIRST, LANE_SECOND = 0, 1  # first choice of wires on the even and on the odd side of the fold
 COLUMN_GAP = ACTIV_SPACE
 
@@ -23,23 +24,35 @@ def mos_cell(layout, model, size, count=1):
 # RING STAGES
 @dataclass
 class Stage:
-    """One ring stage in its own frame: NMOS stack at the bottom with its output column on the right, PMOS above."""
+    """One ring stage in its own frame: the series stack as one primitive with its output column on the right, and the
+    parallel devices on the stack's fingers in the other row. NMOS sit below the gate contact rows and PMOS above."""
 
     index: int
     out: str
-    nets: list  # NMOS column nets from the VSS end to the output
-    fingers: list  # NMOS finger gate nets, same order
-    nmos: object  # primitive
-    pmos: list = field(default_factory=list)  # (primitive, x offset, finger index)
+    nets: list  # stack column nets from the supply end to the output
+    fingers: list  # stack finger gate nets, same order
+    stack: object  # primitive
+    series: str = NMOS  # model of the stack
+    pulls: list = field(default_factory=list)  # parallel devices: (primitive, x offset, finger index)
     contacts: dict = field(default_factory=dict)  # gate net: x of its contact
     width: int = 0
-    origin: int = 0  # x of the NMOS primitive, past any pull-up that overhangs the VSS end
+    origin: int = 0  # x of the stack primitive, past any parallel device that overhangs the supply end
+
+    @property
+    def parallel(self):
+        return PMOS if self.series == NMOS else NMOS
 
     def columns(self):
-        return [box.moved(self.origin, 0) for box in self.nmos.columns()]
+        return [box.moved(self.origin, 0) for box in self.stack.columns()]
 
     def gates(self):
-        return [box.moved(self.origin, 0) for box in self.nmos.gate_boxes()]
+        return [box.moved(self.origin, 0) for box in self.stack.gate_boxes()]
+
+    def cells(self, model):
+        """(primitive, x offset) of the stage's devices of one model."""
+        if model == self.series:
+            return [(self.stack, self.origin)]
+        return [(cell, offset) for cell, offset, _ in self.pulls]
 
     @property
     def out_x(self):
@@ -50,44 +63,68 @@ class Stage:
         return self.fingers[-1]
 
 
-def plan_stage(layout, index, devices, out, rail="VR", ground="VSS"):
-    nmos = [device for device in devices if device.model == NMOS]
-    pmos = [device for device in devices if device.model == PMOS]
+def stack_sides(devices, out, rail="VR", ground="VSS"):
+    """Models that can form the stage's stack: those with a device off the path from the output to its own supply,
+    or, where there is none, those with exactly one single-finger device."""
+    supply = {NMOS: ground, PMOS: rail}
+    found = {device.model for device in devices
+             if device.model in supply and (device.drain, device.source) != (out, supply[device.model])}
+    if found:
+        return found
+    return {model for model in supply if [device.size.ng for device in devices if device.model == model] == [1]}
+
+
+def plan_stage(layout, index, devices, out, rail="VR", ground="VSS", series=NMOS):
+    parallel = PMOS if series == NMOS else NMOS
+    end, supply = (ground, rail) if series == NMOS else (rail, ground)
+    side, other = ("pull-down", "pull-up") if series == NMOS else ("pull-up", "pull-down")
+    towards = "below" if series == NMOS else "above"
+    unknown = [device for device in devices if device.model not in (NMOS, PMOS)]
+    if unknown:
+        raise ValueError(f"{unknown[0].name}: unknown model {unknown[0].model}")
+    chain = [device for device in devices if device.model == series]
+    pulls = [device for device in devices if device.model == parallel]
     nets, gates, node = [out], [], out
-    while node != ground:
-        found = [device for device in nmos if device.drain == node]
-        if len(found) != 1:
-            raise ValueError(f"stage {index}: no single NMOS below {node}")
+    while node != end:
+        found = [device for device in chain if device.drain == node]
+        if len(found) != 1 or len(gates) == len(chain):
+            raise ValueError(f"stage {index}: no single {NAMES[series]} {towards} {node}")
         gates.append(found[0].gate)
         node = found[0].source
         nets.append(node)
-    if len(gates) != len(nmos) or len({device.size for device in nmos}) != 1 or nmos[0].size.ng != 1:
-        raise ValueError(f"stage {index}: the pull-down is not one series stack of equal single-finger devices")
-    stage = Stage(index, out, nets[::-1], gates[::-1], mos_cell(layout, NMOS, nmos[0].size, len(nmos)))
+    if len(gates) != len(chain) or len({device.size for device in chain}) != 1 or chain[0].size.ng != 1:
+        raise ValueError(f"stage {index}: the {side} is not one series stack of equal single-finger devices")
+    stage = Stage(index, out, nets[::-1], gates[::-1], mos_cell(layout, series, chain[0].size, len(chain)), series)
 
-    fingers = stage.nmos.gate_boxes()
-    columns = stage.nmos.columns()
+    fingers = stage.stack.gate_boxes()
+    columns = stage.stack.columns()
+    last = len(stage.fingers) - 1
     taken = set()
-    for device in sorted(pmos, key=lambda item: item.gate != stage.input):
-        if (device.drain, device.source) != (out, rail):
-            raise ValueError(f"{device.name}: a ring PMOS must pull {out} up from {rail}")
+    for device in sorted(pulls, key=lambda item: item.gate != stage.input):
+        if (device.drain, device.source) != (out, supply):
+            direction = "up from" if parallel == PMOS else "down to"
+            raise ValueError(f"{device.name}: a ring {NAMES[parallel]} must pull {out} {direction} {supply}")
         free = [k for k, net in enumerate(stage.fingers) if net == device.gate and k not in taken]
         if not free:
-            raise ValueError(f"{device.name}: no NMOS finger with gate {device.gate} to sit on")
+            raise ValueError(f"{device.name}: no {NAMES[series]} finger with gate {device.gate} to sit on")
         finger = free[-1]
         taken.add(finger)
-        cell = mos_cell(layout, PMOS, device.size)
-        if finger == len(stage.fingers) - 1:
-            # the main pull-up's drain sits on the output column
-            offset = centre(columns[-1])[0] - centre(cell.columns()[-1])[0]
+        cell = mos_cell(layout, parallel, device.size)
+        if finger == last:
+            # the main device's first drain sits on the output column, further fingers reach past the stack
+            offset = centre(columns[-1])[0] - centre(cell.columns()[1])[0]
         else:
-            offset = centre(fingers[finger])[0] - centre(cell.gate_boxes()[0])[0]
-        stage.pmos.append((cell, offset, finger))
-    if len(stage.fingers) - 1 not in taken:
-        raise ValueError(f"stage {index}: no pull-up on the output column")
+            # further fingers reach towards the supply end
+            offset = centre(fingers[finger])[0] - centre(cell.gate_boxes()[-1])[0]
+        stage.pulls.append((cell, offset, finger))
+    if last not in taken:
+        raise ValueError(f"stage {index}: no {other} on the output column")
+    activ = sorted((cell.box("Activ").moved(offset, 0) for cell, offset, _ in stage.pulls), key=lambda box: box.left)
+    if any(second.left - first.right < ACTIV_SPACE for first, second in zip(activ, activ[1:])):
+        raise ValueError(f"stage {index}: two {other}s are closer than the Activ space")
 
     # GATE CONTACTS
-    # A contact whose Metal1 pad would reach the output strap moves towards the ground end, which only the first
+    # A contact whose Metal1 pad would reach the output strap moves towards the supply end, which only the first
     # finger can do without its poly crossing another gate.
     reach = poly_contact(Canvas(None, layout=layout), 0, 0).right
     limit = snap_down(centre(columns[-1])[0] - STRAP // 2 - METAL1_SPACE - reach)
@@ -99,14 +136,38 @@ def plan_stage(layout, index, devices, out, rail="VR", ground="VSS"):
                 raise ValueError(f"stage {index}: no room for the gate contact of {net} beside the output strap")
             x = limit
         stage.contacts[net] = x
-    extent = [stage.nmos.box("Activ")]
-    extent += [cell.box("Activ").moved(offset, 0) for cell, offset, _ in stage.pmos]
+
+    # GATE SPACING
+    # The poly of one gate net runs from its devices to its own contact row and along it, so it must keep Gat.b
+    # from the gates of every other net over its whole width.
+    spans = {}
+    for k, net in enumerate(stage.fingers):
+        spans.setdefault(net, []).append((fingers[k].left, fingers[k].right))
+    for cell, offset, finger in stage.pulls:
+        spans[stage.fingers[finger]] += [(gate.left + offset, gate.right + offset) for gate in cell.gate_boxes()]
+    for net, own in spans.items():
+        x = stage.contacts[net]
+        low = min([left for left, _ in own] + [x - POLY_PAD // 2])
+        high = max([right for _, right in own] + [x + POLY_PAD // 2])
+        for name, theirs in spans.items():
+            if name != net and any(left < high + POLY_SPACE and low < right + POLY_SPACE for left, right in theirs):
+                raise ValueError(f"stage {index}: the poly of {net} comes closer than the poly space to a gate of "
+                                 f"{name}")
+
+    extent = [stage.stack.box("Activ")]
+    extent += [cell.box("Activ").moved(offset, 0) for cell, offset, _ in stage.pulls]
     extent += [db.Box(x - reach, 0, x + reach, 0) for x in stage.contacts.values()]
     stage.origin = -min(0, min(box.left for box in extent))
-    stage.pmos = [(cell, offset + stage.origin, finger) for cell, offset, finger in stage.pmos]
+    stage.pulls = [(cell, offset + stage.origin, finger) for cell, offset, finger in stage.pulls]
     stage.contacts = {net: x + stage.origin for net, x in stage.contacts.items()}
     stage.width = max(box.right for box in extent) + stage.origin
     return stage
+
+
+def spare_drains(cell, finger, last):
+    """Drain columns of a parallel device that the output strap does not cover."""
+    drains = cell.columns()[1::2]
+    return drains[1:] if finger == last else drains
 
 
 @dataclass
@@ -115,18 +176,25 @@ class Frame:
 
     bands: list
     pmos_y: int
-    pmos_span: tuple  # bottom and top of the pull-ups' Activ
+    pmos_span: tuple  # bottom and top of the PMOS Activ
     psd: tuple  # bottom and top of the pSD strip
     rail: tuple  # bottom and top of the VR tie strip
     nwell: tuple
     guard: tuple  # inner bottom and inner top of the guard ring
-    tail: int  # bottom of the Metal1 tails that bring small stack nodes up to the area rule
+    tail: int  # bottom of the Metal1 tails that bring small NMOS nodes up to the area rule
+    cap: int = 0  # top of the Metal1 tails of small PMOS nodes
+    nmos_span: tuple = (0, 0)  # bottom and top of the NMOS Activ
 
 
 def plan_frame(layout, stages, band_count, dummies=None):
     """The heights; dummies maps NMOS and PMOS to the end dummy's primitive, whose gate contact sits below its Activ."""
     dummies = dummies or {}
-    nmos = [stage.nmos for stage in stages] + [cell for model, cell in dummies.items() if model == NMOS]
+
+    def cells(model):
+        found = [cell for stage in stages for cell, _ in stage.cells(model)]
+        return found + [cell for kind, cell in dummies.items() if kind == model]
+
+    nmos = cells(NMOS)
     activ = [cell.box("Activ") for cell in nmos]
     top = max(box.top for box in activ)
     bottom = min(box.bottom for box in activ)
@@ -135,7 +203,25 @@ def plan_frame(layout, stages, band_count, dummies=None):
     bands = [first + k * BAND_PITCH for k in range(band_count)]
     last = bands[-1]
 
-    pmos = [cell for stage in stages for cell, _, _ in stage.pmos] + [cell for model, cell in dummies.items() if model == PMOS]
+    # Metal1 tails reach away from the contact rows, by the area rule over a column for the inner stack nodes and
+    # over a strap for the spare drains.
+    tails, caps = [], []
+    strap = snap(-(-METAL1_AREA // STRAP))
+    for stage in stages:
+        for box in stage.stack.columns()[1:-1]:
+            length = snap(-(-METAL1_AREA // box.width()))
+            if stage.series == NMOS:
+                tails.append(min(box.bottom, box.top - length))
+            else:
+                caps.append(max(box.top, box.bottom + length))
+        for cell, _, finger in stage.pulls:
+            for box in spare_drains(cell, finger, len(stage.fingers) - 1):
+                if stage.parallel == NMOS:
+                    tails.append(min(box.bottom, box.top - strap))
+                else:
+                    caps.append(max(box.top, box.bottom + strap))
+
+    pmos = cells(PMOS)
     p_activ = [cell.box("Activ") for cell in pmos]
     p_psd = [cell.box("pSD") for cell in pmos]
     p_metal = [box for cell in pmos for box in cell.columns()]
@@ -153,41 +239,40 @@ def plan_frame(layout, stages, band_count, dummies=None):
     high = max(box.top for box in p_activ)
     psd = (y + min(min(box.bottom for box in p_psd), low - PSD_OVER_GATE),
            y + max(max(box.top for box in p_psd), high + PSD_OVER_GATE))
-    rail_bottom = snap(max(psd[1] + PSD_TO_NTIE, y + max(box.top for box in p_metal) + METAL1_SPACE))
+    cap = y + max(caps + [box.top for box in p_metal])
+    rail_bottom = snap(max(psd[1] + PSD_TO_NTIE, cap + METAL1_SPACE))
     rail = (rail_bottom, rail_bottom + TIE_WIDTH)
     nwell = (y + low - NWELL_OVER_ACTIV, rail[1] + NWELL_OVER_TIE)
 
-    tails = []
-    for cell in nmos:
-        for box in cell.columns()[1:-1]:
-            length = -(-METAL1_AREA // box.width())
-            tails.append(min(box.bottom, box.top - snap(length)))
     tail = min(tails, default=bottom)
     guard_bottom = min(bottom - PSD_OVER_TIE - PSD_TO_GATE, tail - METAL1_SPACE, bottom - GATE_EXTENSION - POLY_TO_ACTIV)
     if NMOS in dummies:
         pad = dummies[NMOS].box("Activ").bottom - contact_offset()
         guard_bottom = min(guard_bottom, pad - POLY_PAD // 2 - POLY_TO_ACTIV, pad - CONT // 2 - POLY_CONT_TO_ACTIV)
     guard = (snap_down(guard_bottom), nwell[1] + NWELL_TO_TIE)
-    return Frame(bands, y, (y + low, y + high), psd, rail, nwell, guard, tail)
+    return Frame(bands, y, (y + low, y + high), psd, rail, nwell, guard, tail, cap, (bottom, top))
 
 
 def draw_stage(canvas, stage, frame, bands, out_band):
     """Draw a stage in its own frame; bands maps each gate net to its contact row."""
-    canvas.place(stage.nmos.cell, stage.origin)
-    columns = stage.columns()
-    fingers = stage.gates()
+    levels = {NMOS: 0, PMOS: frame.pmos_y}
+    stack_y, pull_y = levels[stage.series], levels[stage.parallel]
+    canvas.place(stage.stack.cell, stage.origin, stack_y)
+    columns = [box.moved(0, stack_y) for box in stage.columns()]
+    fingers = [box.moved(0, stack_y) for box in stage.gates()]
 
     # GATES
-    groups = {}
+    nmos_gates, pmos_gates = {}, {}
+    rows = {NMOS: nmos_gates, PMOS: pmos_gates}
     for k, net in enumerate(stage.fingers):
-        groups.setdefault(net, []).append(fingers[k])
-    pmos_gates = {}
-    for cell, offset, finger in stage.pmos:
-        canvas.place(cell.cell, offset, frame.pmos_y)
+        rows[stage.series].setdefault(net, []).append(fingers[k])
+    for cell, offset, finger in stage.pulls:
+        canvas.place(cell.cell, offset, pull_y)
         for gate in cell.gate_boxes():
-            pmos_gates.setdefault(stage.fingers[finger], []).append(gate.moved(offset, frame.pmos_y))
+            rows[stage.parallel].setdefault(stage.fingers[finger], []).append(gate.moved(offset, pull_y))
     pads = {}
-    for net, gates in groups.items():
+    for net in dict.fromkeys(stage.fingers):
+        gates = nmos_gates.get(net, [])
         y = frame.bands[bands[net]]
         x = stage.contacts[net]
         half = POLY_PAD // 2
@@ -202,34 +287,47 @@ def draw_stage(canvas, stage, frame, bands, out_band):
         pads[net] = (x, y)
 
     # OUTPUT STRAP
-    main = [entry for entry in stage.pmos if entry[2] == len(stage.fingers) - 1][0]
-    drain = main[0].columns()[-1].moved(main[1], frame.pmos_y)
+    last = len(stage.fingers) - 1
+    main = [entry for entry in stage.pulls if entry[2] == last][0]
+    drain = main[0].columns()[1].moved(main[1], pull_y)
     x_out = stage.out_x
-    canvas.box("Metal1", x_out - STRAP // 2, columns[-1].bottom, x_out + STRAP // 2, drain.top)
+    canvas.box("Metal1", x_out - STRAP // 2, min(columns[-1].bottom, drain.bottom), x_out + STRAP // 2,
+               max(columns[-1].top, drain.top))
     out = (x_out, frame.bands[out_band])
 
-    # EXTRA PULL-UPS
-    y_link = sum(frame.pmos_span) // 2
-    for cell, offset, finger in stage.pmos:
-        cols = [box.moved(offset, frame.pmos_y) for box in cell.columns()]
-        for k, box in enumerate(cols):
-            if k % 2 == 0:
+    # PARALLEL DEVICES
+    strap = snap(-(-METAL1_AREA // STRAP))
+    y_link = sum(frame.pmos_span if stage.parallel == PMOS else frame.nmos_span) // 2
+    for cell, offset, finger in stage.pulls:
+        for box in cell.columns()[0::2]:
+            box = box.moved(offset, pull_y)
+            if stage.parallel == PMOS:
                 canvas.box("Metal1", box.left, box.bottom, box.right, frame.rail[1])
-        if cell is main[0] and offset == main[1]:
-            continue
-        x_drain = centre(cols[-1])[0]
-        length = snap(-(-METAL1_AREA // STRAP))
-        canvas.box("Metal1", x_drain - STRAP // 2, cols[-1].bottom, x_drain + STRAP // 2, max(cols[-1].top, cols[-1].bottom + length))
-        via(canvas, "Metal1", x_drain, y_link, "y", "x")
-        via(canvas, "Metal1", x_out, y_link, "y", "x")
-        canvas.box("Metal2", min(x_drain, x_out) - VIA_REACH, y_link - METAL_WIDTH // 2,
-                   max(x_drain, x_out) + VIA_REACH, y_link + METAL_WIDTH // 2)
+            else:
+                canvas.box("Metal1", box.left, frame.guard[0] - 10, box.right, box.top)
+        for box in spare_drains(cell, finger, last):
+            box = box.moved(offset, pull_y)
+            x_drain = centre(box)[0]
+            if stage.parallel == PMOS:
+                low, high = box.bottom, max(box.top, box.bottom + strap)
+            else:
+                low, high = min(box.bottom, box.top - strap), box.top
+            canvas.box("Metal1", x_drain - STRAP // 2, low, x_drain + STRAP // 2, high)
+            via(canvas, "Metal1", x_drain, y_link, "y", "x")
+            via(canvas, "Metal1", x_out, y_link, "y", "x")
+            canvas.box("Metal2", min(x_drain, x_out) - VIA_REACH, y_link - METAL_WIDTH // 2,
+                       max(x_drain, x_out) + VIA_REACH, y_link + METAL_WIDTH // 2)
 
     # STACK COLUMNS
-    vss = columns[0]
-    canvas.box("Metal1", vss.left, frame.guard[0] - 10, vss.right, vss.top)
-    for box in columns[1:-1]:
-        canvas.box("Metal1", box.left, min(box.bottom, frame.tail), box.right, box.top)
+    supply = columns[0]
+    if stage.series == NMOS:
+        canvas.box("Metal1", supply.left, frame.guard[0] - 10, supply.right, supply.top)
+        for box in columns[1:-1]:
+            canvas.box("Metal1", box.left, min(box.bottom, frame.tail), box.right, box.top)
+    else:
+        canvas.box("Metal1", supply.left, supply.bottom, supply.right, frame.rail[1])
+        for box in columns[1:-1]:
+            canvas.box("Metal1", box.left, box.bottom, box.right, max(box.top, frame.cap))
     return pads, out
 
 
@@ -258,8 +356,10 @@ class InverterRow:
     """Ring stages folded into one row (0, N-1, 1, N-2, ...) in the row's own frame, with a guard ring left to the caller.
 
     devices are records with name, model, drain, gate, source, size (w, l, ng) and stage; outputs[k] is the output net
-    of stage k, which drives stage k + 1 and the last one stage 0. Devices with drain, gate and source on one net are
-    the end dummies: none, or two single-finger NMOS on ground and two single-finger PMOS on the rail.
+    of stage k, which drives stage k + 1 and the last one stage 0. Each stage is a series stack on one side and
+    parallel devices on the other: stacked NMOS under PMOS pull-ups, or stacked PMOS over NMOS pull-downs, as the
+    devices show. Devices with drain, gate and source on one net are the end dummies: none, or two single-finger NMOS
+    on ground and two single-finger PMOS on the rail.
     """
 
     def __init__(self, layout, devices, outputs, taps=(), rail="VR", ground="VSS", reach=0):
@@ -282,7 +382,17 @@ class InverterRow:
             raise ValueError("ring devices do not cover every stage")
         if any(tap not in range(count) for tap in self.taps):
             raise ValueError(f"taps {self.taps} are not all stages of the ring")
-        self.stages = [plan_stage(layout, index, by_stage[index], self.outputs[index], rail, ground) for index in range(count)]
+        sides = [stack_sides(by_stage[index], self.outputs[index], rail, ground) for index in range(count)]
+        common = set.intersection(*sides)
+        single = {model for found in sides if len(found) == 1 for model in found}
+        if common:
+            self.series = NMOS if NMOS in common else PMOS
+        elif len(single) > 1:
+            raise ValueError("the ring mixes stages of stacked NMOS with stages of stacked PMOS")
+        else:
+            self.series = single.pop() if single else NMOS
+        self.stages = [plan_stage(layout, index, by_stage[index], self.outputs[index], rail, ground, self.series)
+                       for index in range(count)]
         for index, stage in enumerate(self.stages):
             if self.outputs[index - 1] not in stage.contacts:
                 raise ValueError(f"stage {index}: no gate on {self.outputs[index - 1]}, the output of the stage before")
@@ -438,11 +548,7 @@ class InverterRow:
         """Left and right Activ edge of the stages' devices of one model, in the row's frame."""
         edges = []
         for index, stage in enumerate(self.stages):
-            if model == NMOS:
-                boxes = [stage.nmos.box("Activ").moved(stage.origin, 0)]
-            else:
-                boxes = [cell.box("Activ").moved(offset, self.frame.pmos_y)
-                         for cell, offset, _ in stage.pmos]
+            boxes = [cell.box("Activ").moved(offset, 0) for cell, offset in stage.cells(model)]
             edges += [self.to_row(index, x) for box in boxes for x in (box.left, box.right)]
         return min(edges), max(edges)
 

@@ -148,64 +148,151 @@ inner_h = 2.0
 # INVERTER ROWS
 [[row]]
 stages = 3
-stack = 1  # series NMOS under the one PMOS of each stage
-nmos_w = 0.3  # um
+stack = 1  # series devices of the weighted model in each stage
+weighted = "nmos"
+nmos_w = 0.3  # um, total over the fingers of a parallel device
 nmos_l = 0.13
 pmos_w = 0.3
 pmos_l = 0.13
+fingers = 1  # of the one parallel device, each stacked device has one
 dummies = false
 taps = []
 
 [[row]]
 stages = 7
 stack = 1
+weighted = "nmos"
 nmos_w = 0.15
 nmos_l = 0.13
 pmos_w = 0.6
 pmos_l = 0.13
+fingers = 1
 dummies = true
 taps = []
 
 [[row]]
 stages = 9
 stack = 1
+weighted = "nmos"
 nmos_w = 1.0
 nmos_l = 0.5
 pmos_w = 0.6
 pmos_l = 0.2
+fingers = 1
 dummies = false
 taps = [4]
 
 [[row]]
 stages = 5
 stack = 2
+weighted = "nmos"
 nmos_w = 0.3
 nmos_l = 0.13
 pmos_w = 0.3
 pmos_l = 0.13
+fingers = 1
 dummies = true
 taps = [3]
 
 [[row]]
 stages = 7
 stack = 3
+weighted = "nmos"
 nmos_w = 0.3
 nmos_l = 0.13
 pmos_w = 0.3
 pmos_l = 0.13
+fingers = 1
 dummies = true
 taps = [1, 5]
 
 [[row]]
 stages = 3
 stack = 3
+weighted = "nmos"
 nmos_w = 0.5
 nmos_l = 1.0
 pmos_w = 0.15
 pmos_l = 1.0
+fingers = 1
 dummies = false
+taps = []
+
+[[row]]
+stages = 5
+stack = 2
+weighted = "nmos"
+nmos_w = 0.3
+nmos_l = 0.13
+pmos_w = 0.6
+pmos_l = 0.13
+fingers = 2
+dummies = true
+taps = [2]
+
+[[row]]
+stages = 5
+stack = 2
+weighted = "pmos"
+nmos_w = 0.9
+nmos_l = 0.13
+pmos_w = 0.3
+pmos_l = 0.13
+fingers = 1
+dummies = true
+taps = [2]
+
+[[row]]
+stages = 7
+stack = 3
+weighted = "pmos"
+nmos_w = 1.5
+nmos_l = 0.13
+pmos_w = 0.3
+pmos_l = 0.13
+fingers = 2
+dummies = true
+taps = [1, 4]
+
+[[row]]
+stages = 9
+stack = 4
+weighted = "pmos"
+nmos_w = 0.6
+nmos_l = 0.13
+pmos_w = 0.3
+pmos_l = 0.13
+fingers = 2
+dummies = true
+taps = []
+
+[[row]]
+stages = 3
+stack = 4
+weighted = "pmos"
+nmos_w = 0.6
+nmos_l = 0.5
+pmos_w = 0.15
+pmos_l = 0.5
+fingers = 1
+dummies = false
+taps = [0]
+
+[[row]]
+stages = 3
+stack = 3
+weighted = "pmos"
+nmos_w = 1.5
+nmos_l = 0.13
+pmos_w = 0.5
+pmos_l = 1.0
+fingers = 3
+dummies = true
 taps = []
 
 # WHOLE CHANNEL
 [[channel]]
 name = "ring_nmos"
+
+[[channel]]
+name = "ring_pmos"

@@ -27,7 +27,9 @@ Sizes are in um at the call and in nm (database units) inside. Every device is p
 | end dummies | `dummy_ends(canvas, model, w, l, left, right, y, gap, side)` | one single-finger device at each end of a row, gate, source and drain joined on Metal1 through a gate contact on one side | devices equal the kit's, the gate contact and the Metal1 joint are our own |
 | matched pair | `matched_pair(layout, model, w, l, fingers, order, dummies)` | devices A and B in single-finger units, ABBA in one row (interdigitated) or ABBA over BAAB (common centroid), common source, end dummies, pins GA, GB, DA, DB and S on Metal2 | units equal the kit's, wiring is our own |
 | current mirror | `current_mirror(layout, model, w, l, ratio, dummies)` | a diode-connected reference unit in the middle of `ratio` output units, end dummies, pins IN, OUT and S on Metal2 | units equal the kit's, wiring is our own |
-| inverter row | `inverter_row(layout, name, devices, outputs, taps, rail, ground)` | the ring stages of a stage table folded into one row (0, N-1, 1, N-2 and so on) so that no wire spans more than two stages, Metal2 lanes between the stages, the PMOS in one NWell under a rail tie strip, gate-tied end dummies of both rows, in its own cell `inverter_row_<name>` | devices equal the kit's, wiring is our own; the caller draws the guard ring around the cell's `enclosure` |
+| inverter row | `inverter_row(layout, name, devices, outputs, taps, rail, ground)` | the ring stages of a stage table folded into one row (0, N-1, 1, N-2 and so on) so that no wire spans more than two stages, Metal2 lanes between the stages, the PMOS in one NWell under a rail tie strip, gate-tied end dummies of both rows, in its own cell `inverter_row_<name>`. The side of each stage whose devices form a series chain is drawn as one multi-finger device, and the other side's devices sit on the fingers that share their gates, so a stage is either stacked NMOS under PMOS pull-ups or stacked PMOS over NMOS pull-downs. The parallel device on the output finger has its first drain on the output column, and its further fingers run on past the stack. | devices equal the kit's, wiring is our own; the caller draws the guard ring around the cell's `enclosure` |
+
+The row refuses a ring that mixes both kinds of stage, a stack of unequal or multi-finger devices, and a stage without a parallel device on its output finger. It also refuses a stage whose parallel devices would come closer than Act.b to each other, or whose gate nets would come closer than Gat.b. The end dummies must be single-finger devices, so a table with multi-finger parallel devices must give its dummies the width of one finger.
 
 The stages of a row sit at the Activ space (Act.b) from each other, so the row is abutted in the sense that no other shape fits between two stages. The NMOS sources of the row reach 10 nm into the guard ring's edge, and the guard ring ties them to ground, so a row drawn without its ring leaves them open.
 
