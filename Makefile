@@ -2,11 +2,11 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CHANNELS := ring_nmos
+CHANNELS := ring_nmos ring_pmos
 TEST_TOOLS := ngspice xschem klayout
 SIGNOFF_TOOLS := $(TEST_TOOLS) magic netgen signoff patch
 
-.PHONY: all netlist layout guard-rings schematics signoff test clean setup-test setup-signoff
+.PHONY: all netlist layout guard-rings schematics signoff size test clean setup-test setup-signoff
 
 all: netlist layout
 
@@ -45,6 +45,11 @@ layout: setup-test
 # RC extraction can't see a missing guard ring, so each channel's GDS is checked for its own closed p+ ring.
 guard-rings: layout
 	for channel in $(CHANNELS); do $(PYTHON) -m ring_monitor.ring_count build/gds/$$channel.gds $$channel || exit 1; done
+
+# SIZING
+# Give SIZING="TAG --force" or other options of the search on the command line.
+size: setup-test
+	$(PYTHON) -m ring_monitor.sizing --jobs 3 $(SIZING)
 
 # SIGN-OFF
 signoff: setup-signoff netlist layout guard-rings

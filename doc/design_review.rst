@@ -21,8 +21,8 @@ Decisions taken before the review
    * - D1
      - The request gives the NMOS-weighted ring stacked pull-ups. A stacked pull-up slows the rising edge, so that ring's period follows PMOS current (in scouting decks it ran faster at sf than at fs).
      - high
-     - Each ring is named by the device that sets its period. ``ring_nmos`` has stacked NMOS pull-downs and one PMOS pull-up.
-     - ``channel_freq`` at sf_27 and fs_27 in every sign-off run shows the sense for ``ring_nmos``. The goal ``skew_sense`` and the planted fault ``outputs swapped`` come with the top cell (``open:fault_outputs``).
+     - Each ring is named by the device that sets its period. ``ring_nmos`` has stacked NMOS pull-downs and one PMOS pull-up, and ``ring_pmos`` has stacked PMOS pull-ups and one NMOS pull-down.
+     - The single-corner rows of each channel's frequency at sf_27 and fs_27 show the sense of both rings in every sign-off run, and the own goal ``channel_skew`` holds the two channels' ratios to the formula of ``skew_sense``. The locked goal ``skew_sense`` and the planted fault ``outputs swapped`` come with the top cell (``open:fault_outputs``).
    * - D2
      - At a full 1.2 V rail, stacked inverter rings gave 6.6 % skew separation against the 10 % row, and 24 uA for one ring core.
      - high
@@ -31,8 +31,14 @@ Decisions taken before the review
    * - D3
      - While the ring is held the follower carries almost no current and VR sits high, so the first periods after the release are short and a reading that counts from the release reads fast.
      - medium
-     - A bleeder on ``db`` holds VR near its running level while the ring is held, and the release ``d`` comes after a delay chain of long-gate inverters with NMOS loads, so the held chain has settled when the ring runs. See ``doc/ring_nmos_study.md``.
-     - The row ``channel_early_periods`` (at most 0.2) judges the first three OUT periods after EN against the settled period at every start-up corner, and ``t_edge_ns`` counts only an edge followed by three settled periods (``tests/test_measure.py``). The settled period is the mean of the last three periods of the run, which never overlap the judged ones and must agree within 2 %, so a ring that still drifts at the end of the run gives no figure.
+     - A bleeder on ``runb`` holds VR near its running level while the ring is held, and the release ``d`` comes after a delay chain of long-gate inverters with NMOS loads, so the held chain has settled when the ring runs. See ``doc/ring_nmos_study.md``.
+     - The rows ``channel_early_periods`` and ``pmos_early_periods`` (at most 0.2) judge the first three OUT periods after EN against the settled period at every start-up corner of each channel, and ``t_edge_ns`` counts only an edge followed by three settled periods (``tests/test_measure.py``). The settled period is the mean of the last three periods of the run, which never overlap the judged ones and must agree within 2 %, so a ring that still drifts at the end of the run gives no figure.
+
+   * - D4
+     - The header sets VR one NMOS gate-source voltage below VDD, so the rail is lower at sf and higher at fs. That adds to the NMOS-weighted ring's skew sense and cancels most of the PMOS-weighted ring's. A mirror of ``ring_nmos`` at its own sizes behind the same header read sf/fs 1.023 on the schematic, and the two channels' skew separation was 13.3 %.
+     - high
+     - ``ring_pmos`` is sized for its skew sense behind the header: four stacked 0.3/0.13 um pull-ups and a 1.5/0.13 um pull-down, chosen by the sizing code (``python3 -m ring_monitor.sizing``), which holds the two channels' separation on the schematic at 20 % or more as a target of its own.
+     - The own goal ``channel_skew`` (at least 0.10) after extraction in every sign-off run. The locked goals ``skew_separation`` and ``skew_sense`` come with the top cell (``ring_monitor:goals``).
 
 Findings
 --------
@@ -49,12 +55,12 @@ Findings
    * - R1
      - With the feedback net opened, a tap on a node that the hold keeps high, or a shifter that wakes up high, gives one full-swing edge within a few ns of EN, so the start-up row passes with no oscillation.
      - high
-     - The tap is an odd ring node, low while held. The shifter is reset low by ``db`` and the output NAND is gated by ``d``. ``t_edge_ns`` is the first rising 90 % crossing followed by three periods each within 20 % of the settled period, and the bench prints the end of a window past 1000 ns where there is none.
-     - Planted fault ``feedback_open_startup`` fails ``spec:channel_startup``. ``tests/test_measure.py`` shows that one edge with no oscillation reads the window end.
+     - The tap is a ring node that is low while held (odd in ``ring_nmos``, even in ``ring_pmos``). The shifter is reset low by ``runb`` and the output NAND is gated by ``run``, which opens with the delayed release ``d``. ``t_edge_ns`` is the first rising 90 % crossing followed by three periods each within 20 % of the settled period, and the bench prints the end of a window past 1000 ns where there is none.
+     - Planted fault ``feedback_open_startup`` fails ``spec:channel_startup`` (the patch opens the feedback of both channels). ``tests/test_measure.py`` shows that one edge with no oscillation reads the window end.
    * - R2
      - VR follows the header's gate rather than VDD where EN drives the gate, so a PSRR deck reads almost no shift and the EN pin carries the header's gate load.
      - medium
-     - The header gate ``hg`` is driven by two inverters on the channel's own VDD, so EN is a plain logic input and VR follows VDD.
+     - The header gate ``hg`` is driven on the channel's own VDD by the enable buffer and a NAND2 of ``reqb`` and ``runb``, so EN is a plain logic input and VR follows VDD.
      - The PSRR bench is still to come (``open:cross_benches`` and the monitor's ``psrr`` rows).
    * - R3
      - The mismatch margin was under 20 % with a small header and 31 stages, and a long return wire across an abutted row loads one node.
@@ -85,11 +91,11 @@ Findings
      - The output gate, shifters and tap buffers add about 6 uA to the ring cores, so wider ring devices would push the active current past 20 uA.
      - medium
      - Mismatch is bought with stage count, the output gate is minimum size, and the channel's current is printed at every sign-off run.
-     - ``channel_current`` at tt_27 and ``channel_header_current`` beside it after extraction. The oscillation bench finds the header fingers in the extracted netlist by their nets and sums their drain currents (``tests/test_oscillation.py``).
+     - ``channel_current`` and ``pmos_current`` at tt_27 with each header's current beside them after extraction. The sizing code holds the two channels' schematic sum, scaled by the extraction's measured uplift, at 16 uA as a target. The oscillation bench finds the header fingers in the extracted netlist by their nets and sums their drain currents (``tests/test_oscillation.py``).
    * - R9
      - The two rings at nearly equal frequencies on shared supplies could pull each other, and a pulling bench with ideal supplies would show nothing.
      - low
-     - Nominal frequencies at least 20 % apart through the stage counts, and a pulling bench with 2 ohm and 0.5 nH in each supply and a substrate resistor.
+     - Nominal frequencies at least 20 % apart at every corner (a target of the sizing code, met by the weighting and the sizes rather than the stage counts), and a pulling bench with 2 ohm and 0.5 nH in each supply and a substrate resistor.
      - ``open:pulling``. Each ring sits in its own closed p+ guard ring, which ``make guard-rings`` checks on the GDS because extraction can't see it. The planted fault ``guard_ring_deleted`` must fail that check.
 
 Cases from a second review
@@ -107,10 +113,10 @@ A second review of the plan, by reading only, raised two more cases after ``ring
      - Fix
      - Test or run
    * - R10
-     - OUT clocks an on-die counter, and EN falls at a time unrelated to the ring. If the output gate closes just after OUT rises, OUT gives a pulse of tens of picoseconds that some counter flip-flops take and others don't, so a carry can store a count wrong by a power of two. In ``ring_nmos`` EN low turns the header off at once and the output gate closes with the delayed release ``d`` 60 to 110 ns later, so the ring runs down on a collapsing rail with the gate open, and nothing closes the gate in step with OUT.
+     - OUT clocks an on-die counter, and EN falls at a time unrelated to the ring. If the output gate closes just after OUT rises, OUT gives a pulse of tens of picoseconds that some counter flip-flops take and others don't, so a carry can store a count wrong by a power of two. The first ``ring_nmos`` turned its header off at once and closed the output gate with the delayed release 60 to 110 ns later. A schematic stop study of it found a second, cut pulse as narrow as 0.068 of the settled high time where EN fell 0.28 to 0.45 ns before OUT would fall.
      - high
-     - The output gate closes through a latch that changes only while the shifted tap is low, and only then are the ring held and the header turned off, so the last OUT pulse is whole or absent.
-     - The case holds for the built channel. A schematic stop study of ``ring_nmos`` (``doc/ring_nmos_study.md``, Stopping the ring) found the last pulse whole or stretched at 16 phases, but where EN falls 0.28 to 0.45 ns before OUT would fall, a window of 7 to 15 ps per period, OUT falls and rises again, with a second pulse as narrow as 0.068 of the settled high time at tt_27. A stop bench that lets EN fall at phases across one settled period, with rows on the narrowest last pulse (at least 0.8 of the settled high time) and on OUT edges after the gate has closed (none), comes with the fix (``open:stop_bench``).
+     - Both channels have a run latch (``run``, ``runb``). It is set with the release ``d`` while the shifter is still reset, and cleared only while ``lsx`` is high, which lies inside the time that ``ls`` is low at the output gate. Only ``run`` low holds the ring, resets the shifter and turns the header off, so the last OUT pulse is whole or absent. A low ``d`` forces the latch closed.
+     - The stop benches ``channel_stop`` and ``pmos_stop`` let EN fall at several phases of one settled period on the extracted netlist at tt_27, with the rows ``channel_stop_pulse`` and ``pmos_stop_pulse`` (at least 0.8 of the settled high time) and ``channel_stop_edges`` and ``pmos_stop_edges`` (no OUT edge later than 2 ns after the latch has closed). Sixteen phases at the 15 corners and four crossings on the schematic are in ``doc/ring_nmos_study.md``, Stopping the ring.
    * - R11
      - The fit raises the law's offset by its largest residual, so the law just touches the replica's Vmin at the worst corner sample. A die at that corner whose ring is 3 sigma fast (3 % under the mismatch rows) is given a supply about b times 3 % of f below the replica's Vmin, and the replica's own mismatch and the counter's one-count error add to it. A check against the fitted samples alone passes.
      - high

@@ -22,7 +22,7 @@ GUARD_WIDTH = TIE_WIDTH
 EXIT_MARGIN = 300  # Metal3 exits reach this far past the guard ring
 RAIL_HEIGHT = 480
 STRIP_GAP = 240  # Metal1 of the VDD rail to the substrate tie strip
-LOGIC_CLUSTERS = (("tap",), ("shifter", "output"), ("bleeder", "delay"), ("enable",))  # left to right
+LOGIC_CLUSTERS = (("tap",), ("shifter",), ("output",), ("latch",), ("bleeder", "delay"), ("enable",))  # left to right
 HEADER_GAP = 1000  # guard ring or logic row to the header
 WELL_RUN = 12000  # PMOS slots per well tie, Activ and stubs, well inside the 20 um of rule LU.a
 
@@ -354,12 +354,13 @@ def write(channel, folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Write the GDS of a ring channel.")
+    parser = argparse.ArgumentParser(description="Write the GDS of the ring channels.")
     parser.add_argument("folder", type=Path)
-    parser.add_argument("--channel", default=sizing.RING_NMOS.name, choices=sorted(sizing.CHANNELS))
+    parser.add_argument("--channel", choices=sorted(sizing.CHANNELS), help="only this channel")
     args = parser.parse_args()
-    path = write(sizing.CHANNELS[args.channel], args.folder)
-    print(path)
+    names = [args.channel] if args.channel else list(sizing.CHANNELS)
+    for name in names:
+        print(write(sizing.CHANNELS[name], args.folder))
 
 
 if __name__ == "__main__":

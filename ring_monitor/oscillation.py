@@ -9,7 +9,7 @@ from pathlib import Path
 
 from ring_monitor import sizing
 
-BENCH = Path("benches/channel_oscillation.sp")
+BENCHES = {"ring_nmos": Path("benches/channel_oscillation.sp"), "ring_pmos": Path("benches/pmos_oscillation.sp")}
 DECK = "oscillation.sp"
 LOG = "oscillation.log"
 MODEL = "sg13_lv_nmos"
@@ -152,12 +152,16 @@ def header_fingers(text, cell, source="netlist"):
     return fingers
 
 
-def checked_fingers(text, cell, source="netlist"):
-    """The header fingers, which must add up to the stage table's header width."""
+def stage_table(cell):
     if cell not in sizing.CHANNELS:
-        raise BenchError(f"no stage table for {cell}")
+        raise BenchError(f"no stage table for {cell}; there are {', '.join(sorted(sizing.CHANNELS))}")
+    return sizing.CHANNELS[cell]
+
+
+def checked_fingers(text, cell, source="netlist"):
+    """The header fingers, which must add up to the cell's own stage table's header width."""
+    expected = stage_table(cell).header.w
     fingers = header_fingers(text, cell, source)
-    expected = sizing.CHANNELS[cell].header.w
     total = sum(finger.width for finger in fingers)
 
     # Only float rounding is allowed for. One 5 nm grid step on one finger must already fail.
@@ -298,7 +302,18 @@ def run_ngspice(folder):
     return done.returncode, done.stdout, done.stderr
 
 
-def measure(cell, bench_path):
+def bench_of(cell, given=None):
+    """The given bench, or else the cell's own."""
+    stage_table(cell)
+    if given is not None:
+        return given
+    if cell not in BENCHES:
+        raise BenchError(f"{cell} has no bench of its own; give --bench")
+    return BENCHES[cell]
+
+
+def measure(cell, bench_path=None):
+    bench_path = bench_of(cell, bench_path)
     paths = environment()
     netlist = read_file(paths["SIGNOFF_NETLIST"], "netlist")
     read_file(paths["SIGNOFF_HEADER"], "header")
@@ -313,7 +328,7 @@ def measure(cell, bench_path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ring_monitor.oscillation")
     parser.add_argument("--cell", default="ring_nmos")
-    parser.add_argument("--bench", type=Path, default=BENCH)
+    parser.add_argument("--bench", type=Path, help="the deck around the cell; by default the cell's own")
     options = parser.parse_args(argv)
     try:
         result = measure(options.cell, options.bench)

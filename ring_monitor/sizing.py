@@ -22,7 +22,7 @@ class Device:
     source: str
     bulk: str
     size: Size
-    group: str  # enable, delay, header, bleeder, ring, dummy, tap, shifter, output
+    group: str  # enable, delay, latch, header, bleeder, ring, dummy, tap, shifter, output
     stage: int = -1  # ring stage, or position in its group
 
     @property
@@ -49,10 +49,13 @@ class Channel:
     shifter_n: Size = Size(0.6, 0.13)
     shifter_p: Size = Size(0.15, 0.5)
     bleeder: Size | None = None
+    close_delay: Size | None = None  # weak PMOS that holds the forced close off after d falls
+    close_load: Size | None = None  # PMOS capacitor on the held-off node, off in standby so that its gate does not leak
     ports: tuple = ("VDD", "VSS", "EN", "OUT")
 
 
 # RING TABLE
+# Chosen by `python3 -m ring_monitor.sizing` (make size), run folder build/sizing/size of 2026-12-25.
 RING_NMOS = Channel(
     name="ring_nmos",
     stages=51,
@@ -68,7 +71,24 @@ RING_NMOS = Channel(
     bleeder=Size(0.15, 1.0),
 )
 
-CHANNELS = {RING_NMOS.name: RING_NMOS}
+RING_PMOS = Channel(
+    name="ring_pmos",
+    stages=51,
+    stack=4,
+    weighted="pmos",
+    ring_n=Size(1.5, 0.13),
+    ring_p=Size(0.3, 0.13),
+    header=Size(10.0, 6.3, 4),
+    tap=48,
+    delay_n=Size(0.15, 4.0),
+    delay_p=Size(0.15, 4.0),
+    delay_load=Size(2.0, 2.0),
+    bleeder=Size(0.15, 1.0),
+    close_delay=Size(0.15, 10.0),
+    close_load=Size(4.0, 8.0),
+)
+
+CHANNELS = {channel.name: channel for channel in (RING_NMOS, RING_PMOS)}
 
 
 def _inverter(devices, name, vin, vout, hi, lo, n, p, group, stage=-1):
@@ -76,82 +96,131 @@ def _inverter(devices, name, vin, vout, hi, lo, n, p, group, stage=-1):
     devices.append(Device(f"{name}_p", "sg13_lv_pmos", vout, vin, hi, hi, p, group, stage))
 
 
-def _nand(devices, name, a, b, vout, hi, lo, n, p, group, stage=-1):
-    mid = f"{name}_x"
-    devices.append(Device(f"{name}_na", "sg13_lv_nmos", vout, a, mid, "VSS", n, group, stage))
-    devices.append(Device(f"{name}_nb", "sg13_lv_nmos", mid, b, lo, "VSS", n, group, stage))
-    devices.append(Device(f"{name}_pa", "sg13_lv_pmos", vout, a, hi, hi, p, group, stage))
-    devices.append(Device(f"{name}_pb", "sg13_lv_pmos", vout, b, hi, hi, p, group, stage))
+def _nand(devices, name, inputs, vout, hi, lo, n, p, group, stage=-1):
+    """NMOS in series from vout down to lo, the first input on top; PMOS in parallel."""
+    suffixes = "abcdefgh"
+    chain = [vout] + [f"{name}_x{k}" for k in range(1, len(inputs))] + [lo]
+    for k, net in enumerate(inputs):
+        devices.append(Device(f"{name}_n{suffixes[k]}", "sg13_lv_nmos", chain[k], net, chain[k + 1], "VSS", n, group, stage))
+    for k, net in enumerate(inputs):
+        devices.append(Device(f"{name}_p{suffixes[k]}", "sg13_lv_pmos", vout, net, hi, hi, p, group, stage))
 
 
 def ring_node(index):
     return f"n{index}"
 
 
+def hold_low(channel, index):
+    """Whether a ring node is low while the ring is held: stage 0 is then a NAND2 with a high output (NMOS-weighted)
+    or a NOR2 with a low output (PMOS-weighted)."""
+    return index % 2 == (1 if channel.weighted == "nmos" else 0)
+
+
+def _ring(out, channel, rail):
+    last = ring_node(channel.stages - 1)
+    for stage in range(channel.stages):
+        vin = last if stage == 0 else ring_node(stage - 1)
+        vout = ring_node(stage)
+        nodes = [f"s{stage}_{k}" for k in range(1, channel.stack)] + (["s0_rel"] if stage == 0 else [])
+        if channel.weighted == "nmos":
+            chain = [vout] + nodes + ["VSS"]
+            for k in range(channel.stack):
+                out.append(Device(f"r{stage}_n{k}", "sg13_lv_nmos", chain[k], vin, chain[k + 1], "VSS", channel.ring_n, "ring", stage))
+            if stage == 0:
+                out.append(Device("r0_nrel", "sg13_lv_nmos", "s0_rel", "run", "VSS", "VSS", channel.ring_n, "ring", 0))
+                out.append(Device("r0_prel", "sg13_lv_pmos", vout, "run", rail, rail, channel.ring_p, "ring", 0))
+            out.append(Device(f"r{stage}_p", "sg13_lv_pmos", vout, vin, rail, rail, channel.ring_p, "ring", stage))
+        else:
+            chain = [vout] + nodes + [rail]
+            for k in range(channel.stack):
+                out.append(Device(f"r{stage}_p{k}", "sg13_lv_pmos", chain[k], vin, chain[k + 1], rail, channel.ring_p, "ring", stage))
+            if stage == 0:
+                out.append(Device("r0_prel", "sg13_lv_pmos", "s0_rel", "runb", rail, rail, channel.ring_p, "ring", 0))
+                out.append(Device("r0_nrel", "sg13_lv_nmos", vout, "runb", "VSS", "VSS", channel.ring_n, "ring", 0))
+            out.append(Device(f"r{stage}_n", "sg13_lv_nmos", vout, vin, "VSS", "VSS", channel.ring_n, "ring", stage))
+
+
 def devices(channel):
     """Every device of a channel, with its nets, in a fixed order."""
-    assert channel.weighted == "nmos", "only the NMOS-weighted channel is drawn so far"
-    assert channel.stages % 2 == 1 and channel.tap % 2 == 1
+    if channel.weighted not in ("nmos", "pmos"):
+        raise ValueError(f"{channel.name}: weighted must be nmos or pmos, not {channel.weighted}")
+    if channel.stages % 2 == 0 or not hold_low(channel, channel.tap):
+        raise ValueError(f"{channel.name}: an odd ring is needed, tapped at a node that is low while held")
     out = []
     rail = "VR"
+    logic = (channel.logic_n, channel.logic_p)
 
     # ENABLE BUFFER
-    _inverter(out, "en0", "EN", "enb", "VDD", "VSS", channel.logic_n, channel.logic_p, "enable", 0)
-    _inverter(out, "en1", "enb", "hg", "VDD", "VSS", channel.logic_n, channel.logic_p, "enable", 1)
+    _inverter(out, "en0", "EN", "enb", "VDD", "VSS", *logic, "enable", 0)
+    _inverter(out, "en1", "enb", "req", "VDD", "VSS", *logic, "enable", 1)
 
     # RELEASE DELAY
     # The long-gate chain ramps slowly, so two logic inverters square it up: the ring, the shifter reset and the
     # output gate then switch together, and no tap edge can arrive while the shifter is still held low.
-    node = "hg"
+    node = "req"
     for index in range(channel.delay_stages):
         following = f"dl{index}"
         _inverter(out, f"dly{index}", node, following, "VDD", "VSS", channel.delay_n, channel.delay_p, "delay", index)
         if channel.delay_load:
             out.append(Device(f"dly{index}_c", "sg13_lv_nmos", "VSS", following, "VSS", "VSS", channel.delay_load, "delay", index))
         node = following
-    _inverter(out, "rel", node, "db", "VDD", "VSS", channel.logic_n, channel.logic_p, "delay", channel.delay_stages)
-    _inverter(out, "relb", "db", "d", "VDD", "VSS", channel.logic_n, channel.logic_p, "delay", channel.delay_stages + 1)
+    _inverter(out, "rel", node, "db", "VDD", "VSS", *logic, "delay", channel.delay_stages)
+    _inverter(out, "relb", "db", "d", "VDD", "VSS", *logic, "delay", channel.delay_stages + 1)
+
+    # RUN LATCH
+    # run closes only while lsx is high, which is inside the time that ls is low at the output gate, so the last OUT
+    # pulse is whole or absent. It opens with d, while the shifter is still reset. Set and clear come from req and its
+    # inverse, so they are never asserted together. A low d forces run closed, so standby has one operating point.
+    _inverter(out, "reqi", "req", "reqb", "VDD", "VSS", *logic, "latch", 0)
+    _nand(out, "set", ["req", "d"], "setb", "VDD", "VSS", *logic, "latch", 1)
+    _nand(out, "lq", ["setb", "runb"], "run", "VDD", "VSS", *logic, "latch", 2)
+    force = "d"
+    if channel.close_delay:
+        # A ring slower than the release chain is still high when d falls, so the forced close waits for a weak
+        # pull-up to charge dx. d rising discharges dx at once, so the release is not delayed.
+        out.append(Device("late_p", "sg13_lv_pmos", "dx", "d", "VDD", "VDD", channel.close_delay, "latch", 4))
+        out.append(Device("late_n", "sg13_lv_nmos", "dx", "d", "VSS", "VSS", channel.logic_n, "latch", 4))
+        if channel.close_load:
+            out.append(Device("late_c", "sg13_lv_pmos", "VDD", "dx", "VDD", "VDD", channel.close_load, "latch", 4))
+        _inverter(out, "lateb", "dx", "dlate", "VDD", "VSS", *logic, "latch", 5)
+        force = "dlate"
+    _nand(out, "lqb", ["clrb", "run", force], "runb", "VDD", "VSS", *logic, "latch", 3)
 
     # HEADER
+    # The header stays on until run has closed, so the ring never runs down on a collapsing rail.
+    _nand(out, "hgd", ["reqb", "runb"], "hg", "VDD", "VSS", *logic, "enable", 2)
     out.append(Device("header", "sg13_lv_nmos", "VDD", "hg", rail, "VSS", channel.header, "header"))
     if channel.bleeder:
-        out.append(Device("bleeder", "sg13_lv_nmos", rail, "db", "VSS", "VSS", channel.bleeder, "bleeder"))
+        out.append(Device("bleeder", "sg13_lv_nmos", rail, "runb", "VSS", "VSS", channel.bleeder, "bleeder"))
 
     # RING
-    last = ring_node(channel.stages - 1)
-    for stage in range(channel.stages):
-        vin = last if stage == 0 else ring_node(stage - 1)
-        vout = ring_node(stage)
-        chain = [vout] + [f"s{stage}_{k}" for k in range(1, channel.stack)]
-        if stage == 0:
-            chain.append("s0_rel")
-        chain.append("VSS")
-        for k in range(channel.stack):
-            out.append(Device(f"r{stage}_n{k}", "sg13_lv_nmos", chain[k], vin, chain[k + 1], "VSS", channel.ring_n, "ring", stage))
-        if stage == 0:
-            out.append(Device("r0_nrel", "sg13_lv_nmos", "s0_rel", "d", "VSS", "VSS", channel.ring_n, "ring", 0))
-            out.append(Device("r0_prel", "sg13_lv_pmos", vout, "d", rail, rail, channel.ring_p, "ring", 0))
-        out.append(Device(f"r{stage}_p", "sg13_lv_pmos", vout, vin, rail, rail, channel.ring_p, "ring", stage))
+    _ring(out, channel, rail)
 
     # RING END DUMMIES
+    # One finger each, as wide as one finger of the ring's devices.
+    dummy_n, dummy_p = (Size(size.w / size.ng, size.l) for size in (channel.ring_n, channel.ring_p))
     for end in range(2):
-        out.append(Device(f"dummy_n{end}", "sg13_lv_nmos", "VSS", "VSS", "VSS", "VSS", channel.ring_n, "dummy", end))
-        out.append(Device(f"dummy_p{end}", "sg13_lv_pmos", rail, rail, rail, rail, channel.ring_p, "dummy", end))
+        out.append(Device(f"dummy_n{end}", "sg13_lv_nmos", "VSS", "VSS", "VSS", "VSS", dummy_n, "dummy", end))
+        out.append(Device(f"dummy_p{end}", "sg13_lv_pmos", rail, rail, rail, rail, dummy_p, "dummy", end))
 
     # TAP BUFFER
-    _inverter(out, "tap0", ring_node(channel.tap), "tapb", rail, "VSS", channel.logic_n, channel.logic_p, "tap", 0)
-    _inverter(out, "tap1", "tapb", "tapbb", rail, "VSS", channel.logic_n, channel.logic_p, "tap", 1)
+    _inverter(out, "tap0", ring_node(channel.tap), "tapb", rail, "VSS", *logic, "tap", 0)
+    _inverter(out, "tap1", "tapb", "tapbb", rail, "VSS", *logic, "tap", 1)
 
     # LEVEL SHIFTER
     out.append(Device("ls_na", "sg13_lv_nmos", "lsx", "tapbb", "VSS", "VSS", channel.shifter_n, "shifter", 0))
     out.append(Device("ls_nb", "sg13_lv_nmos", "ls", "tapb", "VSS", "VSS", channel.shifter_n, "shifter", 1))
     out.append(Device("ls_pa", "sg13_lv_pmos", "lsx", "ls", "VDD", "VDD", channel.shifter_p, "shifter", 0))
     out.append(Device("ls_pb", "sg13_lv_pmos", "ls", "lsx", "VDD", "VDD", channel.shifter_p, "shifter", 1))
-    out.append(Device("ls_rst", "sg13_lv_nmos", "ls", "db", "VSS", "VSS", channel.logic_n, "shifter", 2))
+    out.append(Device("ls_rst", "sg13_lv_nmos", "ls", "runb", "VSS", "VSS", channel.logic_n, "shifter", 2))
+
+    # LATCH CLOCK
+    # lsx drives only this gate, drawn beside the shifter, so that its load and wire stay small.
+    _nand(out, "clr", ["lsx", "reqb"], "clrb", "VDD", "VSS", *logic, "shifter", 3)
 
     # OUTPUT GATE
-    _nand(out, "og", "ls", "d", "outb", "VDD", "VSS", channel.logic_n, channel.logic_p, "output", 0)
-    _inverter(out, "ob", "outb", "OUT", "VDD", "VSS", channel.logic_n, channel.logic_p, "output", 1)
+    _nand(out, "og", ["ls", "run"], "outb", "VDD", "VSS", *logic, "output", 0)
+    _inverter(out, "ob", "outb", "OUT", "VDD", "VSS", *logic, "output", 1)
     return out
 
 
@@ -163,3 +232,13 @@ def spice(channel):
         lines.append(f"XM{device.name} {' '.join(device.nets)} {device.model} w={size.w:g}u l={size.l:g}u ng={size.ng}")
     lines.append(f".ends {channel.name}")
     return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    # The search reads the tables of this module, so it is imported only when run.
+    from ring_monitor import candidates
+    return candidates.main(argv)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,6 +1,7 @@
-"""Runs the ring_nmos study decks over corners, seeds and table variants."""
+"""Runs the channel study decks over corners, seeds and table variants."""
 import argparse
 import dataclasses
+import hashlib
 import json
 import os
 import re
@@ -25,14 +26,15 @@ RUNS = ROOT / "build" / "study"
 BENCHES = ["oscillation", "startup", "standby", "shifter", "stop"]
 CORNERS = [(process, temp, 1.2) for process in ("tt", "ss", "ff", "sf", "fs") for temp in (-40, 27, 125)]
 CROSSINGS = [("ss", -40, 1.08), ("sf", -40, 1.08), ("ff", 125, 1.08), ("ff", 125, 1.32)]
-VALUE = re.compile(r"^([A-Za-z_]\w*) = ([-+0-9.eE]+)\s*$")  # print lines only, not meas lines
+VALUE = re.compile(r"^(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*) = ([-+0-9.eE]+)\s*$")  # print lines only, not meas lines
+PHASE = re.compile(r"^stop (phase=.*)$")
 MEASURED = ("t_edge_ns", "early_period_error", "t_release_ns", "vr_held_v", "vr_release_v", "t_rail_ns", "settled_period_ns")
 FAILURE = re.compile(r"(?im)^\s*error|timestep too small|simulation\(s\) aborted")
 
 
 # CHANNEL VARIANTS
-def channel(settings):
-    table = sizing.RING_NMOS
+def channel(settings, name="ring_nmos"):
+    table = sizing.CHANNELS[name]
     for setting in settings:
         key, expression = setting.split("=", 1)
         table = dataclasses.replace(table, **{key: eval(expression, {"Size": Size, "None": None})})
@@ -54,15 +56,17 @@ def netlist(table, scope):
 
 
 # RUNS
-def header(process, temp, vdd, seed, solver):
+def header(process, temp, vdd, seed, solver, cell="ring_nmos"):
     section = f"mos_{process}" + ("_mismatch" if seed else "")
     option = " klu" if solver == "klu" else ""
     return (f".lib {MODELS}/cornerMOSlv.lib {section}\n"
-            f".option seed={seed or 1}{option}\n.temp {temp}\n.param vdd={vdd}\n.include ring_nmos.spi\n")
+            f".option seed={seed or 1}{option}\n.temp {temp}\n.param vdd={vdd}\n.include {cell}.spi\n")
 
 
-def deck(bench, params):
-    title, rest = (HERE / f"{bench}.sp").read_text().split("\n", 1)
+def deck(bench, params, cell="ring_nmos"):
+    """The study deck with its parameters set, written for ring_nmos and turned to the given cell."""
+    text = (HERE / f"{bench}.sp").read_text()
+    title, rest = re.sub(r"\bring_nmos\b", cell, text).split("\n", 1)
     for name, value in params.items():
         rest, count = re.subn(rf"(?m)(^\.param .*\b{name}=)\S+", rf"\g<1>{value}", rest)
         if count != 1:
@@ -73,26 +77,34 @@ def deck(bench, params):
 def simulator(folder):
     """Environment for ngspice runs below the folder, with the kit's init file on one thread."""
     init = (PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "set num_threads=1\n")
+    (folder / ".spiceinit").write_text(init + "set num_threads=1\nset norefvalue\n")
     return dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
 
 
 def run(job):
     bench, (process, temp, vdd), seed, folder, table, scope, params, environment, solver = job
     folder.mkdir(parents=True)
-    (folder / "ring_nmos.spi").write_text(netlist(table, scope))
-    title, rest = deck(bench, params)
-    (folder / "deck.sp").write_text(f"{title}\n{header(process, temp, vdd, seed, solver)}{rest}")
+    text = netlist(table, scope)
+    (folder / f"{table.name}.spi").write_text(text)
+    title, rest = deck(bench, params, table.name)
+    (folder / "deck.sp").write_text(f"{title}\n{header(process, temp, vdd, seed, solver, table.name)}{rest}")
     start = time.time()
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     seconds = time.time() - start
     (folder / "run.log").write_text(done.stdout + done.stderr)
-    result = {"bench": bench, "process": process, "temp": temp, "vdd": vdd, "seed": seed, **params,
-              "seconds": round(seconds, 1), "folder": str(folder)}
+    result = {"bench": bench, "channel": table.name, "process": process, "temp": temp, "vdd": vdd, "seed": seed,
+              **params, "seconds": round(seconds, 1), "netlist": hashlib.sha1(text.encode()).hexdigest()[:12],
+              "folder": str(folder)}
+    phases = []
     for line in done.stdout.splitlines():
         match = VALUE.match(line)
         if match and match[1] not in result:
             result[match[1]] = float(match[2])
+        match = PHASE.match(line)
+        if match:
+            phases.append({key: float(value) for key, value in (item.split("=") for item in match[1].split())})
+    if phases:
+        result["phases"] = phases
     if done.returncode or FAILURE.search(done.stdout + done.stderr):
         result["ngspice"] = f"failed, see {folder / 'run.log'}"
     return measured(result)
@@ -186,6 +198,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("tag")
+    parser.add_argument("--channel", choices=sorted(sizing.CHANNELS), default="ring_nmos")
     parser.add_argument("--corner", type=corner, action="append", default=[], help="PROCESS,TEMP,VDD, such as ss,-40,1.08")
     parser.add_argument("--corners", action="store_true", help="the 15 specification corners")
     parser.add_argument("--crossings", action="store_true", help="the four supply and temperature crossings")
@@ -201,7 +214,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args(argv)
 
-    table = channel(args.set)
+    table = channel(args.set, args.channel)
     params = dict(item.split("=", 1) for item in args.param)
     points = args.corner + (CORNERS if args.corners else []) + (CROSSINGS if args.crossings else [])
     points = points or [("tt", 27, 1.2)]
@@ -214,7 +227,7 @@ def main(argv=None):
         name, values = args.sweep.split("=", 1)
         variants = [dict(params, **{name: value}) for value in values.split(",")]
     for variant in variants:
-        deck(args.bench, variant)
+        deck(args.bench, variant, table.name)
 
     base = (args.runs / args.tag).resolve()
     if args.remeasure:
@@ -263,8 +276,10 @@ def report(record):
     results = record["results"]
     for result in results:
         shown = {key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in result.items()
-                 if key not in ("bench", "folder")}
+                 if key not in ("bench", "folder", "phases")}
         print(" ".join(f"{key}={value}" for key, value in shown.items()))
+        for phase in result.get("phases", []):
+            print("  " + " ".join(f"{key}={value:.6g}" for key, value in phase.items()))
     swept = record.get("sweep", "")
     for line in summary(results, swept):
         print(line)

@@ -1,114 +1,231 @@
-* ring_nmos stop, EN falls at a chosen phase of one settled OUT period
-.param phase=0 tsettle=300n tafter=250n toff=1
-.csparam phase={phase}
+* ring_nmos stop, EN falls at a row of phases of one settled OUT period
+.param first=0 step=0.0625 count=16 tsettle=4u margin=1n toff=1 toff_fine=0
+.csparam first={first}
+.csparam step={step}
+.csparam count={count}
 .csparam tsettle={tsettle}
-.csparam tafter={tafter}
+.csparam margin={margin}
 .csparam vsupply={vdd}
 
 VDD vdd 0 {vdd}
-VEN en 0 pwl(0 0 2n 0 2.1n {vdd} {toff} {vdd} {toff+100p} 0)
+VEN en 0 pwl(0 0 2n 0 2.1n {vdd} {toff+toff_fine} {vdd} {toff+toff_fine+100p} 0)
 XDUT vdd 0 en out ring_nmos
 CL out 0 10f
 
 .control
-save v(out) v(en) v(xdut.d) v(xdut.vr) v(xdut.tapb) v(xdut.ls)
+save v(out) v(en) v(xdut.run) v(xdut.ls) v(xdut.lsx)
+
+* RESULTS KEPT ACROSS RUNS
+* Vectors made before the first analysis live in the constants plot, which every later run sees.
 let half = vsupply/2
+let period = 0
+let high = 0
+let reference = 0
+let measured = 0
+let found = 0
+let narrowest = 0
+let gap_found = 0
+let narrowest_gap = 0
+let edges_closed = 0
+let close_min_ns = 0
+let close_max_ns = 0
+let runt_max_v = 0
+let index = 0
+let phase = 0
+let start = 0
+let coarse = 0
+let fine = 0
+let cap = 0
 
 * SETTLED PERIOD
-* EN stays high in this run, which sets the reference edge and the OUT high time.
+* EN stays high. The run pauses at each OUT edge and ends at the third rise, so that the second period,
+* a full period after the release, gives the reference edge, the period and the high time.
+stop when v(out) > $&half
 tran 50p $&tsettle
-let window = tsettle/2
-meas tran first when v(out)=$&half rise=1 td=$&window
-meas tran fall when v(out)=$&half fall=1 td=$&first
-meas tran reference when v(out)=$&half rise=1 td=$&fall
-let period = reference - first
-let high = fall - first
-let start = reference + phase*period - 50p
-let finish = start + tafter
-* alterparam takes the time with six significant digits, so EN is placed to 1 ps.
-set fall = $&fall
-set period = $&period
-set high = $&high
-alterparam toff = $&start
-reset
-
-* STOP
-tran 50p $&finish
-set wr_singlescale
-set wr_vecnames
-wrdata stop.txt v(out) v(en) v(xdut.d) v(xdut.vr) v(xdut.tapb) v(xdut.ls)
-meas tran off when v(en)=$&half fall=1
-meas tran edge when v(out)=$&half rise=1 td=$fall
-meas tran close when v(xdut.d)=$&half fall=1 td=$&off
-let period = $period
-let high = $high
-let phase_run = (off - edge)/period
-let close_ns = (close - off)*1e9
-let period_ns = period*1e9
-let high_ns = high*1e9
-let from = edge - high/2
-let closed = close + 1n
-
-* PULSES AND GAPS AFTER EN FALLS
-* Every OUT pulse that rises after the reference edge is paired with the first fall after its rise, and
-* only pulses that end after EN falls count. A low gap counts when the rise that ends it comes after EN falls.
-let out = v(out)
-let last = length(out) - 1
-let up = out gt half
-let now = up[1,last]
-let before = up[0,last-1]
-let after_edge = time[1,last] gt from
-let after_close = time[1,last] gt closed
-let rises = floor(mean((now gt before) * after_edge) * last + 0.5)
-let edges_closed = floor(mean(abs(now - before) * after_close) * last + 0.5)
-let pulses = 0
-let narrowest = 0
-let gaps = 0
-let narrowest_gap = 0
-let ended = 0
-let k = 0
-while k < rises
-  let k = k + 1
-  let rise_k = -1
-  let fall_k = -1
-  meas tran rise_k when v(out)=$&half rise=$&k td=$&from
-  if rise_k < 0
-    echo Error: OUT rise $&k of $&rises not found
+let edge = 1
+while edge < 5
+  if time[length(time) - 1] >= tsettle
+    break
   end
-  if k > 1 and rise_k gt off
-    let gaps = gaps + 1
-    let gap = (rise_k - ended)/(period - high)
-    if gaps eq 1 or gap lt narrowest_gap
-      let narrowest_gap = gap
-    end
+  delete all
+  if edge % 2 eq 1
+    stop when v(out) < $&half
+  else
+    stop when v(out) > $&half
   end
-  if k < rises or out[last] lt half
-    meas tran fall_k when v(out)=$&half fall=1 td=$&rise_k
-    if fall_k < 0
-      echo Error: no OUT fall after rise $&k
-    end
-    let ended = fall_k
-    if fall_k gt off
-      let pulses = pulses + 1
-      let width = (fall_k - rise_k)/high
-      if pulses eq 1 or width lt narrowest
-        let narrowest = width
+  resume
+  let edge = edge + 1
+end
+delete all
+let up = v(out) gt half
+let last = length(time) - 1
+let settled_rises = floor(mean(up[1,last] gt up[0,last-1]) * last + 0.5)
+if settled_rises < 3
+  echo Error: OUT rose $&settled_rises times with EN held high
+  let count = 0
+else
+  meas tran fall_1 when v(out)=$&half fall=1
+  meas tran rise_2 when v(out)=$&half rise=2
+  meas tran fall_2 when v(out)=$&half fall=2
+  meas tran rise_3 when v(out)=$&half rise=3
+  let reference = rise_2
+  let period = rise_3 - rise_2
+  let high = fall_2 - rise_2
+
+  * LATCH INPUTS AND OUTPUT GATE
+  * Phases of the lsx edges that the latch decides on, and the delay from ls to OUT at the reference rise.
+  meas tran lsx_down when v(xdut.lsx)=$&half fall=1 td=$&fall_1
+  meas tran lsx_up when v(xdut.lsx)=$&half rise=1 td=$&rise_2
+  meas tran ls_up when v(xdut.ls)=$&half rise=1 td=$&fall_1
+  let lsx_fall_phase = (lsx_down - reference)/period
+  let lsx_rise_phase = (lsx_up - reference)/period
+  let gate_ns = (reference - ls_up)*1e9
+  let period_ns = period*1e9
+  let high_ns = high*1e9
+  print period_ns high_ns lsx_fall_phase lsx_rise_phase gate_ns
+end
+
+* PHASES
+while index < count
+  let phase = first + index*step
+  let index = index + 1
+
+  * EN EDGE
+  * alterparam passes six significant digits, so the EN time is split into whole ns and the rest.
+  let start = reference + phase*period - 50p
+  let coarse = floor(start*1e9)*1e-9
+  let fine = start - coarse
+  let cap = start + 2*period + 20n
+  alterparam toff = $&coarse
+  alterparam toff_fine = $&fine
+  reset
+
+  * RUN TO THE CLOSE AND PAST IT
+  * The run stops where run falls and goes on for the margin and one high time, in which an output gate that
+  * has not closed passes the next shifter edge.
+  stop when time > $&start
+  tran 50p $&cap
+  delete all
+  stop when v(xdut.run) < $&half
+  resume
+  delete all
+  * ngspice takes an 'if' that it can't evaluate as false, so a run vector that is missing counts as not closed.
+  let closed = 0
+  if v(xdut.run)[length(time) - 1] < half
+    let closed = 1
+  end
+  if closed eq 0
+    echo Error: run does not fall at phase $&phase
+    continue
+  end
+  let finish = time[length(time) - 1] + margin + high
+  stop when time > $&finish
+  resume
+  delete all
+
+  meas tran off when v(en)=$&half fall=1
+  * The close is interpolated here, since a measure whose td lies a sample or so before the crossing can read inf.
+  let run_v = v(xdut.run)
+  let low_after = (run_v lt half) * (time gt off)
+  let k_close = vecmin(vector(length(time)) + length(time)*(1 - low_after))
+  let t_before = time[k_close - 1]
+  let v_before = run_v[k_close - 1]
+  let close = t_before + (half - v_before)*(time[k_close] - t_before)/(run_v[k_close] - v_before)
+  let phase_run = (off - reference)/period
+  let close_ns = (close - off)*1e9
+
+  * PULSES AND GAPS AFTER EN FALLS
+  * Counting starts at the last sample before EN falls with OUT low, so every pulse counted ends after EN falls.
+  * A low gap counts when the rise that ends it comes after EN falls. A measure starts after the sample at its
+  * td, so each td is put halfway back to the sample before.
+  let out = v(out)
+  let last = length(out) - 1
+  let up = out gt half
+  let now = up[1,last]
+  let before = up[0,last-1]
+  let from = vecmax(time * (1 - up) * (time le off))
+  let from_td = (vecmax(time * (time lt from)) + from)/2
+  let high_before = vecmax(time * up * (time lt from))
+  let high_td = (vecmax(time * (time lt high_before)) + high_before)/2
+  let rises = floor(mean((now gt before) * (time[1,last] gt from)) * last + 0.5)
+  let edges = floor(mean(abs(now - before) * (time[1,last] gt close + margin)) * last + 0.5)
+  let ended = 0
+  if high_before > 0
+    meas tran fall_0 when v(out)=$&half fall=1 td=$&high_td
+    let ended = fall_0
+  end
+  let pulses = 0
+  let narrowest_here = 0
+  let gaps = 0
+  let gap_here = 0
+  let k = 0
+  while k < rises
+    let k = k + 1
+    meas tran rise_k when v(out)=$&half rise=$&k td=$&from_td
+    if rise_k gt off and ended > 0
+      let gap = (rise_k - ended)/(period - high)
+      if gaps eq 0 or gap lt gap_here
+        let gap_here = gap
       end
+      let gaps = gaps + 1
+    end
+    if k < rises or out[last] lt half
+      meas tran fall_k when v(out)=$&half fall=1 td=$&rise_k
+      let width = (fall_k - rise_k)/high
+      if pulses eq 0 or width lt narrowest_here
+        let narrowest_here = width
+      end
+      let pulses = pulses + 1
+      let ended = fall_k
     end
   end
+  if out[last] gt half
+    echo Error: OUT is still high at the end of the run at phase $&phase
+    continue
+  end
+  let runt_v = vecmax(out * (time gt ended + margin))
+
+  * PHASE LINE AND WORST CASES
+  set line = "stop phase=$&phase_run close_ns=$&close_ns pulses=$&pulses gaps=$&gaps edges=$&edges runt_v=$&runt_v"
+  if pulses > 0
+    set line = "$line narrowest=$&narrowest_here"
+    if found eq 0 or narrowest_here lt narrowest
+      let narrowest = narrowest_here
+    end
+    let found = 1
+  end
+  if gaps > 0
+    set line = "$line narrowest_gap=$&gap_here"
+    if gap_found eq 0 or gap_here lt narrowest_gap
+      let narrowest_gap = gap_here
+    end
+    let gap_found = 1
+  end
+  echo $line
+  if measured eq 0 or close_ns lt close_min_ns
+    let close_min_ns = close_ns
+  end
+  if measured eq 0 or close_ns gt close_max_ns
+    let close_max_ns = close_ns
+  end
+  if runt_v gt runt_max_v
+    let runt_max_v = runt_v
+  end
+  let edges_closed = edges_closed + edges
+  let measured = measured + 1
 end
-if out[last] gt half
-  echo Error: OUT is still high at the end of the run
-end
-let quiet = time gt ended + 1n
-let out_after_v = vecmax(out * quiet)
-let out_end_v = out[last]
-print phase_run period_ns high_ns close_ns pulses gaps edges_closed out_after_v out_end_v
-if pulses > 0
+
+* RESULTS
+let phases_run = measured
+print phases_run edges_closed close_min_ns close_max_ns runt_max_v
+if found > 0
   print narrowest
 end
-if gaps > 0
+if gap_found > 0
   print narrowest_gap
+end
+if measured < count
+  echo Error: $&measured of $&count phases were measured
 end
 .endc
 .end

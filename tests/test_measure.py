@@ -1,11 +1,13 @@
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
 from ring_monitor import measure
 
 VDD = 1.2
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 
 def square_wave(edges, end, rise=0.2e-9, step=0.05e-9, high_time=None, low=0.0, high=VDD, dip=None):
@@ -383,3 +385,37 @@ wrdata startup.txt v(out) v(en) v(vdd)
     figures = measure.startup(tmp_path)
     assert figures["t_edge_ns"] == pytest.approx(40.0 + 0.18 - 0.0005, abs=0.01)
     assert figures["early_period_error"] == pytest.approx(0.0, abs=1e-4)
+
+
+# START-UP DECKS
+def run_startup_deck(folder, bench, cell, first_edge_ns, period_ns=186.0):
+    """The bench around a stand-in cell whose OUT is a pulse train, with its first 90 % crossing first_edge_ns after EN."""
+    assert shutil.which("ngspice"), "ngspice is needed"
+    lines = (BENCHES / bench).read_text().splitlines()
+    enabled_ns, rise_ns = 5.05, 0.2
+    start_ns = enabled_ns + first_edge_ns - 0.9 * rise_ns
+    high_ns = period_ns / 2 - rise_ns
+    standin = [f".subckt {cell} VDD VSS EN OUT", f"Vout OUT VSS pulse(0 1.2 {start_ns}n {rise_ns}n {rise_ns}n {high_ns}n {period_ns}n)", ".ends"]
+    (folder / "deck.sp").write_text("\n".join([lines[0], ".param vdd=1.2", *standin, *lines[1:]]) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return measure.startup_columns(folder)
+
+
+@pytest.mark.parametrize("first_edge_ns", [990.0, 1010.0], ids=["just_inside", "just_past"])
+def test_pmos_deck_holds_a_slow_start_near_the_limit(tmp_path, first_edge_ns):
+    columns = run_startup_deck(tmp_path, "pmos_startup.sp", "ring_pmos", first_edge_ns)
+    assert measure.startup_delay_ns(*columns) == pytest.approx(first_edge_ns, abs=0.05)
+    assert measure.early_period_error(*columns) == pytest.approx(0.0, abs=1e-4)
+
+
+def test_pmos_deck_reads_a_ring_that_never_starts_as_late(tmp_path):
+    columns = run_startup_deck(tmp_path, "pmos_startup.sp", "ring_pmos", 3000.0)
+    assert measure.startup_delay_ns(*columns) == pytest.approx(2500.0, abs=1.0)
+    with pytest.raises(measure.NotSettled, match="0 periods"):
+        measure.early_period_error(*columns)
+
+
+def test_nmos_deck_window_is_too_short_for_the_slow_ring(tmp_path):
+    """The ring_nmos deck stops at 1105 ns, so six periods of 186 ns after a start at 400 ns do not fit and it reads late."""
+    assert measure.startup_delay_ns(*run_startup_deck(tmp_path, "channel_startup.sp", "ring_nmos", 400.0)) > measure.LIMIT_NS

@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import re
 import shutil
@@ -5,12 +6,13 @@ from pathlib import Path
 
 import pytest
 
-from ring_monitor import oscillation
+from ring_monitor import oscillation, sizing
 from ring_monitor.oscillation import BenchError, Finger
 
 TESTS = Path(__file__).resolve().parent
 CASES = TESTS / "cases"
 BENCH = TESTS.parent / "benches" / "channel_oscillation.sp"
+PMOS_BENCH = TESTS.parent / "benches" / "pmos_oscillation.sp"
 
 
 def fingers_of(case, cell="ring_nmos"):
@@ -159,8 +161,90 @@ def test_unreadable_width_fails(parameters, message):
 
 
 def test_cell_without_stage_table_fails():
-    with pytest.raises(BenchError, match="no stage table for ring_pmos"):
-        checked((CASES / "oscillation_other_cell.spice").read_text(), "ring_pmos")
+    with pytest.raises(BenchError, match="no stage table for ring_nmos_old; there are ring_nmos, ring_pmos"):
+        checked((CASES / "oscillation_other_cell.spice").read_text(), "ring_nmos_old")
+
+
+# RING_PMOS HEADER
+def as_pmos(text):
+    renamed, count = re.subn(r"(?im)^(\.subckt|\.ends)\s+ring_nmos\b", r"\1 ring_pmos", text)
+    assert count >= 1
+    return renamed
+
+
+def without_finger(text, finger):
+    kept, count = re.subn(rf"(?m)^{finger} .*\n", "", text)
+    assert count == 1
+    return kept
+
+
+@pytest.fixture
+def narrow_pmos_header(monkeypatch):
+    """ring_pmos with a header of three 3.5 um fingers, so that the two stage tables differ."""
+    header = sizing.Size(10.5, 4.5, 3)
+    monkeypatch.setitem(sizing.CHANNELS, "ring_pmos", dataclasses.replace(sizing.RING_PMOS, header=header))
+    return header
+
+
+def test_pmos_table_netlist_adds_up():
+    fingers = checked(sizing.spice(sizing.RING_PMOS), "ring_pmos")
+    assert fingers == [Finger("XMheader", 1, sizing.RING_PMOS.header.w)]
+
+
+@pytest.mark.parametrize("step", [-0.005, 0.005], ids=["grid_step_narrow", "grid_step_wide"])
+def test_pmos_table_netlist_off_by_a_grid_step_fails(step):
+    header = sizing.RING_PMOS.header
+    old = f"w={header.w:g}u l={header.l:g}u ng={header.ng}"
+    text = sizing.spice(sizing.RING_PMOS)
+    assert text.count(old) == 1
+    text = text.replace(old, f"w={header.w + step:.3f}u l={header.l:g}u ng={header.ng}")
+    with pytest.raises(BenchError, match="in ring_pmos \\(XMheader\\) add up to"):
+        checked(text, "ring_pmos")
+
+
+def test_pmos_header_is_held_to_its_own_table(narrow_pmos_header):
+    narrow = without_finger((CASES / "oscillation_extracted.spice").read_text(), "X4")
+    assert sum(finger.width for finger in checked(as_pmos(narrow), "ring_pmos")) == pytest.approx(10.5)
+    with pytest.raises(BenchError, match="add up to 10.5 um, the stage table gives 14 um"):
+        checked(narrow, "ring_nmos")
+
+
+def test_nmos_header_is_held_to_its_own_table(narrow_pmos_header):
+    full = (CASES / "oscillation_extracted.spice").read_text()
+    assert sum(finger.width for finger in checked(full, "ring_nmos")) == pytest.approx(14.0)
+    with pytest.raises(BenchError, match="add up to 14 um, the stage table gives 10.5 um"):
+        checked(as_pmos(full), "ring_pmos")
+
+
+def test_pmos_check_of_a_netlist_without_ring_pmos_fails():
+    with pytest.raises(BenchError, match="no .subckt ring_pmos"):
+        checked((CASES / "oscillation_extracted.spice").read_text(), "ring_pmos")
+
+
+def test_nmos_check_of_a_netlist_without_ring_nmos_fails():
+    with pytest.raises(BenchError, match="no .subckt ring_nmos"):
+        checked(as_pmos((CASES / "oscillation_extracted.spice").read_text()), "ring_nmos")
+
+
+# BENCH OF A CELL
+def test_each_cell_has_its_own_bench():
+    assert oscillation.bench_of("ring_nmos") == Path("benches/channel_oscillation.sp")
+    assert oscillation.bench_of("ring_pmos") == Path("benches/pmos_oscillation.sp")
+    assert oscillation.bench_of("ring_pmos", BENCH) == BENCH
+    for cell in ("ring_nmos", "ring_pmos"):
+        assert (TESTS.parent / oscillation.bench_of(cell)).is_file()
+
+
+def test_bench_of_a_cell_without_table_fails():
+    with pytest.raises(BenchError, match="no stage table for ring_zmos"):
+        oscillation.bench_of("ring_zmos", PMOS_BENCH)
+
+
+def test_cell_with_table_and_no_bench_needs_one(monkeypatch):
+    monkeypatch.setitem(sizing.CHANNELS, "ring_spare", dataclasses.replace(sizing.RING_PMOS, name="ring_spare"))
+    with pytest.raises(BenchError, match="ring_spare has no bench of its own"):
+        oscillation.bench_of("ring_spare")
+    assert oscillation.bench_of("ring_spare", PMOS_BENCH) == PMOS_BENCH
 
 
 @pytest.mark.parametrize("text, value", [
@@ -187,6 +271,19 @@ def test_deck_holds_bench_and_finger_measures():
     window = next(line for line in lines if line.startswith("meas tran charge")).split("i(vdd) ")[1]
     assert f"meas tran header_2 integ finger_2 {window}" in lines[control:figures]
     assert lines[-1] == ".end"
+
+
+def test_pmos_deck_measures_its_fingers():
+    fingers = [Finger("X7", -1, 14.0)]
+    deck = oscillation.build_deck(PMOS_BENCH.read_text(), Path("h"), Path("n"), "ring_pmos", fingers)
+    assert deck.splitlines()[0] == "ring_pmos channel: frequency and supply current after settling"
+    assert "save @n.xdut.x7.nsg13_lv_nmos[ids] @n.xdut.x7.nsg13_lv_nmos[sdint]" in deck.splitlines()
+
+
+@pytest.mark.parametrize("bench, cell", [(BENCH, "ring_pmos"), (PMOS_BENCH, "ring_nmos")], ids=["nmos_bench", "pmos_bench"])
+def test_bench_of_the_other_cell_fails(bench, cell):
+    with pytest.raises(BenchError, match=f"places 0 instances of {cell}, expected one"):
+        oscillation.build_deck(bench.read_text(), Path("h"), Path("n"), cell, [Finger("X1", 1, 14.0)])
 
 
 def test_bench_without_figures_label_fails():
@@ -274,14 +371,14 @@ def test_nonzero_exit_fails():
 
 
 # COMMAND
-def run_main(tmp_path, monkeypatch, capsys, netlist=None, **environment):
+def run_main(tmp_path, monkeypatch, capsys, netlist=None, options=("--bench", str(BENCH)), **environment):
     for name in oscillation.ENVIRONMENT:
         monkeypatch.delenv(name, raising=False)
     defaults = {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": netlist or tmp_path / "cells.spice"}
     for name, value in (defaults | environment).items():
         if value is not None:
             monkeypatch.setenv(name, str(value))
-    code = oscillation.main(["--bench", str(BENCH)])
+    code = oscillation.main(list(options))
     return code, capsys.readouterr()
 
 
@@ -306,7 +403,32 @@ def test_command_checks_header_width(tmp_path, monkeypatch, capsys):
     assert not (tmp_path / oscillation.DECK).exists()
 
 
-def run_kit(tmp_path, monkeypatch, capsys, netlist):
+def test_command_with_a_wrong_cell_fails_first(tmp_path, monkeypatch, capsys):
+    code, printed = run_main(tmp_path, monkeypatch, capsys, options=["--cell", "ring_zmos"], SIGNOFF_NETLIST=None)
+    assert code == 1
+    assert "no stage table for ring_zmos" in printed.err
+    assert not (tmp_path / oscillation.DECK).exists()
+
+
+def test_command_for_ring_pmos_on_a_ring_nmos_netlist_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "header.spice").write_text("* header\n")
+    code, printed = run_main(tmp_path, monkeypatch, capsys, netlist=CASES / "oscillation_extracted.spice", options=["--cell", "ring_pmos"])
+    assert code == 1
+    assert "no .subckt ring_pmos" in printed.err
+    assert not (tmp_path / oscillation.DECK).exists()
+
+
+def test_command_for_ring_pmos_checks_its_own_table(tmp_path, monkeypatch, capsys, narrow_pmos_header):
+    (tmp_path / "header.spice").write_text("* header\n")
+    netlist = tmp_path / "pmos.spice"
+    netlist.write_text(as_pmos((CASES / "oscillation_extracted.spice").read_text()))
+    code, printed = run_main(tmp_path, monkeypatch, capsys, netlist=netlist, options=["--cell", "ring_pmos"])
+    assert code == 1
+    assert "in ring_pmos (X1, X2, X3, X4) add up to 14 um, the stage table gives 10.5 um" in printed.err
+    assert not (tmp_path / oscillation.DECK).exists()
+
+
+def run_kit(tmp_path, monkeypatch, capsys, netlist, options=("--bench", str(BENCH))):
     """The command on a netlist with the kit's typical models at 1.2 V, as signoff would run it."""
     assert shutil.which("ngspice"), "ngspice is needed"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
@@ -318,7 +440,7 @@ def run_kit(tmp_path, monkeypatch, capsys, netlist):
     (init / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", *osdi]) + "\n")
     (tmp_path / "header.spice").write_text(f".lib {kit}/models/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
-    code, printed = run_main(tmp_path, monkeypatch, capsys, netlist=netlist)
+    code, printed = run_main(tmp_path, monkeypatch, capsys, netlist=netlist, options=options)
     assert code == 0, printed.err
     values = dict(line.split(" = ") for line in printed.out.splitlines())
     assert list(values) == ["freq_mhz", "idd_ua", "vr_v", "header_ua", "header_fingers"]
@@ -352,3 +474,26 @@ def test_ngspice_on_a_stand_in(tmp_path, monkeypatch, capsys, pulse, freq_mhz):
     # A header of at least 20 uA makes a factor of 2 in either figure move that rest by a third or more.
     assert float(values["header_ua"]) > 20
     assert float(values["idd_ua"]) - float(values["header_ua"]) == pytest.approx(resistor_ua, rel=0.01)
+
+
+@pytest.mark.parametrize("pulse, freq_mhz", [
+    ("pulse(0 1.2 10n 0.1n 0.1n 24.9n 50n)", 20.0),
+    ("pulse(0 1.2 10n 0.1n 0.1n 99.9n 200n)", 5.0),
+    ("pulse(0 1.2 10n 0.1n 0.1n 129.9n 260n)", 1e3 / 260),
+], ids=["700ns", "1300ns", "1600ns"])
+def test_ngspice_on_a_pmos_stand_in(tmp_path, monkeypatch, capsys, pulse, freq_mhz):
+    """The stand-in as ring_pmos, its four fingers sized to that table, through the bench that the command finds by itself.
+
+    The fifth rise after 250 ns comes at 1210 ns with a 200 ns period, past the end of the ring_nmos bench, and at
+    1310 ns with a 260 ns period, after the last pause."""
+    text = variant("oscillation_standin.spice", "pulse(0 1.2 0 0.1n 0.1n 4.9n 10n)", pulse)
+    text, count = re.subn(r"\bw=3\.5u\b", f"w={sizing.RING_PMOS.header.w / 4:g}u", text)
+    assert count == 4
+    netlist = tmp_path / "standin.spice"
+    netlist.write_text(as_pmos(text))
+    monkeypatch.chdir(TESTS.parent)
+    values = run_kit(tmp_path, monkeypatch, capsys, netlist, options=["--cell", "ring_pmos"])
+    assert "xdut vdd 0 en out ring_pmos" in (tmp_path / oscillation.DECK).read_text().splitlines()
+    assert values["header_fingers"] == "4"
+    assert float(values["freq_mhz"]) == pytest.approx(freq_mhz, rel=0.01)
+    assert float(values["idd_ua"]) - float(values["header_ua"]) == pytest.approx(1.2 / 20e3 * 1e6, rel=0.01)

@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import shutil
 import subprocess
@@ -53,9 +54,17 @@ def test_xschem_netlist_matches_stage_table(name, tmp_path):
 def test_ring_end_dummies_are_tied_to_their_rails(name):
     channel = sizing.CHANNELS[name]
     dummies = [device for device in sizing.devices(channel) if device.group == "dummy"]
+    finger_n = sizing.Size(channel.ring_n.w / channel.ring_n.ng, channel.ring_n.l)
+    finger_p = sizing.Size(channel.ring_p.w / channel.ring_p.ng, channel.ring_p.l)
     assert sorted((device.model, device.nets, device.size) for device in dummies) == [
-        ("sg13_lv_nmos", ("VSS",) * 4, channel.ring_n),
-        ("sg13_lv_nmos", ("VSS",) * 4, channel.ring_n),
-        ("sg13_lv_pmos", ("VR",) * 4, channel.ring_p),
-        ("sg13_lv_pmos", ("VR",) * 4, channel.ring_p),
+        ("sg13_lv_nmos", ("VSS",) * 4, finger_n),
+        ("sg13_lv_nmos", ("VSS",) * 4, finger_n),
+        ("sg13_lv_pmos", ("VR",) * 4, finger_p),
+        ("sg13_lv_pmos", ("VR",) * 4, finger_p),
     ]
+
+
+def test_end_dummies_of_a_two_finger_pull_down_have_one_finger():
+    table = dataclasses.replace(sizing.RING_PMOS, ring_n=sizing.Size(1.2, 0.13, 2))
+    dummies = [device for device in sizing.devices(table) if device.group == "dummy" and device.model == "sg13_lv_nmos"]
+    assert [device.size for device in dummies] == [sizing.Size(0.6, 0.13)] * 2

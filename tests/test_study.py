@@ -1,4 +1,5 @@
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -162,9 +163,20 @@ def test_runs_default_to_the_build_folder():
 def test_sweep_makes_one_run_per_value(tmp_path, monkeypatch, capsys):
     seen = []
     monkeypatch.setattr(drive, "run", lambda job: seen.append(job[6]) or fake_run(job))
-    assert drive.main(["stop", "tag", "--runs", str(tmp_path), "--sweep", "phase=0,0.5"]) == 0
-    assert seen == [{"phase": "0"}, {"phase": "0.5"}]
-    assert capsys.readouterr().out.splitlines()[-1] == "figure: 1 (tt_27_1.2 phase=0) to 1 (tt_27_1.2 phase=0.5)"
+    assert drive.main(["stop", "tag", "--runs", str(tmp_path), "--sweep", "first=0,0.5"]) == 0
+    assert seen == [{"first": "0"}, {"first": "0.5"}]
+    assert capsys.readouterr().out.splitlines()[-1] == "figure: 1 (tt_27_1.2 first=0) to 1 (tt_27_1.2 first=0.5)"
+
+
+def test_channel_option_turns_the_deck_and_netlist_to_the_cell(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(drive, "run", lambda job: seen.append(job[4]) or fake_run(job))
+    assert drive.main(["stop", "tag", "--runs", str(tmp_path), "--channel", "ring_pmos"]) == 0
+    assert [table.name for table in seen] == ["ring_pmos"]
+    title, rest = drive.deck("stop", {}, "ring_pmos")
+    assert title.startswith("* ring_pmos") and "ring_nmos" not in rest
+    assert re.search(r"(?m)^XDUT .* ring_pmos$", rest)
+    assert ".include ring_pmos.spi" in drive.header("tt", 27, VDD, None, "klu", "ring_pmos")
 
 
 def test_failed_run_exits_non_zero(tmp_path, monkeypatch):
@@ -173,99 +185,115 @@ def test_failed_run_exits_non_zero(tmp_path, monkeypatch):
 
 
 # STOP DECK ON A STAND-IN CHANNEL
-# OUT is a 20 ns square wave up to 191 ns and a written pattern after it; d follows EN through an RC.
+# OUT is a 20 ns square wave, high for 10 ns between mid-supply crossings and rising at 30.05 ns and every 20 ns
+# after, so the reference rise is at 50.05 ns. ls rises 0.2 ns before OUT, and lsx falls 0.4 ns before OUT rises
+# and rises 0.2 ns after OUT falls. run falls once the EN edge, delayed by a line, has arrived, and with free=0
+# only while lsx is high, as the run latch does. It can't fall before the time opens. Once run is low, the
+# written pattern extra drives OUT.
 STAND_IN = """.subckt ring_nmos vdd vss en out
-Vosc osc 0 pulse(0 1.2 0 100p 100p 9.9n 20n)
-Vlate late 0 pwl({late})
-Rd en d {rd}
-Cd d 0 1p
-Bout out 0 V = (time < 191e-9 ? v(osc) : v(late)) * {gate}
-Rvr vr 0 1k
-Rtap tapb 0 1k
-Rls ls 0 1k
+Vosc osc 0 {oscillator}
+Vls ls 0 pulse(0 1.2 29.8n 100p 100p 9.9n 20n)
+Vlsx lsx 0 pulse(1.2 0 29.6n 100p 100p 10.5n 20n)
+Tdelay en 0 late 0 z0=50 td={delay}
+Rlate late 0 50
+Bclear 0 held I = (time > {opens} && v(late) < 0.6 && ({free} > 0 || v(lsx) > 0.6) && v(held) < 1.2) ? 1m : 0
+Chold held 0 10f
+Rhold held 0 1e12
+Brun run 0 V = v(held) < 0.6 ? 1.2 : 0
+Vextra extra 0 pwl({extra})
+Bout out 0 V = v(osc) * (v(held) < 0.6 ? 1 : 0) + v(extra) * (v(held) > 0.6 ? 1 : 0)
 .ends ring_nmos
 """
+SQUARE = "pulse(0 1.2 30n 100p 100p 9.9n 20n)"
 
 
-def stop(tmp_path, monkeypatch, phase, late="0 0 1u 0", rd="35k", gate="(v(d) > 0.6 ? 1 : 0)", tafter="250n"):
-    text = STAND_IN.format(late=late, rd=rd, gate=gate)
+def stop(tmp_path, monkeypatch, first, count=1, step=0.1, oscillator=SQUARE, delay="1p", free=0, extra="0 0 1u 0",
+         opens="40n"):
+    text = STAND_IN.format(oscillator=oscillator, delay=delay, free=free, extra=extra, opens=opens)
     monkeypatch.setattr(drive, "netlist", lambda table, scope: text)
     tmp_path.mkdir(exist_ok=True)
-    job = ("stop", ("tt", 27, VDD), None, tmp_path / "run", None, "all", {"phase": phase, "tafter": tafter},
+    params = {"first": first, "count": count, "step": step}
+    job = ("stop", ("tt", 27, VDD), None, tmp_path / "run", drive.sizing.RING_NMOS, "all", params,
            drive.simulator(tmp_path), "klu")
     return drive.run(job)
 
 
-def pulse(start, width):
-    return f"{start}n 0 {start + 0.1}n 1.2 {start + width}n 1.2 {start + width + 0.1}n 0"
+def pulses(start, *widths_and_gaps):
+    """PWL points of OUT pulses from start (ns): width, gap, width, ... with 0.1 ns edges."""
+    points, time, high = [], start, True
+    for length in widths_and_gaps:
+        level, other = (0, 1.2) if high else (1.2, 0)
+        points += [f"{time}n {level}", f"{time + 0.1}n {other}"]
+        time += length
+        high = not high
+    points += [f"{time}n 1.2", f"{time + 0.1}n 0"]
+    return "0 0 " + " ".join(points)
 
 
-def test_stop_reads_settled_period_and_phase(tmp_path, monkeypatch):
-    figures = stop(tmp_path, monkeypatch, "0.25")
+def test_stop_reads_period_latch_inputs_and_gate(tmp_path, monkeypatch):
+    figures = stop(tmp_path, monkeypatch, 0.25)
+    assert "error" not in figures
     assert figures["period_ns"] == pytest.approx(20.0, abs=0.01)
     assert figures["high_ns"] == pytest.approx(10.0, abs=0.01)
-    assert figures["phase_run"] == pytest.approx(0.25, abs=0.005)
+    assert figures["lsx_fall_phase"] == pytest.approx(-0.02, abs=0.001)
+    assert figures["lsx_rise_phase"] == pytest.approx(0.51, abs=0.001)
+    assert figures["gate_ns"] == pytest.approx(0.2, abs=0.01)
 
 
-def test_pulse_in_progress_is_whole(tmp_path, monkeypatch):
-    figures = stop(tmp_path, monkeypatch, "0.25")
-    assert "error" not in figures
-    assert figures["pulses"] == 1 and figures["narrowest"] == pytest.approx(1.0, abs=0.01)
-    assert figures["edges_closed"] == 0
+def test_pulse_in_progress_is_whole_and_closes_on_lsx(tmp_path, monkeypatch):
+    figures = stop(tmp_path, monkeypatch, 0.25)
+    (phase,) = figures["phases"]
+    assert phase["phase"] == pytest.approx(0.25, abs=0.001)
+    assert phase["pulses"] == 1 and phase["narrowest"] == pytest.approx(1.0, abs=0.005)
+    assert phase["close_ns"] == pytest.approx(60.25 - 55.05, abs=0.05)
+    assert phase["edges"] == 0 and phase["gaps"] == 0 and "narrowest_gap" not in phase
+    assert figures["narrowest"] == pytest.approx(1.0, abs=0.005) and figures["edges_closed"] == 0
 
 
-@pytest.mark.parametrize("pattern", [(2, 8), (8, 2)])
-def test_narrowest_of_unequal_pulses_in_either_order(tmp_path, monkeypatch, pattern):
-    first, second = pattern
-    late = f"0 0 {pulse(192, first)} {pulse(205, second)}"
-    figures = stop(tmp_path, monkeypatch, "0.55", late=late)
-    assert figures["pulses"] == 2
-    assert figures["narrowest"] == pytest.approx(0.2, abs=0.02)
+def test_every_phase_of_the_row_is_run(tmp_path, monkeypatch):
+    figures = stop(tmp_path, monkeypatch, 0.25, count=2, step=0.5)
+    assert [round(phase["phase"], 3) for phase in figures["phases"]] == [0.25, 0.75]
+    assert [phase["pulses"] for phase in figures["phases"]] == [1, 0]
+    assert figures["phases_run"] == 2
+    assert figures["close_min_ns"] == pytest.approx(0.0, abs=0.05)
+    assert figures["close_max_ns"] == pytest.approx(5.2, abs=0.05)
 
 
-def test_pulse_cut_by_the_gate(tmp_path, monkeypatch):
-    late = f"0 0 {pulse(200, 15)}"
-    figures = stop(tmp_path, monkeypatch, "0.55", late=late, rd="20k")
-    assert figures["close_ns"] == pytest.approx(13.86, abs=0.1)
-    assert figures["narrowest"] == pytest.approx((191.05 + figures["close_ns"] - 200.05) / 10, abs=0.01)
+@pytest.mark.parametrize("delay, narrowest", [("14n", 0.3), ("30n", 0.1)])
+def test_narrowest_cut_of_two_phases_in_either_order(tmp_path, monkeypatch, delay, narrowest):
+    # EN falls at 59.05 and 61.05 ns. A 14 ns line closes at 73.05 and 75.05 ns (0.3, then 0.5); a 30 ns line
+    # closes at 89.05 ns in a low time after a whole pulse and at 91.05 ns, 1 ns into the next one (1, then 0.1).
+    figures = stop(tmp_path, monkeypatch, 0.45, count=2, step=0.1, delay=delay, free=1)
+    widths = [phase["narrowest"] for phase in figures["phases"]]
+    assert widths == sorted(widths, reverse=(narrowest == 0.1))
+    assert figures["narrowest"] == pytest.approx(narrowest, abs=0.005)
 
 
-def test_edges_after_the_gate_closed_are_counted(tmp_path, monkeypatch):
-    late = f"0 0 {pulse(220, 10)} {pulse(240, 10)}"
-    figures = stop(tmp_path, monkeypatch, "0.55", late=late, gate="1", tafter="70n")
-    assert figures["edges_closed"] == 4
+def test_edges_after_the_close_are_counted(tmp_path, monkeypatch):
+    figures = stop(tmp_path, monkeypatch, 0.75, extra=pulses(67, 1, 1, 1))
+    assert figures["phases"][0]["edges"] == 4 and figures["edges_closed"] == 4
+
+
+@pytest.mark.parametrize("gaps", [(1, 3), (3, 1)])
+def test_narrowest_low_gap_of_unequal_gaps_in_either_order(tmp_path, monkeypatch, gaps):
+    # The first gap runs from the last square-wave fall, 60.05 ns, to 67.05 ns.
+    figures = stop(tmp_path, monkeypatch, 0.75, extra=pulses(67, 1, gaps[0], 1, gaps[1], 1))
+    phase = figures["phases"][0]
+    assert phase["pulses"] == 3 and phase["gaps"] == 3
+    assert phase["narrowest"] == pytest.approx(0.1, abs=0.005)
+    assert figures["narrowest_gap"] == pytest.approx(0.1, abs=0.005)
 
 
 def test_no_pulse_after_enable_prints_no_narrowest(tmp_path, monkeypatch):
-    figures = stop(tmp_path, monkeypatch, "0.55")
-    assert figures["pulses"] == 0 and "narrowest" not in figures
+    figures = stop(tmp_path, monkeypatch, 0.75)
     assert "error" not in figures
+    assert figures["phases"][0]["pulses"] == 0 and "narrowest" not in figures
 
 
-def test_release_that_never_falls_fails(tmp_path, monkeypatch):
-    figures = stop(tmp_path, monkeypatch, "0.25", rd="1e9", gate="1")
-    assert "error" in figures
-
-
-def test_output_high_at_the_end_fails(tmp_path, monkeypatch):
-    late = "0 0 220n 0 220.1n 1.2"
-    figures = stop(tmp_path, monkeypatch, "0.55", late=late, gate="1", tafter="70n")
-    assert "error" in figures
-
-
-@pytest.mark.parametrize("pattern", [(1, 3), (3, 1)])
-def test_narrowest_low_gap_of_unequal_gaps_in_either_order(tmp_path, monkeypatch, pattern):
-    first, second = pattern
-    # the first gap, after the last square-wave pulse, is 2 ns
-    late = f"0 0 {pulse(192, 2)} {pulse(194 + first, 2)} {pulse(196 + first + second, 2)}"
-    figures = stop(tmp_path, monkeypatch, "0.55", late=late)
-    assert figures["pulses"] == 3 and figures["gaps"] == 3
-    assert figures["narrowest_gap"] == pytest.approx(0.1, abs=0.01)
-
-
-def test_gap_before_enable_falls_does_not_count(tmp_path, monkeypatch):
-    figures = stop(tmp_path, monkeypatch, "0.25")
-    assert figures["gaps"] == 0 and "narrowest_gap" not in figures
+@pytest.mark.parametrize("case", [{"opens": "1u"}, {"oscillator": "0"}, {"extra": "0 0 70n 0 70.1n 1.2"}])
+def test_stop_that_cannot_be_measured_is_an_error(tmp_path, monkeypatch, case):
+    figures = stop(tmp_path, monkeypatch, 0.75, **case)
+    assert "error" in figures and "narrowest" not in figures
 
 
 @pytest.mark.parametrize("text", [None, "{not json"])

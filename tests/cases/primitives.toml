@@ -260,6 +260,30 @@ l = 4.5
 ng = 2
 
 [[mos]]
+model = "sg13_lv_nmos"
+w = 0.75
+l = 0.13
+ng = 1
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 0.9
+l = 0.13
+ng = 1
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 1.5
+l = 0.13
+ng = 2
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 1.5
+l = 0.13
+ng = 3
+
+[[mos]]
 model = "sg13_lv_pmos"
 w = 0.22
 l = 2.0
@@ -301,6 +325,78 @@ w = 1.0
 l = 0.5
 ng = 1
 
+[[mos]]
+model = "sg13_lv_pmos"
+w = 0.5
+l = 1.0
+ng = 1
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 0.6
+l = 0.13
+ng = 2
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 0.6
+l = 0.5
+ng = 4
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 0.9
+l = 0.13
+ng = 3
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 1.2
+l = 0.13
+ng = 4
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 1.5
+l = 1.0
+ng = 3
+
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 1.5
+l = 0.13
+ng = 1
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 5.0
+l = 6.3
+ng = 2
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 10.0
+l = 6.3
+ng = 4
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 1.5
+l = 0.13
+ng = 5
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 4.0
+l = 8.0
+ng = 1
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 0.15
+l = 10.0
+ng = 1
 
 # TAPS
 [[tap]]

@@ -1,0 +1,67 @@
+ring_pmos channel: enable to the first full-swing output edge
+Vdd vdd 0 {vdd}
+Ven en 0 pwl(0 0 5n 0 5.1n {vdd})
+xdut vdd 0 en out ring_pmos
+Cload out 0 10f
+
+.control
+save v(out) v(en) v(vdd)
+let pause = 250n
+let index = 1
+let armed = 0
+let edges = 0
+
+* SHORT WINDOW
+* The run pauses every 50 ns from 250 ns and stops once nine full-swing OUT edges follow EN, counted as the post
+* script counts them: a rise through 90 % of VDD after a sample below 10 %. Seven edges hold the three judged and
+* the three reference periods, and two more allow for early periods that are not settled yet.
+* A ring that never gets there runs to 2500 ns and reads as a late one. The window must hold the six periods after a
+* start at the 1000 ns limit, and the period at ss_m40 is about 186 ns.
+* A time step cap of 100 ps is under 1 % of the fastest period, which a 20 % tolerance does not notice.
+stop when time > 250n
+tran 20p 2505n 0 100p
+let high = v(vdd)[0] * 0.9
+let low = v(vdd)[0] * 0.1
+let half = v(vdd)[0] * 0.5
+meas tran enabled when v(en)=$&half rise=1
+if v(out)[0] < low
+  let armed = 1
+end
+
+* FULL-SWING EDGES SINCE THE LAST PAUSE
+while pause < 2500n
+  let wave = v(out)
+  let count = length(wave)
+  while index < count
+    if wave[index] < low
+      let armed = 1
+    end
+    if armed > 0
+      if wave[index - 1] < high
+        if wave[index] >= high
+          let armed = 0
+          let crossing = time[index - 1] + (high - wave[index - 1]) / (wave[index] - wave[index - 1]) * (time[index] - time[index - 1])
+          if crossing > enabled
+            let edges = edges + 1
+          end
+        end
+      end
+    end
+    let index = index + 1
+  end
+  if edges >= 9
+    let pause = 2500n
+  else
+    delete all
+    let pause = pause + 50n
+    if pause < 2500n
+      stop when time > $&pause
+    end
+    resume
+  end
+end
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(out) v(en) v(vdd)
+.endc
+.end

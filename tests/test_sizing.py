@@ -1,0 +1,357 @@
+import dataclasses
+import math
+import shutil
+
+import pytest
+
+from ring_monitor import candidates, sizing
+from ring_monitor.candidates import CORNERS, Job, Pair, SizingError, Verdict
+from ring_monitor.sizing import Channel, Size
+
+LIMIT_CURRENT = candidates.CURRENT_LIMIT_UA / candidates.CURRENT_EXTRACTION  # schematic sum at the limit
+LIMIT_SPREAD = candidates.MISMATCH_LIMIT_PCT / candidates.MISMATCH_EXTRACTION  # schematic sigma/mean at the limit
+
+
+# MADE-UP FIGURES
+def channel(frequencies, idd_ua=5.0):
+    """Corner figures from one frequency for every corner or a {corner: frequency} map."""
+    if not isinstance(frequencies, dict):
+        frequencies = {corner: frequencies for corner in CORNERS}
+    return {corner: {"freq_mhz": frequencies[corner], "idd_ua": idd_ua, "header_ua": idd_ua - 1, "vr_v": 0.8}
+            for corner in CORNERS}
+
+
+def judged(nmos, pmos):
+    return {verdict.target: verdict for verdict in candidates.corner_verdicts(nmos, pmos)}
+
+
+def skewed(nmos_fs, nmos_sf, pmos_fs, pmos_sf):
+    nmos = {"tt": 45.0, "ss": 30.0, "ff": 65.0, "fs": nmos_fs, "sf": nmos_sf}
+    pmos = {"tt": 20.0, "ss": 12.0, "ff": 30.0, "fs": pmos_fs, "sf": pmos_sf}
+    return judged(channel(nmos), channel(pmos))
+
+
+def output(freq="2.500000e+01", idd="1.000000e+01", header="5.000000e+00", vr="8.000000e-01", extra=""):
+    return (f"probe               =  2.3e-07\n{extra}freq_mhz = {freq}\nidd_ua = {idd}\n"
+            f"header_ua = {header}\nvr_v = {vr}\n")
+
+
+# CURRENT
+def test_current_just_inside_the_limit_passes():
+    verdict = judged(channel(40.0, LIMIT_CURRENT * 0.6 * 0.9999), channel(20.0, LIMIT_CURRENT * 0.4))["current"]
+    assert verdict.passed
+    assert verdict.value == pytest.approx(16.0, rel=1e-3)
+
+
+def test_current_just_past_the_limit_misses():
+    verdict = judged(channel(40.0, LIMIT_CURRENT * 0.6 * 1.0001), channel(20.0, LIMIT_CURRENT * 0.4))["current"]
+    assert not verdict.passed
+
+
+def test_current_is_the_schematic_sum_times_the_ratio():
+    # 7.27 + 5.0 = 12.27 uA on the schematic, times 8.91 / 7.27 gives 15.0380 uA
+    verdict = judged(channel(40.0, 7.27), channel(20.0, 5.0))["current"]
+    assert verdict.value == pytest.approx(15.0380, abs=1e-4)
+
+
+# FREQUENCY SEPARATION
+def test_separation_just_inside_the_limit_passes():
+    assert judged(channel(50.0), channel(39.99))["frequency separation"].passed
+
+
+def test_separation_just_past_the_limit_misses():
+    assert not judged(channel(50.0), channel(40.01))["frequency separation"].passed
+
+
+@pytest.mark.parametrize("close, far", [("ss", "ff"), ("ff", "ss")])
+def test_separation_is_judged_at_the_closest_corner(close, far):
+    pmos = {corner: 30.0 for corner in CORNERS}
+    pmos[close], pmos[far] = 41.0, 35.0
+    verdict = judged(channel(50.0), channel(pmos))["frequency separation"]
+    assert verdict.value == pytest.approx(9 / 50)
+    assert verdict.note == f"closest at {close}_27"
+    assert not verdict.passed
+
+
+def test_a_ring_faster_at_one_corner_only_crosses():
+    nmos = {corner: 50.0 for corner in CORNERS}
+    nmos["ff"] = 30.0
+    verdict = judged(channel(nmos), channel(40.0))["same ring faster"]
+    assert not verdict.passed
+    assert verdict.note == "ratio_np crosses 1"
+
+
+@pytest.mark.parametrize("nmos, pmos, leader", [(50.0, 20.0, "ring_nmos"), (20.0, 50.0, "ring_pmos")])
+def test_either_ring_may_lead_at_every_corner(nmos, pmos, leader):
+    verdict = judged(channel(nmos), channel(pmos))["same ring faster"]
+    assert verdict.passed
+    assert verdict.note == f"{leader} at every corner"
+
+
+# SKEW
+def test_skew_separation_against_a_hand_calculation():
+    # r_fs = 50 / 20 = 2.5 and r_sf = 40 / 25 = 1.6, so the separation is (2.5 - 1.6) / 2.5 = 0.36
+    found = skewed(50.0, 40.0, 20.0, 25.0)
+    assert found["skew separation"].value == pytest.approx(0.36)
+    assert found["skew separation"].passed and found["skew sense"].passed
+
+
+def test_skew_separation_just_inside_the_limit_passes():
+    # r_fs / r_sf = 1.2501 gives 1 - 1 / 1.2501 = 0.20006
+    verdict = skewed(50.0 * 1.2501, 50.0, 25.0, 25.0)["skew separation"]
+    assert verdict.passed
+    assert verdict.value == pytest.approx(0.20006, abs=1e-5)
+
+
+def test_skew_separation_just_past_the_limit_misses():
+    # r_fs / r_sf = 1.2499 gives 0.19994
+    assert not skewed(50.0 * 1.2499, 50.0, 25.0, 25.0)["skew separation"].passed
+
+
+def test_reversed_skew_keeps_its_separation_and_misses_the_sense():
+    found = skewed(40.0, 50.0, 25.0, 20.0)
+    assert found["skew separation"].value == pytest.approx(0.36)
+    assert found["skew separation"].passed
+    assert not found["skew sense"].passed
+
+
+def test_a_missing_corner_fails():
+    pmos = channel(20.0)
+    del pmos["sf"]
+    with pytest.raises(SizingError, match="ring_pmos has no figures at sf"):
+        candidates.corner_verdicts(channel(45.0), pmos)
+
+
+# MISMATCH
+def samples(mean, spread_pct):
+    """Two samples whose sigma/mean is the given one: sigma of m(1 + e) and m(1 - e) is sqrt(2) m e."""
+    step = spread_pct / 100 / math.sqrt(2)
+    return [{"freq_mhz": mean * (1 + step)}, {"freq_mhz": mean * (1 - step)}]
+
+
+def test_spread_against_a_hand_calculation():
+    # mean 100, deviations of 1 and -1, sigma sqrt(2 / 1) = 1.4142, so 1.4142 %
+    assert candidates.spread([99.0, 101.0]) == pytest.approx(1.41421, abs=1e-5)
+
+
+def test_mismatch_just_inside_the_limit_passes():
+    verdict = candidates.mismatch_verdict("ring_pmos", samples(20.0, LIMIT_SPREAD * 0.9999))
+    assert verdict.passed
+    assert verdict.value == pytest.approx(0.75, rel=1e-3)
+
+
+def test_mismatch_just_past_the_limit_misses():
+    assert not candidates.mismatch_verdict("ring_pmos", samples(20.0, LIMIT_SPREAD * 1.0001)).passed
+
+
+def test_a_failed_sample_fails_the_mismatch():
+    verdict = candidates.mismatch_verdict("ring_nmos", samples(45.0, 0.1) + [{"error": "no freq_mhz in the output"}])
+    assert not verdict.passed
+    assert verdict.value is None
+    assert verdict.note == "1 of 3 samples failed"
+
+
+def test_one_sample_gives_no_sigma():
+    with pytest.raises(SizingError, match="too few"):
+        candidates.spread([45.0])
+
+
+def test_an_unknown_kind_of_limit_fails():
+    with pytest.raises(SizingError, match="unknown kind"):
+        Verdict("current", 10.0, 16.0, "below").passed
+
+
+# RANKING
+def pair(nmos, pmos, *margins):
+    """A pair whose skew separations give the margins, positive when met."""
+    return Pair(nmos, pmos, [Verdict("skew separation", 0.2 * (1 + margin), 0.2, "least") for margin in margins])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_largest_smallest_margin_ranks_first(order):
+    narrow, wide = pair("N1", "P1", 0.05, 0.5), pair("N1", "P2", 0.1, 0.2)
+    assert candidates.ranked([narrow, wide][::order]) == [wide, narrow]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_miss_ranks_after_every_pass(order):
+    missing, meeting = pair("N1", "P1", -0.01, 0.9), pair("N1", "P2", 0.01, 0.01)
+    assert candidates.ranked([missing, meeting][::order]) == [meeting, missing]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_pair_that_keeps_the_signed_off_table_ranks_first(order):
+    changing, keeping = pair("N2", "P1", 0.5), pair("N1", "P2", 0.01)
+    kept = {"N1", "P1", "P2"}
+    assert candidates.ranked([changing, keeping][::order], kept) == [keeping, changing]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fewer_misses_rank_first(order):
+    one, two = pair("N1", "P1", -0.5, 0.2), pair("N1", "P2", -0.01, -0.01)
+    assert candidates.ranked([one, two][::order]) == [one, two]
+
+
+# TABLES
+@pytest.mark.parametrize("variable", ["RING_NMOS", "RING_PMOS"])
+def test_table_text_rebuilds_the_table(variable):
+    table = getattr(sizing, variable)
+    text = candidates.table_text(variable, table)
+    scope = {"Channel": Channel, "Size": Size}
+    exec(text, scope)
+    assert scope[variable] == table
+
+
+def test_fewer_stages_keep_the_tap_at_the_same_distance_from_the_end():
+    assert candidates.variant(sizing.RING_NMOS, stages=41).tap == sizing.RING_NMOS.tap - 10
+    assert candidates.variant(sizing.RING_PMOS, stages=41).tap == sizing.RING_PMOS.tap - 10
+
+
+@pytest.mark.parametrize("key", [*candidates.NMOS_CANDIDATES, *candidates.PMOS_CANDIDATES])
+def test_every_candidate_is_a_buildable_channel(key):
+    table = {**candidates.NMOS_CANDIDATES, **candidates.PMOS_CANDIDATES}[key]
+    assert table.stages % 2 == 1 and 41 <= table.stages <= 51
+    assert sizing.devices(table)
+
+
+def test_the_committed_tables_are_candidates():
+    assert sizing.RING_NMOS in candidates.NMOS_CANDIDATES.values()
+    assert sizing.RING_PMOS in candidates.PMOS_CANDIDATES.values()
+
+
+# PRINTED FIGURES
+def test_printed_figures_are_read():
+    assert candidates.read_figures(output()) == {"freq_mhz": 25.0, "idd_ua": 10.0, "header_ua": 5.0, "vr_v": 0.8}
+
+
+def test_the_slow_corner_probe_may_fail():
+    text = output(extra="Error: measure  probe  when(WHEN) : out of interval\n")
+    assert candidates.read_figures(text)["freq_mhz"] == 25.0
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no freq_mhz, idd_ua, header_ua, vr_v"),
+    (output().replace("vr_v = 8.000000e-01\n", ""), "no vr_v"),
+    (output(freq="2.5e+01x"), "freq_mhz is not a number"),
+    (output(idd="nan"), "idd_ua is not a positive number"),
+    (output(header="-5.0e+00"), "header_ua is not a positive number"),
+    (output() + "freq_mhz = 2.600000e+01\n", "freq_mhz is printed twice"),
+    (output(extra="Error: measure  last  when(WHEN) : out of interval\n"), "ngspice reports"),
+    (output(extra="doAnalyses: TRAN:  Timestep too small\n"), "ngspice reports"),
+])
+def test_missing_or_garbled_figures_fail(text, message):
+    with pytest.raises(SizingError, match=message):
+        candidates.read_figures(text)
+
+
+# SEARCH WITH A STAND-IN SIMULATOR
+def stand_in(spreads=None, failing=()):
+    """A runner that gives made-up figures for each candidate and records every run.
+
+    P2 draws less current than P1, so it ranks first wherever the other figures agree."""
+    spreads = {"N1": 0.2, "P1": 0.2, "P2": 0.2, **(spreads or {})}
+    calls = []
+
+    def run(job, environment, library):
+        calls.append(job)
+        if job.folder.name in failing:
+            return {"error": "no freq_mhz in the output", "folder": str(job.folder)}
+        key = job.folder.name.split("_")[0]
+        nmos = job.cell == "ring_nmos"
+        frequency = (45.0 if nmos else 20.0) * {"tt": 1, "ss": 0.65, "ff": 1.45, "fs": 1.0, "sf": 1.0}[job.process]
+        if job.process in ("fs", "sf"):
+            frequency *= {("fs", True): 1.1, ("sf", True): 0.9, ("fs", False): 0.9, ("sf", False): 1.1}[job.process, nmos]
+        if job.seed:
+            frequency *= 1 + spreads[key] / 100 * (1 if job.seed % 2 else -1)
+        current = 7.0 if nmos else 5.0 - 0.1 * int(key[1])
+        return {"freq_mhz": frequency, "idd_ua": current, "header_ua": current - 1, "vr_v": 0.8}
+
+    return run, calls
+
+
+@pytest.fixture
+def search(monkeypatch):
+    def prepare(run):
+        monkeypatch.setattr(candidates, "run", run)
+        monkeypatch.setattr(candidates, "simulator", lambda folder: ({}, "cornerMOSlv.lib"))
+        monkeypatch.setattr(candidates, "NMOS_CANDIDATES", {"N1": sizing.RING_NMOS})
+        monkeypatch.setattr(candidates, "PMOS_CANDIDATES", {
+            "P1": dataclasses.replace(sizing.RING_PMOS, stack=3),
+            "P2": dataclasses.replace(sizing.RING_PMOS, stack=4),
+        })
+    return prepare
+
+
+def test_samples_are_drawn_for_the_best_pair_only(search, tmp_path, capsys):
+    run, calls = stand_in()
+    search(run)
+    assert candidates.main(["first", "--runs", str(tmp_path), "--samples", "4"]) == 0
+    printed = capsys.readouterr().out
+    assert "chosen: N1 + P2, which meets every target" in printed
+    assert "    stack=4,\n" in printed.split("RING_PMOS = Channel(")[1]
+    sampled = sorted({job.folder.name.split("_mc_")[0] for job in calls if job.seed})
+    assert sampled == ["N1_ring_nmos", "P2_ring_pmos"]
+    assert len([job for job in calls if job.seed]) == 8
+
+
+def test_a_ring_over_the_mismatch_limit_is_named_as_the_miss(search, tmp_path, capsys):
+    run, calls = stand_in({"P1": LIMIT_SPREAD * 1.02, "P2": LIMIT_SPREAD * 1.01})
+    search(run)
+    assert candidates.main(["first", "--runs", str(tmp_path), "--samples", "4"]) == 2
+    printed = capsys.readouterr().out
+    assert "no pair meets every target; best: N1 + P2, which misses mismatch ring_pmos" in printed
+    assert {job.folder.name.split("_mc_")[0] for job in calls if job.seed} == {"N1_ring_nmos", "P1_ring_pmos", "P2_ring_pmos"}
+
+
+def test_a_failed_corner_run_fails_the_search(search, tmp_path, capsys):
+    run, calls = stand_in(failing={"P2_ring_pmos_sf_27"})
+    search(run)
+    assert candidates.main(["first", "--runs", str(tmp_path), "--samples", "4"]) == 1
+    captured = capsys.readouterr()
+    assert "sf_27  run failed: no freq_mhz" in captured.out
+    assert "chosen: N1 + P1" in captured.out
+    assert "run failed: no freq_mhz in the output" in captured.err
+
+
+def test_an_existing_run_folder_is_kept(search, tmp_path, capsys):
+    run, calls = stand_in()
+    search(run)
+    (tmp_path / "first").mkdir()
+    (tmp_path / "first" / "kept.txt").write_text("earlier run\n")
+    assert candidates.main(["first", "--runs", str(tmp_path)]) == 1
+    assert "give --force" in capsys.readouterr().err
+    assert (tmp_path / "first" / "kept.txt").exists()
+    assert not calls
+
+
+# NGSPICE
+# A stand-in cell with a 40 ns clock on OUT, 10 uA from VDD through 120 kohm, and a kit NMOS header into 100 kohm.
+KNOWN_CELL = """.subckt known VDD VSS EN OUT
+Vclock OUT VSS pulse(0 1.2 0 1n 1n 19n 40n)
+Rload VDD VSS 120k
+XMheader VDD VDD VR VSS sg13_lv_nmos w=1u l=0.5u ng=1
+Rrail VR VSS 100k
+.ends known
+"""
+
+
+@pytest.fixture
+def simulator(tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    return candidates.simulator(tmp_path)
+
+
+def test_a_known_clock_and_load_are_read_back(tmp_path, simulator):
+    result = candidates.run(Job("known", KNOWN_CELL, "tt", None, tmp_path / "known"), *simulator)
+    assert "error" not in result, result.get("error")
+    assert result["freq_mhz"] == pytest.approx(25.0, rel=1e-4)
+    assert result["idd_ua"] - result["header_ua"] == pytest.approx(10.0, rel=1e-3)
+    assert result["header_ua"] == pytest.approx(result["vr_v"] / 100e3 * 1e6, rel=1e-3)
+
+
+def test_a_cell_that_never_toggles_fails(tmp_path, simulator):
+    still = KNOWN_CELL.replace("pulse(0 1.2 0 1n 1n 19n 40n)", "0")
+    result = candidates.run(Job("known", still, "tt", None, tmp_path / "still"), *simulator)
+    assert "error" in result
+    assert "freq_mhz" not in result

@@ -1,17 +1,19 @@
 # Design study of the NMOS-weighted channel
 
-`ring_nmos` is one whole channel of the monitor: an enable buffer, the NMOS source-follower header that sets the ring rail VR, a 51-stage ring with three stacked NMOS pull-downs and one PMOS pull-up per stage, a tap buffer on VR, a level shifter back to VDD and an output gate.
+`ring_nmos` is one whole channel of the monitor: an enable buffer, the NMOS source-follower header that sets the ring rail VR, a 51-stage ring with three stacked NMOS pull-downs and one PMOS pull-up per stage, a tap buffer on VR, a level shifter back to VDD, a run latch and an output gate.
+The PMOS-weighted channel `ring_pmos` shares everything but the ring and the header, and has its own design study.
 The stage table in `ring_monitor/sizing.py` is the single source of every size, and both the schematic generator and the layout generator read it.
 
 | Part | Devices (W/L in um) | Note |
 |---|---|---|
-| Ring | 51 stages, NMOS 0.3/0.13 three in series, PMOS 0.3/0.13 | stage 0 is a NAND2 on the release `d` |
-| Header | NMOS 14/4.5 in four fingers of 3.5 (63 um2, W/L 3.1) | gate `hg` from two inverters on VDD |
+| Ring | 51 stages, NMOS 0.3/0.13 three in series, PMOS 0.3/0.13 | stage 0 is a NAND2 on `run` |
+| Header | NMOS 14/4.5 in four fingers of 3.5 (63 um2, W/L 3.1) | gate `hg` = `req` or `run`, a NAND2 on VDD |
 | Tap | node 49, low while the ring is held | two inverters on VR |
-| Level shifter | NMOS 0.6/0.13, cross-coupled PMOS 0.15/0.5, reset NMOS on `db` | low while `d` is low |
-| Release | four inverters of 0.15/4.0 with an NMOS load of 2.0/2.0 on each node, then two logic inverters giving `db` and `d` | `d` gates stage 0 and the output NAND |
-| Bleeder | NMOS 0.15/1.0 from VR to VSS, gate `db` | on only while the ring is held |
-| Output | NAND2 of `ls` and `d`, inverter, logic sizes | drives OUT |
+| Level shifter | NMOS 0.6/0.13, cross-coupled PMOS 0.15/0.5, reset NMOS on `runb` | low while `run` is low |
+| Release | four inverters of 0.15/4.0 with an NMOS load of 2.0/2.0 on each node, then two logic inverters giving `db` and `d` | `d` sets the run latch |
+| Run latch | two cross-coupled NAND gates (`run`, `runb`), set by `req` and `d`, cleared by `lsx` and `reqb`, forced closed by a low `d` | closes only while `lsx` is high |
+| Bleeder | NMOS 0.15/1.0 from VR to VSS, gate `runb` | on only while the ring is held |
+| Output | NAND2 of `ls` and `run`, inverter, logic sizes | drives OUT |
 
 The schematic figures below come from `study/drive.py`, which runs the kit's models on the plain subcircuit of the stage table (schematic, no parasitics).
 Each run is written to `build/study/TAG`, and its `results.json` records the command line that made it, the commit and the table.

@@ -1,0 +1,74 @@
+# Design study of the PMOS-weighted channel
+
+`ring_pmos` is the monitor's second channel, with the ports of `ring_nmos` (VDD, VSS, EN, OUT).
+Its ring has four stacked PMOS pull-ups and one wide NMOS pull-down per stage, so the rising edge sets the period and the frequency follows PMOS current.
+Everything around the ring is the circuit of `ring_nmos`: the enable buffer, the NMOS source-follower header that sets the ring rail VR, the release chain, the run latch, the tap buffer on VR, the level shifter and the output gate.
+The stage table in `ring_monitor/sizing.py` is the single source of every size, and the schematic generator, the layout generator and the benches read it.
+
+| Part | Devices (W/L in um) | Note |
+|---|---|---|
+| Ring | 51 stages, PMOS 0.3/0.13 four in series, NMOS 1.5/0.13 | stage 0 is a NOR2 on `runb`, with its PMOS at the rail end of the stack |
+| Header | NMOS 10/6.3 in four fingers of 2.5 (63 um2, W/L 1.6) | gate `hg` = `req` or `run` |
+| Tap | node 48, low while the ring is held | two inverters on VR |
+| Release | four inverters of 0.15/4.0 with an NMOS load of 2.0/2.0 on each node, then two logic inverters giving `db` and `d` | as in `ring_nmos` |
+| Run latch | two cross-coupled NAND gates (`run`, `runb`), set by `req` and `d`, cleared by `lsx` and `reqb` | opens with `d`, closes only while `lsx` is high |
+| Forced close | PMOS 0.15/10 charging `dx` against a PMOS capacitor of 4.0/8.0, then an inverter giving `dlate` | only in `ring_pmos`, see below |
+| Bleeder | NMOS 0.15/1.0 from VR to VSS, gate `runb` | on only while the ring is held |
+| Output | NAND2 of `ls` and `run`, inverter, logic sizes | drives OUT |
+
+## Sizing
+
+The sizes come from the sizing code, `python3 -m ring_monitor.sizing` (`make size`), which runs the kit's models on the plain subcircuit of each candidate table at tt_27, ss_27, ff_27, sf_27 and fs_27 and combines every NMOS-weighted candidate with every PMOS-weighted one.
+It holds each pair to four targets:
+
+- the two channels' supply current at tt_27, the schematic sum times the extraction's measured uplift, at most 16 uA (design review R8),
+- the two rings' frequencies at least 20 % apart at every corner, with the same ring faster at all of them, so that ratio_np never crosses 1 (R9),
+- the two channels' ratios r = f_nmos / f_pmos at fs_27 and sf_27 at least 20 % apart, with r higher at fs, on the schematic (D4), so that the specification's 10 % holds after extraction with room,
+- sigma/mean of each ring's frequency at most 0.75 % after extraction, from a mismatch draw on the schematic (seeds 1 to 20) times the ratio that `ring_nmos` showed between its extracted and schematic draws (R3). Samples are drawn only for the first pair that meets the other targets.
+
+Pairs that keep the signed-off `ring_nmos` table are ranked first, and then by their smallest margin.
+The run `size` chose `ring_nmos` as it was (N1) and the PMOS-weighted candidate P6:
+
+| Candidate | Table | tt_27 | ss_27 | ff_27 | sf_27 | fs_27 | Supply at tt_27 (uA) |
+|---|---|---|---|---|---|---|---|
+| N1 | 51 stages, stack 3, header 14/4.5 | 45.30 | 29.23 | 65.97 | 42.02 | 47.39 | 7.41 |
+| N2 | 51 stages, stack 4, header 14/4.5 | 33.82 | 22.17 | 48.62 | 31.23 | 35.66 | 6.27 |
+| N3 | 51 stages, stack 3, header 12/5.25 | 42.47 | 27.29 | 62.10 | 39.31 | 44.46 | 6.83 |
+| P1 | 51 stages, stack 3, header 14/4.5, pull-down 0.9 | 26.77 | 16.34 | 41.11 | 28.07 | 25.39 | 6.51 |
+| P2 | 51 stages, stack 3, header 14/4.5, pull-down 1.2 | 23.08 | 13.93 | 35.80 | 24.37 | 21.76 | 6.56 |
+| P3 | 51 stages, stack 4, header 12/5.25, pull-down 1.2 | 16.47 | 9.99 | 25.43 | 17.40 | 15.53 | 4.95 |
+| P4 | 51 stages, stack 4, header 12/5.25, pull-down 1.5 | 14.57 | 8.76 | 22.70 | 15.47 | 13.69 | 4.99 |
+| P5 | 51 stages, stack 4, header 10/6.3, pull-down 1.2 | 15.24 | 9.21 | 23.58 | 16.12 | 14.35 | 4.50 |
+| P6 | 51 stages, stack 4, header 10/6.3, pull-down 1.5 | 13.47 | 8.06 | 21.02 | 14.31 | 12.63 | 4.52 |
+| P7 | 41 stages, stack 4, header 10/6.3, pull-down 1.2 | 18.92 | 11.42 | 29.27 | 20.01 | 17.80 | 4.62 |
+
+Frequencies are in MHz.
+A stack of three, as in the first mirror of `ring_nmos`, either missed the skew target (P1 with N1, 19.8 %) or the current target (P1 and P2 with N1 and N3, 16.4 to 17.1 uA).
+With four stacked pull-ups every pair met all four targets, and N1 with P6 had the largest smallest margin: 14.62 uA, the rings 65.9 % apart at sf_27, a skew separation of 21.7 % (r_fs 3.751 against r_sf 2.936) and an estimated 0.692 % and 0.567 % sigma/mean after extraction (0.475 % and 0.390 % on the schematic).
+The current estimate used the uplift of the first `ring_nmos` (8.91 against 7.27 uA), before the run latch was added.
+
+The header of P6 is 10/6.3 um, W/L 1.6, well below the W/L near 8 that design review R3 suggests for the rail's mismatch share.
+It lowers VR by about 20 mV against 14/4.5, which slows the ring and saves current, and the mismatch draw above includes the header's own mismatch.
+
+The choice has a cost that the targets do not price.
+`ring_pmos` runs at 13.5 MHz at tt_27 on the schematic and 6.1 MHz at ss_m40 (2.9 MHz at ss_m40 with a 1.08 V supply), so its benches need longer windows than those of `ring_nmos`, and a reading over a fixed window holds fewer counts of the slower ring.
+
+## The forced close
+
+The run latch of both channels is closed by `lsx`, the shifter's inverted output, so that the last OUT pulse is whole or absent (design review R10, and the design study of the NMOS-weighted channel, Stopping the ring).
+A low `d` also forces it closed, which gives standby a single operating point even with a stuck ring.
+In `ring_nmos` the release chain's `d` falls 60 to 110 ns after EN, long after the longest OUT high time.
+The OUT high time of `ring_pmos` is 78 ns at ss_m40 and 166 ns at ss_m40 with 1.08 V, so `d` closed the latch while OUT was still high, and a last pulse of 0.89 of the high time came out at ss_m40 where EN fell with the OUT rise (run `stop_pmos_16_first`).
+
+`ring_pmos` therefore forces the close through `dlate`.
+When `d` falls, a 0.15/10 PMOS charges `dx` against a 4.0/8.0 PMOS capacitor, and only then does `dlate` fall.
+When `d` rises an NMOS discharges `dx` at once, so the release is not delayed.
+The capacitor is a PMOS with its gate on `dx`, so that it is off in standby, where `dx` sits at VDD, and its gate does not leak.
+At ss_m40, with EN falling with the OUT rise and 0.05 of a period later, the last pulse is whole at 1.2 V (0.9999 of the high time) and at 1.08 V (0.9999), against 0.95 and 0.54 with the weak PMOS and no capacitor (runs `late_d` and `late_b`).
+The schematic standby current is 7.4 nA at tt_27 (run `late_d_standby`).
+
+## Start-up
+
+The release comes 60 ns after EN at ss_m40 on the schematic, which is shorter than the held chain's settling (half a period, 82 ns) there.
+The first periods are settled all the same, with an early-period figure of 0.0003 at ss_m40 and 0.0006 at ss_m40 with 1.08 V (run `pmos_start_chain4`).
+A release chain with three times the load (run `pmos_start_load6`) gave no better figures and starts 75 to 100 ns later, so the chain of `ring_nmos` was kept.
