@@ -4,6 +4,11 @@ Ven en 0 pwl(0 0 1n 0 1.1n {vdd})
 xdut vdd 0 en out ring_pmos
 Cload out 0 10f
 
+* FLOATING NODES
+* As in the start-up deck, the inner nodes of the PMOS stacks float in standby, and the operating point failed at
+* ss_m40 on a singular matrix. A shunt of 1 Pohm from every node to ground gives them a path.
+.option rshunt=1e15
+
 .control
 save v(out) v(vdd) i(vdd) v(xdut.VR)
 let half = 0

@@ -4,6 +4,12 @@ Ven en 0 pwl(0 0 5n 0 5.1n {vdd})
 xdut vdd 0 en out ring_pmos
 Cload out 0 10f
 
+* FLOATING NODES
+* In standby VR and VSS are both at ground, so the inner nodes of the PMOS stacks see only the leakage of
+* devices with no voltage across them, and at ss_m40 the operating point failed on a singular matrix. A shunt
+* of 1 Pohm from every node to ground gives them a path, and draws at most a few fA per node.
+.option rshunt=1e15
+
 .control
 save v(out) v(en) v(vdd)
 let pause = 250n

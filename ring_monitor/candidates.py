@@ -32,8 +32,9 @@ FREQUENCY_SEPARATION = 0.20  # at every corner
 SKEW_SEPARATION = 0.20  # of r = f_nmos / f_pmos between fs_27 and sf_27
 MISMATCH_LIMIT_PCT = 0.75  # sigma/mean of each ring at tt_27, after extraction
 
-# Extracted over schematic figures of ring_nmos at tt_27, to be replaced once the channel with the run latch is extracted.
-CURRENT_EXTRACTION = 8.91 / 7.27
+# Extracted over schematic figures at tt_27. The current is the two channels' sum in the sign-off run of commit c431f37
+# over the sizing run's N1 and P6. The spread is that of the first ring_nmos, the larger of the two channels' ratios.
+CURRENT_EXTRACTION = (9.37 + 5.61) / (7.41 + 4.52)
 MISMATCH_EXTRACTION = 0.64 / 0.44
 
 # A change to a signed-off table costs a new sign-off, so pairs that keep it are tried first.

@@ -49,9 +49,9 @@ def test_current_just_past_the_limit_misses():
 
 
 def test_current_is_the_schematic_sum_times_the_ratio():
-    # 7.27 + 5.0 = 12.27 uA on the schematic, times 8.91 / 7.27 gives 15.0380 uA
+    # 7.27 + 5.0 = 12.27 uA on the schematic, times 14.98 / 11.93 gives 15.4069 uA
     verdict = judged(channel(40.0, 7.27), channel(20.0, 5.0))["current"]
-    assert verdict.value == pytest.approx(15.0380, abs=1e-4)
+    assert verdict.value == pytest.approx(15.4069, abs=1e-4)
 
 
 # FREQUENCY SEPARATION

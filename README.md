@@ -4,8 +4,8 @@ The monitor holds two free-running ring oscillators, one NMOS-weighted and one P
 A level shifter and a gated buffer bring each ring's output back to VDD.
 Software reads the frequencies as a measure of silicon speed and maps the slower one to the lowest safe supply with a conservative linear law.
 
-The first channel, `ring_nmos`, is built end to end: sizing, schematic, layout, extraction and its benches.
-The PMOS-weighted channel, the top cell, the views and the fit are still open and are listed in `signoff/pending`.
+Both channels, `ring_nmos` and `ring_pmos`, are built end to end: sizing, schematic, layout, extraction and their benches, with a clean stop of the output when EN falls.
+The top cell, the views and the fit are still open and are listed in `signoff/pending`.
 
 ## Commands
 
@@ -14,6 +14,7 @@ The PMOS-weighted channel, the top cell, the views and the fit are still open an
 | `make signoff` | builds every netlist and layout from source, checks the guard rings, then runs `signoff run signoff/ring_monitor.toml` |
 | `make test` | runs the project's own tests (pytest) |
 | `make guard-rings` | checks that every ring oscillator in each channel's GDS has its own closed p+ guard ring |
+| `make size` | runs the sizing code on the schematic at five corners and prints the candidates, their figures and the chosen stage tables (about 20 minutes on three cores, not part of CI) |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`.
 Both commands install what they use where it is missing (pytest and the klayout module from PyPI, and patch from Debian's packages for `make signoff`), and stop with a message where a tool or the PDK is missing.
@@ -29,7 +30,7 @@ The IHP SG13G2 PDK must lie in `$PDK_ROOT/ihp-sg13g2`.
 
 | Path | Contents |
 |---|---|
-| `ring_monitor/` | Python package: stage tables (`sizing.py`), layout generator, guard-ring count check, post-script measurements |
+| `ring_monitor/` | Python package: stage tables (`sizing.py`) and the sizing code (`candidates.py`), layout generator, guard-ring count check, post-script measurements |
 | `ring_monitor/primitives/` | the device library, usable without the monitor (`doc/primitives.md`) |
 | `xschem/` | schematics and symbols, with the generator of the channel schematics |
 | `benches/` | ngspice benches that signoff runs on the extracted netlists |

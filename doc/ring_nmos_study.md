@@ -19,6 +19,7 @@ The schematic figures below come from `study/drive.py`, which runs the kit's mod
 Each run is written to `build/study/TAG`, and its `results.json` records the command line that made it, the commit and the table.
 The runner refuses to overwrite an existing run unless it is given `--force`.
 Every figure below names its run, and the table of runs at the end gives the command for each.
+The run latch of design review R10 came after most of these runs. The runs of the Runs table from `final_osc` to `mc_ss_m40` were made at commit e41d2b4, before the latch, and their commands remake them in a checkout of that commit. The runs that name a commit need that commit's generator, and the other stop runs the present one.
 Extracted figures come from `signoff sim` and `signoff run` on the Magic RC extraction of the layout.
 
 The start-up figures of the study are the sign-off's own.
@@ -65,7 +66,7 @@ At ss_m40 both of ngspice's gmin-stepping methods fail and only source stepping 
 At ss_27 the default solver needs source stepping too, and the two runs then agree in every figure.
 Early runs of that table had failed outright at both corners with the default solver, and those failures could not be remade.
 The rail also sits too high while the ring is held, at 0.87 to 0.93 V against a running level of 0.80 to 0.81 V (runs `nobleed` and `final_osc`), because nothing loads it.
-A small bleeder NMOS (0.15/1.0) from VR to VSS, gated by `db`, now holds VR at ground in standby and below its running level while the ring is held, and no operating point of runs `final_osc` and `final_startup` needs stepping.
+A small bleeder NMOS (0.15/1.0) from VR to VSS, gated by `db` in these runs and by `runb` since the run latch, now holds VR at ground in standby and below its running level while the ring is held, and no operating point of runs `final_osc` and `final_startup` needs stepping.
 With the final table VR is held at 0.69 to 0.79 V at the 1.2 V corners, 5 to 13 % below its running level of 0.79 to 0.84 V (runs `final_startup` and `final_osc`).
 The bleeder turns off a gate delay before `d` rises, so at the release VR is already at 0.76 to 0.85 V, between 4.2 % below and 1.4 % above its running level, and the first periods show none of the droop of design review D3.
 
@@ -150,56 +151,180 @@ Two channels would draw about 17.8 uA against the monitor's 20 uA row, which is 
 
 ## Stopping the ring
 
-OUT clocks an on-die counter, so the last pulse after EN falls must be whole or absent, because a pulse cut short can corrupt the count.
-When EN falls, the enable buffer turns the header off at once, and the release chain lowers `d`, which closes the output gate, 70 to 96 ns later.
-With the header off the ring loses its rail within about a nanosecond (VR falls from 0.82 to below 0.5 V in 0.7 ns at tt_27, run `stop_tt_worst`) and stops, and OUT normally holds its level until `d` closes the gate.
+OUT clocks an on-die counter, and EN falls at a time unrelated to the ring, so the last OUT pulse after EN falls must be whole or absent (design review R10).
+A pulse cut short can be taken by some counter flip-flops and not by others.
 
-`study/stop.sp` lets EN fall at a given phase of one settled OUT period, where phase 0 is the OUT rising edge at mid-supply.
-It first runs with EN held high to find the period, the OUT high time and the reference edge, and then runs again with EN falling at the chosen phase.
-The deck prints its own figures:
+The first channel turned the header off as soon as EN fell and closed the output gate with the release `d`, 70 to 96 ns later.
+On the schematic at tt_27, EN falling in a window of about 10 ps some 0.3 ns before OUT fell left `ls` near the trip point of the output NAND, which gave a cut pulse or an extra rising edge, the worst a pulse of 0.068 of the high time (runs `stop_tt_cut` and `stop_tt_worst`).
+The run latch below was added for that reason.
+Those runs were made at commit e41d2b4 with that commit's stop deck and runner, and since the present generator always draws the latch, they are remade only from a `git worktree` or an archive of that commit.
 
-- `pulses`, the OUT high pulses (at mid-supply) that end after EN falls, and `narrowest`, the narrowest of them over the settled OUT high time,
-- `gaps`, the OUT low gaps that end after EN falls, and `narrowest_gap`, the narrowest of them over the settled OUT low time,
-- `edges_closed`, the OUT edges later than 1 ns after `d` falls, when the gate has closed,
-- `out_after_v`, the highest OUT level after the last pulse has ended.
+### The run latch
 
-The EN edge is placed to 1 ps, because the deck passes its time on with six significant digits.
+Both channels stop through the same latch, drawn from the stage table in `ring_monitor/sizing.py`:
 
-At 16 phases of the period (run `stop_16`) no pulse is cut:
+| Net | Gate | Function |
+|---|---|---|
+| `req`, `reqb` | EN through two inverters, and its inverse | stop request |
+| `setb` | NAND2 of `req` and `d` | opens `run` once the release `d` has risen |
+| `clrb` | NAND2 of `lsx` and `reqb` | closes `run` while `lsx` is high |
+| `run`, `runb` | NAND2 of `setb` and `runb`, NAND3 of `clrb`, `run` and `d` (`dlate` in ring_pmos) | the latch, forced closed while `d` is low |
+| `hg` | NAND2 of `reqb` and `runb` | header gate, on while EN is high or `run` is open |
 
-| Corner | Period (ns) | OUT high (ns) | `d` falls after EN (ns) | Phases with a last pulse | Last pulse over high time | Edges after close |
+`lsx` is the level shifter's other output, which is high only inside the time that `ls` is low, so `run` closes only between two OUT pulses.
+`run` gates the output NAND2 together with `ls`, and the ring's stage 0 (a NAND2 on `run` in ring_nmos, a NOR2 on `runb` in ring_pmos).
+Once `run` is low, `runb` holds the ring at stage 0, resets the shifter and turns the bleeder on, and only then does `hg` turn the header off, so the ring never runs down on a collapsing rail.
+The release chain lowers `d` about 70 ns after EN falls, which returns the latch to its standby state.
+
+Where EN falls while OUT is high, the gate closes just after `lsx` rises and the last pulse keeps its natural width.
+Where EN falls while OUT is low, `run` falls 0.3 to 0.7 ns later on the schematic.
+The latch decides in two places.
+Where EN falls just before `lsx` falls (and `ls` rises), it decides whether the gate closes before that pulse or after it.
+Where EN falls just before or after `lsx` rises (and `ls` falls), it decides whether it waits for `lsx` or closes at once.
+
+### The stop deck
+
+`study/stop.sp` runs the channel once with EN held high, pausing at each OUT edge up to the third rise.
+The second period, a full period after the release, gives the reference edge (phase 0, the OUT rise at mid-supply), the period, the high time, the phases of the two `lsx` edges and the delay from `ls` to OUT.
+For each phase of a row (parameters `first`, `step` and `count`, by default 16 phases 1/16 apart) it then runs again with EN falling at that phase, stops where `run` falls through mid-supply and goes on for 1 ns and one high time.
+It prints a line for each phase and the worst over the row:
+
+- `pulses`, the OUT high pulses (at mid-supply) that end after EN falls, and `narrowest`, the narrowest of them over the settled high time,
+- `gaps` and `narrowest_gap`, the OUT low gaps that end after EN falls, over the settled low time,
+- `edges` (`edges_closed` over the row), the OUT edges later than 1 ns after `run` falls, where `ls` to OUT takes 0.17 to 0.35 ns on the schematic at the 19 points,
+- `close_ns`, the time from EN to `run` at mid-supply, and `runt_v`, the highest OUT level from 1 ns after the last pulse has ended.
+
+The EN time is split into whole nanoseconds and the rest, because alterparam passes six significant digits, so EN is placed to about 1 fs.
+One ngspice run holds every phase of a corner, which at tt_27 takes 151 s for 16 phases of ring_nmos on one core.
+`study/drive.py stop TAG --channel ring_pmos` runs the same deck on ring_pmos.
+
+### Corners on the schematic
+
+ring_nmos at 16 phases (run `stop_nmos_16`):
+
+| Corner | Supply (V) | Period (ns) | OUT high (ns) | Phases with a last pulse | Last pulse over high time | `run` falls after EN (ns) | Edges after the close |
+|---|---|---|---|---|---|---|---|
+| tt_m40 | 1.20 | 26.17 | 12.80 | 8 of 16 | 0.9996 to 1.0034 | 0.42 to 13.17 | 0 |
+| tt_27 | 1.20 | 22.08 | 10.68 | 8 of 16 | 0.9997 to 1.0019 | 0.43 to 11.09 | 0 |
+| tt_125 | 1.20 | 18.58 | 8.85 | 8 of 16 | 0.9999 to 1.0018 | 0.45 to 9.32 | 0 |
+| ss_m40 | 1.20 | 43.91 | 21.64 | 8 of 16 | 0.9997 to 1.0014 | 0.51 to 22.10 | 0 |
+| ss_27 | 1.20 | 34.21 | 16.69 | 8 of 16 | 0.9997 to 1.0004 | 0.52 to 17.18 | 0 |
+| ss_125 | 1.20 | 26.24 | 12.60 | 8 of 16 | 0.9993 to 1.0009 | 0.54 to 13.16 | 0 |
+| ff_m40 | 1.20 | 16.89 | 8.18 | 8 of 16 | 0.9986 to 1.0007 | 0.35 to 8.50 | 0 |
+| ff_27 | 1.20 | 15.16 | 7.27 | 8 of 16 | 1.0007 to 1.0034 | 0.36 to 7.61 | 0 |
+| ff_125 | 1.20 | 13.74 | 6.48 | 8 of 16 | 0.9998 to 1.0073 | 0.37 to 6.89 | 0 |
+| sf_m40 | 1.20 | 29.01 | 14.26 | 8 of 16 | 1.0004 to 1.0022 | 0.44 to 14.65 | 0 |
+| sf_27 | 1.20 | 23.80 | 11.57 | 8 of 16 | 0.9998 to 1.0050 | 0.44 to 11.99 | 0 |
+| sf_125 | 1.20 | 19.48 | 9.33 | 8 of 16 | 0.9995 to 1.0049 | 0.46 to 9.80 | 0 |
+| fs_m40 | 1.20 | 24.45 | 11.90 | 8 of 16 | 0.9992 to 1.0007 | 0.41 to 12.26 | 0 |
+| fs_27 | 1.20 | 21.10 | 10.16 | 8 of 16 | 0.9993 to 1.0002 | 0.42 to 10.56 | 0 |
+| fs_125 | 1.20 | 18.12 | 8.59 | 8 of 16 | 0.9994 to 1.0023 | 0.44 to 9.06 | 0 |
+| ss_m40 | 1.08 | 89.38 | 44.21 | 8 of 16 | 1.0003 to 1.0006 | 0.68 to 44.92 | 0 |
+| sf_m40 | 1.08 | 52.04 | 25.75 | 8 of 16 | 1.0006 to 1.0008 | 0.57 to 26.34 | 0 |
+| ff_125 | 1.08 | 17.49 | 8.31 | 8 of 16 | 0.9995 to 1.0007 | 0.44 to 8.79 | 0 |
+| ff_125 | 1.32 | 11.23 | 5.28 | 8 of 16 | 0.9990 to 1.0013 | 0.32 to 5.63 | 0 |
+
+ring_pmos at 16 phases (run `stop_pmos_16`):
+
+| Corner | Supply (V) | Period (ns) | OUT high (ns) | Phases with a last pulse | Last pulse over high time | `run` falls after EN (ns) | Edges after the close |
+|---|---|---|---|---|---|---|---|
+| tt_m40 | 1.20 | 89.72 | 42.78 | 8 of 16 | 1.0001 to 1.0015 | 0.44 to 43.19 | 0 |
+| tt_27 | 1.20 | 74.24 | 35.28 | 8 of 16 | 1.0000 to 1.0001 | 0.44 to 35.72 | 0 |
+| tt_125 | 1.20 | 57.29 | 27.04 | 8 of 16 | 1.0001 to 1.0005 | 0.46 to 27.54 | 0 |
+| ss_m40 | 1.20 | 164.06 | 78.39 | 8 of 16 | 0.9999 to 1.0002 | 0.53 to 78.87 | 0 |
+| ss_27 | 1.20 | 124.03 | 59.08 | 8 of 16 | 1.0000 to 1.0003 | 0.54 to 59.60 | 0 |
+| ss_125 | 1.20 | 86.81 | 41.12 | 8 of 16 | 1.0000 to 1.0002 | 0.56 to 41.71 | 0 |
+| ff_m40 | 1.20 | 54.31 | 25.83 | 8 of 16 | 1.0007 to 1.0016 | 0.36 to 26.17 | 0 |
+| ff_27 | 1.20 | 47.57 | 22.55 | 8 of 16 | 1.0000 to 1.0008 | 0.37 to 22.91 | 0 |
+| ff_125 | 1.20 | 39.33 | 18.48 | 8 of 16 | 1.0001 to 1.0010 | 0.38 to 18.90 | 0 |
+| sf_m40 | 1.20 | 83.74 | 39.88 | 8 of 16 | 1.0001 to 1.0003 | 0.45 to 40.32 | 0 |
+| sf_27 | 1.20 | 69.87 | 33.17 | 8 of 16 | 1.0001 to 1.0018 | 0.45 to 33.62 | 0 |
+| sf_125 | 1.20 | 54.48 | 25.71 | 8 of 16 | 1.0001 to 1.0003 | 0.47 to 26.21 | 0 |
+| fs_m40 | 1.20 | 96.50 | 46.04 | 8 of 16 | 0.9999 to 1.0001 | 0.43 to 46.43 | 0 |
+| fs_27 | 1.20 | 79.16 | 37.64 | 8 of 16 | 1.0002 to 1.0008 | 0.44 to 38.07 | 0 |
+| fs_125 | 1.20 | 60.43 | 28.54 | 8 of 16 | 0.9999 to 1.0010 | 0.45 to 29.03 | 0 |
+| ss_m40 | 1.08 | 345.55 | 165.81 | 8 of 16 | 0.9999 to 1.0000 | 0.71 to 166.54 | 0 |
+| sf_m40 | 1.08 | 141.48 | 67.59 | 8 of 16 | 1.0004 to 1.0009 | 0.58 to 68.27 | 0 |
+| ff_125 | 1.08 | 50.66 | 23.87 | 8 of 16 | 1.0001 to 1.0012 | 0.45 to 24.37 | 0 |
+| ff_125 | 1.32 | 31.69 | 14.85 | 8 of 16 | 1.0005 to 1.0030 | 0.33 to 15.22 | 0 |
+
+At every point of both channels, EN falling while OUT is high leaves a whole last pulse (0.9986 to 1.0073 of the high time), and EN falling while OUT is low leaves none.
+No OUT edge follows the close, and OUT stays below 0.3 mV once the last pulse has ended.
+`run` falls at most 0.8 ns after the end of the last pulse, so the counter sees the last high time at its natural length.
+
+The OUT high time of ring_pmos is 78.4 ns at ss_m40 and 165.8 ns at ss_m40 with 1.08 V, longer than the delay of the release chain, so a low `d` would close the latch while OUT is still high.
+Its forced close is therefore held off (design study of the PMOS-weighted channel, The forced close).
+At ss_m40, with EN falling between 0.005 of the period before the OUT rise and 0.05 after it, the first ring_pmos table gave last pulses of 0.880 to 0.996 of the high time, closed by `d` 69.7 ns after EN (run `stop_pmos_ss_m40_cut`).
+The present table keeps every pulse of that sweep whole, 0.9999 to 1.0001 of the high time, with `run` falling 69.0 to 79.7 ns after EN, just after `lsx` rises (run `stop_pmos_ss_m40_held`).
+
+### Where the latch decides
+
+Fine sweeps at tt_27 across the two places where the latch decides, phases counted from the OUT rise:
+
+| Channel | Place | Phases | Step | Outcome | Last pulse over high time | Run |
 |---|---|---|---|---|---|---|
-| tt_27 | 22.08 | 10.71 | 78.7 | 8 of 16 | 7.37 to 8.27 | 0 |
-| ss_m40 | 43.91 | 21.76 | 70.4 | 8 of 16 | 3.25 to 4.13 | 0 |
-| ff_125 | 13.74 | 6.50 | 95.8 | 8 of 16 | 14.74 to 15.66 | 0 |
+| ring_nmos | OUT rise | -0.06 to -0.01 | 0.001 | 29 of 51 keep a pulse | 0.9987 to 1.0022 | `stop_nmos_fine_rise` |
+| ring_nmos | OUT rise | -0.039 to -0.038 | 2e-05 | 39 of 51 keep a pulse | 1.0020 to 1.0058 | `stop_nmos_zoom_rise` |
+| ring_nmos | OUT rise | -0.0388 to -0.038775 | 5e-07 | 10 of 51 keep a pulse | 1.0031 to 1.0054 | `stop_nmos_zoom2_rise` |
+| ring_nmos | OUT fall | 0.46 to 0.51 | 0.001 | 25 of 51 keep a pulse | 1.0015 to 1.0021 | `stop_nmos_fine_fall` |
+| ring_pmos | OUT rise | -0.035 to 0.015 | 0.001 | 27 of 51 keep a pulse | 0.9999 to 1.0009 | `stop_pmos_fine_rise` |
+| ring_pmos | OUT rise | -0.012 to -0.011 | 2e-05 | 42 of 51 keep a pulse | 0.9845 to 1.0012 | `stop_pmos_zoom_rise` |
+| ring_pmos | OUT rise | -0.01186 to -0.011835 | 5e-07 | 31 of 51 keep a pulse | 0.9813 to 0.9857 | `stop_pmos_zoom2_rise` |
+| ring_pmos | OUT fall | 0.455 to 0.505 | 0.001 | 21 of 51 keep a pulse | 1.0008 to 1.0010 | `stop_pmos_fine_fall` |
 
-Where EN falls while OUT is high (phases 0 to 0.4375), the ring stops with OUT high, and that pulse lasts until the gate closes.
-Where OUT is low, no further pulse comes.
-The outcome changes only where EN falls close to an OUT edge, so we stepped the phase by 0.01 from 0.40 to 0.50 and from 0.90 to 0.99 (run `stop_edges`), by 0.0001 to 0.0002 across each change (runs `stop_tt_boundary`, `stop_ss_boundary` and `stop_ff_boundary`) and by 0.00001 across the falling edge (runs `stop_tt_cut`, `stop_ss_cut` and `stop_ff_cut`), 241 runs in all.
+In ring_nmos the first decision lies at phase -0.0388, where EN falls 0.86 ns before OUT rises and 0.34 ns before `lsx` falls.
+Within about 2 ps of it the outcome changes back and forth from one EN time to the next, which is the simulator's own noise on the latch's balance point, and the latch takes up to 0.70 ns to close there.
+On the side that keeps the pulse, OUT rises up to 0.15 ns late (a low gap of 1.013 of the settled low time), and the pulse is still 1.002 to 1.006 of the high time, because its fall is late by as much.
+At the second place the outcome changes only where EN passes the OUT fall, at phase 0.4845, and `run` falls 0.43 to 0.94 ns after EN on both sides.
+In ring_pmos the first decision lies near phase -0.01185, where EN falls 0.88 ns before OUT rises and 0.36 ns before `lsx` falls.
+Within about 3 ps of it the outcome changes back and forth, and within 13 ps the pulses that are kept are 0.981 to 0.995 of the high time.
+The gate still closes about 0.4 ns after OUT falls there, as it does elsewhere, so such a pulse is short because OUT rises up to 0.3 ns late and falls up to 0.45 ns early while the gate is open, not because the gate cuts it.
+Further from the decision the pulses are 0.9999 to 1.0012 of the high time.
+At the second place the outcome changes where EN passes the OUT fall, at phase 0.4755, and `run` falls 0.44 to 1.94 ns after EN.
+No step of either channel gives an edge after the close or a runt above 0.3 mV.
 
-Near the rising edge the change is clean.
-An edge that is already on its way through the tap buffer and the shifter completes, OUT rises and stays high until the gate closes, and no pulse is narrower than 3.19 times the high time.
+The ring_pmos sweeps other than `stop_pmos_zoom2_rise` were made while `close_load` was still an NMOS capacitor.
+It sits on `dx`, which moves only after `d` falls, and two phases next to each decision gave the same outcomes on the present table, with pulse widths and periods within 0.1 % and closing times within 1.1 ps (runs `stop_pmos_check_rise` and `stop_pmos_check_fall`).
 
-Near the falling edge a pulse is cut.
-When EN falls 0.28 to 0.45 ns before OUT would fall, the tap buffer loses its rail while the shifter is switching, and `ls` is left near the trip point of the output NAND, where it drifts for a few nanoseconds.
-OUT then falls at about its natural time and rises again, and it either stays high until the gate closes or gives a second, narrow pulse.
-Either way the counter can see an extra rising edge:
+### Sign-off bench
 
-| Corner | Window of EN (ps) | Narrowest low gap | Narrowest high pulse | Largest runt after the last pulse | Runs |
-|---|---|---|---|---|---|
-| tt_27 | 10 | 0.017 (0.20 ns) | 0.068 (0.73 ns) | 22 mV | `stop_tt_boundary`, `stop_tt_cut` |
-| ss_m40 | 15 | 0.012 (0.26 ns) | 0.040 (0.88 ns) | 0.8 mV | `stop_ss_boundary`, `stop_ss_cut` |
-| ff_125 | 7 | 0.029 (0.21 ns) | 0.211 (1.37 ns) | 119 mV | `stop_ff_boundary`, `stop_ff_cut` |
+`benches/channel_stop.sp` (ring_nmos) and `benches/pmos_stop.sp` (ring_pmos) are one deck with the cell's name changed, run by the sign-off on the extracted netlist.
+It settles as the stop deck does, with the time step capped at 100 ps, and lets EN fall at five phases, each given by an edge of the reference period and an offset in periods:
 
-The window is the span of EN times that gave two pulses, and the fractions are of the settled low and high times.
-The second pulse shrinks to a runt that stops short of mid-supply at the end of the window, so at a finer step than 1 ps narrower pulses are likely, down to no pulse at all.
-The worst case found is a pulse of 0.068 of the high time at tt_27, phase 0.46975 (run `stop_tt_worst`).
-No edge follows the closing of the gate in any of the runs.
+| Edge | Offsets | Why |
+|---|---|---|
+| `lsx` fall before the reference OUT rise | -0.10, -0.05, -0.02 | on both sides of the first decision, which lies 0.055 of the period ahead of `lsx` in the extracted ring_nmos and 0.02 to 0.05 ahead in the extracted ring_pmos at tt_27 |
+| OUT fall after it | -0.01 | the latch waits for `lsx`, and the first channel cut its pulse here |
+| `lsx` rise after it | +0.01 | the latch closes at once |
 
-On the schematic the last pulse is therefore whole, stretched up to the closing of the gate, or absent at every phase but a window of 7 to 15 ps per period just before OUT falls, where a cut pulse or an extra edge comes out.
-With EN unrelated to the ring, roughly one stop in 2000 to 3000 falls into that window.
-The counter must also accept a last high time of up to 96 ns.
-The circuit is unchanged by this study, and mismatch samples, the crossings and the extracted netlist were not run.
+It prints two figures, and neither where it can't measure them:
+
+- `stop_pulse`, over all phases, the narrowest OUT high pulse (at mid-supply) that ends after EN falls, over the settled high time,
+- `stop_edges`, over all phases, the OUT edges later than 2 ns after `run` falls through mid-supply.
+
+The margin leaves out OUT following `run` through the output NAND and inverter where a pulse is cut, since `ls` to OUT takes 0.24 to 0.88 ns in the extracted ring_nmos (ff_125 to ss_m40), and the pulse figure still judges every pulse in the margin and after it.
+A settling run with fewer than three OUT rises, an `lsx` that does not switch in the reference period or a `run` that does not fall within two periods of EN is an error and leaves both figures out, and a pulse that has not ended by the end of a run leaves out `stop_pulse`.
+Against a 50 ps cap, the 100 ps cap moved the narrowest pulse of the extracted ring_nmos by 0.004 % in 61 % of the time, and a 200 ps cap moved that of ring_pmos by 0.75 %.
+The rows are `stop_pulse` at least 0.8 and `stop_edges` at most 0, at tt_27.
+
+On the extracted netlists at tt_27 (`signoff sim signoff/ring_monitor.toml BENCH --corner tt_27` on one core, on a copy of the working tree with the bench entries added):
+
+| Channel | Period (ns) | OUT high (ns) | Closes before the pulse | Keeps a whole pulse | Closes at once after it | `stop_pulse` | `stop_edges` | Time (s) |
+|---|---|---|---|---|---|---|---|---|
+| ring_nmos | 30.87 | 13.64 | -0.10 | -0.05, -0.02, OUT fall | `lsx` rise | 1.0095 | 0 | 134 |
+| ring_pmos | 81.41 | 35.58 | -0.10, -0.05 | -0.02, OUT fall | `lsx` rise | 1.0088 | 0 | 212 |
+
+In the extracted ring_nmos the latch's logic is about five times slower than on the schematic: EN to `run` takes 2.58 ns against 0.43 ns, each of its five gates 0.34 to 0.61 ns against 0.07 to 0.10 ns, and `lsx` falls 2.25 ns before OUT rises.
+The pulses that end after EN falls are 1.009 to 1.031 of the settled high time in ring_nmos and 1.009 to 1.020 in ring_pmos, whose extracted netlist still had the NMOS capacitor for `close_load`.
+The times were taken while other runs kept the machine busy (load near 10 on 8 cores).
+With seven phases (-0.06 before the `lsx` fall and -0.01 before the `lsx` rise as well) ring_nmos had taken 117 s and ring_pmos 235 s, so those two were dropped to save sign-off time (design review R4).
+
+### Start-up with the latch
+
+The release chain now starts from `req`, and the bleeder follows `runb`.
+Run `startup_latch` repeats `final_startup` on ring_nmos at the 15 corners and the four crossings.
+The release comes 0.9 to 2.4 ns earlier than in the table of the corners on the schematic, the start-up 0.2 to 0.9 ns earlier, except ss_m40 at 1.08 V (140.2 against 139.7 ns), and the first three periods after EN stay within 0.23 % of the settled period (0.24 % before).
+VR at the release is now its held level, 0.69 to 0.79 V at the 1.2 V corners (0.76 to 0.85 V before), because the bleeder turns off only after `d` has risen.
 
 ## Simulation time
 
@@ -221,6 +346,8 @@ Every run below was made from the repository root on the final stage table, with
 The start-up runs were measured with the sign-off's measurement at commit 36dde37.
 A run folder is `build/study/TAG`, which is not kept in the repository, so a run is remade from its command.
 
+The ring_pmos fine sweeps and zooms (`stop_pmos_fine_rise`, `stop_pmos_zoom_rise`, `stop_pmos_zoom2_rise` and `stop_pmos_fine_fall`) were made while the forced-close capacitor of `ring_pmos` was an NMOS of the same size, which no command remakes. `stop_pmos_check_rise` and `stop_pmos_check_fall` repeat points of them on the present table and agree within 0.1 %.
+
 | Run | Command |
 |---|---|
 | `final_osc` | `python3 study/drive.py oscillation final_osc --corners --crossings --param tstop=900n --jobs 3` |
@@ -240,12 +367,20 @@ A run folder is `build/study/TAG`, which is not kept in the repository, so a run
 | `mc_late_chain` | `python3 study/drive.py oscillation mc_late_chain --set 'header=Size(18,3.6,4)' --set 'delay_n=Size(0.15,4.0)' --set 'delay_p=Size(0.15,4.0)' --set delay_load=None --seeds 24-30 --jobs 3` |
 | `late_chain` | `python3 study/drive.py startup late_chain --set 'header=Size(18,3.6,4)' --set 'delay_n=Size(0.15,4.0)' --set 'delay_p=Size(0.15,4.0)' --set delay_load=None --seeds 30-30 --param tstop=900n --jobs 3` |
 | `mc_ss_m40` | `python3 study/drive.py startup mc_ss_m40 --corner ss,-40,1.2 --seeds 1-40 --param tstop=900n --jobs 3` |
-| `stop_16` | `python3 study/drive.py stop stop_16 --corner tt,27,1.2 --corner ss,-40,1.2 --corner ff,125,1.2 --sweep phase=0,0.0625,0.125,0.1875,0.25,0.3125,0.375,0.4375,0.5,0.5625,0.625,0.6875,0.75,0.8125,0.875,0.9375 --jobs 4` |
-| `stop_edges` | `python3 study/drive.py stop stop_edges --corner tt,27,1.2 --corner ss,-40,1.2 --corner ff,125,1.2 --sweep phase=0.4,0.41,0.42,0.43,0.44,0.45,0.46,0.47,0.48,0.49,0.5,0.9,0.91,0.92,0.93,0.94,0.95,0.96,0.97,0.98,0.99 --jobs 4` |
-| `stop_tt_boundary` | `python3 study/drive.py stop stop_tt_boundary --sweep phase=0.469,0.4691,0.4692,0.4693,0.4694,0.4695,0.4696,0.4697,0.4698,0.4699,0.47,0.9685,0.96855,0.9686,0.96865,0.9687,0.96875,0.9688,0.96885,0.9689,0.96895,0.969 --jobs 4` |
-| `stop_ss_boundary` | `python3 study/drive.py stop stop_ss_boundary --corner ss,-40,1.2 --sweep phase=0.488,0.4882,0.4884,0.4886,0.4888,0.489,0.4892,0.4894,0.4896,0.4898,0.49,0.984,0.9842,0.9844,0.9846,0.9848,0.985,0.9852,0.9854,0.9856,0.9858,0.986 --jobs 4` |
-| `stop_ff_boundary` | `python3 study/drive.py stop stop_ff_boundary --corner ff,125,1.2 --sweep phase=0.44,0.4402,0.4404,0.4406,0.4408,0.441,0.4412,0.4414,0.4416,0.4418,0.442,0.94,0.9402,0.9404,0.9406,0.9408,0.941,0.9412,0.9414,0.9416,0.9418,0.942 --jobs 4` |
-| `stop_tt_cut` | `python3 study/drive.py stop stop_tt_cut --sweep phase=0.4696,0.46961,0.46962,0.46963,0.46964,0.46965,0.46966,0.46967,0.46968,0.46969,0.4697,0.46971,0.46972,0.46973,0.46974,0.46975,0.46976,0.46977,0.46978,0.46979,0.4698 --jobs 4` |
-| `stop_ss_cut` | `python3 study/drive.py stop stop_ss_cut --corner ss,-40,1.2 --sweep phase=0.489,0.48901,0.48902,0.48903,0.48904,0.48905,0.48906,0.48907,0.48908,0.48909,0.4891,0.48911,0.48912,0.48913,0.48914,0.48915,0.48916,0.48917,0.48918,0.48919,0.4892 --jobs 4` |
-| `stop_ff_cut` | `python3 study/drive.py stop stop_ff_cut --corner ff,125,1.2 --sweep phase=0.4408,0.44081,0.44082,0.44083,0.44084,0.44085,0.44086,0.44087,0.44088,0.44089,0.4409,0.44091,0.44092,0.44093,0.44094,0.44095,0.44096,0.44097,0.44098,0.44099,0.441 --jobs 4` |
-| `stop_tt_worst` | `python3 study/drive.py stop stop_tt_worst --param phase=0.46975 --jobs 1` |
+| `stop_nmos_16` | `python3 study/drive.py stop stop_nmos_16 --corners --crossings --jobs 2` |
+| `stop_pmos_16` | `python3 study/drive.py stop stop_pmos_16 --channel ring_pmos --corners --crossings --param tsettle=3u --jobs 4` |
+| `stop_nmos_fine_rise` | `python3 study/drive.py stop stop_nmos_fine_rise --param first=-0.06 --param step=0.001 --param count=51 --jobs 1` |
+| `stop_nmos_zoom_rise` | `python3 study/drive.py stop stop_nmos_zoom_rise --param first=-0.039 --param step=0.00002 --param count=51 --jobs 1` |
+| `stop_nmos_zoom2_rise` | `python3 study/drive.py stop stop_nmos_zoom2_rise --param first=-0.0388 --param step=0.0000005 --param count=51 --jobs 1` |
+| `stop_nmos_fine_fall` | `python3 study/drive.py stop stop_nmos_fine_fall --param first=0.46 --param step=0.001 --param count=51 --jobs 1` |
+| `stop_pmos_fine_rise` | `python3 study/drive.py stop stop_pmos_fine_rise --channel ring_pmos --param first=-0.035 --param step=0.001 --param count=51 --jobs 1` |
+| `stop_pmos_zoom_rise` | `python3 study/drive.py stop stop_pmos_zoom_rise --channel ring_pmos --param first=-0.012 --param step=0.00002 --param count=51 --jobs 1` |
+| `stop_pmos_zoom2_rise` | `python3 study/drive.py stop stop_pmos_zoom2_rise --channel ring_pmos --param first=-0.01186 --param step=0.0000005 --param count=51 --jobs 1` |
+| `stop_pmos_fine_fall` | `python3 study/drive.py stop stop_pmos_fine_fall --channel ring_pmos --param first=0.455 --param step=0.001 --param count=51 --jobs 1` |
+| `stop_pmos_check_rise` | `python3 study/drive.py stop stop_pmos_check_rise --channel ring_pmos --param first=-0.012 --param step=0.001 --param count=2 --jobs 1` |
+| `stop_pmos_check_fall` | `python3 study/drive.py stop stop_pmos_check_fall --channel ring_pmos --param first=0.475 --param step=0.001 --param count=2 --jobs 1` |
+| `stop_pmos_ss_m40_cut` | `python3 study/drive.py stop stop_pmos_ss_m40_cut --channel ring_pmos --set close_delay=None --set close_load=None --corner ss,-40,1.2 --param first=-0.01 --param step=0.005 --param count=15 --jobs 1` |
+| `stop_pmos_ss_m40_held` | `python3 study/drive.py stop stop_pmos_ss_m40_held --channel ring_pmos --corner ss,-40,1.2 --param first=-0.01 --param step=0.005 --param count=15 --jobs 1` |
+| `startup_latch` (commit c431f37) | `python3 study/drive.py startup startup_latch --corners --crossings --param tstop=900n --jobs 1` |
+| `stop_tt_cut` (commit e41d2b4) | `python3 study/drive.py stop stop_tt_cut --sweep phase=0.4696,0.46961,0.46962,0.46963,0.46964,0.46965,0.46966,0.46967,0.46968,0.46969,0.4697,0.46971,0.46972,0.46973,0.46974,0.46975,0.46976,0.46977,0.46978,0.46979,0.4698 --jobs 4` |
+| `stop_tt_worst` (commit e41d2b4) | `python3 study/drive.py stop stop_tt_worst --param phase=0.46975 --jobs 1` |

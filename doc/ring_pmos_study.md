@@ -69,6 +69,35 @@ The schematic standby current is 7.4 nA at tt_27 (run `late_d_standby`).
 
 ## Start-up
 
-The release comes 60 ns after EN at ss_m40 on the schematic, which is shorter than the held chain's settling (half a period, 82 ns) there.
-The first periods are settled all the same, with an early-period figure of 0.0003 at ss_m40 and 0.0006 at ss_m40 with 1.08 V (run `pmos_start_chain4`).
-A release chain with three times the load (run `pmos_start_load6`) gave no better figures and starts 75 to 100 ns later, so the chain of `ring_nmos` was kept.
+The release comes 60 ns after EN at ss_m40 on the schematic, which is shorter than the held chain's settling there (half a period, 82 ns).
+The first periods are settled all the same, with an early-period figure of 0.0003 at ss_m40 and 0.0006 at ss_m40 with 1.08 V, before the forced close was added (run `pmos_start_chain4`).
+A release chain with three times the load (run `pmos_start_load6`) gave no better figures and started 75 to 100 ns later, so the chain of `ring_nmos` was kept.
+With the final table the channel starts 113 ns after EN at tt_27, 116 ns at ff_125 and 348 ns at ss_m40 with 1.08 V, with early-period figures of at most 0.0006 (run `late_d_start`).
+
+## Stopping
+
+The stop was studied for both channels together, in the design study of the NMOS-weighted channel, Stopping the ring.
+With the forced close above, the sixteen phases at the 15 specification corners and the four crossings give a whole last pulse or none at all. The narrowest last pulse at each point is 0.9999 to 1.0006 of the settled high time, and no OUT edge follows the close (run `stop_pmos_16`).
+
+## Mismatch
+
+A 24-sample mismatch draw of the extracted channel at tt_27 (`signoff sim signoff/ring_monitor.toml pmos_oscillation --corner tt_27 --samples 24`, signoff's fixed seeds, run on a copy of the working tree whose stage tables and benches are those of commit c431f37) read a mean of 12.246 MHz and a sigma of 0.0470 MHz, so sigma/mean is 0.384 %, against the 0.75 % design target of design review R3 and the specification's 1 %.
+The sizing run's 20 samples on the schematic read 0.390 %, so for this ring extraction hardly changes the spread, while `ring_nmos` went from 0.44 % to 0.64 %.
+
+## Runs
+
+Every run below was made from the repository root, pinned with `taskset`, and is remade by its command.
+Runs that set `close_delay=None` and `close_load=None` show the table as it was before the forced close was added.
+A run folder is `build/study/TAG`, or `build/sizing/size` for the sizing run, which are not kept in the repository.
+
+| Run | Command |
+|---|---|
+| `size` | `make size SIZING=--force` (the same as `python3 -m ring_monitor.sizing --jobs 3 --force`) |
+| `stop_pmos_16_first` | `python3 study/drive.py stop stop_pmos_16_first --channel ring_pmos --set close_delay=None --set close_load=None --corners --crossings --jobs 4` |
+| `late_b` | `python3 study/drive.py stop late_b --channel ring_pmos --set 'close_load=None' --corner ss,-40,1.2 --corner ss,-40,1.08 --param first=0 --param step=0.05 --param count=2 --param tsettle=3u --jobs 2` |
+| `late_d` | `python3 study/drive.py stop late_d --channel ring_pmos --corner ss,-40,1.2 --corner ss,-40,1.08 --param first=0 --param step=0.05 --param count=2 --param tsettle=3u --jobs 2` |
+| `late_d_standby` | `python3 study/drive.py standby late_d_standby --channel ring_pmos --corner tt,27,1.2 --corner ff,125,1.2 --jobs 2` |
+| `pmos_start_chain4` | `python3 study/drive.py startup pmos_start_chain4 --channel ring_pmos --set close_delay=None --set close_load=None --corner ss,-40,1.2 --corner ss,-40,1.08 --param tstop=3000n --jobs 2` |
+| `pmos_start_load6` | `python3 study/drive.py startup pmos_start_load6 --channel ring_pmos --set close_delay=None --set close_load=None --set 'delay_load=Size(2.0,6.0)' --corner ss,-40,1.2 --corner ss,-40,1.08 --param tstop=3000n --jobs 2` |
+| `stop_pmos_16` | `python3 study/drive.py stop stop_pmos_16 --channel ring_pmos --corners --crossings --param tsettle=3u --jobs 4` |
+| `late_d_start` | `python3 study/drive.py startup late_d_start --channel ring_pmos --corner ss,-40,1.08 --corner ff,125,1.2 --corner tt,27,1.2 --param tstop=3000n --jobs 1` |
