@@ -5,9 +5,10 @@ xdut vdd 0 en out ring_pmos
 Cload out 0 10f
 
 * FLOATING NODES
-* As in the start-up deck, the inner nodes of the PMOS stacks float in standby, and the operating point failed at
-* ss_m40 on a singular matrix. A shunt of 1 Pohm from every node to ground gives them a path.
-.option rshunt=1e15
+* In standby VR and VSS are both at ground, so the inner nodes of the PMOS stacks see only the leakage of devices
+* with no voltage across them, and at ss_m40 the operating point failed on a singular matrix. A shunt of 1 Tohm
+* from every node to ground gives them a path (1 Pohm was not enough), and adds at most 1.2 pA a node.
+.option rshunt=1e12
 
 .control
 save v(out) v(vdd) i(vdd) v(xdut.VR)

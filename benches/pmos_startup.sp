@@ -5,10 +5,10 @@ xdut vdd 0 en out ring_pmos
 Cload out 0 10f
 
 * FLOATING NODES
-* In standby VR and VSS are both at ground, so the inner nodes of the PMOS stacks see only the leakage of
-* devices with no voltage across them, and at ss_m40 the operating point failed on a singular matrix. A shunt
-* of 1 Pohm from every node to ground gives them a path, and draws at most a few fA per node.
-.option rshunt=1e15
+* In standby VR and VSS are both at ground, so the inner nodes of the PMOS stacks see only the leakage of devices
+* with no voltage across them, and at ss_m40 the operating point failed on a singular matrix. A shunt of 1 Tohm
+* from every node to ground gives them a path, as in the oscillation deck.
+.option rshunt=1e12
 
 .control
 save v(out) v(en) v(vdd)

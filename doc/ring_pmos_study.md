@@ -74,6 +74,22 @@ The first periods are settled all the same, with an early-period figure of 0.000
 A release chain with three times the load (run `pmos_start_load6`) gave no better figures and started 75 to 100 ns later, so the chain of `ring_nmos` was kept.
 With the final table the channel starts 113 ns after EN at tt_27, 116 ns at ff_125 and 348 ns at ss_m40 with 1.08 V, with early-period figures of at most 0.0006 (run `late_d_start`).
 
+## After extraction
+
+The clean-clone sign-off run of commit c431f37 (`.ci/run` pinned to two cores) read these figures on the RC-extracted netlist at 1.2 V:
+
+| Corner | Frequency (MHz) | Supply (uA) | Header (uA) | VR (V) | Start-up (ns) | Early periods |
+|---|---|---|---|---|---|---|
+| tt_27 | 12.28 | 5.61 | 4.18 | 0.796 | | |
+| ff_125 | 24.06 | | | | | |
+| sf_27 | 13.05 | | | | | |
+| fs_27 | 11.52 | | | | | |
+
+The standby current was 7.4 nA at tt_27 and 262 nA at ff_125, and the stop rows read a narrowest last pulse of 1.009 of the high time with no edge after the close.
+In that run the operating point of the standby state failed at ss_m40 in both the oscillation and the start-up bench, on a singular matrix at the inner nodes of the PMOS stacks, so both benches now shunt every node to ground with 1 Tohm.
+The ring is faster at sf_27 than at fs_27 (13.05 against 11.52 MHz), as a PMOS-weighted ring must be, and with `ring_nmos` at 29.75 and 34.38 MHz the own goal `channel_skew` reads 0.2365 against its 0.10.
+The two channels draw 9.37 and 5.61 uA at tt_27, 14.98 uA together, against the monitor's 20 uA row and the 16 uA target of design review R8.
+
 ## Stopping
 
 The stop was studied for both channels together, in the design study of the NMOS-weighted channel, Stopping the ring.
