@@ -2,10 +2,8 @@ import argparse
 import dataclasses
 import json
 import math
-import os
 import re
 import shlex
-import shutil
 import statistics
 import subprocess
 import sys
@@ -14,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ring_monitor import sizing
+from ring_monitor import kit, sizing
 from ring_monitor.sizing import Channel, Size
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -77,17 +75,11 @@ PMOS_CANDIDATES = {
 
 # RUNS
 def simulator(folder):
-    """Environment for ngspice runs below the folder, with the kit's init file on one thread."""
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    init = pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not init.is_file():
-        raise SizingError(f"no ngspice init file of the kit at {init}")
-    if not shutil.which("ngspice"):
-        raise SizingError("ngspice is not installed")
-    (folder / ".spiceinit").write_text(init.read_text() + "set num_threads=1\n")
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder),
-                       OMP_NUM_THREADS="1")
-    return environment, pdk_root / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+    """Environment for ngspice runs below the folder, and the kit's MOS corner library."""
+    try:
+        return kit.simulator(folder), kit.models()
+    except kit.KitError as error:
+        raise SizingError(str(error)) from None
 
 
 @dataclass(frozen=True)
@@ -359,12 +351,9 @@ def main(argv=None):
         parser.error("--samples must be at least 2")
 
     base = (args.runs / args.tag).resolve()
-    if base.exists():
-        if not args.force:
-            print(f"{base} exists, give --force to replace it", file=sys.stderr)
-            return 1
-        shutil.rmtree(base)
-    base.mkdir(parents=True)
+    if not kit.fresh_folder(base, args.force):
+        print(f"{base} exists, give --force to replace it", file=sys.stderr)
+        return 1
     try:
         environment, library = simulator(base)
     except SizingError as error:

@@ -55,7 +55,8 @@ class Channel:
 
 
 # RING TABLE
-# Chosen by `python3 -m ring_monitor.sizing` (make size), run folder build/sizing/size of 2026-12-25.
+# Chosen by `python3 -m ring_monitor.sizing` (make size), run folder build/sizing/size of 2026-12-25. The forced-close
+# fields of RING_PMOS came after that run, from the stop study, and do not change its oscillation.
 RING_NMOS = Channel(
     name="ring_nmos",
     stages=51,

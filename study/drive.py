@@ -6,7 +6,6 @@ import json
 import os
 import re
 import shlex
-import shutil
 import statistics
 import subprocess
 import sys
@@ -17,11 +16,10 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT))
-from ring_monitor import measure, sizing  # noqa: E402
+from ring_monitor import kit, measure, sizing  # noqa: E402
 from ring_monitor.sizing import Size  # noqa: E402
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
+MODELS = kit.models().parent
 RUNS = ROOT / "build" / "study"
 BENCHES = ["oscillation", "startup", "standby", "shifter", "stop"]
 CORNERS = [(process, temp, 1.2) for process in ("tt", "ss", "ff", "sf", "fs") for temp in (-40, 27, 125)]
@@ -76,9 +74,7 @@ def deck(bench, params, cell="ring_nmos"):
 
 def simulator(folder):
     """Environment for ngspice runs below the folder, with the kit's init file on one thread."""
-    init = (PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "set num_threads=1\nset norefvalue\n")
-    return dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    return kit.simulator(folder, "set norefvalue")
 
 
 def run(job):
@@ -240,12 +236,9 @@ def main(argv=None):
         record["remeasured"] = {"command": command(argv), "date": time.strftime("%Y-%m-%d %H:%M"), "measure": measure_version()}
         (base / "results.json").write_text(json.dumps(record, indent=1))
         return report(record)
-    if base.exists():
-        if not args.force:
-            print(f"{base} exists, give --force to replace it", file=sys.stderr)
-            return 1
-        shutil.rmtree(base)
-    base.mkdir(parents=True)
+    if not kit.fresh_folder(base, args.force):
+        print(f"{base} exists, give --force to replace it", file=sys.stderr)
+        return 1
     environment = simulator(base)
 
     jobs = []
