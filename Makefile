@@ -49,7 +49,7 @@ guard-rings: layout
 # SIZING
 # Give SIZING="TAG --force" or other options of the search on the command line.
 size: setup-test
-	$(PYTHON) -m ring_monitor.sizing --jobs 3 $(SIZING)
+	$(PYTHON) -m ring_monitor.candidates --jobs 3 $(SIZING)
 
 # SIGN-OFF
 signoff: setup-signoff netlist layout guard-rings

@@ -37,7 +37,7 @@ Decisions taken before the review
    * - D4
      - The header sets VR one NMOS gate-source voltage below VDD, so the rail is lower at sf and higher at fs. That adds to the NMOS-weighted ring's skew sense and cancels most of the PMOS-weighted ring's. A mirror of ``ring_nmos`` at its own sizes behind the same header read sf/fs 1.023 on the schematic, and the two channels' skew separation was 13.3 %.
      - high
-     - ``ring_pmos`` is sized for its skew sense behind the header: four stacked 0.3/0.13 um pull-ups and a 1.5/0.13 um pull-down, chosen by the sizing code (``python3 -m ring_monitor.sizing``), which holds the two channels' separation on the schematic at 20 % or more as a target of its own.
+     - ``ring_pmos`` is sized for its skew sense behind the header: four stacked 0.3/0.13 um pull-ups and a 1.5/0.13 um pull-down, chosen by the sizing code (``python3 -m ring_monitor.candidates``), which holds the two channels' separation on the schematic at 20 % or more as a target of its own.
      - The own goal ``channel_skew`` (at least 0.10) after extraction in every sign-off run. The locked goals ``skew_separation`` and ``skew_sense`` come with the top cell (``ring_monitor:goals``).
 
 Findings
@@ -122,3 +122,24 @@ A second review of the plan, by reading only, raised two more cases after ``ring
      - high
      - Raise the offset further by the law's shift for a 3-sigma ring frequency error and one count of the reading, plus the replica's 3-sigma Vmin spread from its own mismatch runs.
      - The law must lie above every ring and replica mismatch sample that was not used in the fit. The fit is not built yet (``open:fit`` and ``open:fit_margin``).
+
+Review of the top-cell work
+---------------------------
+
+One more review read the plan, the locked table and the planned top-cell work before the monitor was built. Its
+other rows (R12 to R14 and R16) enter with the parts that they test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R15
+     - The sizing code scaled every ring's schematic spread by the extraction ratio of the first ``ring_nmos`` (0.64/0.44), while ``ring_pmos`` reads 0.390 % on the schematic and 0.384 % after extraction. A PMOS-weighted candidate of fewer stages would then read 0.66 to 0.75 % against the 0.75 % target and miss at random.
+     - medium
+     - Each ring has its own ratio from its own draws (0.64/0.44 for ``ring_nmos``, 0.384/0.390 for ``ring_pmos``), and a candidate whose ring has none is refused before any run.
+     - ``tests/test_sizing.py``: 0.44 % reads 0.64 % for ``ring_nmos`` and 0.390 % reads 0.384 % for ``ring_pmos``, a ring without its own ratio fails, and the limit is tested just inside and just past for each ring.

@@ -31,9 +31,13 @@ SKEW_SEPARATION = 0.20  # of r = f_nmos / f_pmos between fs_27 and sf_27
 MISMATCH_LIMIT_PCT = 0.75  # sigma/mean of each ring at tt_27, after extraction
 
 # Extracted over schematic figures at tt_27. The current is the two channels' sum in the sign-off run of commit c431f37
-# over the sizing run's N1 and P6. The spread is that of the first ring_nmos, the larger of the two channels' ratios.
+# over the sizing run's N1 and P6. The spread is scaled by each ring's own ratio (Design study of the PMOS-weighted
+# channel, Mismatch), and a ring without one is refused rather than given the other's.
 CURRENT_EXTRACTION = (9.37 + 5.61) / (7.41 + 4.52)
-MISMATCH_EXTRACTION = 0.64 / 0.44
+MISMATCH_EXTRACTION = {
+    "ring_nmos": 0.64 / 0.44,  # first ring_nmos, before the run latch: 24 extracted draws over 40 on the schematic
+    "ring_pmos": 0.384 / 0.390,  # 24 extracted draws of the table of commit c431f37 over P6's 20 in the sizing run
+}
 
 # A change to a signed-off table costs a new sign-off, so pairs that keep it are tried first.
 SIGNED_OFF = {"ring_nmos": sizing.RING_NMOS}
@@ -246,12 +250,14 @@ def spread(frequencies):
 
 def mismatch_verdict(channel, samples):
     """Sigma/mean after extraction from the sample runs, failed when any run has no frequency."""
+    if channel not in MISMATCH_EXTRACTION:
+        raise SizingError(f"{channel} has no extraction uplift of its own for its mismatch")
     failed = [sample for sample in samples if "freq_mhz" not in sample]
     if failed:
         return Verdict(f"mismatch {channel}", None, MISMATCH_LIMIT_PCT, "most",
                        f"{len(failed)} of {len(samples)} samples failed")
     schematic = spread([sample["freq_mhz"] for sample in samples])
-    return Verdict(f"mismatch {channel}", schematic * MISMATCH_EXTRACTION, MISMATCH_LIMIT_PCT, "most",
+    return Verdict(f"mismatch {channel}", schematic * MISMATCH_EXTRACTION[channel], MISMATCH_LIMIT_PCT, "most",
                    f"schematic {schematic:.3f} % of {len(samples)} samples")
 
 
@@ -340,7 +346,7 @@ def git(*words):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(prog="python3 -m ring_monitor.sizing")
+    parser = argparse.ArgumentParser(prog="python3 -m ring_monitor.candidates")
     parser.add_argument("tag", nargs="?", default="size", help="run folder below --runs")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs side by side")
     parser.add_argument("--samples", type=int, default=20, help="mismatch seeds 1 to N for each sampled ring")
@@ -349,6 +355,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.samples < 2:
         parser.error("--samples must be at least 2")
+
+    # Each ring's spread needs its own uplift, so a candidate without one is refused before any run.
+    candidates = {**NMOS_CANDIDATES, **PMOS_CANDIDATES}
+    unknown = sorted({table.name for table in candidates.values()} - MISMATCH_EXTRACTION.keys())
+    if unknown:
+        print(f"{', '.join(unknown)} has no extraction uplift of its own for its mismatch", file=sys.stderr)
+        return 1
 
     base = (args.runs / args.tag).resolve()
     if not kit.fresh_folder(base, args.force):
@@ -360,7 +373,6 @@ def main(argv=None):
         print(error, file=sys.stderr)
         return 1
     started = time.time()
-    candidates = {**NMOS_CANDIDATES, **PMOS_CANDIDATES}
     kept = {key for key, table in candidates.items() if SIGNED_OFF.get(table.name, table) == table}
 
     # CORNERS
@@ -423,7 +435,7 @@ def main(argv=None):
 
     # RECORD
     record = {
-        "command": shlex.join(["python3", "-m", "ring_monitor.sizing", *argv]),
+        "command": shlex.join(["python3", "-m", "ring_monitor.candidates", *argv]),
         "date": time.strftime("%Y-%m-%d %H:%M"),
         "commit": git("rev-parse", "HEAD"),
         "uncommitted": git("diff", "--name-only", "HEAD").split(),
@@ -442,3 +454,7 @@ def main(argv=None):
     if failed or best is None:
         return 1
     return 0 if chosen else 2
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -55,8 +55,8 @@ class Channel:
 
 
 # RING TABLE
-# Chosen by `python3 -m ring_monitor.sizing` (make size), run folder build/sizing/size of 2026-12-25. The forced-close
-# fields of RING_PMOS came after that run, from the stop study, and do not change its oscillation.
+# Chosen by `python3 -m ring_monitor.candidates` (make size), run folder build/sizing/size of 2026-12-25. The
+# forced-close fields of RING_PMOS came after that run, from the stop study, and do not change its oscillation.
 RING_NMOS = Channel(
     name="ring_nmos",
     stages=51,
@@ -233,13 +233,3 @@ def spice(channel):
         lines.append(f"XM{device.name} {' '.join(device.nets)} {device.model} w={size.w:g}u l={size.l:g}u ng={size.ng}")
     lines.append(f".ends {channel.name}")
     return "\n".join(lines) + "\n"
-
-
-def main(argv=None):
-    # The search reads the tables of this module, so it is imported only when run.
-    from ring_monitor import candidates
-    return candidates.main(argv)
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())

@@ -1,6 +1,11 @@
 import dataclasses
+import json
 import math
+import shlex
 import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -8,17 +13,22 @@ from ring_monitor import candidates, sizing
 from ring_monitor.candidates import CORNERS, Job, Pair, SizingError, Verdict
 from ring_monitor.sizing import Channel, Size
 
+ROOT = Path(__file__).resolve().parent.parent
 LIMIT_CURRENT = candidates.CURRENT_LIMIT_UA / candidates.CURRENT_EXTRACTION  # schematic sum at the limit
-LIMIT_SPREAD = candidates.MISMATCH_LIMIT_PCT / candidates.MISMATCH_EXTRACTION  # schematic sigma/mean at the limit
+
+# Schematic sigma/mean at the 0.75 % limit, by hand: 0.75 * 0.44 / 0.64 and 0.75 * 0.390 / 0.384
+LIMIT_SPREAD = {"ring_nmos": 0.515625, "ring_pmos": 0.76171875}
 
 
 # MADE-UP FIGURES
 def channel(frequencies, idd_ua=5.0):
-    """Corner figures from one frequency for every corner or a {corner: frequency} map."""
+    """Corner figures from one frequency and current for every corner, or from {corner: value} maps."""
     if not isinstance(frequencies, dict):
         frequencies = {corner: frequencies for corner in CORNERS}
-    return {corner: {"freq_mhz": frequencies[corner], "idd_ua": idd_ua, "header_ua": idd_ua - 1, "vr_v": 0.8}
-            for corner in CORNERS}
+    if not isinstance(idd_ua, dict):
+        idd_ua = {corner: idd_ua for corner in CORNERS}
+    return {corner: {"freq_mhz": frequencies[corner], "idd_ua": idd_ua[corner], "header_ua": idd_ua[corner] - 1,
+                     "vr_v": 0.8} for corner in CORNERS}
 
 
 def judged(nmos, pmos):
@@ -48,10 +58,13 @@ def test_current_just_past_the_limit_misses():
     assert not verdict.passed
 
 
-def test_current_is_the_schematic_sum_times_the_ratio():
-    # 7.27 + 5.0 = 12.27 uA on the schematic, times 14.98 / 11.93 gives 15.4069 uA
-    verdict = judged(channel(40.0, 7.27), channel(20.0, 5.0))["current"]
+def test_current_is_the_schematic_sum_at_tt_times_the_ratio():
+    # 7.27 + 5.0 = 12.27 uA at tt_27 on the schematic, times 14.98 / 11.93 gives 15.4069 uA
+    nmos = channel(40.0, {"tt": 7.27, "ss": 4.1, "ff": 12.6, "sf": 6.5, "fs": 8.2})
+    pmos = channel(20.0, {"tt": 5.0, "ss": 3.2, "ff": 8.4, "sf": 5.6, "fs": 4.4})
+    verdict = judged(nmos, pmos)["current"]
     assert verdict.value == pytest.approx(15.4069, abs=1e-4)
+    assert verdict.note == "schematic sum 12.270 uA"
 
 
 # FREQUENCY SEPARATION
@@ -73,12 +86,21 @@ def test_separation_is_judged_at_the_closest_corner(close, far):
     assert not verdict.passed
 
 
-def test_a_ring_faster_at_one_corner_only_crosses():
-    nmos = {corner: 50.0 for corner in CORNERS}
-    nmos["ff"] = 30.0
-    verdict = judged(channel(nmos), channel(40.0))["same ring faster"]
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("usual, crossed", [(60.0, 40.0), (40.0, 60.0)])
+def test_a_ring_faster_at_one_corner_only_crosses(corner, usual, crossed):
+    nmos = {other: usual for other in CORNERS}
+    nmos[corner] = crossed
+    verdict = judged(channel(nmos), channel(50.0))["same ring faster"]
     assert not verdict.passed
     assert verdict.note == "ratio_np crosses 1"
+
+
+def test_a_crossing_at_sf_alone_is_the_only_miss():
+    nmos = {"tt": 45.0, "ss": 30.0, "ff": 65.0, "fs": 50.0, "sf": 12.0}
+    pmos = {"tt": 20.0, "ss": 12.0, "ff": 30.0, "fs": 20.0, "sf": 20.0}
+    found = judged(channel(nmos), channel(pmos))
+    assert [target for target, verdict in found.items() if not verdict.passed] == ["same ring faster"]
 
 
 @pytest.mark.parametrize("nmos, pmos, leader", [(50.0, 20.0, "ring_nmos"), (20.0, 50.0, "ring_pmos")])
@@ -134,14 +156,29 @@ def test_spread_against_a_hand_calculation():
     assert candidates.spread([99.0, 101.0]) == pytest.approx(1.41421, abs=1e-5)
 
 
-def test_mismatch_just_inside_the_limit_passes():
-    verdict = candidates.mismatch_verdict("ring_pmos", samples(20.0, LIMIT_SPREAD * 0.9999))
+@pytest.mark.parametrize("ring, schematic, extracted", [("ring_nmos", 0.44, 0.64), ("ring_pmos", 0.390, 0.384)])
+def test_each_ring_has_its_own_extraction_uplift(ring, schematic, extracted):
+    verdict = candidates.mismatch_verdict(ring, samples(20.0, schematic))
+    assert verdict.value == pytest.approx(extracted, rel=1e-9)
+
+
+@pytest.mark.parametrize("ring", ["ring_nmos", "ring_pmos"])
+def test_mismatch_just_inside_the_limit_passes(ring):
+    verdict = candidates.mismatch_verdict(ring, samples(20.0, LIMIT_SPREAD[ring] * 0.9999))
     assert verdict.passed
     assert verdict.value == pytest.approx(0.75, rel=1e-3)
 
 
-def test_mismatch_just_past_the_limit_misses():
-    assert not candidates.mismatch_verdict("ring_pmos", samples(20.0, LIMIT_SPREAD * 1.0001)).passed
+@pytest.mark.parametrize("ring", ["ring_nmos", "ring_pmos"])
+def test_mismatch_just_past_the_limit_misses(ring):
+    assert not candidates.mismatch_verdict(ring, samples(20.0, LIMIT_SPREAD[ring] * 1.0001)).passed
+
+
+@pytest.mark.parametrize("missing, other", [("ring_pmos", "ring_nmos"), ("ring_nmos", "ring_pmos")])
+def test_a_ring_without_its_own_uplift_fails(monkeypatch, missing, other):
+    monkeypatch.setattr(candidates, "MISMATCH_EXTRACTION", {other: candidates.MISMATCH_EXTRACTION[other]})
+    with pytest.raises(SizingError, match=f"{missing} has no extraction uplift"):
+        candidates.mismatch_verdict(missing, samples(20.0, 0.4))
 
 
 def test_a_failed_sample_fails_the_mismatch():
@@ -224,6 +261,10 @@ def test_printed_figures_are_read():
     assert candidates.read_figures(output()) == {"freq_mhz": 25.0, "idd_ua": 10.0, "header_ua": 5.0, "vr_v": 0.8}
 
 
+def test_a_small_positive_figure_is_read():
+    assert candidates.read_figures(output(header="1.000000e-12"))["header_ua"] == 1e-12
+
+
 def test_the_slow_corner_probe_may_fail():
     text = output(extra="Error: measure  probe  when(WHEN) : out of interval\n")
     assert candidates.read_figures(text)["freq_mhz"] == 25.0
@@ -234,6 +275,8 @@ def test_the_slow_corner_probe_may_fail():
     (output().replace("vr_v = 8.000000e-01\n", ""), "no vr_v"),
     (output(freq="2.5e+01x"), "freq_mhz is not a number"),
     (output(idd="nan"), "idd_ua is not a positive number"),
+    (output(freq="0.000000e+00"), "freq_mhz is not a positive number"),
+    (output(vr="-0.0"), "vr_v is not a positive number"),
     (output(header="-5.0e+00"), "header_ua is not a positive number"),
     (output() + "freq_mhz = 2.600000e+01\n", "freq_mhz is printed twice"),
     (output(extra="Error: measure  last  when(WHEN) : out of interval\n"), "ngspice reports"),
@@ -248,8 +291,8 @@ def test_missing_or_garbled_figures_fail(text, message):
 def stand_in(spreads=None, failing=()):
     """A runner that gives made-up figures for each candidate and records every run.
 
-    P2 draws less current than P1, so it ranks first wherever the other figures agree."""
-    spreads = {"N1": 0.2, "P1": 0.2, "P2": 0.2, **(spreads or {})}
+    N2 and P2 draw less current than N1 and P1, so their pairs have the larger margins."""
+    spreads = {"N1": 0.2, "N2": 0.2, "P1": 0.2, "P2": 0.2, **(spreads or {})}
     calls = []
 
     def run(job, environment, library):
@@ -263,7 +306,8 @@ def stand_in(spreads=None, failing=()):
             frequency *= {("fs", True): 1.1, ("sf", True): 0.9, ("fs", False): 0.9, ("sf", False): 1.1}[job.process, nmos]
         if job.seed:
             frequency *= 1 + spreads[key] / 100 * (1 if job.seed % 2 else -1)
-        current = 7.0 if nmos else 5.0 - 0.1 * int(key[1])
+        current = (7.1 if nmos else 5.0) - 0.1 * int(key[1])
+        current *= {"tt": 1, "ss": 0.6, "ff": 1.6, "fs": 1.1, "sf": 0.9}[job.process]
         return {"freq_mhz": frequency, "idd_ua": current, "header_ua": current - 1, "vr_v": 0.8}
 
     return run, calls
@@ -271,10 +315,14 @@ def stand_in(spreads=None, failing=()):
 
 @pytest.fixture
 def search(monkeypatch):
-    def prepare(run):
+    def prepare(run, changed=False):
+        """changed adds N2, a candidate that changes the signed-off ring_nmos table."""
+        nmos = {"N1": sizing.RING_NMOS}
+        if changed:
+            nmos["N2"] = dataclasses.replace(sizing.RING_NMOS, stack=4)
         monkeypatch.setattr(candidates, "run", run)
         monkeypatch.setattr(candidates, "simulator", lambda folder: ({}, "cornerMOSlv.lib"))
-        monkeypatch.setattr(candidates, "NMOS_CANDIDATES", {"N1": sizing.RING_NMOS})
+        monkeypatch.setattr(candidates, "NMOS_CANDIDATES", nmos)
         monkeypatch.setattr(candidates, "PMOS_CANDIDATES", {
             "P1": dataclasses.replace(sizing.RING_PMOS, stack=3),
             "P2": dataclasses.replace(sizing.RING_PMOS, stack=4),
@@ -295,12 +343,49 @@ def test_samples_are_drawn_for_the_best_pair_only(search, tmp_path, capsys):
 
 
 def test_a_ring_over_the_mismatch_limit_is_named_as_the_miss(search, tmp_path, capsys):
-    run, calls = stand_in({"P1": LIMIT_SPREAD * 1.02, "P2": LIMIT_SPREAD * 1.01})
+    run, calls = stand_in({"P1": LIMIT_SPREAD["ring_pmos"] * 1.02, "P2": LIMIT_SPREAD["ring_pmos"] * 1.01})
     search(run)
     assert candidates.main(["first", "--runs", str(tmp_path), "--samples", "4"]) == 2
     printed = capsys.readouterr().out
     assert "no pair meets every target; best: N1 + P2, which misses mismatch ring_pmos" in printed
     assert {job.folder.name.split("_mc_")[0] for job in calls if job.seed} == {"N1_ring_nmos", "P1_ring_pmos", "P2_ring_pmos"}
+
+
+def pair_rows(printed):
+    return {line.split()[0]: line for line in printed.splitlines() if line.startswith(("N1+", "N2+"))}
+
+
+def test_the_search_keeps_the_signed_off_table(search, tmp_path, capsys):
+    run, calls = stand_in()
+    search(run, changed=True)
+    assert candidates.main(["first", "--runs", str(tmp_path), "--samples", "4"]) == 0
+    printed = capsys.readouterr().out
+    assert "chosen: N1 + P2, which meets every target" in printed
+    assert "the choice changes" not in printed
+    rows = pair_rows(printed)
+    assert sorted(rows) == ["N1+P1", "N1+P2", "N2+P1", "N2+P2"]
+    assert all(rows[key].endswith("meets every target") for key in ("N1+P1", "N1+P2"))
+    assert all(rows[key].endswith("meets every target, changes a signed-off table") for key in ("N2+P1", "N2+P2"))
+    assert json.loads((tmp_path / "first" / "results.json").read_text())["chosen"] == ["N1", "P2"]
+
+
+def test_a_choice_that_changes_the_signed_off_table_says_so(search, tmp_path, capsys):
+    run, calls = stand_in({"N1": LIMIT_SPREAD["ring_nmos"] * 1.01})
+    search(run, changed=True)
+    assert candidates.main(["first", "--runs", str(tmp_path), "--samples", "4"]) == 0
+    printed = capsys.readouterr().out
+    assert "chosen: N2 + P2, which meets every target" in printed
+    assert "the choice changes the signed-off ring_nmos table (N2)" in printed
+    assert pair_rows(printed)["N2+P2"].endswith("meets every target, changes a signed-off table")
+
+
+def test_the_run_records_its_own_command(search, tmp_path):
+    run, calls = stand_in()
+    search(run)
+    argv = ["first", "--runs", str(tmp_path), "--samples", "4"]
+    assert candidates.main(argv) == 0
+    record = json.loads((tmp_path / "first" / "results.json").read_text())
+    assert record["command"] == shlex.join(["python3", "-m", "ring_monitor.candidates", *argv])
 
 
 def test_a_failed_corner_run_fails_the_search(search, tmp_path, capsys):
@@ -322,6 +407,30 @@ def test_an_existing_run_folder_is_kept(search, tmp_path, capsys):
     assert "give --force" in capsys.readouterr().err
     assert (tmp_path / "first" / "kept.txt").exists()
     assert not calls
+
+
+# COMMAND
+def python(*words):
+    return subprocess.run([sys.executable, *words], cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def test_the_stage_tables_load_without_the_search():
+    done = python("-c", "import sys, ring_monitor.sizing; print('ring_monitor.candidates' in sys.modules)")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "False"
+
+
+def test_the_search_is_its_own_command():
+    done = python("-m", "ring_monitor.candidates", "--help")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.startswith("usage: python3 -m ring_monitor.candidates ")
+
+
+def test_make_size_runs_the_search():
+    done = subprocess.run(["make", "-n", "size", "PYTHON=python3", "SIZING=--force"], cwd=ROOT, capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines()[-1] == "python3 -m ring_monitor.candidates --jobs 3 --force"
 
 
 # NGSPICE
@@ -355,3 +464,13 @@ def test_a_cell_that_never_toggles_fails(tmp_path, simulator):
     result = candidates.run(Job("known", still, "tt", None, tmp_path / "still"), *simulator)
     assert "error" in result
     assert "freq_mhz" not in result
+
+
+def test_a_candidate_without_its_own_uplift_is_refused_before_any_run(search, tmp_path, monkeypatch, capsys):
+    run, calls = stand_in()
+    search(run)
+    monkeypatch.setattr(candidates, "MISMATCH_EXTRACTION", {"ring_nmos": 0.64 / 0.44})
+    assert candidates.main(["first", "--runs", str(tmp_path)]) == 1
+    assert "ring_pmos has no extraction uplift of its own" in capsys.readouterr().err
+    assert not calls
+    assert not (tmp_path / "first").exists()

@@ -14,7 +14,7 @@ The top cell, the views and the fit are still open and are listed in `signoff/pe
 | `make signoff` | builds every netlist and layout from source, checks the guard rings, then runs `signoff run signoff/ring_monitor.toml` |
 | `make test` | runs the project's own tests (pytest) |
 | `make guard-rings` | checks that every ring oscillator in each channel's GDS has its own closed p+ guard ring |
-| `make size` | runs the sizing code on the schematic at five corners and prints the candidates, their figures and the chosen stage tables (about 20 minutes on three cores, not part of CI) |
+| `make size` | runs the sizing code (`python3 -m ring_monitor.candidates`) on the schematic at five corners and prints the candidates, their figures and the chosen stage tables (about 20 minutes on three cores, not part of CI) |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`.
 Both commands install what they use where it is missing (pytest and the klayout module from PyPI, and patch from Debian's packages for `make signoff`), and stop with a message where a tool or the PDK is missing.

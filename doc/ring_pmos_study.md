@@ -18,13 +18,13 @@ The stage table in `ring_monitor/sizing.py` is the single source of every size, 
 
 ## Sizing
 
-The sizes come from the sizing code, `python3 -m ring_monitor.sizing` (`make size`), which runs the kit's models on the plain subcircuit of each candidate table at tt_27, ss_27, ff_27, sf_27 and fs_27 and combines every NMOS-weighted candidate with every PMOS-weighted one.
+The sizes come from the sizing code, `python3 -m ring_monitor.candidates` (`make size`), which runs the kit's models on the plain subcircuit of each candidate table at tt_27, ss_27, ff_27, sf_27 and fs_27 and combines every NMOS-weighted candidate with every PMOS-weighted one.
 It holds each pair to four targets:
 
 - the two channels' supply current at tt_27, the schematic sum times the extraction's measured uplift, at most 16 uA (design review R8),
 - the two rings' frequencies at least 20 % apart at every corner, with the same ring faster at all of them, so that ratio_np never crosses 1 (R9),
 - the two channels' ratios r = f_nmos / f_pmos at fs_27 and sf_27 at least 20 % apart, with r higher at fs, on the schematic (D4), so that the specification's 10 % holds after extraction with room,
-- sigma/mean of each ring's frequency at most 0.75 % after extraction, from a mismatch draw on the schematic (seeds 1 to 20) times the ratio that `ring_nmos` showed between its extracted and schematic draws (R3). Samples are drawn only for the first pair that meets the other targets.
+- sigma/mean of each ring's frequency at most 0.75 % after extraction, from a mismatch draw on the schematic (seeds 1 to 20) times that ring's own ratio between its extracted and schematic draws (R3, R15), 0.64/0.44 for `ring_nmos` and 0.384/0.390 for `ring_pmos` (see Mismatch). Samples are drawn only for the first pair that meets the other targets.
 
 Pairs that keep the signed-off `ring_nmos` table are ranked first, and then by their smallest margin.
 The run `size` chose `ring_nmos` as it was (N1) and the PMOS-weighted candidate P6:
@@ -46,6 +46,7 @@ Frequencies are in MHz.
 A stack of three, as in the first mirror of `ring_nmos`, either missed the skew target (P1 with N1, 19.8 %) or the current target (P1 and P2 with N1 and N3, 16.4 to 17.1 uA).
 With four stacked pull-ups every pair met all four targets, and N1 with P6 had the largest smallest margin: 14.62 uA, the rings 65.9 % apart at sf_27, a skew separation of 21.7 % (r_fs 3.751 against r_sf 2.936) and an estimated 0.692 % and 0.567 % sigma/mean after extraction (0.475 % and 0.390 % on the schematic).
 The current estimate used the uplift of the first `ring_nmos` (8.91 against 7.27 uA), before the run latch was added.
+The run `size` also applied the mismatch ratio of `ring_nmos` to both rings, before each ring had its own. With its own ratio P6 reads 0.390 % times 0.985, or 0.384 %, and the choice is the same, because N1 with P6 was the first pair sampled and meets the target with either ratio.
 
 The header of P6 is 10/6.3 um, W/L 1.6, well below the W/L near 8 that design review R3 suggests for the rail's mismatch share.
 It lowers VR by about 20 mV against 14/4.5, which slows the ring and saves current, and the mismatch draw above includes the header's own mismatch.
@@ -108,7 +109,7 @@ A run folder is `build/study/TAG`, or `build/sizing/size` for the sizing run, wh
 
 | Run | Command |
 |---|---|
-| `size` | `make size SIZING=--force` (the same as `python3 -m ring_monitor.sizing --jobs 3 --force`) |
+| `size` | `make size SIZING=--force` (the same as `python3 -m ring_monitor.candidates --jobs 3 --force`) |
 | `stop_pmos_16_first` | `python3 study/drive.py stop stop_pmos_16_first --channel ring_pmos --set close_delay=None --set close_load=None --corners --crossings --jobs 4` |
 | `late_b` | `python3 study/drive.py stop late_b --channel ring_pmos --set 'close_load=None' --corner ss,-40,1.2 --corner ss,-40,1.08 --param first=0 --param step=0.05 --param count=2 --param tsettle=3u --jobs 2` |
 | `late_d` | `python3 study/drive.py stop late_d --channel ring_pmos --corner ss,-40,1.2 --corner ss,-40,1.08 --param first=0 --param step=0.05 --param count=2 --param tsettle=3u --jobs 2` |
