@@ -496,4 +496,5 @@ def test_ngspice_on_a_pmos_stand_in(tmp_path, monkeypatch, capsys, pulse, freq_m
     assert "xdut vdd 0 en out ring_pmos" in (tmp_path / oscillation.DECK).read_text().splitlines()
     assert values["header_fingers"] == "4"
     assert float(values["freq_mhz"]) == pytest.approx(freq_mhz, rel=0.01)
+    assert float(values["vr_v"]) == pytest.approx(0.5, rel=0.01)
     assert float(values["idd_ua"]) - float(values["header_ua"]) == pytest.approx(1.2 / 20e3 * 1e6, rel=0.01)
