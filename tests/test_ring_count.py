@@ -6,6 +6,7 @@ import sys
 import tomllib
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
+from typing import NamedTuple
 
 import klayout.db as db
 import pytest
@@ -22,6 +23,15 @@ INNER = db.Box(0, 0, 10_000, 4_000)
 with open(CASES, "rb") as handle:
     TABLE = tomllib.load(handle)
 LAYOUTS = {case["name"]: case for case in TABLE["layout"]}
+TURNS = {name: getattr(db.Trans, name.upper()) for name in ("r0", "r90", "r180", "r270", "m0", "m45", "m90", "m135")}
+
+
+class Line(NamedTuple):
+    x: float  # um
+    y: float
+    name: str
+    p: int
+    n: int
 
 
 def nm(value):
@@ -60,12 +70,12 @@ def run_check(*args):
 
 
 def printed(output):
-    """(x in um, p+ count, n+ count) per oscillator line, left to right."""
+    """One Line per oscillator line, left to right and then bottom to top."""
     found = []
     for line in output.splitlines():
         match = LINE.fullmatch(line)
         if match:
-            found.append((float(match[2]), int(match[4]), int(match[5])))
+            found.append(Line(float(match[2]), float(match[3]), match[1], int(match[4]), int(match[5])))
     return sorted(found)
 
 
@@ -81,47 +91,76 @@ def row_cell(target, name):
 
 
 def build_case(case, folder):
-    """The GDS of one layout of the case table, top cell "top"."""
+    """The GDS of one layout of the case table, top cell "top", and (name, gate box in top) per oscillator."""
     target = new_layout()
     top = target.create_cell("top")
     places = case["places"]
     depth = case.get("depth", [1] * len(places))
-    gates = []
-    for index, (x, level) in enumerate(zip(places, depth)):
+    turns = case.get("orient", ["r0"] * len(places))
+    columns = case.get("columns", [1] * len(places))
+    pitch = nm(case.get("column_pitch", 0.0))
+    wrapper = case.get("wrapper", {})
+    shift = [nm(value) for value in wrapper.get("at", [0.0, 0.0])]
+    wrapper_place = db.Trans(TURNS[wrapper.get("orient", "r0")], *shift)
+
+    oscillators, parents = [], []
+    for index, (x, level, turn, count) in enumerate(zip(places, depth, turns, columns, strict=True)):
         name = "inverter_row_shared" if case.get("shared") else f"inverter_row_{index}"
         cell = target.cell(name) or row_cell(target, name)
-        parent = top
+        parent, above = top, db.Trans()
         if level == 2:
             parent = target.create_cell(f"wrapper_{index}")
-            top.insert(db.CellInstArray(parent.cell_index(), db.Trans()))
-        parent.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(x), 0)))
-        gates.append((region(cell, "GatPoly") & region(cell, "Activ")).bbox().moved(nm(x), 0))
+            top.insert(db.CellInstArray(parent.cell_index(), wrapper_place))
+            above = wrapper_place
+        parents += [parent] * count
+        place = db.Trans(TURNS[turn], nm(x), 0)
+        if count == 1:
+            parent.insert(db.CellInstArray(cell.cell_index(), place))
+        else:
+            parent.insert(db.CellInstArray(cell.cell_index(), place, db.Vector(pitch, 0), db.Vector(0, 0), count, 1))
+
+        # expected gates, one placement step at a time from the row outwards
+        gates = (region(cell, "GatPoly") & region(cell, "Activ")).bbox()
+        for column in range(count):
+            oscillators.append((name, gates.transformed(place).moved(column * pitch, 0).transformed(above)))
 
     ring = TABLE["ring"]
-    canvas = primitives.Canvas(top)
     for entry in case["rings"]:
+        canvas = primitives.Canvas(top)
+        if entry.get("in_wrapper"):
+            canvas = primitives.Canvas(parents[entry["around"][0]], wrapper_place.inverted())
         inner = db.Box()
         for index in entry["around"]:
-            inner += gates[index]
+            inner += oscillators[index][1]
         margin = nm(entry.get("margin", ring["margin"]))
         width = nm(ring["width"])
         outer = primitives.guard_ring(canvas, inner.enlarged(margin, margin), width, entry.get("kind", "p"))
         if "gap" in entry:
             middle, half = outer.center().x, nm(ring["gap"]) // 2
-            cut(top, entry["gap"], db.Box(middle - half, outer.bottom - 100, middle + half, outer.bottom + width + 100))
-    return write(target, folder / f"{case['name']}.gds")
+            slit = db.Box(middle - half, outer.bottom - 100, middle + half, outer.bottom + width + 100)
+            cut(canvas.cell, entry["gap"], slit.transformed(canvas.trans))
+        if "cover" in entry:
+            canvas.box(entry["cover"], outer.left, outer.bottom, outer.right, outer.top)
+    return write(target, folder / f"{case['name']}.gds"), oscillators
 
 
 # COUNT CHECK
 @pytest.mark.parametrize("name", list(LAYOUTS))
 def test_count_of_each_layout(tmp_path, name):
     case = LAYOUTS[name]
-    status, output, errors = run_check(build_case(case, tmp_path), "top")
-    lines = printed(output)
-    assert [line[1] for line in lines] == case["counts"], output + errors
-    assert [line[2] for line in lines] == case.get("n_counts", [0] * len(case["counts"])), output + errors
-    missing = [index for index, number in enumerate(case["counts"]) if number == 0]
-    total = len(case["counts"])
+    path, oscillators = build_case(case, tmp_path)
+    counts = case["counts"]
+    n_counts = case.get("n_counts", [0] * len(counts))
+    expected = []
+    for (row, gates), p, n in zip(oscillators, counts, n_counts, strict=True):
+        x, y = (gates.left + gates.right) / 2 * primitives.DBU, (gates.bottom + gates.top) / 2 * primitives.DBU
+        expected.append(Line(round(x, 3), round(y, 3), row, p, n))
+    expected.sort()
+
+    status, output, errors = run_check(path, "top")
+    assert printed(output) == expected, output + errors
+    missing = [line for line in expected if line.p == 0]
+    total = len(expected)
     assert f"{total - len(missing)} of {total} ring oscillators in top" in output
     if not missing:
         assert status == 0, output + errors
@@ -129,9 +168,8 @@ def test_count_of_each_layout(tmp_path, name):
         return
     assert status == 1, output + errors
     assert errors.count(ring_count.MISSING) == len(missing), errors
-    if not case.get("shared"):
-        for index in missing:
-            assert f"{ring_count.MISSING} inverter_row_{index} at (" in errors
+    for line in missing:
+        assert f"{ring_count.MISSING} {line.name} at ({line.x:.3f}, {line.y:.3f}) um" in errors, errors
 
 
 def test_missing_gds_fails(tmp_path):
@@ -142,7 +180,7 @@ def test_missing_gds_fails(tmp_path):
 
 @pytest.mark.parametrize("content", ["text", "truncated"])
 def test_garbled_gds_fails(tmp_path, content):
-    path = build_case(LAYOUTS["own_rings"], tmp_path)
+    path = build_case(LAYOUTS["own_rings"], tmp_path)[0]
     data = path.read_bytes()
     path.write_bytes(b"not a layout\n" if content == "text" else data[: len(data) // 2])
     status, output, errors = run_check(path, "top")
@@ -152,7 +190,7 @@ def test_garbled_gds_fails(tmp_path, content):
 
 
 def test_cell_not_in_file_fails(tmp_path):
-    path = build_case(LAYOUTS["own_rings"], tmp_path)
+    path = build_case(LAYOUTS["own_rings"], tmp_path)[0]
     status, output, errors = run_check(path, "nocell")
     assert status == 2, output + errors
     assert "no cell nocell in" in errors
@@ -185,7 +223,7 @@ def test_channel_has_its_own_guard_ring(tmp_path):
     path = layout.write(sizing.RING_NMOS, tmp_path)
     status, output, errors = run_check(path, sizing.RING_NMOS.name)
     assert status == 0, output + errors
-    assert [line[1] for line in printed(output)] == [1], output
+    assert [line.p for line in printed(output)] == [1], output
 
 
 # RING OWNERSHIP
@@ -216,13 +254,17 @@ def test_other_region_in_the_hole_takes_the_ring_from_everyone(other, owned, fir
 
 
 # GUARD RING FINDER
-def ring_cell(kind="p", cut_layer=None, drop=None, slit=100):
-    """A bare guard ring around INNER; cut_layer opens a slit in a layer, drop clears a layer on one side."""
+def ring_cell(kind="p", cut_layer=None, drop=None, slit=100, add_layer=None):
+    """A bare guard ring around INNER; cut_layer opens a slit in a layer, add_layer draws a layer over that
+    slit, drop clears a layer on one side."""
     target = new_layout()
     cell = target.create_cell("ring")
     primitives.guard_ring(primitives.Canvas(cell), INNER, kind=kind)
+    across = db.Box(5_000 - slit // 2, -1_000, 5_000 + slit - slit // 2, 100)
     if cut_layer:
-        cut(cell, cut_layer, db.Box(5_000 - slit // 2, -1_000, 5_000 + slit - slit // 2, 100))
+        cut(cell, cut_layer, across)
+    if add_layer:
+        cell.shapes(primitives.layer(target, add_layer)).insert(across)
     if drop:
         cut(cell, drop, db.Box(4_000, -1_000, 6_000, 100))
     return target, cell
@@ -240,6 +282,13 @@ def test_bare_guard_ring_is_found(kind):
 @pytest.mark.parametrize("kind, name", [("p", "Activ"), ("p", "pSD"), ("p", "Metal1"), ("n", "Activ"), ("n", "NWell"), ("n", "Metal1")])
 def test_slit_ring_is_not_counted(kind, name, slit):
     _, cell = ring_cell(kind, cut_layer=name, slit=slit)
+    assert ring_count.guard_rings(cell, kind) == []
+
+
+@pytest.mark.parametrize("slit", [100, 5])
+@pytest.mark.parametrize("kind, name", [("p", "NWell"), ("n", "pSD")])
+def test_ring_crossed_by_the_wrong_well_or_implant_is_not_counted(kind, name, slit):
+    _, cell = ring_cell(kind, add_layer=name, slit=slit)
     assert ring_count.guard_rings(cell, kind) == []
 
 
