@@ -288,7 +288,7 @@ It sits on `dx`, which moves only after `d` falls, and two phases next to each d
 
 ### Sign-off bench
 
-`benches/channel_stop.sp` (ring_nmos) and `benches/pmos_stop.sp` (ring_pmos) are one deck with the cell's name changed, run by the sign-off on the extracted netlist.
+`benches/channel_stop.sp` (ring_nmos) and `benches/pmos_stop.sp` (ring_pmos) hold only their title and their cell, and include one shared bench, `benches/stop_common.sp`, which the sign-off runs on the extracted netlist.
 It settles as the stop deck does, with the time step capped at 100 ps, and lets EN fall at five phases, each given by an edge of the reference period and an offset in periods:
 
 | Edge | Offsets | Why |
@@ -303,20 +303,22 @@ It prints two figures, and neither where it can't measure them:
 - `stop_edges`, over all phases, the OUT edges later than 2 ns after `run` falls through mid-supply.
 
 The margin leaves out OUT following `run` through the output NAND and inverter where a pulse is cut, since `ls` to OUT takes 0.24 to 0.88 ns in the extracted ring_nmos (ff_125 to ss_m40), and the pulse figure still judges every pulse in the margin and after it.
-A settling run with fewer than three OUT rises, an `lsx` that does not switch in the reference period or a `run` that does not fall within two periods of EN is an error and leaves both figures out, and a pulse that has not ended by the end of a run leaves out `stop_pulse`.
+A settling run with fewer than three OUT rises, an `lsx` that does not switch in the reference period or a `run` that does not fall within two periods of EN (judged on its interpolated crossing) is an error and leaves both figures out, and a pulse that has not ended by the end of a run leaves out `stop_pulse`.
+Each phase's run goes on to two periods after EN plus the margin, one high time and 1 ns, so a close at the limit keeps its whole window.
+ngspice misreads a crossing that lies between the first two samples after a measure's `td`, because it interpolates on the next two samples, which gives inf or a crossing in the wrong place. The first rise after EN is therefore measured from a `td` two samples before the last low sample. Before that mend the bench read the rise of the pulse at the OUT-fall phase of the extracted ring_nmos 0.11 ns early (162.11 against 162.23 ns), and `stop_pulse` read 1.0095 instead of 1.0011.
 Against a 50 ps cap, the 100 ps cap moved the narrowest pulse of the extracted ring_nmos by 0.004 % in 61 % of the time, and a 200 ps cap moved that of ring_pmos by 0.75 %.
 The rows are `stop_pulse` at least 0.8 and `stop_edges` at most 0, at tt_27.
 
-On the extracted netlists at tt_27 (`signoff sim signoff/ring_monitor.toml BENCH --corner tt_27` on one core, on a copy of the working tree with the bench entries added):
+On the extracted netlists at tt_27 (`make netlist layout`, then `signoff sim signoff/ring_monitor.toml BENCH --corner tt_27` on one core, at commit 0c700ab):
 
 | Channel | Period (ns) | OUT high (ns) | Closes before the pulse | Keeps a whole pulse | Closes at once after it | `stop_pulse` | `stop_edges` | Time (s) |
 |---|---|---|---|---|---|---|---|---|
-| ring_nmos | 30.87 | 13.64 | -0.10 | -0.05, -0.02, OUT fall | `lsx` rise | 1.0095 | 0 | 134 |
-| ring_pmos | 81.41 | 35.58 | -0.10, -0.05 | -0.02, OUT fall | `lsx` rise | 1.0088 | 0 | 212 |
+| ring_nmos | 30.87 | 13.63 | -0.10 | -0.05, -0.02, OUT fall | `lsx` rise | 1.0011 | 0 | 134 |
+| ring_pmos | 81.40 | 35.58 | -0.10, -0.05 | -0.02, OUT fall | `lsx` rise | 1.0086 | 0 | 212 |
 
 In the extracted ring_nmos the latch's logic is about five times slower than on the schematic: EN to `run` takes 2.58 ns against 0.43 ns, each of its five gates 0.34 to 0.61 ns against 0.07 to 0.10 ns, and `lsx` falls 2.25 ns before OUT rises.
-The pulses that end after EN falls are 1.009 to 1.031 of the settled high time in ring_nmos and 1.009 to 1.020 in ring_pmos, whose extracted netlist still had the NMOS capacitor for `close_load`.
-The times were taken while other runs kept the machine busy (load near 10 on 8 cores).
+The pulses that end after EN falls are 1.001 to 1.031 of the settled high time in ring_nmos and 1.009 to 1.021 in ring_pmos.
+The times are those of the first runs of the two benches, before the shared bench and the mend, taken while other runs kept the machine busy (load near 10 on 8 cores).
 With seven phases (-0.06 before the `lsx` fall and -0.01 before the `lsx` rise as well) ring_nmos had taken 117 s and ring_pmos 235 s, so those two were dropped to save sign-off time (design review R4).
 
 ### Start-up with the latch
