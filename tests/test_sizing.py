@@ -427,8 +427,9 @@ def test_the_search_is_its_own_command():
 
 
 def test_make_size_runs_the_search():
-    done = subprocess.run(["make", "-n", "size", "PYTHON=python3", "SIZING=--force"], cwd=ROOT, capture_output=True,
-                          text=True, timeout=60)
+    # Under make test the inner make prints its directory unless told not to.
+    done = subprocess.run(["make", "--no-print-directory", "-n", "size", "PYTHON=python3", "SIZING=--force"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines()[-1] == "python3 -m ring_monitor.candidates --jobs 3 --force"
 
