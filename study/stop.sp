@@ -95,14 +95,15 @@ while index < count
   let start = reference + phase*period - 50p
   let coarse = floor(start*1e9)*1e-9
   let fine = start - coarse
-  let cap = start + 2*period + 20n
+  let cap = start + 2*period + margin + high + 1n
   alterparam toff = $&coarse
   alterparam toff_fine = $&fine
   reset
 
   * RUN TO THE CLOSE AND PAST IT
   * The run stops where run falls and goes on for the margin and one high time, in which an output gate that
-  * has not closed passes the next shifter edge.
+  * has not closed passes the next shifter edge. run must fall within two periods of EN, and the transient runs
+  * long enough for a close at that limit to keep its whole window.
   stop when time > $&start
   tran 50p $&cap
   delete all
@@ -115,7 +116,7 @@ while index < count
     let closed = 1
   end
   if closed eq 0
-    echo Error: run does not fall at phase $&phase
+    echo Error: run does not fall within two periods of EN at phase $&phase
     continue
   end
   let finish = time[length(time) - 1] + margin + high
@@ -131,22 +132,29 @@ while index < count
   let t_before = time[k_close - 1]
   let v_before = run_v[k_close - 1]
   let close = t_before + (half - v_before)*(time[k_close] - t_before)/(run_v[k_close] - v_before)
+  if close - off > 2*period
+    echo Error: run does not fall within two periods of EN at phase $&phase
+    continue
+  end
   let phase_run = (off - reference)/period
   let close_ns = (close - off)*1e9
 
   * PULSES AND GAPS AFTER EN FALLS
   * Counting starts at the last sample before EN falls with OUT low, so every pulse counted ends after EN falls.
-  * A low gap counts when the rise that ends it comes after EN falls. A measure starts after the sample at its
-  * td, so each td is put halfway back to the sample before.
+  * A low gap counts when the rise that ends it comes after EN falls. ngspice misreads a crossing between the
+  * first two samples after a measure's td, since it interpolates on the next two, which gives inf or a wrong
+  * time where OUT switches within one sample. So each td is put between the two samples before its start.
   let out = v(out)
   let last = length(out) - 1
   let up = out gt half
   let now = up[1,last]
   let before = up[0,last-1]
   let from = vecmax(time * (1 - up) * (time le off))
-  let from_td = (vecmax(time * (time lt from)) + from)/2
+  let before_from = vecmax(time * (time lt from))
+  let from_td = (vecmax(time * (time lt before_from)) + before_from)/2
   let high_before = vecmax(time * up * (time lt from))
-  let high_td = (vecmax(time * (time lt high_before)) + high_before)/2
+  let before_high = vecmax(time * (time lt high_before))
+  let high_td = (vecmax(time * (time lt before_high)) + before_high)/2
   let rises = floor(mean((now gt before) * (time[1,last] gt from)) * last + 0.5)
   let edges = floor(mean(abs(now - before) * (time[1,last] gt close + margin)) * last + 0.5)
   let ended = 0

@@ -290,6 +290,42 @@ def test_no_pulse_after_enable_prints_no_narrowest(tmp_path, monkeypatch):
     assert figures["phases"][0]["pulses"] == 0 and "narrowest" not in figures
 
 
+def kinked(end=300):
+    """The square wave with edges that pass mid-supply within 2 ps and then creep over 5 ns, so the two samples
+    after a crossing do not lie on the line through it. Both crossings are 0.82 ps later than in the square wave."""
+    points = ["0 0"]
+    for start in range(30, end, 20):
+        points += [f"{start + 0.049}n 0", f"{start + 0.051}n 0.66", f"{start + 5}n 1.2",
+                   f"{start + 10.049}n 1.2", f"{start + 10.051}n 0.54", f"{start + 15}n 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+@pytest.mark.parametrize("phase, extra, figure, value", [(0.25, "0 0 1u 0", "narrowest", 1.0),
+                                                         (0.75, pulses(67, 1), "narrowest_gap", 0.7)],
+                         ids=["pulse", "gap"])
+def test_edge_within_one_sample_of_the_start(tmp_path, monkeypatch, phase, extra, figure, value):
+    # At 0.25 the pulse in progress rose at 50.05 ns, just after the last low sample before EN. At 0.75 the gap
+    # runs from the fall at 60.05 ns, just after the last high sample before it, to the written rise at 67.05 ns.
+    figures = stop(tmp_path, monkeypatch, phase, oscillator=kinked(), extra=extra)
+    assert "error" not in figures
+    assert figures[figure] == pytest.approx(value, abs=0.005)
+
+
+@pytest.mark.parametrize("shift", [-0.3, 0.3])
+def test_close_either_side_of_two_periods(tmp_path, monkeypatch, shift):
+    # EN falls at 65.05 ns and a free close follows it by the line. At the limit the run goes on for the margin and
+    # one high time after the close, so both edges of a written pulse half a nanosecond before that end count.
+    close = 65.05 + 40 + shift
+    figures = stop(tmp_path, monkeypatch, 0.75, delay=f"{40 + shift}n", free=1, opens="45n",
+                   extra=pulses(close + 10.5, 0.2))
+    if shift < 0:
+        assert "error" not in figures
+        assert figures["phases"][0]["close_ns"] == pytest.approx(40 + shift, abs=0.05)
+        assert figures["edges_closed"] == 2
+    else:
+        assert "error" in figures and "phases" not in figures
+
+
 @pytest.mark.parametrize("case", [{"opens": "1u"}, {"oscillator": "0"}, {"extra": "0 0 70n 0 70.1n 1.2"}])
 def test_stop_that_cannot_be_measured_is_an_error(tmp_path, monkeypatch, case):
     figures = stop(tmp_path, monkeypatch, 0.75, **case)
