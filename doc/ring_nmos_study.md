@@ -20,6 +20,7 @@ Each run is written to `build/study/TAG`, and its `results.json` records the com
 The runner refuses to overwrite an existing run unless it is given `--force`.
 Every figure below names its run, and the table of runs at the end gives the command for each.
 The run latch of design review R10 came after most of these runs. The runs of the Runs table from `final_osc` to `mc_ss_m40` were made at commit e41d2b4, before the latch, and their commands remake them in a checkout of that commit. The runs that name a commit need that commit's generator, and the other stop runs the present one.
+The stop runs that name no commit were remade at commit c0527d9, with the stop deck's two mends (Stopping the ring, The stop deck).
 Extracted figures come from `signoff sim` and `signoff run` on the Magic RC extraction of the layout.
 
 The start-up figures of the study are the sign-off's own.
@@ -194,8 +195,11 @@ It prints a line for each phase and the worst over the row:
 - `edges` (`edges_closed` over the row), the OUT edges later than 1 ns after `run` falls, where `ls` to OUT takes 0.17 to 0.35 ns on the schematic at the 19 points,
 - `close_ns`, the time from EN to `run` at mid-supply, and `runt_v`, the highest OUT level from 1 ns after the last pulse has ended.
 
+The deck measures the rise that starts a pulse from a `td` between the two samples before its start, as the sign-off bench does (Sign-off bench, below), since ngspice misreads a crossing between the first two samples after a measure's `td`.
+A `run` that falls later than two periods after EN is an error.
+The runs of this section and the next were remade with these mends. Before them the deck read some last pulses up to 0.7 % wide: `stop_nmos_16` gave 1.0073 of the high time at ff_125, which now reads 0.9998.
 The EN time is split into whole nanoseconds and the rest, because alterparam passes six significant digits, so EN is placed to about 1 fs.
-One ngspice run holds every phase of a corner, which at tt_27 takes 151 s for 16 phases of ring_nmos on one core.
+One ngspice run holds every phase of a corner, which at tt_27 took 169 s for 16 phases of ring_nmos on one core (run `stop_nmos_16`).
 `study/drive.py stop TAG --channel ring_pmos` runs the same deck on ring_pmos.
 
 ### Corners on the schematic
@@ -204,58 +208,58 @@ ring_nmos at 16 phases (run `stop_nmos_16`):
 
 | Corner | Supply (V) | Period (ns) | OUT high (ns) | Phases with a last pulse | Last pulse over high time | `run` falls after EN (ns) | Edges after the close |
 |---|---|---|---|---|---|---|---|
-| tt_m40 | 1.20 | 26.17 | 12.80 | 8 of 16 | 0.9996 to 1.0034 | 0.42 to 13.17 | 0 |
-| tt_27 | 1.20 | 22.08 | 10.68 | 8 of 16 | 0.9997 to 1.0019 | 0.43 to 11.09 | 0 |
-| tt_125 | 1.20 | 18.58 | 8.85 | 8 of 16 | 0.9999 to 1.0018 | 0.45 to 9.32 | 0 |
-| ss_m40 | 1.20 | 43.91 | 21.64 | 8 of 16 | 0.9997 to 1.0014 | 0.51 to 22.10 | 0 |
-| ss_27 | 1.20 | 34.21 | 16.69 | 8 of 16 | 0.9997 to 1.0004 | 0.52 to 17.18 | 0 |
-| ss_125 | 1.20 | 26.24 | 12.60 | 8 of 16 | 0.9993 to 1.0009 | 0.54 to 13.16 | 0 |
-| ff_m40 | 1.20 | 16.89 | 8.18 | 8 of 16 | 0.9986 to 1.0007 | 0.35 to 8.50 | 0 |
-| ff_27 | 1.20 | 15.16 | 7.27 | 8 of 16 | 1.0007 to 1.0034 | 0.36 to 7.61 | 0 |
-| ff_125 | 1.20 | 13.74 | 6.48 | 8 of 16 | 0.9998 to 1.0073 | 0.37 to 6.89 | 0 |
-| sf_m40 | 1.20 | 29.01 | 14.26 | 8 of 16 | 1.0004 to 1.0022 | 0.44 to 14.65 | 0 |
-| sf_27 | 1.20 | 23.80 | 11.57 | 8 of 16 | 0.9998 to 1.0050 | 0.44 to 11.99 | 0 |
-| sf_125 | 1.20 | 19.48 | 9.33 | 8 of 16 | 0.9995 to 1.0049 | 0.46 to 9.80 | 0 |
-| fs_m40 | 1.20 | 24.45 | 11.90 | 8 of 16 | 0.9992 to 1.0007 | 0.41 to 12.26 | 0 |
-| fs_27 | 1.20 | 21.10 | 10.16 | 8 of 16 | 0.9993 to 1.0002 | 0.42 to 10.56 | 0 |
-| fs_125 | 1.20 | 18.12 | 8.59 | 8 of 16 | 0.9994 to 1.0023 | 0.44 to 9.06 | 0 |
+| tt_m40 | 1.20 | 26.17 | 12.80 | 8 of 16 | 0.9995 to 1.0002 | 0.42 to 13.17 | 0 |
+| tt_27 | 1.20 | 22.08 | 10.68 | 8 of 16 | 0.9990 to 0.9998 | 0.43 to 11.09 | 0 |
+| tt_125 | 1.20 | 18.58 | 8.85 | 8 of 16 | 0.9993 to 1.0001 | 0.45 to 9.32 | 0 |
+| ss_m40 | 1.20 | 43.91 | 21.64 | 8 of 16 | 0.9997 to 1.0003 | 0.51 to 22.10 | 0 |
+| ss_27 | 1.20 | 34.21 | 16.69 | 8 of 16 | 0.9993 to 0.9999 | 0.52 to 17.18 | 0 |
+| ss_125 | 1.20 | 26.24 | 12.60 | 8 of 16 | 0.9991 to 0.9998 | 0.54 to 13.16 | 0 |
+| ff_m40 | 1.20 | 16.89 | 8.18 | 8 of 16 | 0.9982 to 1.0000 | 0.35 to 8.50 | 0 |
+| ff_27 | 1.20 | 15.16 | 7.27 | 8 of 16 | 0.9989 to 0.9997 | 0.36 to 7.61 | 0 |
+| ff_125 | 1.20 | 13.74 | 6.48 | 8 of 16 | 0.9989 to 0.9998 | 0.37 to 6.89 | 0 |
+| sf_m40 | 1.20 | 29.01 | 14.26 | 8 of 16 | 0.9999 to 1.0002 | 0.44 to 14.65 | 0 |
+| sf_27 | 1.20 | 23.80 | 11.57 | 8 of 16 | 0.9994 to 1.0001 | 0.44 to 11.99 | 0 |
+| sf_125 | 1.20 | 19.48 | 9.33 | 8 of 16 | 0.9992 to 1.0001 | 0.46 to 9.80 | 0 |
+| fs_m40 | 1.20 | 24.45 | 11.90 | 8 of 16 | 0.9991 to 0.9998 | 0.41 to 12.26 | 0 |
+| fs_27 | 1.20 | 21.10 | 10.16 | 8 of 16 | 0.9990 to 0.9999 | 0.42 to 10.56 | 0 |
+| fs_125 | 1.20 | 18.12 | 8.59 | 8 of 16 | 0.9989 to 1.0000 | 0.44 to 9.06 | 0 |
 | ss_m40 | 1.08 | 89.38 | 44.21 | 8 of 16 | 1.0003 to 1.0006 | 0.68 to 44.92 | 0 |
-| sf_m40 | 1.08 | 52.04 | 25.75 | 8 of 16 | 1.0006 to 1.0008 | 0.57 to 26.34 | 0 |
-| ff_125 | 1.08 | 17.49 | 8.31 | 8 of 16 | 0.9995 to 1.0007 | 0.44 to 8.79 | 0 |
-| ff_125 | 1.32 | 11.23 | 5.28 | 8 of 16 | 0.9990 to 1.0013 | 0.32 to 5.63 | 0 |
+| sf_m40 | 1.08 | 52.04 | 25.75 | 8 of 16 | 1.0004 to 1.0007 | 0.57 to 26.34 | 0 |
+| ff_125 | 1.08 | 17.49 | 8.31 | 8 of 16 | 0.9990 to 0.9997 | 0.44 to 8.79 | 0 |
+| ff_125 | 1.32 | 11.23 | 5.28 | 8 of 16 | 0.9989 to 0.9997 | 0.32 to 5.63 | 0 |
 
 ring_pmos at 16 phases (run `stop_pmos_16`):
 
 | Corner | Supply (V) | Period (ns) | OUT high (ns) | Phases with a last pulse | Last pulse over high time | `run` falls after EN (ns) | Edges after the close |
 |---|---|---|---|---|---|---|---|
-| tt_m40 | 1.20 | 89.72 | 42.78 | 8 of 16 | 1.0001 to 1.0015 | 0.44 to 43.19 | 0 |
-| tt_27 | 1.20 | 74.24 | 35.28 | 8 of 16 | 1.0000 to 1.0001 | 0.44 to 35.72 | 0 |
-| tt_125 | 1.20 | 57.29 | 27.04 | 8 of 16 | 1.0001 to 1.0005 | 0.46 to 27.54 | 0 |
-| ss_m40 | 1.20 | 164.06 | 78.39 | 8 of 16 | 0.9999 to 1.0002 | 0.53 to 78.87 | 0 |
-| ss_27 | 1.20 | 124.03 | 59.08 | 8 of 16 | 1.0000 to 1.0003 | 0.54 to 59.60 | 0 |
-| ss_125 | 1.20 | 86.81 | 41.12 | 8 of 16 | 1.0000 to 1.0002 | 0.56 to 41.71 | 0 |
-| ff_m40 | 1.20 | 54.31 | 25.83 | 8 of 16 | 1.0007 to 1.0016 | 0.36 to 26.17 | 0 |
-| ff_27 | 1.20 | 47.57 | 22.55 | 8 of 16 | 1.0000 to 1.0008 | 0.37 to 22.91 | 0 |
-| ff_125 | 1.20 | 39.33 | 18.48 | 8 of 16 | 1.0001 to 1.0010 | 0.38 to 18.90 | 0 |
-| sf_m40 | 1.20 | 83.74 | 39.88 | 8 of 16 | 1.0001 to 1.0003 | 0.45 to 40.32 | 0 |
-| sf_27 | 1.20 | 69.87 | 33.17 | 8 of 16 | 1.0001 to 1.0018 | 0.45 to 33.62 | 0 |
-| sf_125 | 1.20 | 54.48 | 25.71 | 8 of 16 | 1.0001 to 1.0003 | 0.47 to 26.21 | 0 |
+| tt_m40 | 1.20 | 89.72 | 42.78 | 8 of 16 | 1.0000 to 1.0001 | 0.44 to 43.18 | 0 |
+| tt_27 | 1.20 | 74.24 | 35.28 | 8 of 16 | 0.9999 to 1.0001 | 0.44 to 35.72 | 0 |
+| tt_125 | 1.20 | 57.29 | 27.04 | 8 of 16 | 0.9999 to 1.0001 | 0.46 to 27.54 | 0 |
+| ss_m40 | 1.20 | 164.06 | 78.39 | 8 of 16 | 0.9998 to 1.0001 | 0.53 to 78.87 | 0 |
+| ss_27 | 1.20 | 124.03 | 59.08 | 8 of 16 | 0.9999 to 1.0001 | 0.54 to 59.60 | 0 |
+| ss_125 | 1.20 | 86.81 | 41.12 | 8 of 16 | 0.9999 to 1.0001 | 0.56 to 41.71 | 0 |
+| ff_m40 | 1.20 | 54.31 | 25.83 | 8 of 16 | 1.0000 to 1.0005 | 0.36 to 26.17 | 0 |
+| ff_27 | 1.20 | 47.57 | 22.55 | 8 of 16 | 0.9996 to 1.0000 | 0.37 to 22.91 | 0 |
+| ff_125 | 1.20 | 39.33 | 18.48 | 8 of 16 | 0.9998 to 1.0001 | 0.38 to 18.90 | 0 |
+| sf_m40 | 1.20 | 83.74 | 39.88 | 8 of 16 | 1.0001 to 1.0002 | 0.45 to 40.32 | 0 |
+| sf_27 | 1.20 | 69.87 | 33.17 | 8 of 16 | 1.0000 to 1.0002 | 0.45 to 33.62 | 0 |
+| sf_125 | 1.20 | 54.48 | 25.71 | 8 of 16 | 0.9999 to 1.0001 | 0.47 to 26.21 | 0 |
 | fs_m40 | 1.20 | 96.50 | 46.04 | 8 of 16 | 0.9999 to 1.0001 | 0.43 to 46.43 | 0 |
-| fs_27 | 1.20 | 79.16 | 37.64 | 8 of 16 | 1.0002 to 1.0008 | 0.44 to 38.07 | 0 |
-| fs_125 | 1.20 | 60.43 | 28.54 | 8 of 16 | 0.9999 to 1.0010 | 0.45 to 29.03 | 0 |
+| fs_27 | 1.20 | 79.16 | 37.64 | 8 of 16 | 0.9999 to 1.0001 | 0.44 to 38.07 | 0 |
+| fs_125 | 1.20 | 60.43 | 28.54 | 8 of 16 | 0.9998 to 1.0000 | 0.45 to 29.03 | 0 |
 | ss_m40 | 1.08 | 345.55 | 165.81 | 8 of 16 | 0.9999 to 1.0000 | 0.71 to 166.54 | 0 |
-| sf_m40 | 1.08 | 141.48 | 67.59 | 8 of 16 | 1.0004 to 1.0009 | 0.58 to 68.27 | 0 |
-| ff_125 | 1.08 | 50.66 | 23.87 | 8 of 16 | 1.0001 to 1.0012 | 0.45 to 24.37 | 0 |
-| ff_125 | 1.32 | 31.69 | 14.85 | 8 of 16 | 1.0005 to 1.0030 | 0.33 to 15.22 | 0 |
+| sf_m40 | 1.08 | 141.48 | 67.59 | 8 of 16 | 1.0003 to 1.0005 | 0.58 to 68.27 | 0 |
+| ff_125 | 1.08 | 50.66 | 23.87 | 8 of 16 | 0.9998 to 1.0001 | 0.45 to 24.37 | 0 |
+| ff_125 | 1.32 | 31.69 | 14.85 | 8 of 16 | 0.9997 to 0.9999 | 0.33 to 15.22 | 0 |
 
-At every point of both channels, EN falling while OUT is high leaves a whole last pulse (0.9986 to 1.0073 of the high time), and EN falling while OUT is low leaves none.
+At every point of both channels, EN falling while OUT is high leaves a whole last pulse (0.9982 to 1.0007 of the high time), and EN falling while OUT is low leaves none.
 No OUT edge follows the close, and OUT stays below 0.3 mV once the last pulse has ended.
 `run` falls at most 0.8 ns after the end of the last pulse, so the counter sees the last high time at its natural length.
 
 The OUT high time of ring_pmos is 78.4 ns at ss_m40 and 165.8 ns at ss_m40 with 1.08 V, longer than the delay of the release chain, so a low `d` would close the latch while OUT is still high.
 Its forced close is therefore held off (design study of the PMOS-weighted channel, The forced close).
 At ss_m40, with EN falling between 0.005 of the period before the OUT rise and 0.05 after it, the first ring_pmos table gave last pulses of 0.880 to 0.996 of the high time, closed by `d` 69.7 ns after EN (run `stop_pmos_ss_m40_cut`).
-The present table keeps every pulse of that sweep whole, 0.9999 to 1.0001 of the high time, with `run` falling 69.0 to 79.7 ns after EN, just after `lsx` rises (run `stop_pmos_ss_m40_held`).
+The present table keeps every pulse of that sweep whole, 0.9998 to 1.0000 of the high time, with `run` falling 69.0 to 79.7 ns after EN, just after `lsx` rises (run `stop_pmos_ss_m40_held`).
 
 ### Where the latch decides
 
@@ -266,25 +270,22 @@ Fine sweeps at tt_27 across the two places where the latch decides, phases count
 | ring_nmos | OUT rise | -0.06 to -0.01 | 0.001 | 29 of 51 keep a pulse | 0.9987 to 1.0022 | `stop_nmos_fine_rise` |
 | ring_nmos | OUT rise | -0.039 to -0.038 | 2e-05 | 39 of 51 keep a pulse | 1.0020 to 1.0058 | `stop_nmos_zoom_rise` |
 | ring_nmos | OUT rise | -0.0388 to -0.038775 | 5e-07 | 10 of 51 keep a pulse | 1.0031 to 1.0054 | `stop_nmos_zoom2_rise` |
-| ring_nmos | OUT fall | 0.46 to 0.51 | 0.001 | 25 of 51 keep a pulse | 1.0015 to 1.0021 | `stop_nmos_fine_fall` |
-| ring_pmos | OUT rise | -0.035 to 0.015 | 0.001 | 27 of 51 keep a pulse | 0.9999 to 1.0009 | `stop_pmos_fine_rise` |
-| ring_pmos | OUT rise | -0.012 to -0.011 | 2e-05 | 42 of 51 keep a pulse | 0.9845 to 1.0012 | `stop_pmos_zoom_rise` |
+| ring_nmos | OUT fall | 0.46 to 0.51 | 0.001 | 25 of 51 keep a pulse | 0.9994 to 1.0000 | `stop_nmos_fine_fall` |
+| ring_pmos | OUT rise | -0.035 to 0.015 | 0.001 | 27 of 51 keep a pulse | 0.9998 to 1.0002 | `stop_pmos_fine_rise` |
+| ring_pmos | OUT rise | -0.012 to -0.011 | 2e-05 | 42 of 51 keep a pulse | 0.9813 to 1.0013 | `stop_pmos_zoom_rise` |
 | ring_pmos | OUT rise | -0.01186 to -0.011835 | 5e-07 | 31 of 51 keep a pulse | 0.9813 to 0.9857 | `stop_pmos_zoom2_rise` |
-| ring_pmos | OUT fall | 0.455 to 0.505 | 0.001 | 21 of 51 keep a pulse | 1.0008 to 1.0010 | `stop_pmos_fine_fall` |
+| ring_pmos | OUT fall | 0.455 to 0.505 | 0.001 | 21 of 51 keep a pulse | 0.9998 to 1.0001 | `stop_pmos_fine_fall` |
 
 In ring_nmos the first decision lies at phase -0.0388, where EN falls 0.86 ns before OUT rises and 0.34 ns before `lsx` falls.
 Within about 2 ps of it the outcome changes back and forth from one EN time to the next, which is the simulator's own noise on the latch's balance point, and the latch takes up to 0.70 ns to close there.
-On the side that keeps the pulse, OUT rises up to 0.15 ns late (a low gap of 1.013 of the settled low time), and the pulse is still 1.002 to 1.006 of the high time, because its fall is late by as much.
+On the side that keeps the pulse, OUT rises up to 0.12 ns late (a low gap of 1.011 of the settled low time), and the pulse is still 1.002 to 1.006 of the high time, because its fall is late by as much.
 At the second place the outcome changes only where EN passes the OUT fall, at phase 0.4845, and `run` falls 0.43 to 0.94 ns after EN on both sides.
 In ring_pmos the first decision lies near phase -0.01185, where EN falls 0.88 ns before OUT rises and 0.36 ns before `lsx` falls.
-Within about 3 ps of it the outcome changes back and forth, and within 13 ps the pulses that are kept are 0.981 to 0.995 of the high time.
+Within about 3 ps of it the outcome changes back and forth, and within 13 ps the pulses that are kept are 0.981 to 0.994 of the high time.
 The gate still closes about 0.4 ns after OUT falls there, as it does elsewhere, so such a pulse is short because OUT rises up to 0.3 ns late and falls up to 0.45 ns early while the gate is open, not because the gate cuts it.
-Further from the decision the pulses are 0.9999 to 1.0012 of the high time.
+Further from the decision the pulses are 0.9997 to 1.0013 of the high time.
 At the second place the outcome changes where EN passes the OUT fall, at phase 0.4755, and `run` falls 0.44 to 1.94 ns after EN.
 No step of either channel gives an edge after the close or a runt above 0.3 mV.
-
-The ring_pmos sweeps other than `stop_pmos_zoom2_rise` were made while `close_load` was still an NMOS capacitor.
-It sits on `dx`, which moves only after `d` falls, and two phases next to each decision gave the same outcomes on the present table, with pulse widths and periods within 0.1 % and closing times within 1.1 ps (runs `stop_pmos_check_rise` and `stop_pmos_check_fall`).
 
 ### Sign-off bench
 
@@ -348,8 +349,6 @@ Every run below was made from the repository root on the final stage table, with
 The start-up runs were measured with the sign-off's measurement at commit 36dde37.
 A run folder is `build/study/TAG`, which is not kept in the repository, so a run is remade from its command.
 
-The ring_pmos fine sweeps and zooms (`stop_pmos_fine_rise`, `stop_pmos_zoom_rise`, `stop_pmos_zoom2_rise` and `stop_pmos_fine_fall`) were made while the forced-close capacitor of `ring_pmos` was an NMOS of the same size, which no command remakes. `stop_pmos_check_rise` and `stop_pmos_check_fall` repeat points of them on the present table and agree within 0.1 %.
-
 | Run | Command |
 |---|---|
 | `final_osc` | `python3 study/drive.py oscillation final_osc --corners --crossings --param tstop=900n --jobs 3` |
@@ -379,8 +378,6 @@ The ring_pmos fine sweeps and zooms (`stop_pmos_fine_rise`, `stop_pmos_zoom_rise
 | `stop_pmos_zoom_rise` | `python3 study/drive.py stop stop_pmos_zoom_rise --channel ring_pmos --param first=-0.012 --param step=0.00002 --param count=51 --jobs 1` |
 | `stop_pmos_zoom2_rise` | `python3 study/drive.py stop stop_pmos_zoom2_rise --channel ring_pmos --param first=-0.01186 --param step=0.0000005 --param count=51 --jobs 1` |
 | `stop_pmos_fine_fall` | `python3 study/drive.py stop stop_pmos_fine_fall --channel ring_pmos --param first=0.455 --param step=0.001 --param count=51 --jobs 1` |
-| `stop_pmos_check_rise` | `python3 study/drive.py stop stop_pmos_check_rise --channel ring_pmos --param first=-0.012 --param step=0.001 --param count=2 --jobs 1` |
-| `stop_pmos_check_fall` | `python3 study/drive.py stop stop_pmos_check_fall --channel ring_pmos --param first=0.475 --param step=0.001 --param count=2 --jobs 1` |
 | `stop_pmos_ss_m40_cut` | `python3 study/drive.py stop stop_pmos_ss_m40_cut --channel ring_pmos --set close_delay=None --set close_load=None --corner ss,-40,1.2 --param first=-0.01 --param step=0.005 --param count=15 --jobs 1` |
 | `stop_pmos_ss_m40_held` | `python3 study/drive.py stop stop_pmos_ss_m40_held --channel ring_pmos --corner ss,-40,1.2 --param first=-0.01 --param step=0.005 --param count=15 --jobs 1` |
 | `startup_latch` (commit c431f37) | `python3 study/drive.py startup startup_latch --corners --crossings --param tstop=900n --jobs 1` |

@@ -65,7 +65,7 @@ The OUT high time of `ring_pmos` is 78 ns at ss_m40 and 166 ns at ss_m40 with 1.
 When `d` falls, a 0.15/10 PMOS charges `dx` against a 4.0/8.0 PMOS capacitor, and only then does `dlate` fall.
 When `d` rises an NMOS discharges `dx` at once, so the release is not delayed.
 The capacitor is a PMOS with its gate on `dx`, so that it is off in standby, where `dx` sits at VDD, and its gate does not leak.
-At ss_m40, with EN falling with the OUT rise and 0.05 of a period later, the last pulse is whole at 1.2 V (0.9999 of the high time) and at 1.08 V (0.9999), against 0.95 and 0.54 with the weak PMOS and no capacitor (runs `late_d` and `late_b`).
+At ss_m40, with EN falling with the OUT rise and 0.05 of a period later, the last pulse is whole at 1.2 V (0.9998 of the high time) and at 1.08 V (0.9999), against 0.95 and 0.54 with the weak PMOS and no capacitor (runs `late_d` and `late_b`).
 The schematic standby current is 7.4 nA at tt_27 (run `late_d_standby`).
 
 ## Start-up
@@ -94,7 +94,7 @@ The two channels draw 9.37 and 5.61 uA at tt_27, 14.98 uA together, against the 
 ## Stopping
 
 The stop was studied for both channels together, in the design study of the NMOS-weighted channel, Stopping the ring.
-With the forced close above, the sixteen phases at the 15 specification corners and the four crossings give a whole last pulse or none at all. The narrowest last pulse at each point is 0.9999 to 1.0006 of the settled high time, and no OUT edge follows the close (run `stop_pmos_16`).
+With the forced close above, the sixteen phases at the 15 specification corners and the four crossings give a whole last pulse or none at all. The narrowest last pulse at each point is 0.9996 to 1.0003 of the settled high time, and no OUT edge follows the close (run `stop_pmos_16`).
 
 ## Mismatch
 
@@ -104,6 +104,7 @@ The sizing run's 20 samples on the schematic read 0.390 %, so for this ring extr
 ## Runs
 
 Every run below was made from the repository root, pinned with `taskset`, and is remade by its command.
+The stop runs (`stop_pmos_16_first`, `late_b`, `late_d` and `stop_pmos_16`) were remade at commit c0527d9 with the mended stop deck (design study of the NMOS-weighted channel, Stopping the ring).
 Runs that set `close_delay=None` and `close_load=None` show the table as it was before the forced close was added.
 A run folder is `build/study/TAG`, or `build/sizing/size` for the sizing run, which are not kept in the repository.
 
