@@ -248,16 +248,22 @@ def spread(frequencies):
     return 100 * statistics.stdev(frequencies) / statistics.mean(frequencies)
 
 
-def mismatch_verdict(channel, samples):
-    """Sigma/mean after extraction from the sample runs, failed when any run has no frequency."""
+def uplift(channel):
+    """The ring's own extracted over schematic spread; a ring without one is refused rather than given another's."""
     if channel not in MISMATCH_EXTRACTION:
         raise SizingError(f"{channel} has no extraction uplift of its own for its mismatch")
+    return MISMATCH_EXTRACTION[channel]
+
+
+def mismatch_verdict(channel, samples):
+    """Sigma/mean after extraction from the sample runs, failed when any run has no frequency."""
+    factor = uplift(channel)
     failed = [sample for sample in samples if "freq_mhz" not in sample]
     if failed:
         return Verdict(f"mismatch {channel}", None, MISMATCH_LIMIT_PCT, "most",
                        f"{len(failed)} of {len(samples)} samples failed")
     schematic = spread([sample["freq_mhz"] for sample in samples])
-    return Verdict(f"mismatch {channel}", schematic * MISMATCH_EXTRACTION[channel], MISMATCH_LIMIT_PCT, "most",
+    return Verdict(f"mismatch {channel}", schematic * factor, MISMATCH_LIMIT_PCT, "most",
                    f"schematic {schematic:.3f} % of {len(samples)} samples")
 
 
@@ -358,9 +364,11 @@ def main(argv=None):
 
     # Each ring's spread needs its own uplift, so a candidate without one is refused before any run.
     candidates = {**NMOS_CANDIDATES, **PMOS_CANDIDATES}
-    unknown = sorted({table.name for table in candidates.values()} - MISMATCH_EXTRACTION.keys())
-    if unknown:
-        print(f"{', '.join(unknown)} has no extraction uplift of its own for its mismatch", file=sys.stderr)
+    try:
+        for name in sorted({table.name for table in candidates.values()}):
+            uplift(name)
+    except SizingError as error:
+        print(error, file=sys.stderr)
         return 1
 
     base = (args.runs / args.tag).resolve()
