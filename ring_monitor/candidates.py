@@ -18,15 +18,39 @@ from ring_monitor.sizing import Channel, Size
 ROOT = Path(__file__).resolve().parent.parent
 DECK = Path(__file__).with_suffix(".sp")
 RUNS = ROOT / "build" / "sizing"
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
-TEMPERATURE = 27
-VDD = 1.2
 FIGURES = ("freq_mhz", "idd_ua", "header_ua", "vr_v")
 TIMEOUT = 600  # s, one run
 
+
+
+# POINTS
+@dataclass(frozen=True)
+class Point:
+    name: str
+    process: str
+    temp: int
+    vdd: float
+    tsettle: str  # counting starts here, after the run latch has opened
+    tstop: str  # the run ends here at the latest
+
+
+# The five process corners at 27 C, the two hot corners where the two rings come closest, and the slow cold
+# low-supply crossing where the slower ring is slowest. The run latch opens 67 to 81 ns after EN at 27 C and 125 C
+# on the schematic, and about 250 ns after EN at ss, -40 C and 1.08 V, where one period of a 51-stage
+# PMOS-weighted ring is about 345 ns.
+POINTS = tuple(Point(f"{process}_27", process, 27, 1.2, "130n", "900n") for process in ("tt", "ss", "ff", "sf", "fs")) + (
+    Point("sf_125", "sf", 125, 1.2, "130n", "900n"),
+    Point("ff_125", "ff", 125, 1.2, "130n", "900n"),
+    Point("ss_m40_1v08", "ss", -40, 1.08, "450n", "2500n"),
+)
+CORNERS = tuple(point.name for point in POINTS)
+TYPICAL = "tt_27"  # the point of the current and the mismatch draws
+SEPARATION_CORNERS = ("tt_27", "ss_27", "ff_27", "sf_27", "fs_27", "sf_125", "ff_125")
+
 # TARGETS
 CURRENT_LIMIT_UA = 16.0  # both channels at tt_27, after extraction
-FREQUENCY_SEPARATION = 0.20  # at every corner
+FREQUENCY_SEPARATION = 0.20  # at every corner of SEPARATION_CORNERS, after extraction
+SLOWER_RING_MHZ = {"tt_27": 18.0, "ss_m40_1v08": 4.0}  # the slower ring's frequency after extraction (design review D5)
 SKEW_SEPARATION = 0.20  # of r = f_nmos / f_pmos between fs_27 and sf_27
 MISMATCH_LIMIT_PCT = 0.75  # sigma/mean of each ring at tt_27, after extraction
 
@@ -34,6 +58,13 @@ MISMATCH_LIMIT_PCT = 0.75  # sigma/mean of each ring at tt_27, after extraction
 # over the sizing run's N1 and P6. The spread is scaled by each ring's own ratio (Design study of the PMOS-weighted
 # channel, Mismatch), and a ring without one is refused rather than given the other's.
 CURRENT_EXTRACTION = (9.37 + 5.61) / (7.41 + 4.52)
+
+# Extracted over schematic frequency of each ring at tt_27: the sign-off run of commit 86541a7 (ring_nmos 32.5014 MHz,
+# ring_pmos 12.2797 MHz) over the sizing run's N1 and P6 (45.30 and 13.47 MHz). A ring without one is refused.
+FREQUENCY_EXTRACTION = {
+    "ring_nmos": 32.5014 / 45.30,
+    "ring_pmos": 12.2797 / 13.47,
+}
 MISMATCH_EXTRACTION = {
     "ring_nmos": 0.64 / 0.44,  # first ring_nmos, before the run latch: 24 extracted draws over 40 on the schematic
     "ring_pmos": 0.384 / 0.390,  # 24 extracted draws of the table of commit c431f37 over P6's 20 in the sizing run
@@ -74,6 +105,9 @@ PMOS_CANDIDATES = {
     "P5": variant(sizing.RING_PMOS, stages=51, stack=4, ring_n=Size(1.2, 0.13), header=Size(10.0, 6.3, 4)),
     "P6": variant(sizing.RING_PMOS, stages=51, stack=4, ring_n=Size(1.5, 0.13), header=Size(10.0, 6.3, 4)),
     "P7": variant(sizing.RING_PMOS, stages=41, stack=4, ring_n=Size(1.2, 0.13), header=Size(10.0, 6.3, 4)),
+    # P6 with fewer stages, for the slower ring's speed (design review D5)
+    **{f"P{8 + k}": variant(sizing.RING_PMOS, stages=stages, stack=4, ring_n=Size(1.5, 0.13), header=Size(10.0, 6.3, 4))
+       for k, stages in enumerate((37, 35, 33, 31, 29, 27, 25))},
 }
 
 
@@ -90,7 +124,7 @@ def simulator(folder):
 class Job:
     cell: str
     netlist: str  # the cell's subcircuit
-    process: str
+    point: Point
     seed: int | None  # mismatch sample, or None for the corner alone
     folder: Path
 
@@ -99,9 +133,10 @@ def deck(job, library):
     title, rest = DECK.read_text().split("\n", 1)
     if rest.count(" CHANNEL\n") != 1:
         raise SizingError(f"{DECK.name} must instantiate CHANNEL exactly once")
-    section = f"mos_{job.process}" + ("_mismatch" if job.seed else "")
-    models = (f".lib {library} {section}\n.option klu seed={job.seed or 1}\n.temp {TEMPERATURE}\n"
-              f".param vdd={VDD}\n.include {job.cell}.spi\n")
+    point = job.point
+    section = f"mos_{point.process}" + ("_mismatch" if job.seed else "")
+    models = (f".lib {library} {section}\n.option klu seed={job.seed or 1}\n.temp {point.temp}\n"
+              f".param vdd={point.vdd} tsettle={point.tsettle} tstop={point.tstop}\n.include {job.cell}.spi\n")
     return f"{title}\n{models}{rest.replace(' CHANNEL', ' ' + job.cell)}"
 
 
@@ -130,9 +165,9 @@ def read_figures(text):
     return found
 
 
-def new_job(key, table, process, seed, base):
-    name = f"{key}_{table.name}_" + (f"mc_{seed}" if seed else f"{process}_{TEMPERATURE}")
-    return Job(table.name, sizing.spice(table), process, seed, base / name)
+def new_job(key, table, point, seed, base):
+    name = f"{key}_{table.name}_" + (f"mc_{seed}" if seed else point.name)
+    return Job(table.name, sizing.spice(table), point, seed, base / name)
 
 
 def run(job, environment, library):
@@ -210,30 +245,48 @@ def separation(first, second):
     return abs(first - second) / max(first, second)
 
 
+def extraction(channel):
+    """The ring's own extracted over schematic frequency; a ring without one is refused rather than given another's."""
+    if channel not in FREQUENCY_EXTRACTION:
+        raise SizingError(f"{channel} has no extraction ratio of its own for its frequency")
+    return FREQUENCY_EXTRACTION[channel]
+
+
 def corner_verdicts(nmos, pmos):
-    """Targets of two channels judged on their corner figures, {corner: {figure: value}} each."""
+    """Targets of two channels judged on their corner figures, {corner: {figure: value}} each.
+
+    Frequencies are judged after extraction, estimated as each ring's schematic figure times its own ratio."""
+    estimated = {}
     for channel, figures in (("ring_nmos", nmos), ("ring_pmos", pmos)):
         missing = [corner for corner in CORNERS if corner not in figures]
         if missing:
             raise SizingError(f"{channel} has no figures at {', '.join(missing)}")
+        ratio = extraction(channel)
+        estimated[channel] = {corner: figures[corner]["freq_mhz"] * ratio for corner in CORNERS}
+    n, p = estimated["ring_nmos"], estimated["ring_pmos"]
     verdicts = []
 
-    schematic = nmos["tt"]["idd_ua"] + pmos["tt"]["idd_ua"]
+    schematic = nmos[TYPICAL]["idd_ua"] + pmos[TYPICAL]["idd_ua"]
     verdicts.append(Verdict("current", schematic * CURRENT_EXTRACTION, CURRENT_LIMIT_UA, "most",
                             f"schematic sum {schematic:.3f} uA"))
 
-    apart = {corner: separation(nmos[corner]["freq_mhz"], pmos[corner]["freq_mhz"]) for corner in CORNERS}
-    closest = min(CORNERS, key=lambda corner: apart[corner])
+    apart = {corner: separation(n[corner], p[corner]) for corner in SEPARATION_CORNERS}
+    closest = min(SEPARATION_CORNERS, key=lambda corner: apart[corner])
     verdicts.append(Verdict("frequency separation", apart[closest], FREQUENCY_SEPARATION, "least",
-                            f"closest at {closest}_{TEMPERATURE}"))
-    faster = {corner: nmos[corner]["freq_mhz"] > pmos[corner]["freq_mhz"] for corner in CORNERS}
+                            f"closest at {closest}"))
+    faster = {corner: n[corner] > p[corner] for corner in CORNERS}
     same = len(set(faster.values())) == 1
-    leader = "ring_nmos" if faster["tt"] else "ring_pmos"
+    leader = "ring_nmos" if faster[TYPICAL] else "ring_pmos"
     verdicts.append(Verdict("same ring faster", same, None, "holds",
                             f"{leader} at every corner" if same else "ratio_np crosses 1"))
 
-    ratio_fs = nmos["fs"]["freq_mhz"] / pmos["fs"]["freq_mhz"]
-    ratio_sf = nmos["sf"]["freq_mhz"] / pmos["sf"]["freq_mhz"]
+    for corner, limit in SLOWER_RING_MHZ.items():
+        slower = "ring_nmos" if n[corner] < p[corner] else "ring_pmos"
+        verdicts.append(Verdict(f"slower ring {corner}", min(n[corner], p[corner]), limit, "least",
+                                f"{slower}, schematic {(nmos if slower == 'ring_nmos' else pmos)[corner]['freq_mhz']:.3f} MHz"))
+
+    ratio_fs = n["fs_27"] / p["fs_27"]
+    ratio_sf = n["sf_27"] / p["sf_27"]
     verdicts.append(Verdict("skew separation", separation(ratio_fs, ratio_sf), SKEW_SEPARATION, "least",
                             f"r_fs {ratio_fs:.4f}, r_sf {ratio_sf:.4f}"))
     verdicts.append(Verdict("skew sense", ratio_fs > ratio_sf, None, "holds",
@@ -311,6 +364,8 @@ def figure_text(verdict):
         return f"{verdict.value:.2f} uA"
     if verdict.target.startswith("mismatch"):
         return f"{verdict.value:.3f} %"
+    if verdict.target.startswith("slower ring"):
+        return f"{verdict.value:.2f} MHz"
     return f"{100 * verdict.value:.1f} %"
 
 
@@ -319,24 +374,26 @@ def print_channel(key, table, results, committed):
     for corner in CORNERS:
         result = results[key][corner]
         if "error" in result:
-            print(f"  {corner}_{TEMPERATURE}  run failed: {result['error']}")
+            print(f"  {corner:12s} run failed: {result['error']}")
         else:
-            print(f"  {corner}_{TEMPERATURE}  {result['freq_mhz']:8.3f} MHz  {result['idd_ua']:6.3f} uA supply"
+            estimate = result["freq_mhz"] * extraction(table.name)
+            print(f"  {corner:12s} {result['freq_mhz']:8.3f} MHz ({estimate:7.3f} extracted)  {result['idd_ua']:6.3f} uA supply"
                   f"  {result['header_ua']:6.3f} uA header  VR {result['vr_v']:.3f} V")
 
 
 def print_pairs(pairs, kept):
-    names = ["current", "frequency separation", "same ring faster", "skew separation", "skew sense"]
-    print(f"{'pair':8s} {'current':>9s} {'apart':>7s} {'1 side':>7s} {'skew':>7s} {'sense':>6s} "
-          f"{'sigma n':>8s} {'sigma p':>8s}  verdict")
+    names = ["current", "frequency separation", "same ring faster", "slower ring tt_27", "slower ring ss_m40_1v08",
+             "skew separation", "skew sense"]
+    print(f"{'pair':8s} {'current':>9s} {'apart':>7s} {'1 side':>7s} {'slow tt':>10s} {'slow cold':>10s} {'skew':>7s} "
+          f"{'sense':>6s} {'sigma n':>8s} {'sigma p':>8s}  verdict")
     for pair in pairs:
         found = {verdict.target: figure_text(verdict) for verdict in pair.verdicts}
         cells = [found[name] for name in names]
         verdict = "meets every target" if not pair.misses else "misses " + ", ".join(v.target for v in pair.misses)
         if pair.nmos not in kept or pair.pmos not in kept:
             verdict += ", changes a signed-off table"
-        print(f"{pair.nmos + '+' + pair.pmos:8s} {cells[0]:>9s} {cells[1]:>7s} {cells[2]:>7s} {cells[3]:>7s} "
-              f"{cells[4]:>6s} {found.get('mismatch ring_nmos', '-'):>8s} {found.get('mismatch ring_pmos', '-'):>8s}"
+        print(f"{pair.nmos + '+' + pair.pmos:8s} {cells[0]:>9s} {cells[1]:>7s} {cells[2]:>7s} {cells[3]:>10s} "
+              f"{cells[4]:>10s} {cells[5]:>7s} {cells[6]:>6s} {found.get('mismatch ring_nmos', '-'):>8s} {found.get('mismatch ring_pmos', '-'):>8s}"
               f"  {verdict}")
 
 
@@ -362,11 +419,12 @@ def main(argv=None):
     if args.samples < 2:
         parser.error("--samples must be at least 2")
 
-    # Each ring's spread needs its own uplift, so a candidate without one is refused before any run.
+    # Each ring's spread and frequency need its own ratios, so a candidate without them is refused before any run.
     candidates = {**NMOS_CANDIDATES, **PMOS_CANDIDATES}
     try:
         for name in sorted({table.name for table in candidates.values()}):
             uplift(name)
+            extraction(name)
     except SizingError as error:
         print(error, file=sys.stderr)
         return 1
@@ -384,8 +442,8 @@ def main(argv=None):
     kept = {key for key, table in candidates.items() if SIGNED_OFF.get(table.name, table) == table}
 
     # CORNERS
-    keys = [(key, corner) for key in candidates for corner in CORNERS]
-    jobs = [new_job(key, candidates[key], corner, None, base) for key, corner in keys]
+    keys = [(key, point.name) for key in candidates for point in POINTS]
+    jobs = [new_job(key, candidates[key], point, None, base) for key in candidates for point in POINTS]
     results = {key: {} for key in candidates}
     for (key, corner), result in zip(keys, run_all(jobs, args.jobs, environment, library)):
         results[key][corner] = result
@@ -408,7 +466,8 @@ def main(argv=None):
     for pair in ranked([pair for pair in pairs if not pair.misses], kept):
         wanted = [(key, seed) for key in (pair.nmos, pair.pmos) if key not in sampled
                   for seed in range(1, args.samples + 1)]
-        jobs = [new_job(key, candidates[key], "tt", seed, base) for key, seed in wanted]
+        typical = next(point for point in POINTS if point.name == TYPICAL)
+        jobs = [new_job(key, candidates[key], typical, seed, base) for key, seed in wanted]
         draws = run_all(jobs, args.jobs, environment, library)
         for key in dict(wanted):
             samples = [draw for (owner, _), draw in zip(wanted, draws) if owner == key]

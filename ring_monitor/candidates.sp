@@ -1,6 +1,6 @@
 * sizing candidate: one channel into 10 fF, frequency and currents after settling
-.param tsettle=130n
 .csparam tsettle={tsettle}
+.csparam tstop={tstop}
 
 VDD vdd 0 {vdd}
 VEN en 0 pwl(0 0 2n 0 2.1n {vdd})
@@ -12,14 +12,14 @@ save v(out) v(vdd) i(vdd) v(xdut.vr) @n.xdut.xmheader.nsg13_lv_nmos[ids]
 let probe = -1
 
 * SETTLE THEN COUNT THREE PERIODS
-* The run latch opens 67 to 81 ns after EN at the 27 C corners on the schematic, so counting starts at 130 ns.
-* The run pauses every 50 ns from 250 ns and stops once three periods are seen, or at 900 ns.
+* The sizing code sets tsettle and tstop for each point (ring_monitor/candidates.py, POINTS): counting starts after
+* the run latch has opened. The run pauses every 50 ns from 250 ns and stops once three periods are seen, or at tstop.
 let pause = 250n
 stop when time > $&pause
-tran 20p 900n 0 50p
+tran 20p $&tstop 0 50p
 let half = v(vdd)[0] / 2
 meas tran probe when v(out)=$&half td=$&tsettle rise=4
-while probe < 0 and pause < 900n
+while probe < 0 and pause < tstop
   let pause = pause + 50n
   delete all
   stop when time > $&pause

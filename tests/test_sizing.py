@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from ring_monitor import candidates, sizing
-from ring_monitor.candidates import CORNERS, Job, Pair, SizingError, Verdict
+from ring_monitor.candidates import CORNERS, POINTS, Job, Pair, SizingError, Verdict
 from ring_monitor.sizing import Channel, Size
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,16 +19,34 @@ LIMIT_CURRENT = candidates.CURRENT_LIMIT_UA / candidates.CURRENT_EXTRACTION  # s
 # Schematic sigma/mean at the 0.75 % limit, by hand: 0.75 * 0.44 / 0.64 and 0.75 * 0.390 / 0.384
 LIMIT_SPREAD = {"ring_nmos": 0.515625, "ring_pmos": 0.76171875}
 
+# Extracted over schematic frequency, by hand: 32.5014 / 45.30 and 12.2797 / 13.47
+EXTRACTION = {"ring_nmos": 0.717470, "ring_pmos": 0.911633}
+TYPICAL_POINTS = {"tt": "tt_27", "ss": "ss_27", "ff": "ff_27", "sf": "sf_27", "fs": "fs_27"}
+
 
 # MADE-UP FIGURES
-def channel(frequencies, idd_ua=5.0):
-    """Corner figures from one frequency and current for every corner, or from {corner: value} maps."""
+def channel(frequencies, idd_ua=5.0, ring=None):
+    """Corner figures from one frequency and current for every corner, or from {corner: value} maps.
+
+    Frequencies are schematic ones, or with ring given, the extracted ones that the estimate should read."""
     if not isinstance(frequencies, dict):
         frequencies = {corner: frequencies for corner in CORNERS}
+    frequencies = {**{corner: frequencies.get("tt_27", 20.0) for corner in CORNERS}, **frequencies}
+    if ring:
+        frequencies = {corner: value / candidates.FREQUENCY_EXTRACTION[ring] for corner, value in frequencies.items()}
     if not isinstance(idd_ua, dict):
         idd_ua = {corner: idd_ua for corner in CORNERS}
+    idd_ua = {**{corner: idd_ua.get("tt_27", 5.0) for corner in CORNERS}, **idd_ua}
     return {corner: {"freq_mhz": frequencies[corner], "idd_ua": idd_ua[corner], "header_ua": idd_ua[corner] - 1,
                      "vr_v": 0.8} for corner in CORNERS}
+
+
+def nmos(frequencies, idd_ua=5.0):
+    return channel(frequencies, idd_ua, "ring_nmos")
+
+
+def pmos(frequencies, idd_ua=5.0):
+    return channel(frequencies, idd_ua, "ring_pmos")
 
 
 def judged(nmos, pmos):
@@ -36,9 +54,9 @@ def judged(nmos, pmos):
 
 
 def skewed(nmos_fs, nmos_sf, pmos_fs, pmos_sf):
-    nmos = {"tt": 45.0, "ss": 30.0, "ff": 65.0, "fs": nmos_fs, "sf": nmos_sf}
-    pmos = {"tt": 20.0, "ss": 12.0, "ff": 30.0, "fs": pmos_fs, "sf": pmos_sf}
-    return judged(channel(nmos), channel(pmos))
+    """Extracted figures: the NMOS-weighted ring well above the other, both fast enough, at their skew corners."""
+    return judged(nmos({"tt_27": 45.0, "fs_27": nmos_fs, "sf_27": nmos_sf}),
+                  pmos({"tt_27": 20.0, "fs_27": pmos_fs, "sf_27": pmos_sf}))
 
 
 def output(freq="2.500000e+01", idd="1.000000e+01", header="5.000000e+00", vr="8.000000e-01", extra=""):
@@ -60,8 +78,8 @@ def test_current_just_past_the_limit_misses():
 
 def test_current_is_the_schematic_sum_at_tt_times_the_ratio():
     # 7.27 + 5.0 = 12.27 uA at tt_27 on the schematic, times 14.98 / 11.93 gives 15.4069 uA
-    nmos = channel(40.0, {"tt": 7.27, "ss": 4.1, "ff": 12.6, "sf": 6.5, "fs": 8.2})
-    pmos = channel(20.0, {"tt": 5.0, "ss": 3.2, "ff": 8.4, "sf": 5.6, "fs": 4.4})
+    nmos = channel(40.0, {"tt_27": 7.27, "ss_27": 4.1, "ff_27": 12.6, "sf_27": 6.5, "fs_27": 8.2})
+    pmos = channel(20.0, {"tt_27": 5.0, "ss_27": 3.2, "ff_27": 8.4, "sf_27": 5.6, "fs_27": 4.4})
     verdict = judged(nmos, pmos)["current"]
     assert verdict.value == pytest.approx(15.4069, abs=1e-4)
     assert verdict.note == "schematic sum 12.270 uA"
@@ -69,45 +87,95 @@ def test_current_is_the_schematic_sum_at_tt_times_the_ratio():
 
 # FREQUENCY SEPARATION
 def test_separation_just_inside_the_limit_passes():
-    assert judged(channel(50.0), channel(39.99))["frequency separation"].passed
+    assert judged(nmos(50.0), pmos(39.99))["frequency separation"].passed
 
 
 def test_separation_just_past_the_limit_misses():
-    assert not judged(channel(50.0), channel(40.01))["frequency separation"].passed
+    assert not judged(nmos(50.0), pmos(40.01))["frequency separation"].passed
 
 
-@pytest.mark.parametrize("close, far", [("ss", "ff"), ("ff", "ss")])
+def test_separation_is_judged_after_extraction():
+    # The schematic figures are 50 % apart, but 50 * 0.717470 = 35.8735 and 25 * 0.911633 = 22.7908 are 36.47 % apart.
+    verdict = judged(channel(50.0), channel(25.0))["frequency separation"]
+    assert verdict.value == pytest.approx(1 - 22.7908 / 35.8735, abs=1e-5)
+
+
+@pytest.mark.parametrize("close, far", [("sf_125", "ff_27"), ("ff_27", "sf_125"), ("ff_125", "ss_27")])
 def test_separation_is_judged_at_the_closest_corner(close, far):
-    pmos = {corner: 30.0 for corner in CORNERS}
-    pmos[close], pmos[far] = 41.0, 35.0
-    verdict = judged(channel(50.0), channel(pmos))["frequency separation"]
+    slower = {corner: 30.0 for corner in CORNERS}
+    slower[close], slower[far] = 41.0, 35.0
+    verdict = judged(nmos(50.0), pmos(slower))["frequency separation"]
     assert verdict.value == pytest.approx(9 / 50)
-    assert verdict.note == f"closest at {close}_27"
+    assert verdict.note == f"closest at {close}"
     assert not verdict.passed
+
+
+def test_the_low_supply_crossing_has_no_separation_target():
+    found = judged(nmos(50.0), pmos({"tt_27": 30.0, "ss_m40_1v08": 45.0}))
+    assert found["frequency separation"].value == pytest.approx(0.4)
+    assert found["frequency separation"].passed and found["same ring faster"].passed
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("usual, crossed", [(60.0, 40.0), (40.0, 60.0)])
 def test_a_ring_faster_at_one_corner_only_crosses(corner, usual, crossed):
-    nmos = {other: usual for other in CORNERS}
-    nmos[corner] = crossed
-    verdict = judged(channel(nmos), channel(50.0))["same ring faster"]
+    faster = {other: usual for other in CORNERS}
+    faster[corner] = crossed
+    verdict = judged(nmos(faster), pmos(50.0))["same ring faster"]
     assert not verdict.passed
     assert verdict.note == "ratio_np crosses 1"
 
 
 def test_a_crossing_at_sf_alone_is_the_only_miss():
-    nmos = {"tt": 45.0, "ss": 30.0, "ff": 65.0, "fs": 50.0, "sf": 12.0}
-    pmos = {"tt": 20.0, "ss": 12.0, "ff": 30.0, "fs": 20.0, "sf": 20.0}
-    found = judged(channel(nmos), channel(pmos))
+    found = judged(nmos({"tt_27": 45.0, "fs_27": 50.0, "sf_27": 12.0, "ss_m40_1v08": 10.0}),
+                   pmos({"tt_27": 20.0, "fs_27": 20.0, "sf_27": 20.0, "ss_m40_1v08": 5.0}))
     assert [target for target, verdict in found.items() if not verdict.passed] == ["same ring faster"]
 
 
-@pytest.mark.parametrize("nmos, pmos, leader", [(50.0, 20.0, "ring_nmos"), (20.0, 50.0, "ring_pmos")])
-def test_either_ring_may_lead_at_every_corner(nmos, pmos, leader):
-    verdict = judged(channel(nmos), channel(pmos))["same ring faster"]
+@pytest.mark.parametrize("n, p, leader", [(50.0, 20.0, "ring_nmos"), (20.0, 50.0, "ring_pmos")])
+def test_either_ring_may_lead_at_every_corner(n, p, leader):
+    verdict = judged(nmos(n), pmos(p))["same ring faster"]
     assert verdict.passed
     assert verdict.note == f"{leader} at every corner"
+
+
+# SLOWER RING
+def test_the_estimate_against_a_hand_calculation():
+    # 45.30 and 13.47 MHz on the schematic read 32.5014 and 12.2797 MHz after extraction, 1 - 12.2797 / 32.5014 apart
+    found = judged(channel(45.30), channel(13.47))
+    assert found["slower ring tt_27"].value == pytest.approx(12.2797, abs=1e-4)
+    assert found["slower ring tt_27"].note == "ring_pmos, schematic 13.470 MHz"
+    assert found["frequency separation"].value == pytest.approx(0.622179, abs=1e-6)
+
+
+@pytest.mark.parametrize("corner, limit", sorted(candidates.SLOWER_RING_MHZ.items()))
+@pytest.mark.parametrize("slow, fast, ring", [(pmos, nmos, "ring_pmos"), (nmos, pmos, "ring_nmos")])
+@pytest.mark.parametrize("scale, passed", [(0.9999, False), (1.0001, True)])
+def test_the_slower_ring_either_side_of_its_limit(corner, limit, slow, fast, ring, scale, passed):
+    slow_ring, fast_ring = slow({"tt_27": 30.0, corner: limit * scale}), fast({"tt_27": 60.0, corner: limit * 1.5})
+    found = judged(*((fast_ring, slow_ring) if ring == "ring_pmos" else (slow_ring, fast_ring)))
+    verdict = found[f"slower ring {corner}"]
+    assert verdict.value == pytest.approx(limit * scale, rel=1e-9)
+    assert verdict.note.startswith(f"{ring}, schematic ")
+    assert verdict.passed is passed
+
+
+def test_the_limits_are_those_of_the_design_review():
+    assert candidates.SLOWER_RING_MHZ == {"tt_27": 18.0, "ss_m40_1v08": 4.0}
+    crossing = next(point for point in POINTS if point.name == "ss_m40_1v08")
+    assert (crossing.process, crossing.temp, crossing.vdd) == ("ss", -40, 1.08)
+
+
+@pytest.mark.parametrize("missing, other", [("ring_pmos", "ring_nmos"), ("ring_nmos", "ring_pmos")])
+def test_a_ring_without_its_own_frequency_ratio_fails(monkeypatch, missing, other):
+    monkeypatch.setattr(candidates, "FREQUENCY_EXTRACTION", {other: candidates.FREQUENCY_EXTRACTION[other]})
+    with pytest.raises(SizingError, match=f"{missing} has no extraction ratio of its own"):
+        candidates.corner_verdicts(channel(45.0), channel(20.0))
+
+
+def test_the_hand_ratios_are_the_code_ones():
+    for ring, ratio in EXTRACTION.items():
+        assert candidates.FREQUENCY_EXTRACTION[ring] == pytest.approx(ratio, abs=1e-6)
 
 
 # SKEW
@@ -138,10 +206,10 @@ def test_reversed_skew_keeps_its_separation_and_misses_the_sense():
 
 
 def test_a_missing_corner_fails():
-    pmos = channel(20.0)
-    del pmos["sf"]
-    with pytest.raises(SizingError, match="ring_pmos has no figures at sf"):
-        candidates.corner_verdicts(channel(45.0), pmos)
+    partial = channel(20.0)
+    del partial["sf_27"]
+    with pytest.raises(SizingError, match="ring_pmos has no figures at sf_27"):
+        candidates.corner_verdicts(channel(45.0), partial)
 
 
 # MISMATCH
@@ -247,7 +315,7 @@ def test_fewer_stages_keep_the_tap_at_the_same_distance_from_the_end():
 @pytest.mark.parametrize("key", [*candidates.NMOS_CANDIDATES, *candidates.PMOS_CANDIDATES])
 def test_every_candidate_is_a_buildable_channel(key):
     table = {**candidates.NMOS_CANDIDATES, **candidates.PMOS_CANDIDATES}[key]
-    assert table.stages % 2 == 1 and 41 <= table.stages <= 51
+    assert table.stages % 2 == 1 and 25 <= table.stages <= 51
     assert sizing.devices(table)
 
 
@@ -301,13 +369,15 @@ def stand_in(spreads=None, failing=()):
             return {"error": "no freq_mhz in the output", "folder": str(job.folder)}
         key = job.folder.name.split("_")[0]
         nmos = job.cell == "ring_nmos"
-        frequency = (45.0 if nmos else 20.0) * {"tt": 1, "ss": 0.65, "ff": 1.45, "fs": 1.0, "sf": 1.0}[job.process]
-        if job.process in ("fs", "sf"):
-            frequency *= {("fs", True): 1.1, ("sf", True): 0.9, ("fs", False): 0.9, ("sf", False): 1.1}[job.process, nmos]
+        process = job.point.process
+        frequency = (45.0 if nmos else 22.0) * {"tt": 1, "ss": 0.65, "ff": 1.45, "fs": 1.0, "sf": 1.0}[process]
+        frequency *= {-40: 0.6, 27: 1.0, 125: 0.8}[job.point.temp]
+        if process in ("fs", "sf"):
+            frequency *= {("fs", True): 1.1, ("sf", True): 0.9, ("fs", False): 0.9, ("sf", False): 1.1}[process, nmos]
         if job.seed:
             frequency *= 1 + spreads[key] / 100 * (1 if job.seed % 2 else -1)
         current = (7.1 if nmos else 5.0) - 0.1 * int(key[1])
-        current *= {"tt": 1, "ss": 0.6, "ff": 1.6, "fs": 1.1, "sf": 0.9}[job.process]
+        current *= {"tt": 1, "ss": 0.6, "ff": 1.6, "fs": 1.1, "sf": 0.9}[process]
         return {"freq_mhz": frequency, "idd_ua": current, "header_ua": current - 1, "vr_v": 0.8}
 
     return run, calls
@@ -393,7 +463,7 @@ def test_a_failed_corner_run_fails_the_search(search, tmp_path, capsys):
     search(run)
     assert candidates.main(["first", "--runs", str(tmp_path), "--samples", "4"]) == 1
     captured = capsys.readouterr()
-    assert "sf_27  run failed: no freq_mhz" in captured.out
+    assert "sf_27        run failed: no freq_mhz" in captured.out
     assert "chosen: N1 + P1" in captured.out
     assert "run failed: no freq_mhz in the output" in captured.err
 
@@ -453,7 +523,7 @@ def simulator(tmp_path):
 
 
 def test_a_known_clock_and_load_are_read_back(tmp_path, simulator):
-    result = candidates.run(Job("known", KNOWN_CELL, "tt", None, tmp_path / "known"), *simulator)
+    result = candidates.run(Job("known", KNOWN_CELL, POINTS[0], None, tmp_path / "known"), *simulator)
     assert "error" not in result, result.get("error")
     assert result["freq_mhz"] == pytest.approx(25.0, rel=1e-4)
     assert result["idd_ua"] - result["header_ua"] == pytest.approx(10.0, rel=1e-3)
@@ -462,7 +532,7 @@ def test_a_known_clock_and_load_are_read_back(tmp_path, simulator):
 
 def test_a_cell_that_never_toggles_fails(tmp_path, simulator):
     still = KNOWN_CELL.replace("pulse(0 1.2 0 1n 1n 19n 40n)", "0")
-    result = candidates.run(Job("known", still, "tt", None, tmp_path / "still"), *simulator)
+    result = candidates.run(Job("known", still, POINTS[0], None, tmp_path / "still"), *simulator)
     assert "error" in result
     assert "freq_mhz" not in result
 
@@ -475,3 +545,31 @@ def test_a_candidate_without_its_own_uplift_is_refused_before_any_run(search, tm
     assert "ring_pmos has no extraction uplift of its own" in capsys.readouterr().err
     assert not calls
     assert not (tmp_path / "first").exists()
+
+
+# THE SLOW COLD LOW-SUPPLY POINT
+CROSSING = next(point for point in POINTS if point.name == "ss_m40_1v08")
+
+
+def test_the_deck_takes_the_point_of_its_job(tmp_path):
+    text = candidates.deck(candidates.new_job("P1", sizing.RING_PMOS, CROSSING, None, tmp_path), "models.lib")
+    assert ".lib models.lib mos_ss\n" in text
+    assert ".temp -40\n" in text
+    assert ".param vdd=1.08 tsettle=450n tstop=2500n\n" in text
+
+
+def test_a_slow_clock_at_the_crossing_is_read_back_on_its_own_supply(tmp_path, simulator):
+    # A 620 ns clock: its fourth rise after 450 ns comes at 2480.5 ns, inside the 2500 ns window. The supply is
+    # 1.08 V, so the 120 kohm load draws 9 uA.
+    clock = KNOWN_CELL.replace("pulse(0 1.2 0 1n 1n 19n 40n)", "pulse(0 1.08 0 1n 1n 309n 620n)")
+    result = candidates.run(Job("known", clock, CROSSING, None, tmp_path / "slow"), *simulator)
+    assert "error" not in result, result.get("error")
+    assert result["freq_mhz"] == pytest.approx(1 / 0.620, rel=1e-4)
+    assert result["idd_ua"] - result["header_ua"] == pytest.approx(9.0, rel=1e-3)
+
+
+def test_a_clock_just_too_slow_for_the_crossing_window_fails(tmp_path, simulator):
+    # A 625 ns clock: the fourth rise after 450 ns would come at 2500.5 ns, past the window.
+    clock = KNOWN_CELL.replace("pulse(0 1.2 0 1n 1n 19n 40n)", "pulse(0 1.08 0 1n 1n 311.5n 625n)")
+    result = candidates.run(Job("known", clock, CROSSING, None, tmp_path / "slower"), *simulator)
+    assert "error" in result
