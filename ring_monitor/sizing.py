@@ -55,8 +55,10 @@ class Channel:
 
 
 # RING TABLE
-# Chosen by `python3 -m ring_monitor.candidates` (make size), run folder build/sizing/size of 2026-12-25. The
-# forced-close fields of RING_PMOS came after that run, from the stop study, and do not change its oscillation.
+# RING_NMOS was chosen by `python3 -m ring_monitor.candidates` (make size), run folder build/sizing/size. RING_PMOS
+# (candidate P11, 31 stages) was chosen by `python3 -m ring_monitor.candidates faster --jobs 6`, run folder
+# build/sizing/faster, which adds the slower ring's speed after extraction to the targets. The forced-close fields
+# of RING_PMOS came from the stop study and do not change its oscillation.
 RING_NMOS = Channel(
     name="ring_nmos",
     stages=51,
@@ -74,13 +76,13 @@ RING_NMOS = Channel(
 
 RING_PMOS = Channel(
     name="ring_pmos",
-    stages=51,
+    stages=31,
     stack=4,
     weighted="pmos",
     ring_n=Size(1.5, 0.13),
     ring_p=Size(0.3, 0.13),
     header=Size(10.0, 6.3, 4),
-    tap=48,
+    tap=28,
     delay_n=Size(0.15, 4.0),
     delay_p=Size(0.15, 4.0),
     delay_load=Size(2.0, 2.0),

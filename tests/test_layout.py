@@ -95,11 +95,12 @@ def test_area_is_below_the_channel_budget(built):
     (sizing.RING_PMOS, {"stack": 2}),
     (sizing.RING_PMOS, {"stack": 4}),
     (sizing.RING_PMOS, {"stages": 41, "tap": 38}),
+    (sizing.RING_PMOS, {"stages": 51, "tap": 48}),
     (sizing.RING_PMOS, {"ring_n": Size(0.6, 0.13)}),
     (sizing.RING_PMOS, {"ring_n": Size(1.5, 0.13)}),
     (sizing.RING_PMOS, {"ring_n": Size(1.5, 0.13, 2)}),
     (sizing.RING_PMOS, {"stages": 45, "tap": 40, "stack": 4, "ring_n": Size(1.2, 0.13, 2)}),
-], ids=["bleeder", "delay", "tap", "header", "pmos_stack2", "pmos_stack4", "pmos_stages41", "pmos_w0.6", "pmos_w1.5",
+], ids=["bleeder", "delay", "tap", "header", "pmos_stack2", "pmos_stack4", "pmos_stages41", "pmos_stages51", "pmos_w0.6", "pmos_w1.5",
         "pmos_w1.5_two_fingers", "pmos_stages45_stack4_two_fingers"])
 def test_other_tables_build(channel, changes):
     _, top = layout.build(dataclasses.replace(channel, **changes))
@@ -492,7 +493,7 @@ def pmos_stage_change(change):
         devices.append(sizing.Device("r4_p", row.PMOS, "n4", "n3", "VR", "VR", Size(0.3, 0.13), "ring", 4))
     elif change == "interleaved":
         edit("r0_p2", gate="runb")
-        edit("r0_prel", gate="n50")
+        edit("r0_prel", gate=f"n{sizing.RING_PMOS.stages - 1}")
     elif change == "unknown_model":
         edit("r4_n", model="sg13_hv_nmos")
     return devices
@@ -507,7 +508,7 @@ def pmos_stage_change(change):
     ("broken_stack", "stage 4: no single PMOS above s4_1"),
     ("stack_loop", "stage 4: no single PMOS above s4_2"),
     ("stacked_nmos_stage", "mixes stages of stacked NMOS with stages of stacked PMOS"),
-    ("interleaved", "stage 0: the poly of n50 comes closer than the poly space to a gate of runb"),
+    ("interleaved", f"stage 0: the poly of n{sizing.RING_PMOS.stages - 1} comes closer than the poly space to a gate of runb"),
     ("unknown_model", "r4_n: unknown model sg13_hv_nmos"),
 ])
 def test_malformed_pmos_weighted_stage_is_refused(change, message):
@@ -526,8 +527,10 @@ def test_stage_count_must_be_odd(count, accepted):
 
 
 @pytest.mark.parametrize("channel", CHANNELS, **BY_NAME)
-@pytest.mark.parametrize("tap, accepted", [(-1, False), (0, True), (50, True), (51, False)])
-def test_tap_must_be_a_stage(tap, accepted, channel):
+@pytest.mark.parametrize("where, accepted", [("before the first", False), ("first", True), ("last", True),
+                                              ("past the last", False)])
+def test_tap_must_be_a_stage(where, accepted, channel):
+    tap = {"before the first": -1, "first": 0, "last": channel.stages - 1, "past the last": channel.stages}[where]
     if accepted:
         assert row.InverterRow(db.Layout(), ring_devices(channel), ring_outputs(channel), taps=(tap,)).taps == [tap]
     else:

@@ -307,9 +307,10 @@ def test_table_text_rebuilds_the_table(variable):
     assert scope[variable] == table
 
 
-def test_fewer_stages_keep_the_tap_at_the_same_distance_from_the_end():
-    assert candidates.variant(sizing.RING_NMOS, stages=41).tap == sizing.RING_NMOS.tap - 10
-    assert candidates.variant(sizing.RING_PMOS, stages=41).tap == sizing.RING_PMOS.tap - 10
+@pytest.mark.parametrize("table", [sizing.RING_NMOS, sizing.RING_PMOS], ids=["ring_nmos", "ring_pmos"])
+@pytest.mark.parametrize("change", [-10, -2, 2, 10])
+def test_another_stage_count_keeps_the_tap_at_the_same_distance_from_the_end(table, change):
+    assert candidates.variant(table, stages=table.stages + change).tap == table.tap + change
 
 
 @pytest.mark.parametrize("key", [*candidates.NMOS_CANDIDATES, *candidates.PMOS_CANDIDATES])
