@@ -6,9 +6,11 @@ Cload out 0 10f
 
 * FLOATING NODES
 * In standby VR and VSS are both at ground, so the inner nodes of the PMOS stacks see only the leakage of devices
-* with no voltage across them, and at ss_m40 the operating point failed on a singular matrix. A shunt of 1 Tohm
-* from every node to ground gives them a path (1 Pohm was not enough), and adds at most 1.2 pA a node.
-.option rshunt=1e12
+* with no voltage across them, and at the cold corners the operating point can fail on a singular matrix. Whether
+* it fails depends on the order of the extracted netlist, which changes from one extraction to the next, so a
+* shunt of 100 Gohm from every node to ground gives them a path. It adds at most 12 pA a node. With 1 Tohm the
+* start-up deck at fs_m40 failed in 16 of 60 shuffled orders of one extraction, and with 100 Gohm in none.
+.option rshunt=1e11
 
 .control
 save v(out) v(vdd) i(vdd) v(xdut.VR)
@@ -16,10 +18,11 @@ let half = 0
 let probe = -1
 
 * SETTLE THEN COUNT FOUR PERIODS
-* On the extracted netlist the first settled OUT edge comes up to 240 ns after EN (ss_m40), and the release before it
-* draws current on its slow edges, so counting starts at 250 ns.
+* On the extracted netlist the first settled OUT edge comes up to 195 ns after EN (ss_27 and ss_m40), and the
+* release before it draws current on its slow edges, so counting starts at 250 ns.
 * The run pauses every 300 ns from 400 ns, and goes on to 1600 ns only while four periods are not seen yet.
-* The period at ss_m40 is about 186 ns, so the last counted edge comes near 1200 ns there.
+* The period is about 116 ns at ss_m40 and 247 ns at ss, -40 C and 1.08 V, where the last counted edge comes near
+* 1350 ns, so the crossing run outside CI still gets its four periods.
 * A time step cap of 50 ps reads within 0.2 % of 20 ps in half the run time.
 let pause = 400n
 stop when time > $&pause
