@@ -6,8 +6,10 @@ They worked concrete cases through the plan by hand and reported faults with a f
 The plan was fixed as the table below states, and no limit was eased.
 Where the part that covers a finding is not built yet, the table names the open item of ``signoff/pending`` that holds it.
 
-Decisions taken before the review
----------------------------------
+Design decisions
+----------------
+
+D1 to D4 were taken before the review, and D5 when the second channel was reviewed.
 
 .. list-table::
    :header-rows: 1
@@ -39,6 +41,11 @@ Decisions taken before the review
      - high
      - ``ring_pmos`` is sized for its skew sense behind the header: four stacked 0.3/0.13 um pull-ups and a 1.5/0.13 um pull-down, chosen by the sizing code (``python3 -m ring_monitor.candidates``), which holds the two channels' separation on the schematic at 20 % or more as a target of its own.
      - The own goal ``channel_skew`` (at least 0.10) after extraction in every sign-off run. The locked goals ``skew_separation`` and ``skew_sense`` come with the top cell (``ring_monitor:goals``).
+   * - D5
+     - Found when the second channel was reviewed. Sized for skew and current alone, ``ring_pmos`` had 51 stages and ran 12.28 MHz at tt_27 and 2.53 MHz at ss, -40 C and 1.08 V after extraction. There both of its benches ran out of window although the channel started, a 1 us reading held two or three counts, and every monitor run would last as long as this ring needs. Fewer stages are bounded from below by the separation: 25 stages would bring the two rings within 13 % of each other at sf_27 after extraction.
+     - high
+     - The sizing code prices the slower ring's speed, at least 18 MHz at tt_27 and 4 MHz at ss, -40 C and 1.08 V, estimated after extraction from each channel's measured ratio of extracted to schematic frequency, and judges the 20 % separation on the same estimates at the five corners at 27 C and at sf_125 and ff_125. The run ``faster`` chose 31 stages (tap 28) with every other size kept (``doc/ring_pmos_study.md``, Sizing).
+     - ``tests/test_sizing.py`` holds each new target just inside and just past its limit for both rings. The sign-off run reads 19.72 MHz at tt_27, and the crossing run ``crossing_p31`` reads 4.04 MHz at ss, -40 C and 1.08 V with both benches of both channels judging (``doc/ring_pmos_study.md``, After extraction).
 
 Findings
 --------
@@ -126,8 +133,8 @@ A second review of the plan, by reading only, raised two more cases after ``ring
 Review of the top-cell work
 ---------------------------
 
-One more review read the plan, the locked table and the planned top-cell work before the monitor was built. Its
-other rows (R12 to R14 and R16) enter with the parts that they test.
+One more review read the plan, the locked table and the planned top-cell work before the monitor was built.
+R12 enters as far as the faster PMOS-weighted ring could measure it, and R13, R14 and R16 enter with the parts that they test.
 
 .. list-table::
    :header-rows: 1
@@ -138,8 +145,13 @@ other rows (R12 to R14 and R16) enter with the parts that they test.
      - Severity
      - Fix
      - Test or run
+   * - R12
+     - A deck with both extracted channels costs about as much as the two channels alone, and the monitor's oscillation bench runs 55 times (15 corners and 40 samples). Even with a faster PMOS-weighted ring and three-period windows, the monitor's two benches alone came near 6,000 core-seconds against the 5,400 of 45 minutes on two cores.
+     - high
+     - Price the budget before the PMOS-weighted stage count is fixed, then take the levers that touch no row: a release just long enough for the held chain, windows from the first settled edge, start-up decks that stop at seven edges of each ring, frequency from the fewest settled periods that keep each figure's error, the feedback fault at one corner, and only the outputs and the supply current saved.
+     - ``study/monitor_budget.sp`` with both extracted 31-stage channels, timed on one core at tt_27 and ss_m40, projects 7,107 core-seconds with windows from the first settled edge and start-up decks that stop at seven edges, 6,331 with a release 40 ns shorter as well, and 5,458 and 4,586 with frequency over two and one settled periods (``doc/ring_pmos_study.md``, Budget of the monitor). The monitor's closing note gives the measured time on two cores with each bench's share.
    * - R15
      - The sizing code scaled every ring's schematic spread by the extraction ratio of the first ``ring_nmos`` (0.64/0.44), while ``ring_pmos`` reads 0.390 % on the schematic and 0.384 % after extraction. A PMOS-weighted candidate of fewer stages would then read 0.66 to 0.75 % against the 0.75 % target and miss at random.
      - medium
      - Each ring has its own ratio from its own draws (0.64/0.44 for ``ring_nmos``, 0.384/0.390 for ``ring_pmos``), and a candidate whose ring has none is refused before any run.
-     - ``tests/test_sizing.py``: 0.44 % reads 0.64 % for ``ring_nmos`` and 0.390 % reads 0.384 % for ``ring_pmos``, a ring without its own ratio fails, and the limit is tested just inside and just past for each ring.
+     - ``tests/test_sizing.py``: 0.44 % reads 0.64 % for ``ring_nmos`` and 0.390 % reads 0.384 % for ``ring_pmos``, a ring without its own ratio fails, and the limit is tested just inside and just past for each ring. In the run ``faster`` the chosen 31-stage ring read 0.471 % on the schematic and 0.464 % with its own ratio, and its extracted 24-sample draw ``mismatch_p31`` reads 0.340 % (``doc/ring_pmos_study.md``, Mismatch).

@@ -61,6 +61,8 @@ CURRENT_EXTRACTION = (9.37 + 5.61) / (7.41 + 4.52)
 
 # Extracted over schematic frequency of each ring at tt_27: the sign-off run of commit 86541a7 (ring_nmos 32.5014 MHz,
 # ring_pmos 12.2797 MHz) over the sizing run's N1 and P6 (45.30 and 13.47 MHz). A ring without one is refused.
+# For the 31-stage ring_pmos the estimate read 1.8 % high at tt_27 and 6.5 % high at ss, -40 C and 1.08 V
+# (Design study of the PMOS-weighted channel, After extraction).
 FREQUENCY_EXTRACTION = {
     "ring_nmos": 32.5014 / 45.30,
     "ring_pmos": 12.2797 / 13.47,

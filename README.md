@@ -14,7 +14,7 @@ The top cell, the views and the fit are still open and are listed in `signoff/pe
 | `make signoff` | builds every netlist and layout from source, checks the guard rings, then runs `signoff run signoff/ring_monitor.toml` |
 | `make test` | runs the project's own tests (pytest) |
 | `make guard-rings` | checks that every ring oscillator in each channel's GDS has its own closed p+ guard ring |
-| `make size` | runs the sizing code (`python3 -m ring_monitor.candidates`) on the schematic at five corners and prints the candidates, their figures and the chosen stage tables (about 20 minutes on three cores, not part of CI) |
+| `make size` | runs the sizing code (`python3 -m ring_monitor.candidates`) on the schematic at the five corners at 27 C, at sf_125 and ff_125, and at ss, -40 C and 1.08 V, and prints the candidates, their figures and the chosen stage tables (about 27 minutes on three cores, not part of CI) |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`.
 Both commands install what they use where it is missing (pytest and the klayout module from PyPI, and patch from Debian's packages for `make signoff`), and stop with a message where a tool or the PDK is missing.
@@ -34,6 +34,7 @@ The IHP SG13G2 PDK must lie in `$PDK_ROOT/ihp-sg13g2`.
 | `ring_monitor/primitives/` | the device library, usable without the monitor (`doc/primitives.md`) |
 | `xschem/` | schematics and symbols, with the generator of the channel schematics |
 | `benches/` | ngspice benches that signoff runs on the extracted netlists |
+| `study/` | study decks and their drivers (`drive.py` on the schematic, `op_orders.py` on a bench's operating point, the monitor's budget deck and projection), with runs under `build/study` |
 | `signoff/` | the sign-off configuration, the locked limits copy and the pending list |
 | `doc/` | design review, design study and notes |
 | `tests/` | pytest, `tests/cases` (own inputs), `tests/fixtures` (files from elsewhere), `tests/faults` (planted faults) |

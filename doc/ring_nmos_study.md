@@ -19,7 +19,7 @@ The schematic figures below come from `study/drive.py`, which runs the kit's mod
 Each run is written to `build/study/TAG`, and its `results.json` records the command line that made it, the commit and the table.
 The runner refuses to overwrite an existing run unless it is given `--force`.
 Every figure below names its run, and the table of runs at the end gives the command for each.
-The run latch of design review R10 came after most of these runs. The runs of the Runs table from `final_osc` to `mc_ss_m40` were made at commit e41d2b4, before the latch, and their commands remake them in a checkout of that commit. The runs that name a commit need that commit's generator, and the other stop runs the present one.
+The run latch of design review R10 came after most of these runs. The runs of the Runs table from `final_osc` to `mc_ss_m40` were made at commit e41d2b4, before the latch, and their commands remake them in a checkout of that commit. The runs that name a commit need that commit's generator, and the other stop runs the present one, except that the ring_pmos stop runs other than `stop_pmos_31` are of the 51-stage ring_pmos of commit c0527d9.
 The stop runs that name no commit were remade at commit c0527d9, with the stop deck's two mends (Stopping the ring, The stop deck).
 Extracted figures come from `signoff sim` and `signoff run` on the Magic RC extraction of the layout.
 
@@ -228,36 +228,36 @@ ring_nmos at 16 phases (run `stop_nmos_16`):
 | ff_125 | 1.08 | 17.49 | 8.31 | 8 of 16 | 0.9990 to 0.9997 | 0.44 to 8.79 | 0 |
 | ff_125 | 1.32 | 11.23 | 5.28 | 8 of 16 | 0.9989 to 0.9997 | 0.32 to 5.63 | 0 |
 
-ring_pmos at 16 phases (run `stop_pmos_16`):
+ring_pmos with 31 stages at 16 phases (run `stop_pmos_31`, design study of the PMOS-weighted channel):
 
 | Corner | Supply (V) | Period (ns) | OUT high (ns) | Phases with a last pulse | Last pulse over high time | `run` falls after EN (ns) | Edges after the close |
 |---|---|---|---|---|---|---|---|
-| tt_m40 | 1.20 | 89.72 | 42.78 | 8 of 16 | 1.0000 to 1.0001 | 0.44 to 43.18 | 0 |
-| tt_27 | 1.20 | 74.24 | 35.28 | 8 of 16 | 0.9999 to 1.0001 | 0.44 to 35.72 | 0 |
-| tt_125 | 1.20 | 57.29 | 27.04 | 8 of 16 | 0.9999 to 1.0001 | 0.46 to 27.54 | 0 |
-| ss_m40 | 1.20 | 164.06 | 78.39 | 8 of 16 | 0.9998 to 1.0001 | 0.53 to 78.87 | 0 |
-| ss_27 | 1.20 | 124.03 | 59.08 | 8 of 16 | 0.9999 to 1.0001 | 0.54 to 59.60 | 0 |
-| ss_125 | 1.20 | 86.81 | 41.12 | 8 of 16 | 0.9999 to 1.0001 | 0.56 to 41.71 | 0 |
-| ff_m40 | 1.20 | 54.31 | 25.83 | 8 of 16 | 1.0000 to 1.0005 | 0.36 to 26.17 | 0 |
-| ff_27 | 1.20 | 47.57 | 22.55 | 8 of 16 | 0.9996 to 1.0000 | 0.37 to 22.91 | 0 |
-| ff_125 | 1.20 | 39.33 | 18.48 | 8 of 16 | 0.9998 to 1.0001 | 0.38 to 18.90 | 0 |
-| sf_m40 | 1.20 | 83.74 | 39.88 | 8 of 16 | 1.0001 to 1.0002 | 0.45 to 40.32 | 0 |
-| sf_27 | 1.20 | 69.87 | 33.17 | 8 of 16 | 1.0000 to 1.0002 | 0.45 to 33.62 | 0 |
-| sf_125 | 1.20 | 54.48 | 25.71 | 8 of 16 | 0.9999 to 1.0001 | 0.47 to 26.21 | 0 |
-| fs_m40 | 1.20 | 96.50 | 46.04 | 8 of 16 | 0.9999 to 1.0001 | 0.43 to 46.43 | 0 |
-| fs_27 | 1.20 | 79.16 | 37.64 | 8 of 16 | 0.9999 to 1.0001 | 0.44 to 38.07 | 0 |
-| fs_125 | 1.20 | 60.43 | 28.54 | 8 of 16 | 0.9998 to 1.0000 | 0.45 to 29.03 | 0 |
-| ss_m40 | 1.08 | 345.55 | 165.81 | 8 of 16 | 0.9999 to 1.0000 | 0.71 to 166.54 | 0 |
-| sf_m40 | 1.08 | 141.48 | 67.59 | 8 of 16 | 1.0003 to 1.0005 | 0.58 to 68.27 | 0 |
-| ff_125 | 1.08 | 50.66 | 23.87 | 8 of 16 | 0.9998 to 1.0001 | 0.45 to 24.37 | 0 |
-| ff_125 | 1.32 | 31.69 | 14.85 | 8 of 16 | 0.9997 to 0.9999 | 0.33 to 15.22 | 0 |
+| tt_m40 | 1.20 | 54.96 | 25.41 | 8 of 16 | 1.0001 to 1.0002 | 0.44 to 25.81 | 0 |
+| tt_27 | 1.20 | 45.43 | 20.88 | 8 of 16 | 1.0000 to 1.0001 | 0.45 to 21.32 | 0 |
+| tt_125 | 1.20 | 34.99 | 15.90 | 8 of 16 | 0.9997 to 1.0000 | 0.46 to 16.40 | 0 |
+| ss_m40 | 1.20 | 100.64 | 46.70 | 8 of 16 | 0.9999 to 1.0003 | 0.53 to 47.20 | 0 |
+| ss_27 | 1.20 | 75.99 | 35.07 | 8 of 16 | 0.9998 to 1.0001 | 0.54 to 35.59 | 0 |
+| ss_125 | 1.20 | 53.09 | 24.27 | 8 of 16 | 0.9997 to 1.0001 | 0.56 to 24.86 | 0 |
+| ff_m40 | 1.20 | 33.24 | 15.30 | 8 of 16 | 0.9999 to 1.0005 | 0.36 to 15.65 | 0 |
+| ff_27 | 1.20 | 29.10 | 13.31 | 8 of 16 | 1.0000 to 1.0004 | 0.36 to 13.68 | 0 |
+| ff_125 | 1.20 | 23.99 | 10.82 | 8 of 16 | 0.9996 to 0.9999 | 0.38 to 11.24 | 0 |
+| sf_m40 | 1.20 | 51.26 | 23.65 | 8 of 16 | 1.0004 to 1.0006 | 0.45 to 24.10 | 0 |
+| sf_27 | 1.20 | 42.74 | 19.62 | 8 of 16 | 1.0000 to 1.0003 | 0.45 to 20.07 | 0 |
+| sf_125 | 1.20 | 33.29 | 15.12 | 8 of 16 | 0.9996 to 1.0000 | 0.47 to 15.62 | 0 |
+| fs_m40 | 1.20 | 59.16 | 27.38 | 8 of 16 | 0.9998 to 1.0001 | 0.43 to 27.77 | 0 |
+| fs_27 | 1.20 | 48.48 | 22.31 | 8 of 16 | 0.9998 to 1.0001 | 0.44 to 22.74 | 0 |
+| fs_125 | 1.20 | 36.88 | 16.77 | 8 of 16 | 0.9998 to 1.0000 | 0.45 to 17.26 | 0 |
+| ss_m40 | 1.08 | 211.99 | 99.13 | 8 of 16 | 0.9998 to 1.0001 | 0.71 to 99.85 | 0 |
+| sf_m40 | 1.08 | 86.58 | 40.17 | 8 of 16 | 1.0009 to 1.0011 | 0.58 to 40.87 | 0 |
+| ff_125 | 1.08 | 30.87 | 13.98 | 8 of 16 | 0.9996 to 1.0000 | 0.45 to 14.48 | 0 |
+| ff_125 | 1.32 | 19.34 | 8.69 | 8 of 16 | 0.9992 to 0.9998 | 0.33 to 9.05 | 0 |
 
-At every point of both channels, EN falling while OUT is high leaves a whole last pulse (0.9982 to 1.0007 of the high time), and EN falling while OUT is low leaves none.
+At every point of both channels, EN falling while OUT is high leaves a whole last pulse (0.9982 to 1.0011 of the high time), and EN falling while OUT is low leaves none.
 No OUT edge follows the close, and OUT stays below 0.3 mV once the last pulse has ended.
 `run` falls at most 0.8 ns after the end of the last pulse, so the counter sees the last high time at its natural length.
 
-The OUT high time of ring_pmos is 78.4 ns at ss_m40 and 165.8 ns at ss_m40 with 1.08 V, longer than the delay of the release chain, so a low `d` would close the latch while OUT is still high.
-Its forced close is therefore held off (design study of the PMOS-weighted channel, The forced close).
+With 51 stages the OUT high time of ring_pmos was 78.4 ns at ss_m40 and 165.8 ns at ss_m40 with 1.08 V (run `stop_pmos_16`), longer than the delay of the release chain, so a low `d` would close the latch while OUT is still high.
+Its forced close is therefore held off. With 31 stages the high time is 46.7 and 99.1 ns, and the forced close is still needed at ss, -40 C and 1.08 V (design study of the PMOS-weighted channel, The forced close).
 At ss_m40, with EN falling between 0.005 of the period before the OUT rise and 0.05 after it, the first ring_pmos table gave last pulses of 0.880 to 0.996 of the high time, closed by `d` 69.7 ns after EN (run `stop_pmos_ss_m40_cut`).
 The present table keeps every pulse of that sweep whole, 0.9998 to 1.0000 of the high time, with `run` falling 69.0 to 79.7 ns after EN, just after `lsx` rises (run `stop_pmos_ss_m40_held`).
 
@@ -370,6 +370,7 @@ A run folder is `build/study/TAG`, which is not kept in the repository, so a run
 | `mc_ss_m40` | `python3 study/drive.py startup mc_ss_m40 --corner ss,-40,1.2 --seeds 1-40 --param tstop=900n --jobs 3` |
 | `stop_nmos_16` | `python3 study/drive.py stop stop_nmos_16 --corners --crossings --jobs 2` |
 | `stop_pmos_16` | `python3 study/drive.py stop stop_pmos_16 --channel ring_pmos --corners --crossings --param tsettle=3u --jobs 4` |
+| `stop_pmos_31` | `python3 study/drive.py stop stop_pmos_31 --channel ring_pmos --corners --crossings --param tsettle=3u --jobs 3` |
 | `stop_nmos_fine_rise` | `python3 study/drive.py stop stop_nmos_fine_rise --param first=-0.06 --param step=0.001 --param count=51 --jobs 1` |
 | `stop_nmos_zoom_rise` | `python3 study/drive.py stop stop_nmos_zoom_rise --param first=-0.039 --param step=0.00002 --param count=51 --jobs 1` |
 | `stop_nmos_zoom2_rise` | `python3 study/drive.py stop stop_nmos_zoom2_rise --param first=-0.0388 --param step=0.0000005 --param count=51 --jobs 1` |

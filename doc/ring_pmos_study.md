@@ -7,9 +7,9 @@ The stage table in `ring_monitor/sizing.py` is the single source of every size, 
 
 | Part | Devices (W/L in um) | Note |
 |---|---|---|
-| Ring | 51 stages, PMOS 0.3/0.13 four in series, NMOS 1.5/0.13 | stage 0 is a NOR2 on `runb`, with its PMOS at the rail end of the stack |
+| Ring | 31 stages, PMOS 0.3/0.13 four in series, NMOS 1.5/0.13 | stage 0 is a NOR2 on `runb`, with its PMOS at the rail end of the stack |
 | Header | NMOS 10/6.3 in four fingers of 2.5 (63 um2, W/L 1.6) | gate `hg` = `req` or `run` |
-| Tap | node 48, low while the ring is held | two inverters on VR |
+| Tap | node 28, low while the ring is held | two inverters on VR |
 | Release | four inverters of 0.15/4.0 with an NMOS load of 2.0/2.0 on each node, then two logic inverters giving `db` and `d` | as in `ring_nmos` |
 | Run latch | two cross-coupled NAND gates (`run`, `runb`), set by `req` and `d`, cleared by `lsx` and `reqb` | opens with `d`, closes only while `lsx` is high |
 | Forced close | PMOS 0.15/10 charging `dx` against a PMOS capacitor of 4.0/8.0, then an inverter giving `dlate` | only in `ring_pmos`, see below |
@@ -18,16 +18,22 @@ The stage table in `ring_monitor/sizing.py` is the single source of every size, 
 
 ## Sizing
 
-The sizes come from the sizing code, `python3 -m ring_monitor.candidates` (`make size`), which runs the kit's models on the plain subcircuit of each candidate table at tt_27, ss_27, ff_27, sf_27 and fs_27 and combines every NMOS-weighted candidate with every PMOS-weighted one.
-It holds each pair to four targets:
+The sizes come from the sizing code, `python3 -m ring_monitor.candidates` (`make size`), which runs the kit's models on the plain subcircuit of each candidate table and combines every NMOS-weighted candidate with every PMOS-weighted one.
+Each figure is read at a named point: tt_27, ss_27, ff_27, sf_27 and fs_27 at 1.2 V, sf_125 and ff_125, where the two rings come closest, and ss, -40 C and 1.08 V (`ss_m40_1v08`), the slow cold corner at the low supply.
+Frequencies are estimated after extraction as the schematic figure times each channel's measured ratio of extracted to schematic frequency at tt_27, 32.50/45.30 for `ring_nmos` and 12.28/13.47 for `ring_pmos` (the sign-off run of commit 86541a7 over the 51-stage tables).
+The code holds each pair to these targets:
 
 - the two channels' supply current at tt_27, the schematic sum times the extraction's measured uplift, at most 16 uA (design review R8),
-- the two rings' frequencies at least 20 % apart at every corner, with the same ring faster at all of them, so that ratio_np never crosses 1 (R9),
+- the two rings' estimated frequencies at least 20 % apart at the five corners at 27 C and at sf_125 and ff_125, with the same ring faster at every point, so that ratio_np never crosses 1 (R9),
 - the two channels' ratios r = f_nmos / f_pmos at fs_27 and sf_27 at least 20 % apart, with r higher at fs, on the schematic (D4), so that the specification's 10 % holds after extraction with room,
+- the slower ring at least 18 MHz at tt_27 and 4 MHz at ss, -40 C and 1.08 V, estimated after extraction (D5),
 - sigma/mean of each ring's frequency at most 0.75 % after extraction, from a mismatch draw on the schematic (seeds 1 to 20) times that ring's own ratio between its extracted and schematic draws (R3, R15), 0.64/0.44 for `ring_nmos` and 0.384/0.390 for `ring_pmos` (see Mismatch). Samples are drawn only for the first pair that meets the other targets.
 
 Pairs that keep the signed-off `ring_nmos` table are ranked first, and then by their smallest margin.
-The run `size` chose `ring_nmos` as it was (N1) and the PMOS-weighted candidate P6:
+
+### The first run
+
+The run `size`, before the slower ring's speed was a target, judged the five corners at 27 C on the schematic alone and chose `ring_nmos` as it was (N1) with the PMOS-weighted candidate P6 (51 stages):
 
 | Candidate | Table | tt_27 | ss_27 | ff_27 | sf_27 | fs_27 | Supply at tt_27 (uA) |
 |---|---|---|---|---|---|---|---|
@@ -42,71 +48,207 @@ The run `size` chose `ring_nmos` as it was (N1) and the PMOS-weighted candidate 
 | P6 | 51 stages, stack 4, header 10/6.3, pull-down 1.5 | 13.47 | 8.06 | 21.02 | 14.31 | 12.63 | 4.52 |
 | P7 | 41 stages, stack 4, header 10/6.3, pull-down 1.2 | 18.92 | 11.42 | 29.27 | 20.01 | 17.80 | 4.62 |
 
-Frequencies are in MHz.
+Frequencies are in MHz, on the schematic.
 A stack of three, as in the first mirror of `ring_nmos`, either missed the skew target (P1 with N1, 19.8 %) or the current target (P1 and P2 with N1 and N3, 16.4 to 17.1 uA).
-With four stacked pull-ups every pair met all four targets, and N1 with P6 had the largest smallest margin: 14.62 uA, the rings 65.9 % apart at sf_27, a skew separation of 21.7 % (r_fs 3.751 against r_sf 2.936) and an estimated 0.692 % and 0.567 % sigma/mean after extraction (0.475 % and 0.390 % on the schematic).
-The current estimate used the uplift of the first `ring_nmos` (8.91 against 7.27 uA), before the run latch was added.
-The run `size` also applied the mismatch ratio of `ring_nmos` to both rings, before each ring had its own. With its own ratio P6 reads 0.390 % times 0.985, or 0.384 %, and the choice is the same, because N1 with P6 was the first pair sampled and meets the target with either ratio.
-
+With four stacked pull-ups every pair met all four targets of that run, and N1 with P6 had the largest smallest margin: 14.62 uA, the rings 65.9 % apart at sf_27, a skew separation of 21.7 % (r_fs 3.751 against r_sf 2.936) and an estimated 0.692 % and 0.567 % sigma/mean after extraction (0.475 % and 0.390 % on the schematic, with the ratio of `ring_nmos` applied to both rings before each ring had its own).
 The header of P6 is 10/6.3 um, W/L 1.6, well below the W/L near 8 that design review R3 suggests for the rail's mismatch share.
-It lowers VR by about 20 mV against 14/4.5, which slows the ring and saves current, and the mismatch draw above includes the header's own mismatch.
+It lowers VR by about 20 mV against 14/4.5, which slows the ring and saves current, and the mismatch draw includes the header's own mismatch.
 
-The choice has a cost that the targets do not price.
-`ring_pmos` runs at 13.5 MHz at tt_27 on the schematic and 6.1 MHz at ss_m40 (2.9 MHz at ss_m40 with a 1.08 V supply), so its benches need longer windows than those of `ring_nmos`, and a reading over a fixed window holds fewer counts of the slower ring.
+That choice ran 12.28 MHz at tt_27 and 2.53 MHz at ss, -40 C and 1.08 V after extraction, where both of its benches ran out of window, and every monitor run would last as long as this ring needs (design review D5).
+
+### Fewer stages
+
+The run `faster` adds P6 with 37 to 25 stages (P8 to P14), the tap kept three stages before the end.
+The ring's current hardly depends on its stage count, while its period is proportional to it:
+
+| Candidate | Stages | tt_27 | ss_27 | ff_27 | sf_27 | fs_27 | sf_125 | ff_125 | ss_m40_1v08 | Supply at tt_27 (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| N1 | 51 | 32.50 | 20.97 | 47.33 | 30.15 | 34.00 | 36.82 | 52.23 | 8.03 | 7.41 |
+| P6 | 51 | 12.28 | 7.35 | 19.16 | 13.05 | 11.52 | 16.73 | 23.18 | 2.64 | 4.53 |
+| P8 | 37 | 16.86 | 10.09 | 26.33 | 17.92 | 15.81 | 23.00 | 31.90 | 3.62 | 4.69 |
+| P9 | 35 | 17.81 | 10.65 | 27.81 | 18.93 | 16.69 | 24.30 | 33.70 | 3.82 | 4.74 |
+| P10 | 33 | 18.87 | 11.29 | 29.47 | 20.06 | 17.69 | 25.75 | 35.72 | 4.05 | 4.77 |
+| P11 | 31 | 20.07 | 12.00 | 31.33 | 21.33 | 18.80 | 27.38 | 38.00 | 4.30 | 4.81 |
+| P12 | 29 | 21.42 | 12.81 | 33.45 | 22.77 | 20.07 | 29.24 | 40.58 | 4.59 | 4.87 |
+| P13 | 27 | 22.97 | 13.73 | 35.88 | 24.42 | 21.52 | 31.36 | 43.54 | 4.92 | 4.93 |
+| P14 | 25 | 24.76 | 14.80 | 38.68 | 26.33 | 23.20 | 33.82 | 46.95 | 5.30 | 5.00 |
+
+Frequencies are in MHz, estimated after extraction, and the supply current is the schematic's.
+With N1 the stage count is bounded on both sides.
+37 and 35 stages miss the slower ring's speed at both points, and 27 and 25 stages miss the separation (14.8 % and 8.2 % at sf_125).
+Of the three that meet every target, P10 (33 stages) is 30.1 % apart but only 1.1 % over 4 MHz at the crossing, and P12 (29 stages) is 20.6 % apart at sf_125.
+N1 with P11 (31 stages, tap 28) has the largest smallest margin: 15.35 uA, the rings 25.6 % apart at sf_125, 20.07 and 4.30 MHz for the slower ring, a skew separation of 21.8 % (r_fs 1.8082 against r_sf 1.4136) and 0.692 % and 0.464 % sigma/mean after extraction (0.475 % and 0.471 % on the schematic).
+Every other size of P6 is kept, and so are the forced-close fields.
+On the schematic P11 runs 22.01 MHz at tt_27 with 4.81 uA, 23.40 MHz at sf_27 and 20.63 MHz at fs_27 (sf/fs 1.134, against 1.133 with 51 stages), 13.16 MHz at ss_27, 34.37 MHz at ff_27 and 4.72 MHz at ss, -40 C and 1.08 V.
+The run takes 27 minutes on three cores.
 
 ## The forced close
 
 The run latch of both channels is closed by `lsx`, the shifter's inverted output, so that the last OUT pulse is whole or absent (design review R10, and the design study of the NMOS-weighted channel, Stopping the ring).
 A low `d` also forces it closed, which gives standby a single operating point even with a stuck ring.
 In `ring_nmos` the release chain's `d` falls 60 to 110 ns after EN, long after the longest OUT high time.
-The OUT high time of `ring_pmos` is 78 ns at ss_m40 and 166 ns at ss_m40 with 1.08 V, so `d` closed the latch while OUT was still high, and a last pulse of 0.89 of the high time came out at ss_m40 where EN fell with the OUT rise (run `stop_pmos_16_first`).
+With 51 stages the OUT high time of `ring_pmos` was 78 ns at ss_m40 and 166 ns at ss_m40 with 1.08 V, so `d` closed the latch while OUT was still high, and a last pulse of 0.89 of the high time came out at ss_m40 where EN fell with the OUT rise (run `stop_pmos_16_first`).
 
 `ring_pmos` therefore forces the close through `dlate`.
 When `d` falls, a 0.15/10 PMOS charges `dx` against a 4.0/8.0 PMOS capacitor, and only then does `dlate` fall.
 When `d` rises an NMOS discharges `dx` at once, so the release is not delayed.
 The capacitor is a PMOS with its gate on `dx`, so that it is off in standby, where `dx` sits at VDD, and its gate does not leak.
-At ss_m40, with EN falling with the OUT rise and 0.05 of a period later, the last pulse is whole at 1.2 V (0.9998 of the high time) and at 1.08 V (0.9999), against 0.95 and 0.54 with the weak PMOS and no capacitor (runs `late_d` and `late_b`).
+At ss_m40, with EN falling with the OUT rise and 0.05 of a period later, the last pulse of the 51-stage ring is whole at 1.2 V (0.9998 of the high time) and at 1.08 V (0.9999), against 0.95 and 0.54 with the weak PMOS and no capacitor (runs `late_d` and `late_b`).
 The schematic standby current is 7.4 nA at tt_27 (run `late_d_standby`).
+
+With 31 stages the forced close is still needed, though only at the slow cold corners.
+Without it (run `p31_noclose_cold`, sixteen phases on the schematic), `d` closes the latch 83 ns after EN falls at ss, -40 C and 1.08 V, inside the 99 ns high time, and the last pulse is cut to 0.842 of the high time where EN falls with the OUT rise.
+At ss_m40 the chain closes 47.2 ns after EN falls against a high time of 46.7 ns, a margin of about 1 % that the 16 % longer period after extraction would take away.
+sf, -40 C and 1.08 V is whole without it (1.0008).
+The forced close therefore stays as it was.
 
 ## Start-up
 
-The release comes 60 ns after EN at ss_m40 on the schematic, which is shorter than the held chain's settling there (half a period, 82 ns).
+The release comes 60 ns after EN at ss_m40 on the schematic, which is shorter than the held chain's settling there (half a period, 82 ns, with 51 stages).
 The first periods are settled all the same, with an early-period figure of 0.0003 at ss_m40 and 0.0006 at ss_m40 with 1.08 V, before the forced close was added (run `pmos_start_chain4`).
 A release chain with three times the load (run `pmos_start_load6`) gave no better figures and started 75 to 100 ns later, so the chain of `ring_nmos` was kept.
-With the final table the channel starts 113 ns after EN at tt_27, 116 ns at ff_125 and 348 ns at ss_m40 with 1.08 V, with early-period figures of at most 0.0006 (run `late_d_start`).
+After extraction the 31-stage channel starts 136 to 194 ns after EN at the five start-up corners, with early-period figures of at most 0.0012 (sign-off run `p11`, below), and 353 ns after EN at ss, -40 C and 1.08 V (run `crossing_p31`).
 
 ## After extraction
 
-The clean-clone sign-off run of commit c431f37 (`.ci/run` pinned to two cores) read these figures on the RC-extracted netlist at 1.2 V:
+The sign-off run `p11` of commit 95e3eea (`signoff run signoff/ring_monitor.toml` pinned to two cores) read these figures on the RC-extracted 31-stage channel at 1.2 V.
+ss_27 and ff_27 come from run `pmos_27_p31`, and ss, -40 C and 1.08 V from the crossing run `crossing_p31`, which are outside CI.
 
 | Corner | Frequency (MHz) | Supply (uA) | Header (uA) | VR (V) | Start-up (ns) | Early periods |
 |---|---|---|---|---|---|---|
-| tt_27 | 12.28 | 5.61 | 4.18 | 0.796 | | |
-| ff_125 | 24.06 | | | | | |
-| sf_27 | 13.05 | | | | | |
-| fs_27 | 11.52 | | | | | |
+| tt_27 | 19.715 | 6.567 | 4.269 | 0.795 | 152.5 | 0.0004 |
+| ss_27 | 11.474 | 3.868 | 2.446 | 0.796 | 194.2 | 0.0003 |
+| ff_27 | 31.603 | 10.605 | 6.982 | 0.792 | | |
+| sf_27 | 20.964 | 7.062 | 4.463 | 0.775 | | |
+| fs_27 | 18.482 | 6.153 | 4.073 | 0.815 | | |
+| ss_m40 | 8.590 | 3.195 | 1.805 | 0.785 | 191.9 | 0.0007 |
+| ff_125 | 38.788 | 13.538 | 8.906 | 0.783 | 162.2 | 0.0012 |
+| fs_m40 | | | | | 136.5 | 0.0003 |
+| ss, -40 C, 1.08 V | 4.039 | 2.815 | 0.764 | 0.706 | 353.2 | |
 
-The standby current was 7.4 nA at tt_27 and 262 nA at ff_125, and the stop rows read a narrowest last pulse of 1.009 of the high time with no edge after the close.
-In that run the operating point of the standby state failed at ss_m40 in both the oscillation and the start-up bench, on a singular matrix at the inner nodes of the PMOS stacks, so both benches now shunt every node to ground with 1 Tohm.
-The ring is faster at sf_27 than at fs_27 (13.05 against 11.52 MHz), as a PMOS-weighted ring must be, and with `ring_nmos` at 29.75 and 34.38 MHz the own goal `channel_skew` reads 0.2365 against its 0.10.
-The two channels draw 9.37 and 5.61 uA at tt_27, 14.98 uA together, against the monitor's 20 uA row and the 16 uA target of design review R8.
+The standby current is 7.4 nA at tt_27 and 262 nA at ff_125, and the stop rows read a narrowest last pulse of 1.009 of the high time with no edge after the close.
+The two channels' frequency ratio f_nmos / f_pmos after extraction, with `ring_nmos` from the same run:
+
+| Corner | ring_nmos (MHz) | ring_pmos (MHz) | Ratio |
+|---|---|---|---|
+| tt_27 | 32.501 | 19.715 | 1.649 |
+| ss_27 | 20.121 | 11.474 | 1.754 |
+| ff_27 | 49.172 | 31.603 | 1.556 |
+| sf_27 | 29.747 | 20.964 | 1.419 |
+| fs_27 | 34.380 | 18.482 | 1.860 |
+
+The rings are at least 41 % apart at every corner at 27 C, and the ratio is higher at fs than at sf, so the own goal `channel_skew` reads 0.2372 against its 0.10 (0.2365 with 51 stages).
+The two channels draw 9.37 and 6.57 uA at tt_27, 15.94 uA together, against the monitor's 20 uA row and the 16 uA target of design review R8.
+`ring_pmos` draws 0.96 uA more than with 51 stages, although its header current rose by only 0.09 uA, because the shifter, tap buffer and output gate switch 60 % more often.
+The sizing code scaled the schematic sum by the uplift of the two 51-stage channels (14.98 against 11.93 uA) and estimated 15.35 uA.
+The 31-stage channel's own uplift is larger (6.57 against 4.81 uA on the schematic, 1.36 against 1.24), so the estimate read 0.59 uA low, and the next change to either channel has 0.06 uA left under the target.
+
+At the crossing of ss, -40 C and 1.08 V both benches of both channels judge: `ring_pmos` runs 4.039 MHz and starts at 353.2 ns, and `ring_nmos` runs 7.440 MHz and starts at 224.2 ns.
+
+The sizing code estimated each figure after extraction as the schematic figure times the channel's ratio at tt_27 from the 51-stage table (0.9116 for `ring_pmos`, 0.7175 for `ring_nmos`).
+Against these runs the estimate for `ring_pmos` reads high by 1.7 to 1.8 % at tt_27, sf_27 and fs_27, by 4.6 % at ss_27 and by 6.5 % at ss, -40 C and 1.08 V (4.30 against 4.04 MHz), and low by 0.9 % at ff_27.
+For `ring_nmos` it reads 4.2 % high at ss_27, 3.7 % low at ff_27 and 7.9 % high at the crossing (8.03 against 7.44 MHz).
+The extracted share is larger at the slow corners, so the 4 MHz target is met with 1.0 % to spare rather than the 7.5 % of the estimate, and P10 (4.05 MHz estimated) would by the same share have read about 3.80 MHz.
+At tt_27 the 31-stage ring keeps 0.896 of its schematic frequency against 0.912 with 51 stages.
+
+The layout of the 31-stage channel is 179.5 by 18.35 um, 3293.8 um2, against 178.9 by 18.35 um and 3282.2 um2 with 51 stages.
+The ring row shrank from 133.5 to 82.5 um, but the channel's width is set by the release chain, the run latch, the shifter and the forced close in the logic row below the ring, with the header beside them.
+The top cell's floorplan is the place to win that area back.
+
+## Operating point at the cold corners
+
+The extracted netlist's node order changes from one extraction to the next: the names that Magic gives the terminal nodes of a net (such as `VDD__label0xt33`) differ between two extractions of the same GDS.
+In standby the inner nodes of the PMOS stacks have no voltage across their devices, and at the cold corners the solver can then meet a singular matrix that gmin and source stepping do not resolve.
+A timing run of the start-up bench failed this way at fs_m40, while `p11` had passed there.
+We reproduced it by shuffling the element lines of one extraction (`study/op_orders.py`, which runs only the operating point of a bench deck).
+With the 1 Tohm shunt that the benches had, the start-up deck at fs_m40 failed in 16 of 60 orders of that extraction and in 6 of 20 orders of the `p11` extraction.
+With 100 Gohm it failed in none of 60 at fs_m40, and in none of 20 at each of tt_27, ss_27, ss_m40, ff_125 and ss, -40 C and 1.08 V of the start-up deck and at the five corners of the oscillation deck.
+Both `ring_pmos` benches now use 100 Gohm, which adds at most 12 pA at a node.
+At tt_27 the oscillation bench reads 19.712 MHz and 6.569 uA with it (the nominal run of `mismatch_p31`) against 19.715 MHz and 6.567 uA with 1 Tohm in `p11`, and at ss, -40 C and 1.08 V 4.039 against 4.044 MHz (`crossing_p31` remade at commit 2042e40 against its first run at 95e3eea).
+The `ring_nmos` start-up deck, which has no shunt, converged in 20 of 20 orders at ss_m40 and sf_m40.
 
 ## Stopping
 
 The stop was studied for both channels together, in the design study of the NMOS-weighted channel, Stopping the ring.
-With the forced close above, the sixteen phases at the 15 specification corners and the four crossings give a whole last pulse or none at all. The narrowest last pulse at each point is 0.9996 to 1.0003 of the settled high time, and no OUT edge follows the close (run `stop_pmos_16`).
+With the forced close, the sixteen phases of the 31-stage ring at the 15 specification corners and the four crossings give a whole last pulse or none at all (run `stop_pmos_31`).
+The narrowest last pulse at each point is 0.9992 (ff, 125 C, 1.32 V) to 1.0009 (sf, -40 C, 1.08 V) of the settled high time, and no OUT edge follows the close.
+The latch closes at most 99.9 ns after EN falls (ss, -40 C, 1.08 V), just after the 99.1 ns high time there.
 
 ## Mismatch
 
-A 24-sample mismatch draw of the extracted channel at tt_27 (`signoff sim signoff/ring_monitor.toml pmos_oscillation --corner tt_27 --samples 24`, signoff's fixed seeds, run on a copy of the working tree whose stage tables and benches are those of commit c431f37) read a mean of 12.246 MHz and a sigma of 0.0470 MHz, so sigma/mean is 0.384 %, against the 0.75 % design target of design review R3 and the specification's 1 %.
-The sizing run's 20 samples on the schematic read 0.390 %, so for this ring extraction hardly changes the spread, while `ring_nmos` went from 0.44 % to 0.64 %.
+A 24-sample mismatch draw of the extracted 31-stage channel at tt_27 with signoff's fixed seeds (run `mismatch_p31`) read a mean of 19.643 MHz and a sigma of 0.0667 MHz, so sigma/mean is 0.340 %, against the 0.75 % design target of design review R3 and the specification's 1 %.
+The sizing run's 20 samples on the schematic read 0.471 %, or 0.464 % with the ring's own ratio.
+With 51 stages the same draw read 0.384 % (12.246 MHz, sigma 0.0470 MHz, tables and benches of commit c431f37).
+Against the 51-stage draw the spread fell, where the square root of the stage count would have raised it to about 0.49 %, while on the schematic it rose from 0.390 to 0.471 % as expected.
+With 24 and 20 samples each sigma is uncertain by about 15 %, so we keep the schematic figure times the ring's own ratio, 0.464 %, as the design figure, and the extracted draw as the evidence against 0.75 %.
+
+## Budget of the monitor
+
+The monitor will run both extracted channels in one top-cell deck, so before its benches are written we timed such a deck and projected the whole sign-off run against 5,400 core-seconds, 45 minutes on two cores (design review R4 and R12).
+
+`study/monitor_budget.sp` holds both RC-extracted channels of `p11` on a common VDD and VSS, each with its own EN and 10 fF on its OUT, both EN rising at 1 ns.
+It saves the two outputs, VDD, both rails and the supply current, with KLU and the 50 ps step cap of the oscillation benches, and it stops at EN plus the first settled edge of `ring_pmos` plus three of its periods.
+It prints each ring's frequency over its last three periods, their largest deviation from their mean, and the simulated time.
+Each figure below is the median user time of three runs on one core, taken in turn with the `pmos_oscillation` deck of `p11`, while other simulations ran on the other cores (runs `mon_tt_27`, `mon_ss_m40`, `bench_tt_27`, `bench_ss_m40`).
+
+| Run | Simulated (ns) | User CPU (s) | Core-s per ns | ring_nmos (MHz) | ring_pmos (MHz) |
+|---|---|---|---|---|---|
+| monitor deck, tt_27 | 310 | 90.0 | 0.290 | 32.501 | 19.713 |
+| `ring_pmos` bench, tt_27 | 700 | 70.0 | 0.100 | | 19.715 |
+| monitor deck, ss_m40 | 550 | 145.2 | 0.264 | 15.394 | 8.589 |
+| `ring_pmos` bench, ss_m40 | 1000 | 94.9 | 0.095 | | 8.590 |
+
+Both rings read within 0.02 % of their own benches, and their last three periods agree within 0.05 %, so the window holds settled periods.
+Per simulated ns the two-channel deck costs about 1.15 times the two channel benches together.
+The bench runs took 8 % longer here than as jobs of `p11`.
+
+The projection takes the cost of a run as proportional to its simulated time, with the window of each of the 15 corners set by `ring_pmos`, which starts later and runs slower than `ring_nmos` wherever both were measured.
+Periods and first settled edges come from `p11` where it has them, and otherwise from the schematic start-up run `sch_pmos_startup` scaled by the extracted-to-schematic ratio at the same temperature.
+A start-up run costs 0.58 times an oscillation run per ns, the ratio of the channel benches in `p11`.
+The arithmetic is `study/budget_projection.py`.
+
+| Item | Runs | Core-s |
+|---|---|---|
+| Oscillation, 15 corners | 15 | 1,350 |
+| Mismatch, 40 samples at tt_27 | 40 | 3,550 |
+| Start-up, 15 corners | 15 | 1,245 |
+| Skew and swapped-output faults, oscillation at sf_27 and fs_27 | 4 | 357 |
+| Feedback fault, one start-up run at tt_27 to a 1,750 ns window | 1 | 296 |
+| Stop benches on the channels (from `p11`) | 2 | 170 |
+| Layout faults and their rebuilds | 6 | 71 |
+| DRC, LVS and PEX, twice the channels' | | 67 |
+| Standby | 1 | 2 |
+| Total | | 7,107 |
+
+This total already counts oscillation windows from the first settled edge and stops start-up decks at seven edges of each ring, and it is 1,707 core-seconds (32 %) over.
+It leaves out the early-period rows, which would add 1,245 if they ran the start-up deck a second time as the channel benches do today, and the channel benches themselves, 1,545 in `p11`, which must leave CI once the monitor's rows judge their figures.
+
+The levers of design review R12, applied one after another:
+
+| Window rules | Core-s | Saved | Against 5,400 |
+|---|---|---|---|
+| Today's: counting from 250 ns, start-up to nine edges | 9,151 | | +3,751 |
+| Windows from the first settled edge | 7,364 | 1,787 | +1,964 |
+| Start-up decks stop at seven edges of each ring | 7,107 | 257 | +1,707 |
+| Release 40 ns shorter at every corner | 6,331 | 776 | +931 |
+| Frequency over two settled periods instead of three | 5,458 | 872 | +58 |
+| Frequency over one settled period | 4,586 | 872 | -814 |
+
+The three levers that the issue names leave the run 931 core-seconds (17 %) over, 468 at the machine speed of `p11`.
+Every 10 ns taken off the release saves about 185 core-seconds, and the release alone would need an 89 ns cut, shorter than the schematic release of 50 to 110 ns itself.
+The 40 mismatch samples are about half of every total, so the lever that closes the budget is the number of periods in each window.
+Two periods would leave the run 58 core-seconds over on this loaded machine and about 340 under at the speed of `p11`, and one period about 810 under.
+The next issue must show that each figure keeps its stated error with fewer periods before it takes this lever, most of all the mismatch figure, whose sigma is 0.34 % of the frequency.
 
 ## Runs
 
 Every run below was made from the repository root, pinned with `taskset`, and is remade by its command.
-The stop runs (`stop_pmos_16_first`, `late_b`, `late_d` and `stop_pmos_16`) were remade at commit c0527d9 with the mended stop deck (design study of the NMOS-weighted channel, Stopping the ring).
-Runs that set `close_delay=None` and `close_load=None` show the table as it was before the forced close was added.
-A run folder is `build/study/TAG`, or `build/sizing/size` for the sizing run, which are not kept in the repository.
+The runs above `faster` in the table are of the 51-stage table, and the stop runs among them (`stop_pmos_16_first`, `late_b`, `late_d` and `stop_pmos_16`) were remade at commit c0527d9 with the mended stop deck (design study of the NMOS-weighted channel, Stopping the ring).
+Runs that set `close_delay=None` and `close_load=None` show the table without the forced close.
+The run `size` was made before the sizing code judged the slower ring's speed and the points away from 27 C, so its command now remakes the run with today's targets.
+`faster`, `p11`, `pmos_27_p31`, `p31_noclose_cold`, `stop_pmos_31`, the budget runs and the timing runs were made at commit 95e3eea, whose benches had the 1 Tohm shunt, and `crossing_p31` and `mismatch_p31` at commit 2042e40 with 100 Gohm.
+A run folder is `build/study/TAG`, `build/study/budget/TAG` for the budget runs, or `build/sizing/TAG` for the sizing runs, none of which are kept in the repository.
+An extraction's node order differs from run to run, so the operating-point counts of `op_orders` are remade in kind rather than exactly.
 
 | Run | Command |
 |---|---|
@@ -119,3 +261,20 @@ A run folder is `build/study/TAG`, or `build/sizing/size` for the sizing run, wh
 | `pmos_start_load6` | `python3 study/drive.py startup pmos_start_load6 --channel ring_pmos --set close_delay=None --set close_load=None --set 'delay_load=Size(2.0,6.0)' --corner ss,-40,1.2 --corner ss,-40,1.08 --param tstop=3000n --jobs 2` |
 | `stop_pmos_16` | `python3 study/drive.py stop stop_pmos_16 --channel ring_pmos --corners --crossings --param tsettle=3u --jobs 4` |
 | `late_d_start` | `python3 study/drive.py startup late_d_start --channel ring_pmos --corner ss,-40,1.08 --corner ff,125,1.2 --corner tt,27,1.2 --param tstop=3000n --jobs 1` |
+| `faster` | `python3 -m ring_monitor.candidates faster --jobs 3` |
+| `p11` | `signoff run signoff/ring_monitor.toml` with `taskset -c 0,1` (19 min 12 s) |
+| `pmos_27_p31` | `signoff sim signoff/ring_monitor.toml pmos_oscillation --corner ss_27,ff_27 -j 1 --out build/study/pmos_27_p31` |
+| `crossing_p31` | `signoff sim signoff/ring_monitor.toml pmos_oscillation pmos_startup channel_oscillation channel_startup --corner ss_m40 --at vdd=1.08 -j 1 --out build/study/crossing_p31` |
+| `mismatch_p31` | `signoff sim signoff/ring_monitor.toml pmos_oscillation --corner tt_27 --samples 24 -j 2 --out build/study/mismatch_p31` |
+| `time_pmos_oscillation`, `time_pmos_startup` | `signoff sim signoff/ring_monitor.toml BENCH -j 1 --out build/study/time_BENCH` on one core |
+| `p31_noclose_cold` | `python3 study/drive.py stop p31_noclose_cold --channel ring_pmos --set close_delay=None --set close_load=None --corner ss,-40,1.2 --corner ss,-40,1.08 --corner sf,-40,1.08 --param tsettle=3u --jobs 3` |
+| `stop_pmos_31` | `python3 study/drive.py stop stop_pmos_31 --channel ring_pmos --corners --crossings --param tsettle=3u --jobs 3` |
+| `op_orders` | `python3 study/op_orders.py FOLDER/run.sp build/study/op_orders/TAG --spiceinit build/study/time_pmos_startup/spice --orders 60 --rshunt 1e11`, where FOLDER is a corner folder of a `signoff sim` run of the bench (its `spec/BENCH/CORNER`), and `--rshunt 1e12` for the old shunt |
+| budget: `p11` copies | `mkdir -p build/study/budget/netlists && cp build/signoff/ring_monitor/netlists/ring_*.spice build/signoff/ring_monitor/report.json build/study/budget/netlists/ && cp -rp build/signoff/ring_monitor/spec build/signoff/ring_monitor/faults build/study/budget/signoff_p11/` right after `p11` |
+| budget: init file | `{ cat $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit; echo 'set num_threads=1'; echo 'set norefvalue'; } > build/study/budget/.spiceinit` |
+| `mon_tt_27` | `mkdir -p build/study/budget/mon_tt_27 && cd build/study/budget/mon_tt_27 && printf '.lib %s mos_tt\n.temp 27\n.param vdd=1.2 tstop=310n\n' $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib > corner.spice && PDK=ihp-sg13g2 NETLISTS=../netlists SPICE_USERINIT_DIR=.. taskset -c 7 /usr/bin/time -f '%U s user' ngspice -b ../../../../study/monitor_budget.sp > run.log` |
+| `mon_ss_m40` | as `mon_tt_27` with `mos_ss`, `.temp -40` and `tstop=550n` |
+| `bench_tt_27` | `cd build/study/budget && mkdir -p bench_tt_27 && cp signoff_p11/spec/pmos_oscillation/tt_27/{header,cells}.spice bench_tt_27/ && sed 's#^\.include .*/#.include #' signoff_p11/spec/pmos_oscillation/tt_27/oscillation.sp > bench_tt_27/oscillation.sp && cd bench_tt_27 && PDK=ihp-sg13g2 SPICE_USERINIT_DIR=.. taskset -c 7 /usr/bin/time -f '%U s user' ngspice -b oscillation.sp > run.log` |
+| `bench_ss_m40` | as `bench_tt_27` with `ss_m40` |
+| `sch_pmos_startup` | `python3 study/drive.py startup sch_pmos_startup --channel ring_pmos --corners --param tstop=1200n --jobs 1 --runs build/study/budget` |
+| projection | `python3 study/budget_projection.py`, after `sch_pmos_startup` |
