@@ -143,6 +143,8 @@ The two channels draw 9.37 and 6.57 uA at tt_27, 15.94 uA together, against the 
 The sizing code scaled the schematic sum by the uplift of the two 51-stage channels (14.98 against 11.93 uA) and estimated 15.35 uA.
 The 31-stage channel's own uplift is larger (6.57 against 4.81 uA on the schematic, 1.36 against 1.24), so the estimate read 0.59 uA low, and the next change to either channel has 0.06 uA left under the target.
 
+Each `ring_pmos` bench was timed once with `signoff sim` on one core of a loaded machine: the oscillation bench took 345 s of user time over its five corners (run `time_pmos_oscillation`) and the start-up bench 189 s (run `time_pmos_startup2`), so neither window was changed.
+
 At the crossing of ss, -40 C and 1.08 V both benches of both channels judge: `ring_pmos` runs 4.039 MHz and starts at 353.2 ns, and `ring_nmos` runs 7.440 MHz and starts at 224.2 ns.
 
 The sizing code estimated each figure after extraction as the schematic figure times the channel's ratio at tt_27 from the 51-stage table (0.9116 for `ring_pmos`, 0.7175 for `ring_nmos`).
@@ -267,6 +269,7 @@ An extraction's node order differs from run to run, so the operating-point count
 | `crossing_p31` | `signoff sim signoff/ring_monitor.toml pmos_oscillation pmos_startup channel_oscillation channel_startup --corner ss_m40 --at vdd=1.08 -j 1 --out build/study/crossing_p31` |
 | `mismatch_p31` | `signoff sim signoff/ring_monitor.toml pmos_oscillation --corner tt_27 --samples 24 -j 2 --out build/study/mismatch_p31` |
 | `time_pmos_oscillation`, `time_pmos_startup` | `signoff sim signoff/ring_monitor.toml BENCH -j 1 --out build/study/time_BENCH` on one core |
+| `time_pmos_startup2` | `signoff sim signoff/ring_monitor.toml pmos_startup -j 1 --out build/study/time_pmos_startup2` on one core, at commit ce9e2df |
 | `p31_noclose_cold` | `python3 study/drive.py stop p31_noclose_cold --channel ring_pmos --set close_delay=None --set close_load=None --corner ss,-40,1.2 --corner ss,-40,1.08 --corner sf,-40,1.08 --param tsettle=3u --jobs 3` |
 | `stop_pmos_31` | `python3 study/drive.py stop stop_pmos_31 --channel ring_pmos --corners --crossings --param tsettle=3u --jobs 3` |
 | `op_orders` | `python3 study/op_orders.py FOLDER/run.sp build/study/op_orders/TAG --spiceinit build/study/time_pmos_startup/spice --orders 60 --rshunt 1e11`, where FOLDER is a corner folder of a `signoff sim` run of the bench (its `spec/BENCH/CORNER`), and `--rshunt 1e12` for the old shunt |
