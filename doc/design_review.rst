@@ -45,7 +45,7 @@ D1 to D4 were taken before the review, and D5 when the second channel was review
      - Found when the second channel was reviewed. Sized for skew and current alone, ``ring_pmos`` had 51 stages and ran 12.28 MHz at tt_27 and 2.53 MHz at ss, -40 C and 1.08 V after extraction. There both of its benches ran out of window although the channel started, a 1 us reading held two or three counts, and every monitor run would last as long as this ring needs. Fewer stages are bounded from below by the separation: 25 stages would bring the two rings within 13 % of each other at sf_27 after extraction.
      - high
      - The sizing code prices the slower ring's speed, at least 18 MHz at tt_27 and 4 MHz at ss, -40 C and 1.08 V, estimated after extraction from each channel's measured ratio of extracted to schematic frequency, and judges the 20 % separation on the same estimates at the five corners at 27 C and at sf_125 and ff_125. The run ``faster`` chose 31 stages (tap 28) with every other size kept (``doc/ring_pmos_study.md``, Sizing).
-     - ``tests/test_sizing.py`` holds each new target just inside and just past its limit for both rings. The sign-off run reads 19.72 MHz at tt_27, and the crossing run ``crossing_p31`` reads 4.04 MHz at ss, -40 C and 1.08 V with both benches of both channels judging (``doc/ring_pmos_study.md``, After extraction).
+     - ``tests/test_sizing.py`` holds each new target just inside and just past its value for both rings. The sign-off run reads 19.72 MHz at tt_27, and the crossing run ``crossing_p31`` reads 4.04 MHz at ss, -40 C and 1.08 V with both benches of both channels judging (``doc/ring_pmos_study.md``, After extraction).
 
 Findings
 --------

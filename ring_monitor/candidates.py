@@ -22,7 +22,6 @@ FIGURES = ("freq_mhz", "idd_ua", "header_ua", "vr_v")
 TIMEOUT = 600  # s, one run
 
 
-
 # POINTS
 @dataclass(frozen=True)
 class Point:
@@ -38,12 +37,14 @@ class Point:
 # low-supply crossing where the slower ring is slowest. The run latch opens 67 to 81 ns after EN at 27 C and 125 C
 # on the schematic, and about 250 ns after EN at ss, -40 C and 1.08 V, where one period of a 51-stage
 # PMOS-weighted ring is about 345 ns.
-POINTS = tuple(Point(f"{process}_27", process, 27, 1.2, "130n", "900n") for process in ("tt", "ss", "ff", "sf", "fs")) + (
+POINTS = tuple(Point(f"{process}_27", process, 27, 1.2, "130n", "900n")
+               for process in ("tt", "ss", "ff", "sf", "fs")) + (
     Point("sf_125", "sf", 125, 1.2, "130n", "900n"),
     Point("ff_125", "ff", 125, 1.2, "130n", "900n"),
     Point("ss_m40_1v08", "ss", -40, 1.08, "450n", "2500n"),
 )
-CORNERS = tuple(point.name for point in POINTS)
+POINT = {point.name: point for point in POINTS}
+CORNERS = tuple(POINT)
 TYPICAL = "tt_27"  # the point of the current and the mismatch draws
 SEPARATION_CORNERS = ("tt_27", "ss_27", "ff_27", "sf_27", "fs_27", "sf_125", "ff_125")
 
@@ -247,11 +248,15 @@ def separation(first, second):
     return abs(first - second) / max(first, second)
 
 
+def own_ratio(ratios, channel, kind, figure):
+    """The ring's own extracted over schematic figure; a ring without one is refused rather than given another's."""
+    if channel not in ratios:
+        raise SizingError(f"{channel} has no {kind} of its own for its {figure}")
+    return ratios[channel]
+
+
 def extraction(channel):
-    """The ring's own extracted over schematic frequency; a ring without one is refused rather than given another's."""
-    if channel not in FREQUENCY_EXTRACTION:
-        raise SizingError(f"{channel} has no extraction ratio of its own for its frequency")
-    return FREQUENCY_EXTRACTION[channel]
+    return own_ratio(FREQUENCY_EXTRACTION, channel, "extraction ratio", "frequency")
 
 
 def corner_verdicts(nmos, pmos):
@@ -282,10 +287,10 @@ def corner_verdicts(nmos, pmos):
     verdicts.append(Verdict("same ring faster", same, None, "holds",
                             f"{leader} at every corner" if same else "ratio_np crosses 1"))
 
-    for corner, limit in SLOWER_RING_MHZ.items():
-        slower = "ring_nmos" if n[corner] < p[corner] else "ring_pmos"
-        verdicts.append(Verdict(f"slower ring {corner}", min(n[corner], p[corner]), limit, "least",
-                                f"{slower}, schematic {(nmos if slower == 'ring_nmos' else pmos)[corner]['freq_mhz']:.3f} MHz"))
+    for corner, target in SLOWER_RING_MHZ.items():
+        slower, schematic = ("ring_nmos", nmos) if n[corner] < p[corner] else ("ring_pmos", pmos)
+        verdicts.append(Verdict(f"slower ring {corner}", min(n[corner], p[corner]), target, "least",
+                                f"{slower}, schematic {schematic[corner]['freq_mhz']:.3f} MHz"))
 
     ratio_fs = n["fs_27"] / p["fs_27"]
     ratio_sf = n["sf_27"] / p["sf_27"]
@@ -304,10 +309,7 @@ def spread(frequencies):
 
 
 def uplift(channel):
-    """The ring's own extracted over schematic spread; a ring without one is refused rather than given another's."""
-    if channel not in MISMATCH_EXTRACTION:
-        raise SizingError(f"{channel} has no extraction uplift of its own for its mismatch")
-    return MISMATCH_EXTRACTION[channel]
+    return own_ratio(MISMATCH_EXTRACTION, channel, "extraction uplift", "mismatch")
 
 
 def mismatch_verdict(channel, samples):
@@ -379,8 +381,8 @@ def print_channel(key, table, results, committed):
             print(f"  {corner:12s} run failed: {result['error']}")
         else:
             estimate = result["freq_mhz"] * extraction(table.name)
-            print(f"  {corner:12s} {result['freq_mhz']:8.3f} MHz ({estimate:7.3f} extracted)  {result['idd_ua']:6.3f} uA supply"
-                  f"  {result['header_ua']:6.3f} uA header  VR {result['vr_v']:.3f} V")
+            print(f"  {corner:12s} {result['freq_mhz']:8.3f} MHz ({estimate:7.3f} extracted)"
+                  f"  {result['idd_ua']:6.3f} uA supply  {result['header_ua']:6.3f} uA header  VR {result['vr_v']:.3f} V")
 
 
 def print_pairs(pairs, kept):
@@ -395,8 +397,8 @@ def print_pairs(pairs, kept):
         if pair.nmos not in kept or pair.pmos not in kept:
             verdict += ", changes a signed-off table"
         print(f"{pair.nmos + '+' + pair.pmos:8s} {cells[0]:>9s} {cells[1]:>7s} {cells[2]:>7s} {cells[3]:>10s} "
-              f"{cells[4]:>10s} {cells[5]:>7s} {cells[6]:>6s} {found.get('mismatch ring_nmos', '-'):>8s} {found.get('mismatch ring_pmos', '-'):>8s}"
-              f"  {verdict}")
+              f"{cells[4]:>10s} {cells[5]:>7s} {cells[6]:>6s} {found.get('mismatch ring_nmos', '-'):>8s} "
+              f"{found.get('mismatch ring_pmos', '-'):>8s}  {verdict}")
 
 
 def print_verdicts(pair):
@@ -444,8 +446,8 @@ def main(argv=None):
     kept = {key for key, table in candidates.items() if SIGNED_OFF.get(table.name, table) == table}
 
     # CORNERS
-    keys = [(key, point.name) for key in candidates for point in POINTS]
-    jobs = [new_job(key, candidates[key], point, None, base) for key in candidates for point in POINTS]
+    keys = [(key, corner) for key in candidates for corner in CORNERS]
+    jobs = [new_job(key, candidates[key], POINT[corner], None, base) for key, corner in keys]
     results = {key: {} for key in candidates}
     for (key, corner), result in zip(keys, run_all(jobs, args.jobs, environment, library)):
         results[key][corner] = result
@@ -468,8 +470,7 @@ def main(argv=None):
     for pair in ranked([pair for pair in pairs if not pair.misses], kept):
         wanted = [(key, seed) for key in (pair.nmos, pair.pmos) if key not in sampled
                   for seed in range(1, args.samples + 1)]
-        typical = next(point for point in POINTS if point.name == TYPICAL)
-        jobs = [new_job(key, candidates[key], typical, seed, base) for key, seed in wanted]
+        jobs = [new_job(key, candidates[key], POINT[TYPICAL], seed, base) for key, seed in wanted]
         draws = run_all(jobs, args.jobs, environment, library)
         for key in dict(wanted):
             samples = [draw for (owner, _), draw in zip(wanted, draws) if owner == key]

@@ -1,9 +1,9 @@
 """Projection of the monitor's sign-off run, from the timed monitor deck and the sign-off run p11."""
 import json
 import math
-import os
+from pathlib import Path
 
-os.chdir("build/study/budget")
+RUNS = Path(__file__).resolve().parent.parent / "build" / "study" / "budget"
 
 # TIMED MONITOR DECK: median user s over simulated ns (runs mon_tt_27, mon_ss_m40)
 RATE = {"tt_27": 89.993 / 310, "ss_m40": 145.210 / 550}
@@ -22,7 +22,7 @@ STANDBY = 2.0
 LAYOUT_FAULTS = 2 * 14 + 2 * 2 + 2 * 2 + 1 + 4 * 1  # drc, two lvs, guard rings, make layout, the monitor twice a channel
 REBUILDS = 2 * 15  # skew and swapped outputs: make netlist layout and extraction
 
-sweep = json.load(open("sch_pmos_startup/results.json"))["results"]
+sweep = json.loads((RUNS / "sch_pmos_startup" / "results.json").read_text())["results"]
 TEMPS = {-40: "m40", 27: "27", 125: "125"}
 schematic = {f"{r['process']}_{TEMPS[r['temp']]}": (r["settled_period_ns"], r["t_edge_ns"]) for r in sweep}
 period = {corner: 1e3 / value for corner, value in FREQ.items()}

@@ -148,21 +148,21 @@ def test_the_estimate_against_a_hand_calculation():
     assert found["frequency separation"].value == pytest.approx(0.622179, abs=1e-6)
 
 
-@pytest.mark.parametrize("corner, limit", sorted(candidates.SLOWER_RING_MHZ.items()))
+@pytest.mark.parametrize("corner, target", sorted(candidates.SLOWER_RING_MHZ.items()))
 @pytest.mark.parametrize("slow, fast, ring", [(pmos, nmos, "ring_pmos"), (nmos, pmos, "ring_nmos")])
 @pytest.mark.parametrize("scale, passed", [(0.9999, False), (1.0001, True)])
-def test_the_slower_ring_either_side_of_its_limit(corner, limit, slow, fast, ring, scale, passed):
-    slow_ring, fast_ring = slow({"tt_27": 30.0, corner: limit * scale}), fast({"tt_27": 60.0, corner: limit * 1.5})
+def test_the_slower_ring_either_side_of_its_target(corner, target, slow, fast, ring, scale, passed):
+    slow_ring, fast_ring = slow({"tt_27": 30.0, corner: target * scale}), fast({"tt_27": 60.0, corner: target * 1.5})
     found = judged(*((fast_ring, slow_ring) if ring == "ring_pmos" else (slow_ring, fast_ring)))
     verdict = found[f"slower ring {corner}"]
-    assert verdict.value == pytest.approx(limit * scale, rel=1e-9)
+    assert verdict.value == pytest.approx(target * scale, rel=1e-9)
     assert verdict.note.startswith(f"{ring}, schematic ")
     assert verdict.passed is passed
 
 
-def test_the_limits_are_those_of_the_design_review():
+def test_the_targets_are_those_of_the_design_review():
     assert candidates.SLOWER_RING_MHZ == {"tt_27": 18.0, "ss_m40_1v08": 4.0}
-    crossing = next(point for point in POINTS if point.name == "ss_m40_1v08")
+    crossing = candidates.POINT["ss_m40_1v08"]
     assert (crossing.process, crossing.temp, crossing.vdd) == ("ss", -40, 1.08)
 
 
@@ -549,7 +549,7 @@ def test_a_candidate_without_its_own_uplift_is_refused_before_any_run(search, tm
 
 
 # THE SLOW COLD LOW-SUPPLY POINT
-CROSSING = next(point for point in POINTS if point.name == "ss_m40_1v08")
+CROSSING = candidates.POINT["ss_m40_1v08"]
 
 
 def test_the_deck_takes_the_point_of_its_job(tmp_path):
