@@ -3,10 +3,12 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CHANNELS := ring_nmos ring_pmos
+MONITOR := ring_monitor
+CELLS := $(CHANNELS) $(MONITOR)
 TEST_TOOLS := ngspice xschem klayout
 SIGNOFF_TOOLS := $(TEST_TOOLS) magic netgen signoff patch
 
-.PHONY: all netlist layout guard-rings schematics signoff size test clean setup-test setup-signoff
+.PHONY: all netlist layout guard-rings picture schematics signoff size test clean setup-test setup-signoff
 
 all: netlist layout
 
@@ -26,10 +28,13 @@ setup-signoff: setup-test
 
 # SCHEMATICS
 schematics:
-	for channel in $(CHANNELS); do $(PYTHON) xschem/gen_schematic.py $$channel xschem/$$channel.sch; done
+	for cell in $(CELLS); do $(PYTHON) xschem/gen_schematic.py $$cell xschem/$$cell.sch; done
 
 # NETLISTS
-netlist: $(CHANNELS:%=build/xschem/%.spice)
+netlist: $(CELLS:%=build/xschem/%.spice)
+
+# xschem writes the channels' subcircuits into the monitor's netlist from their own schematics.
+build/xschem/$(MONITOR).spice: $(CHANNELS:%=xschem/%.sch) $(CHANNELS:%=xschem/%.sym)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym | setup-test
 	mkdir -p build/xschem
@@ -40,11 +45,18 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym | setup-test
 # LAYOUT
 layout: setup-test
 	$(PYTHON) -m ring_monitor.layout build/gds
+	$(PYTHON) -m ring_monitor.monitor_layout build/gds
 
 # GUARD RINGS
-# RC extraction can't see a missing guard ring, so each channel's GDS is checked for its own closed p+ ring.
+# RC extraction can't see a missing guard ring, so each channel's GDS and the monitor's are checked for a closed p+ ring
+# around every ring oscillator.
 guard-rings: layout
-	for channel in $(CHANNELS); do $(PYTHON) -m ring_monitor.ring_count build/gds/$$channel.gds $$channel || exit 1; done
+	for cell in $(CELLS); do $(PYTHON) -m ring_monitor.ring_count build/gds/$$cell.gds $$cell || exit 1; done
+
+# PICTURE
+# The committed picture of the monitor's layout in the design note, drawn from the generated GDS.
+picture: layout
+	$(PYTHON) -m ring_monitor.picture build/gds/$(MONITOR).gds doc/$(MONITOR)_layout.png
 
 # SIZING
 # Give SIZING="TAG --force" or other options of the search on the command line.

@@ -103,7 +103,7 @@ Findings
      - The two rings at nearly equal frequencies on shared supplies could pull each other, and a pulling bench with ideal supplies would show nothing.
      - low
      - Nominal frequencies at least 20 % apart at every corner (a target of the sizing code, met by the weighting and the sizes rather than the stage counts), and a pulling bench with 2 ohm and 0.5 nH in each supply and a substrate resistor.
-     - ``open:pulling``. Each ring sits in its own closed p+ guard ring, which ``make guard-rings`` checks on the GDS because extraction can't see it. The planted fault ``guard_ring_deleted`` must fail that check.
+     - ``open:pulling``. Each ring sits in its own closed p+ guard ring, which ``make guard-rings`` checks on the GDS because extraction can't see it. The planted fault ``guard_ring_deleted`` must fail that check. In ``ring_monitor`` the two guard rings face each other across the 0.31 um pSD space with nothing between them, and the count runs on the monitor's GDS too (``doc/ring_monitor_layout.md``).
 
 Cases from a second review
 --------------------------
@@ -134,7 +134,7 @@ Review of the top-cell work
 ---------------------------
 
 One more review read the plan, the locked table and the planned top-cell work before the monitor was built.
-R12 enters as far as the faster PMOS-weighted ring could measure it, and R13, R14 and R16 enter with the parts that they test.
+R12 enters as far as the faster PMOS-weighted ring could measure it, R16 with the monitor's layout, and R13 and R14 enter with the parts that they test.
 
 .. list-table::
    :header-rows: 1
@@ -155,3 +155,8 @@ R12 enters as far as the faster PMOS-weighted ring could measure it, and R13, R1
      - medium
      - Each ring has its own ratio from its own draws (0.64/0.44 for ``ring_nmos``, 0.384/0.390 for ``ring_pmos``), and a candidate whose ring has none is refused before any run.
      - ``tests/test_sizing.py``: 0.44 % reads 0.64 % for ``ring_nmos`` and 0.390 % reads 0.384 % for ``ring_pmos``, a ring without its own ratio fails, and the limit is tested just inside and just past for each ring. In the run ``faster`` the chosen 31-stage ring read 0.471 % on the schematic and 0.464 % with its own ratio, and its extracted 24-sample draw ``mismatch_p31`` reads 0.340 % (``doc/ring_pmos_study.md``, Mismatch).
+   * - R16
+     - The guard-ring fault ``guard_ring_deleted`` patches the channel code that both channels share, so every ring loses its guard ring and ``make guard-rings`` stops at ``ring_nmos``. The count on the monitor's GDS never runs under a fault, so a monitor check that read the wrong cell or file would still pass.
+     - low
+     - The monitor has its own fault, ``monitor_guard_ring_pmos``: a patch that takes the guard ring from ``ring_pmos`` alone, and an entry whose command counts the rings on the monitor's GDS alone and must print ``no closed guard ring around inverter_row_ring_pmos``.
+     - The fault entry in ``signoff/ring_monitor.toml``. ``tests/test_monitor.py`` applies the patch to a copy, builds the monitor's GDS there and shows that the count fails, names ``ring_pmos``'s oscillator alone and still counts one ring around ``ring_nmos``'s. On the clean GDS, ``make guard-rings`` counts one ring around each of the two oscillators of ``ring_monitor``.

@@ -270,10 +270,11 @@ class Header:
 
 
 # CHANNEL
-def build(channel):
-    """The channel's layout: (layout, top cell)."""
-    layout = db.Layout()
-    layout.dbu = primitives.DBU
+def build(channel, layout=None):
+    """The channel's layout: (layout, top cell). Given a layout, the channel is drawn into it beside other cells."""
+    if layout is None:
+        layout = db.Layout()
+        layout.dbu = primitives.DBU
     top = layout.create_cell(channel.name)
     canvas = Canvas(top)
     dry = Canvas(None, layout=layout)

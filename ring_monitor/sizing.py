@@ -93,6 +93,23 @@ RING_PMOS = Channel(
 
 CHANNELS = {channel.name: channel for channel in (RING_NMOS, RING_PMOS)}
 
+# THE MONITOR
+# The top cell holds one of each channel. VDD and VSS are shared, and each channel's other ports take its letter.
+MONITOR = "ring_monitor"
+MONITOR_CHANNELS = {"N": RING_NMOS, "P": RING_PMOS}
+SHARED_PORTS = ("VDD", "VSS")
+
+
+def monitor_net(letter, port):
+    """The monitor's net that a channel's port joins."""
+    return port if port in SHARED_PORTS else f"{port}_{letter}"
+
+
+def monitor_ports():
+    """The monitor's ports in the order of the plan's port table: the supplies, then each channel port by letter."""
+    own = [port for port in RING_NMOS.ports if port not in SHARED_PORTS]
+    return list(SHARED_PORTS) + [monitor_net(letter, port) for port in own for letter in MONITOR_CHANNELS]
+
 
 def _inverter(devices, name, vin, vout, hi, lo, n, p, group, stage=-1):
     devices.append(Device(f"{name}_n", "sg13_lv_nmos", vout, vin, lo, "VSS", n, group, stage))
