@@ -343,15 +343,19 @@ def build(channel, layout=None):
     return layout, top
 
 
-def write(channel, folder):
-    layout, top = build(channel)
+def save(layout, folder, name):
+    """Write layout to folder/name.gds, without KLayout's context records."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{channel.name}.gds"
+    path = folder / f"{name}.gds"
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     layout.write(str(path), options)
     return path
+
+
+def write(channel, folder):
+    return save(build(channel)[0], folder, channel.name)
 
 
 def main():

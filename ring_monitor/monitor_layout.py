@@ -88,14 +88,7 @@ def build():
 
 
 def write(folder):
-    layout, _, _ = build()
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{sizing.MONITOR}.gds"
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    layout.write(str(path), options)
-    return path
+    return channel_layout.save(build()[0], folder, sizing.MONITOR)
 
 
 def main():
