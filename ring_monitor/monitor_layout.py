@@ -3,7 +3,7 @@
 ring_nmos sits at the origin as drawn. ring_pmos is mirrored about the x axis above it, so the two guard rings face
 each other across the pSD space and nothing else lies between them. Both channels start at x = 0, where their EN and
 OUT pins and the Metal1 bars from the substrate strip to the guard ring lie. VSS joins on a Metal1 column over those
-bars on the left; VDD joins on a Metal2 strap on the right, beside both headers, which draw nearly all the current.
+bars on the left; VDD joins on a Metal2 strap on the right, beside both headers, which draw most of each channel's current.
 See doc/ring_monitor_layout.md for the strap drop.
 """
 import argparse
@@ -18,7 +18,7 @@ from . import layout as channel_layout
 from . import primitives, sizing
 from .layout import GUARD_WIDTH, RAIL_HEIGHT, STRIP_GAP
 from .primitives import Canvas, layer, pin
-from .primitives.rules import METAL1_SPACE, METAL_SPACE, PSD_SPACE, TIE_WIDTH
+from .primitives.rules import METAL1_SPACE, METAL_SPACE, PSD_SPACE
 
 CHANNEL_GAP = PSD_SPACE  # between the two channels' outlines, which are the pSD of the facing guard rings
 STRAP_WIDTH = 2000  # the VSS column and the VDD strap
@@ -64,10 +64,10 @@ def build():
     # VSS
     # The column covers both channels' bars from the substrate strip to the guard ring (x 0 to GUARD_WIDTH) and
     # the gap between the guard rings, and stops at the strips' far edges, clear of the VDD rails' Metal1.
+    if STRIP_GAP < METAL1_SPACE:
+        raise ValueError("the VSS column would touch a VDD rail")
     strip = RAIL_HEIGHT + STRIP_GAP  # a strip's edge toward its own rail
     vss = canvas.box("Metal1", -STRAP_WIDTH, strip, GUARD_WIDTH, height - strip)
-    if strip - RAIL_HEIGHT < METAL1_SPACE:
-        raise ValueError("the VSS column would touch a VDD rail")
 
     # VDD
     right = max(lower_box.right, upper_box.right) + METAL_SPACE
