@@ -51,7 +51,7 @@ The stacked floorplan with facing guard rings is 6,035.7 um2, smaller than side 
 ### Drop in the straps, by hand
 
 Sheet resistances come from the high-end corner of the kit's Magic extraction rules: Metal1 0.135 and Metal2 0.103 ohm per square. The typical values in the kit's interconnect table for extraction are 0.110 and 0.088.
-Every piece is assumed to carry the two channels' whole current at ff_125 and 1.32 V. The issue puts that at about 40 uA. The sign-off run at ff_125 and 1.2 V reads 17.12 + 13.54 = 30.7 uA (rows `channel_current_corners` and `pmos_current_corners`).
+Every piece is assumed to carry the two channels' whole current at ff_125 and 1.32 V. That is taken as 40 uA. The sign-off run reads 17.12 + 13.54 = 30.7 uA at ff_125 and 1.2 V (rows `channel_current_corners` and `pmos_current_corners`). That run, and every sign-off figure in this note, is `.ci/run` on a clean clone of commit eac249b; `make signoff` remakes it.
 
 | Path | Squares | Ohm | Drop at 40 uA |
 |---|---|---|---|
@@ -61,7 +61,7 @@ Every piece is assumed to carry the two channels' whole current at ff_125 and 1.
 | VSS column, 31.42 um on 2.3 um | 13.7 | 1.84 | 0.074 mV |
 
 The worst path from the VDD port to a channel's rail runs from the strap's top end to ring_nmos: 3.50 ohm and 0.14 mV.
-The worst path on VSS is 0.074 mV. Both are under the 1 mV of the issue, with the whole current in every piece.
+The worst path on VSS is 0.074 mV. Both are under the 1 mV that the straps are sized for, with the whole current in every piece.
 
 Inside each channel the current still runs along the channel's own rail and guard ring. Those parts were drawn and signed off with the channels.
 They are estimated here the same way, with every current put at the far end:
