@@ -44,7 +44,7 @@ def channel_pins(cell):
 
 
 def build():
-    """The monitor's layout: (layout, top cell, {letter: placement of the channel})."""
+    """The monitor's layout: (layout, top cell)."""
     layout = db.Layout()
     layout.dbu = primitives.DBU
     top = layout.create_cell(sizing.MONITOR)
@@ -84,7 +84,7 @@ def build():
         for port, (metal, box) in channel_pins(cell).items():
             if port not in sizing.SHARED_PORTS:
                 pin(canvas, metal, sizing.monitor_net(letter, port), box.transformed(places[letter]))
-    return layout, top, places
+    return layout, top
 
 
 def write(folder):

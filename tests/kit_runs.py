@@ -29,16 +29,21 @@ def run_script(tmp_path, script, klayout_path=None, **options):
     return result.returncode, result.stdout + result.stderr
 
 
-def copy_with_fault(tmp_path, script, fault):
-    """The package and the script copied to a temporary tree, with one fault patch applied there."""
+def patched_copy(tmp_path, fault, scripts=()):
+    """The package, and the scripts under tests/, copied to a temporary tree with one fault patch applied there."""
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "ring_monitor", copy / "ring_monitor", ignore=shutil.ignore_patterns("__pycache__"))
     (copy / "tests").mkdir()
-    for path in (script, SHARED):
+    for path in scripts:
         shutil.copy(path, copy / "tests" / path.name)
     tool = shutil.which("patch")
     assert tool, "patch is not installed"
     result = subprocess.run([tool, "-p1", "--batch", "--forward", "-i", str(FAULTS / fault)],
                             cwd=copy, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
-    return copy / "tests" / script.name
+    return copy
+
+
+def copy_with_fault(tmp_path, script, fault):
+    """The script's copy in a patched tree (see patched_copy), beside the shared KLayout script."""
+    return patched_copy(tmp_path, fault, (script, SHARED)) / "tests" / script.name

@@ -1,13 +1,14 @@
-"""The top cell ring_monitor: its xschem netlist, the GDS that its generator writes, and its own guard-ring fault."""
+"""The top cell ring_monitor: the GDS that its generator writes, and its own guard-ring fault (its netlist is in
+test_schematic.py)."""
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+from kit_runs import patched_copy
 
 from ring_monitor import monitor_layout, picture, ring_count, sizing
 from ring_monitor.primitives import Canvas, layer, pin
@@ -31,57 +32,17 @@ def gds(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def top(gds):
+def written(gds):
     target = db.Layout()
     target.read(str(gds))
-    cell = target.cell(sizing.MONITOR)
+    return target
+
+
+@pytest.fixture
+def top(written):
+    cell = written.cell(sizing.MONITOR)
     assert cell is not None
-    cell.layout_keeper = target  # a cell does not keep its layout alive
     return cell
-
-
-# NETLIST
-def subcircuit(text, name):
-    """The port list and the instances (name, subcircuit) of one .subckt of a netlist."""
-    lines = text.splitlines()
-    start = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
-    assert len(start) == 1, f"{len(start)} subcircuits {name}"
-    ports = lines[start[0]].split()[2:]
-    instances = []
-    for line in lines[start[0] + 1:]:
-        words = line.split()
-        if words and words[0].lower() == ".ends":
-            return ports, instances
-        if words and words[0][0].lower() == "x":
-            instances.append((words[0], words[-1]))
-    raise AssertionError(f"no .ends after .subckt {name}")
-
-
-def test_committed_monitor_schematic_is_current():
-    sys.path.insert(0, str(ROOT / "xschem"))
-    import gen_schematic
-    assert (ROOT / "xschem" / f"{sizing.MONITOR}.sch").read_text() == gen_schematic.monitor(), "run make schematics"
-
-
-def test_monitor_netlist_holds_one_of_each_channel_and_the_six_ports(tmp_path):
-    assert shutil.which("xschem"), "xschem is needed"
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/xschem/xschemrc"
-    (Path(os.environ.get("HOME", tmp_path)) / ".xschem").mkdir(exist_ok=True)
-    result = run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", "set top_is_subckt 1; set undo_type memory",
-                  "-o", str(tmp_path), "-N", "monitor.spice", f"{sizing.MONITOR}.sch"],
-                 ROOT / "xschem", env={**os.environ, "PDK": "ihp-sg13g2"})
-    assert result.returncode == 0, result.stdout + result.stderr
-    text = (tmp_path / "monitor.spice").read_text()
-    ports, instances = subcircuit(text, sizing.MONITOR)
-    assert ports == PORTS
-    assert sorted(cell for _, cell in instances) == ["ring_nmos", "ring_pmos"]
-    for channel in ("ring_nmos", "ring_pmos"):
-        assert subcircuit(text, channel)[0] == ["VDD", "VSS", "EN", "OUT"]
-
-
-def test_netlist_reader_refuses_a_subcircuit_without_end():
-    with pytest.raises(AssertionError, match="no .ends"):
-        subcircuit(".subckt ring_monitor VDD VSS\nxn VDD VSS ring_nmos\n", "ring_monitor")
 
 
 def test_channel_ports_join_the_monitor_ports():
@@ -137,14 +98,12 @@ def test_channel_label_off_its_pin_is_refused():
 
 # PLANTED FAULT (design review R16)
 def test_fault_without_ring_pmos_guard_ring_names_it_and_keeps_ring_nmos(tmp_path):
-    shutil.copytree(ROOT / "ring_monitor", tmp_path / "ring_monitor", ignore=shutil.ignore_patterns("__pycache__"))
     assert FAULT.read_text().startswith("Deliberate test bug")
-    applied = run(["git", "apply", str(FAULT)], tmp_path)
-    assert applied.returncode == 0, applied.stderr
-    environment = {**os.environ, "PYTHONPATH": str(tmp_path)}
-    built = run([sys.executable, "-m", "ring_monitor.monitor_layout", "gds"], tmp_path, env=environment)
+    copy = patched_copy(tmp_path, FAULT.name)
+    environment = {**os.environ, "PYTHONPATH": str(copy)}
+    built = run([sys.executable, "-m", "ring_monitor.monitor_layout", "gds"], copy, env=environment)
     assert built.returncode == 0, built.stderr
-    result = run([sys.executable, "-m", "ring_monitor.ring_count", f"gds/{sizing.MONITOR}.gds", sizing.MONITOR], tmp_path,
+    result = run([sys.executable, "-m", "ring_monitor.ring_count", f"gds/{sizing.MONITOR}.gds", sizing.MONITOR], copy,
                  env=environment)
     assert result.returncode == 1, result.stdout + result.stderr
     assert f"{ring_count.MISSING} inverter_row_ring_pmos at" in result.stderr

@@ -24,6 +24,19 @@ def netlist_devices(text):
     return devices
 
 
+def xschem_netlist(name, folder):
+    """The netlist that xschem writes of a committed schematic, as the Makefile writes it."""
+    assert shutil.which("xschem"), "xschem is needed"
+    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/xschem/xschemrc"
+    (Path(os.environ.get("HOME", folder)) / ".xschem").mkdir(exist_ok=True)
+    # a hung xschem fails the test instead of blocking CI
+    result = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", "set top_is_subckt 1; set undo_type memory",
+                             "-o", str(folder), "-N", f"{name}.spice", f"{name}.sch"],
+                            cwd=ROOT / "xschem", capture_output=True, text=True, timeout=600, env={**os.environ, "PDK": "ihp-sg13g2"})
+    assert result.returncode == 0, result.stdout + result.stderr
+    return (folder / f"{name}.spice").read_text()
+
+
 @pytest.mark.parametrize("name", sorted(sizing.CHANNELS))
 def test_committed_schematic_is_current(name):
     committed = (ROOT / "xschem" / f"{name}.sch").read_text()
@@ -32,13 +45,7 @@ def test_committed_schematic_is_current(name):
 
 @pytest.mark.parametrize("name", sorted(sizing.CHANNELS))
 def test_xschem_netlist_matches_stage_table(name, tmp_path):
-    assert shutil.which("xschem"), "xschem is needed"
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/xschem/xschemrc"
-    (Path(os.environ.get("HOME", tmp_path)) / ".xschem").mkdir(exist_ok=True)
-    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", "set top_is_subckt 1; set undo_type memory",
-                    "-o", str(tmp_path), "-N", f"{name}.spice", f"{name}.sch"],
-                   cwd=ROOT / "xschem", check=True, capture_output=True, env={**os.environ, "PDK": "ihp-sg13g2"})
-    text = (tmp_path / f"{name}.spice").read_text()
+    text = xschem_netlist(name, tmp_path)
     channel = sizing.CHANNELS[name]
     assert f".subckt {name} {' '.join(channel.ports)}" in text
     expected = netlist_devices(sizing.spice(channel))
@@ -68,3 +75,38 @@ def test_end_dummies_of_a_two_finger_pull_down_have_one_finger():
     table = dataclasses.replace(sizing.RING_PMOS, ring_n=sizing.Size(1.2, 0.13, 2))
     dummies = [device for device in sizing.devices(table) if device.group == "dummy" and device.model == "sg13_lv_nmos"]
     assert [device.size for device in dummies] == [sizing.Size(0.6, 0.13)] * 2
+
+
+# THE MONITOR
+def subcircuit(text, name):
+    """The port list and the instances (name, subcircuit) of one .subckt of a netlist."""
+    lines = text.splitlines()
+    start = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
+    assert len(start) == 1, f"{len(start)} subcircuits {name}"
+    ports = lines[start[0]].split()[2:]
+    instances = []
+    for line in lines[start[0] + 1:]:
+        words = line.split()
+        if words and words[0].lower() == ".ends":
+            return ports, instances
+        if words and words[0][0].lower() == "x":
+            instances.append((words[0], words[-1]))
+    raise AssertionError(f"no .ends after .subckt {name}")
+
+
+def test_committed_monitor_schematic_is_current():
+    assert (ROOT / "xschem" / f"{sizing.MONITOR}.sch").read_text() == gen_schematic.monitor(), "run make schematics"
+
+
+def test_monitor_netlist_holds_one_of_each_channel_and_the_six_ports(tmp_path):
+    text = xschem_netlist(sizing.MONITOR, tmp_path)
+    ports, instances = subcircuit(text, sizing.MONITOR)
+    assert ports == ["VDD", "VSS", "EN_N", "EN_P", "OUT_N", "OUT_P"]  # the port table of the plan, in its order
+    assert sorted(cell for _, cell in instances) == ["ring_nmos", "ring_pmos"]
+    for channel in ("ring_nmos", "ring_pmos"):
+        assert subcircuit(text, channel)[0] == ["VDD", "VSS", "EN", "OUT"]
+
+
+def test_netlist_reader_refuses_a_subcircuit_without_end():
+    with pytest.raises(AssertionError, match="no .ends"):
+        subcircuit(".subckt ring_monitor VDD VSS\nxn VDD VSS ring_nmos\n", "ring_monitor")
