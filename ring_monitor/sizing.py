@@ -56,7 +56,7 @@ class Channel:
 
 # RING TABLE
 # RING_NMOS was chosen by `python3 -m ring_monitor.candidates` (make size), run folder build/sizing/size. RING_PMOS
-# (candidate P11, 31 stages) was chosen by `python3 -m ring_monitor.candidates faster --jobs 6`, run folder
+# (candidate P11, 31 stages) was chosen by `python3 -m ring_monitor.candidates faster --jobs 3`, run folder
 # build/sizing/faster, which adds the slower ring's speed after extraction to the targets. The forced-close fields
 # of RING_PMOS came from the stop study and do not change its oscillation.
 RING_NMOS = Channel(

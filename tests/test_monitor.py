@@ -4,14 +4,17 @@ import os
 import re
 import subprocess
 import sys
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import klayout.db as db
+import klayout.lay as lay
 import pytest
 from kit_runs import patched_copy
 
 from ring_monitor import monitor_layout, picture, ring_count, sizing
-from ring_monitor.primitives import Canvas, layer, pin
+from ring_monitor.primitives import DBU, Canvas, layer, pin
+from ring_monitor.primitives.rules import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULT = ROOT / "tests" / "faults" / "monitor_guard_ring_pmos.patch"
@@ -96,6 +99,16 @@ def test_channel_label_off_its_pin_is_refused():
         monitor_layout.channel_pins(cell)
 
 
+def test_channel_label_on_two_pins_is_refused():
+    target = db.Layout()
+    cell = target.create_cell("channel")
+    canvas = Canvas(cell)
+    pin(canvas, "Metal3", "EN", db.Box(0, 0, 200, 200))
+    canvas.box("Metal3.pin", 50, 50, 400, 400)
+    with pytest.raises(ValueError, match="label EN of channel lies on 2 pin boxes of Metal3"):
+        monitor_layout.channel_pins(cell)
+
+
 # PLANTED FAULT (design review R16)
 def test_fault_without_ring_pmos_guard_ring_names_it_and_keeps_ring_nmos(tmp_path):
     assert FAULT.read_text().startswith("Deliberate test bug")
@@ -123,6 +136,48 @@ def test_picture_has_the_cell_aspect(gds, tmp_path):
     margin = 2 * picture.MARGIN * outline.width()
     assert width == 600 and abs(height - 600 * (outline.height() + margin) / (outline.width() + margin)) <= 1
     assert (tmp_path / "monitor.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def frame_colour(name):
+    """The frame colour of a layer in the kit's layer properties, as an opaque pixel."""
+    number, datatype = LAYERS[name]
+    for entry in ElementTree.parse(picture.LAYER_PROPERTIES).getroot().iter("properties"):
+        if entry.findtext("source") == f"{number}/{datatype}":
+            return 0xFF000000 | int(entry.findtext("frame-color").lstrip("#"), 16)
+    raise AssertionError(f"{name} is not in {picture.LAYER_PROPERTIES}")
+
+
+def test_picture_draws_each_layer_in_its_kit_colour_and_place(tmp_path):
+    target = db.Layout()
+    target.dbu = DBU
+    cell = target.create_cell("known")
+    canvas = Canvas(cell)
+    canvas.box("Metal1", 0, 0, 40_000, 40_000)
+    canvas.box("Metal2", 60_000, 0, 100_000, 40_000)
+    gds, png = tmp_path / "known.gds", tmp_path / "known.png"
+    target.write(str(gds))
+    result = run([sys.executable, "-m", "ring_monitor.picture", str(gds), str(png), "--width", "520"], ROOT)
+    assert result.returncode == 0, result.stderr
+    image = lay.PixelBuffer.read_png(str(png))
+
+    # Both fills are hatched, so each box is found by its outline, a line of frame colour within a pixel of its edge.
+    margin = picture.MARGIN * 100
+    scale = image.width() / (100 + 2 * margin)  # pixels per um
+    rows = range(round((margin + 10) * scale), round((margin + 30) * scale))
+
+    def column(x):
+        return round((x + margin) * scale)
+
+    def outline(x, colour):
+        return any(all(image.pixel(near, row) == colour for row in rows) for near in range(column(x) - 1, column(x) + 2))
+
+    metal1, metal2 = frame_colour("Metal1"), frame_colour("Metal2")
+    assert (image.width(), image.height()) == (520, round(520 * (40 + 2 * margin) / (100 + 2 * margin)))
+    assert outline(0, metal1) and outline(40, metal1)
+    assert outline(60, metal2) and outline(100, metal2)
+    assert not outline(0, metal2) and not outline(100, metal1)
+    beside = {image.pixel(x, y) for x in range(column(0) - 1) for y in range(image.height())}  # the left margin
+    assert metal1 not in beside and metal2 not in beside
 
 
 def test_picture_of_a_missing_gds_fails(tmp_path):

@@ -90,6 +90,10 @@ def row_cell(target, name):
     return cell
 
 
+def placement(entry):
+    return db.Trans(TURNS[entry.get("orient", "r0")], *[nm(value) for value in entry.get("at", [0.0, 0.0])])
+
+
 def build_case(case, folder):
     """The GDS of one layout of the case table, top cell "top", and (name, gate box in top) per oscillator."""
     target = new_layout()
@@ -99,20 +103,27 @@ def build_case(case, folder):
     turns = case.get("orient", ["r0"] * len(places))
     columns = case.get("columns", [1] * len(places))
     pitch = nm(case.get("column_pitch", 0.0))
-    wrapper = case.get("wrapper", {})
-    shift = [nm(value) for value in wrapper.get("at", [0.0, 0.0])]
-    wrapper_place = db.Trans(TURNS[wrapper.get("orient", "r0")], *shift)
+    wrapper_place = placement(case.get("wrapper", {}))
+    inner_place = placement(case.get("inner", {}))
 
-    oscillators, parents = [], []
+    oscillators, parents, frames = [], [], []
     for index, (x, level, turn, count) in enumerate(zip(places, depth, turns, columns, strict=True)):
         name = "inverter_row_shared" if case.get("shared") else f"inverter_row_{index}"
         cell = target.cell(name) or row_cell(target, name)
-        parent, above = top, db.Trans()
-        if level == 2:
+        parent, steps = top, []
+        if level >= 2:
             parent = target.create_cell(f"wrapper_{index}")
             top.insert(db.CellInstArray(parent.cell_index(), wrapper_place))
-            above = wrapper_place
+            steps = [wrapper_place]
+        if level == 3:
+            nested = target.create_cell(f"inner_wrapper_{index}")
+            parent.insert(db.CellInstArray(nested.cell_index(), inner_place))
+            parent, steps = nested, [inner_place, wrapper_place]
+        frame = db.Trans()
+        for step in steps:
+            frame = step * frame
         parents += [parent] * count
+        frames += [frame] * count
         place = db.Trans(TURNS[turn], nm(x), 0)
         if count == 1:
             parent.insert(db.CellInstArray(cell.cell_index(), place))
@@ -122,13 +133,16 @@ def build_case(case, folder):
         # expected gates, one placement step at a time from the row outwards
         gates = (region(cell, "GatPoly") & region(cell, "Activ")).bbox()
         for column in range(count):
-            oscillators.append((name, gates.transformed(place).moved(column * pitch, 0).transformed(above)))
+            box = gates.transformed(place).moved(column * pitch, 0)
+            for step in steps:
+                box = box.transformed(step)
+            oscillators.append((name, box))
 
     ring = TABLE["ring"]
     for entry in case["rings"]:
         canvas = primitives.Canvas(top)
         if entry.get("in_wrapper"):
-            canvas = primitives.Canvas(parents[entry["around"][0]], wrapper_place.inverted())
+            canvas = primitives.Canvas(parents[entry["around"][0]], frames[entry["around"][0]].inverted())
         inner = db.Box()
         for index in entry["around"]:
             inner += oscillators[index][1]

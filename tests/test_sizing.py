@@ -59,6 +59,24 @@ def skewed(nmos_fs, nmos_sf, pmos_fs, pmos_sf):
                   pmos({"tt_27": 20.0, "fs_27": pmos_fs, "sf_27": pmos_sf}))
 
 
+def exactly(target, factor):
+    """A float whose product with factor rounds to exactly target, from the floats around target / factor."""
+    value = target / factor
+    for _ in range(16):
+        value = math.nextafter(value, -math.inf)
+    for _ in range(33):
+        if value * factor == target:
+            return value
+        value = math.nextafter(value, math.inf)
+    raise AssertionError(f"no float times {factor!r} gives exactly {target!r}")
+
+
+def estimated(ring, frequencies):
+    """Corner figures whose frequencies after extraction are exactly the given ones."""
+    ratio = candidates.FREQUENCY_EXTRACTION[ring]
+    return channel({corner: exactly(value, ratio) for corner, value in frequencies.items()})
+
+
 def output(freq="2.500000e+01", idd="1.000000e+01", header="5.000000e+00", vr="8.000000e-01", extra=""):
     return (f"probe               =  2.3e-07\n{extra}freq_mhz = {freq}\nidd_ua = {idd}\n"
             f"header_ua = {header}\nvr_v = {vr}\n")
@@ -74,6 +92,13 @@ def test_current_just_inside_the_limit_passes():
 def test_current_just_past_the_limit_misses():
     verdict = judged(channel(40.0, LIMIT_CURRENT * 0.6 * 1.0001), channel(20.0, LIMIT_CURRENT * 0.4))["current"]
     assert not verdict.passed
+
+
+def test_current_exactly_at_the_limit_passes():
+    schematic = exactly(candidates.CURRENT_LIMIT_UA, candidates.CURRENT_EXTRACTION)
+    verdict = judged(channel(40.0, schematic / 2), channel(20.0, schematic / 2))["current"]
+    assert verdict.value == candidates.CURRENT_LIMIT_UA
+    assert verdict.passed
 
 
 def test_current_is_the_schematic_sum_at_tt_times_the_ratio():
@@ -92,6 +117,13 @@ def test_separation_just_inside_the_limit_passes():
 
 def test_separation_just_past_the_limit_misses():
     assert not judged(nmos(50.0), pmos(40.01))["frequency separation"].passed
+
+
+def test_separation_exactly_at_the_limit_passes():
+    # 45 and 36 MHz after extraction are 9 / 45 = 0.2 apart, which rounds to the limit itself
+    verdict = judged(estimated("ring_nmos", {"tt_27": 45.0}), estimated("ring_pmos", {"tt_27": 36.0}))
+    assert verdict["frequency separation"].value == candidates.FREQUENCY_SEPARATION
+    assert verdict["frequency separation"].passed
 
 
 def test_separation_is_judged_after_extraction():
@@ -160,6 +192,16 @@ def test_the_slower_ring_either_side_of_its_target(corner, target, slow, fast, r
     assert verdict.passed is passed
 
 
+@pytest.mark.parametrize("corner, target", sorted(candidates.SLOWER_RING_MHZ.items()))
+def test_the_slower_ring_exactly_at_its_target_passes(corner, target):
+    # ring_nmos is the slower one here because no float times the ring_pmos ratio gives exactly 4 MHz
+    slow = estimated("ring_nmos", {"tt_27": 30.0, corner: target})
+    verdict = judged(slow, channel({"tt_27": 60.0, corner: 2 * target}))[f"slower ring {corner}"]
+    assert verdict.value == target
+    assert verdict.note.startswith("ring_nmos, schematic ")
+    assert verdict.passed
+
+
 def test_the_targets_are_those_of_the_design_review():
     assert candidates.SLOWER_RING_MHZ == {"tt_27": 18.0, "ss_m40_1v08": 4.0}
     crossing = candidates.POINT["ss_m40_1v08"]
@@ -196,6 +238,20 @@ def test_skew_separation_just_inside_the_limit_passes():
 def test_skew_separation_just_past_the_limit_misses():
     # r_fs / r_sf = 1.2499 gives 0.19994
     assert not skewed(50.0 * 1.2499, 50.0, 25.0, 25.0)["skew separation"].passed
+
+
+def test_skew_separation_exactly_at_the_limit_passes():
+    # r_fs = 75 / 10 = 7.5 and r_sf = 60 / 10 = 6, so the separation is 1.5 / 7.5 = 0.2
+    found = judged(estimated("ring_nmos", {"tt_27": 45.0, "fs_27": 75.0, "sf_27": 60.0}),
+                   estimated("ring_pmos", {"tt_27": 20.0, "fs_27": 10.0, "sf_27": 10.0}))
+    assert found["skew separation"].value == candidates.SKEW_SEPARATION
+    assert found["skew separation"].passed and found["skew sense"].passed
+
+
+def test_equal_skew_ratios_miss_the_sense():
+    verdict = skewed(50.0, 50.0, 25.0, 25.0)["skew sense"]
+    assert not verdict.passed
+    assert verdict.note == "r_fs not above r_sf"
 
 
 def test_reversed_skew_keeps_its_separation_and_misses_the_sense():
@@ -235,6 +291,18 @@ def test_mismatch_just_inside_the_limit_passes(ring):
     verdict = candidates.mismatch_verdict(ring, samples(20.0, LIMIT_SPREAD[ring] * 0.9999))
     assert verdict.passed
     assert verdict.value == pytest.approx(0.75, rel=1e-3)
+
+
+@pytest.mark.parametrize("ring", ["ring_nmos", "ring_pmos"])
+def test_mismatch_exactly_at_the_limit_passes(ring):
+    # Samples at the limit read a hair either side of it after the uplift, depending on their mean, so means are
+    # tried in turn until the verdict reads the limit itself.
+    for step in range(1000):
+        verdict = candidates.mismatch_verdict(ring, samples(20.0 + step / 64, LIMIT_SPREAD[ring]))
+        if verdict.value == candidates.MISMATCH_LIMIT_PCT:
+            break
+    assert verdict.value == candidates.MISMATCH_LIMIT_PCT, "no mean gives exactly the limit"
+    assert verdict.passed
 
 
 @pytest.mark.parametrize("ring", ["ring_nmos", "ring_pmos"])
@@ -411,6 +479,16 @@ def test_samples_are_drawn_for_the_best_pair_only(search, tmp_path, capsys):
     sampled = sorted({job.folder.name.split("_mc_")[0] for job in calls if job.seed})
     assert sampled == ["N1_ring_nmos", "P2_ring_pmos"]
     assert len([job for job in calls if job.seed]) == 8
+
+
+def test_every_mismatch_draw_runs_at_tt_27(search, tmp_path):
+    run, calls = stand_in()
+    search(run)
+    assert candidates.main(["first", "--runs", str(tmp_path), "--samples", "4"]) == 0
+    drawn = [job for job in calls if job.seed]
+    assert drawn and {job.point.name for job in drawn} == {"tt_27"}
+    text = candidates.deck(drawn[0], "cornerMOSlv.lib")
+    assert ".lib cornerMOSlv.lib mos_tt_mismatch\n" in text and ".temp 27\n" in text
 
 
 def test_a_ring_over_the_mismatch_limit_is_named_as_the_miss(search, tmp_path, capsys):

@@ -3,9 +3,10 @@
 # orient turns or mirrors a row in its parent before it is moved to its place, by the KLayout
 # name of the rotation (r0, r90, r180, r270, m0, m45, m90, m135). depth 2 puts a row one
 # wrapper cell further down, and wrapper = { at = [x, y], orient = NAME } places every wrapper
-# cell in the top cell (at the origin and unturned if left out). columns places a row as an
-# instance array of that many members, column_pitch apart along x, and shared = true places
-# one row cell at every place.
+# cell in the top cell (at the origin and unturned if left out). depth 3 puts it in an inner
+# wrapper cell, which inner = { at = [x, y], orient = NAME } places in the wrapper cell in the
+# same way. columns places a row as an instance array of that many members, column_pitch
+# apart along x, and shared = true places one row cell at every place.
 # Oscillators are numbered by row and then by column. A ring goes around the gates of the
 # oscillators it lists, margin away from them, and cover = LAYER draws that layer over the
 # whole ring. in_wrapper = true draws a ring inside the wrapper cell of the first oscillator
@@ -152,6 +153,17 @@ name = "row_in_rotated_wrapper"
 places = [0.0, 10.0]
 depth = [1, 2]
 wrapper = { at = [20.0, 0.0], orient = "r90" }
+rings = [{ around = [0] }, { around = [1] }]
+counts = [1, 1]
+
+# row 1 two wrapper cells down, in an offset wrapper inside a rotated and offset one. Without
+# the outer wrapper's placement it lands 3 um left of and 17 um below its ring.
+[[layout]]
+name = "row_two_wrappers_down"
+places = [0.0, 10.0]
+depth = [1, 3]
+wrapper = { at = [20.0, 0.0], orient = "r90" }
+inner = { at = [5.0, 0.0] }
 rings = [{ around = [0] }, { around = [1] }]
 counts = [1, 1]
 
