@@ -46,7 +46,9 @@ def op_deck(deck, rshunt=None):
     """The run deck with its netlist included from the run folder and an operating point in place of its control."""
     if ".control" not in deck:
         raise ValueError("the deck has no control section")
-    deck = re.sub(r"^\.include \S*/cells\.spice$", ".include cells.spice", deck, flags=re.M)
+    deck, includes = re.subn(r"^\.include (\S*/)?cells\.spice$", ".include cells.spice", deck, flags=re.M)
+    if includes != 1:
+        raise ValueError(f"the deck includes cells.spice {includes} times, not once")
     deck = deck[:deck.index(".control")] + ".control\nop\nprint v(out)\n.endc\n.end\n"
     if rshunt:
         if "rshunt=" not in deck:

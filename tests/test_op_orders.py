@@ -80,6 +80,9 @@ def test_the_deck_gets_an_operating_point_and_the_shunt():
 @pytest.mark.parametrize("deck, rshunt, message", [
     ("* no control\nR1 1 0 1k\n.end\n", None, "no control section"),
     (DECK.replace(".option rshunt=1e12\n", ""), "1e11", "sets no rshunt"),
+    (DECK.replace(".include {folder}/cells.spice\n", ""), None, "includes cells.spice 0 times"),
+    (DECK.replace(".include {folder}/cells.spice\n", ".include {folder}/header.spice\n"), None, "0 times"),
+    (DECK.replace("cells.spice\n", "cells.spice\n.include cells.spice\n"), None, "2 times"),
 ])
 def test_a_deck_that_cannot_take_the_change_is_refused(deck, rshunt, message):
     with pytest.raises(ValueError, match=message):
@@ -101,7 +104,7 @@ def test_verdict_of_one_order(returncode, output, good):
 
 
 # RUNS
-def run(tmp_path, netlist):
+def run(tmp_path, netlist, *options):
     source = tmp_path / "source"
     source.mkdir()
     if netlist is not None:
@@ -109,8 +112,17 @@ def run(tmp_path, netlist):
     (source / "run.sp").write_text(DECK.format(folder=source))
     (tmp_path / "init").mkdir()
     return subprocess.run([sys.executable, str(SCRIPT), str(source / "run.sp"), str(tmp_path / "orders"),
-                           "--spiceinit", str(tmp_path / "init"), "--orders", "2"],
+                           "--spiceinit", str(tmp_path / "init"), "--orders", "2", *options],
                           capture_output=True, text=True, timeout=120)
+
+
+def test_each_order_runs_its_own_shuffle_with_the_given_shunt(tmp_path):
+    result = run(tmp_path, NETLIST, "--rshunt", "1e11")
+    assert result.returncode == 0, result.stdout + result.stderr
+    first = tmp_path / "orders" / "order_1"
+    assert (first / "cells.spice").read_text() == op_orders.shuffled(NETLIST, 1) != NETLIST
+    deck = (first / "run.sp").read_text()
+    assert ".option rshunt=1e11\n" in deck and "1e12" not in deck
 
 
 def test_a_circuit_with_a_dc_path_converges_in_every_order(tmp_path):
