@@ -1,4 +1,7 @@
-PYTHON ?= python3
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PIP := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -15,9 +18,15 @@ all: netlist layout
 # SET-UP
 # Each step installs only what is missing, so a prepared machine installs nothing.
 # The tools and the PDK can't be installed here, so a missing one stops the run.
-setup-test:
-	@$(PYTHON) -c "import pytest, klayout.db" 2>/dev/null || \
-		$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest "klayout>=0.30"
+# A distribution's python3 refuses pip installs (PEP 668), so the project's packages go into its own venv under
+# build/. The venv sees the system's site packages, so a klayout module that is already there is used.
+$(VENV)/bin/python:
+	@$(SYSTEM_PYTHON) -c "import venv, ensurepip" 2>/dev/null || { apt-get update -qq && apt-get install -y -qq python3-venv; }
+	$(SYSTEM_PYTHON) -m venv --system-site-packages $(VENV)
+
+setup-test: $(VENV)/bin/python
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PIP) "klayout>=0.30"
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PIP) pytest
 	@for tool in $(TEST_TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "missing PDK: $(PDK_ROOT)/ihp-sg13g2" >&2; exit 1; }
 	@mkdir -p "$(HOME)/.xschem"
@@ -27,7 +36,7 @@ setup-signoff: setup-test
 	@for tool in $(SIGNOFF_TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 
 # SCHEMATICS
-schematics:
+schematics: setup-test
 	for cell in $(CELLS); do $(PYTHON) xschem/gen_schematic.py $$cell xschem/$$cell.sch; done
 
 # NETLISTS
@@ -64,8 +73,9 @@ size: setup-test
 	$(PYTHON) -m ring_monitor.candidates --jobs 3 $(SIZING)
 
 # SIGN-OFF
+# The post scripts run as python3 -m ..., so the venv comes first on PATH.
 signoff: setup-signoff netlist layout guard-rings
-	signoff run signoff/ring_monitor.toml
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/ring_monitor.toml
 
 test: setup-test
 	$(PYTHON) -m pytest -q tests
