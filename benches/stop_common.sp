@@ -11,13 +11,14 @@ save v(out) v(en) v(xdut.run) v(xdut.lsx)
 
 * PHASES
 * The run latch closes only while lsx, the shifter's other output, is high. Where EN falls just before lsx falls
-* (and ls rises), the latch decides whether the gate closes before that pulse or after it. Extracted at tt_27 it
-* needs 0.055 of the period to flip in the NMOS-weighted channel and 0.02 to 0.05 in the PMOS-weighted one, so
-* EN falls 0.10, 0.05 and 0.02 of the period before that edge. Where EN falls before lsx rises (and ls falls) the
-* latch waits for it, and after it closes at once. One phase lies 0.01 before the OUT fall, where the old channel
-* cut its pulse, and one 0.01 after the lsx rise. The EN time is the edge of the anchor (0: lsx fall before the
-* reference OUT rise, 1: lsx rise after it, 2: the OUT fall after it) plus the offset in periods. ngspice reads a
-* negative value after another as a subtraction, so negative offsets stand in parentheses.
+* (and ls rises), the latch decides whether the gate closes before that pulse or after it. Extracted at tt_27 that
+* point lies between 0.05 and 0.10 of the 30.9 ns period ahead of the lsx fall in the NMOS-weighted channel, and
+* between 0.02 and 0.05 of the 50.7 ns period in the PMOS-weighted one, so EN falls 0.10, 0.05 and 0.02 of the
+* period before that edge. Where EN falls before lsx rises (and ls falls) the latch waits for it, and after it closes
+* at once. One phase lies 0.01 before the OUT fall, where the old channel cut its pulse, and one 0.01 after the lsx
+* rise. The EN time is the edge of the anchor (0: lsx fall before the reference OUT rise, 1: lsx rise after it, 2:
+* the OUT fall after it) plus the offset in periods. ngspice reads a negative value after another as a subtraction,
+* so negative offsets stand in parentheses.
 compose anchors values 0 0 0 2 1
 compose offsets values (-0.10) (-0.05) (-0.02) (-0.01) 0.01
 

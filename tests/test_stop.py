@@ -22,7 +22,8 @@ INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
 # bench's reference rise is 70.05 ns. lsx falls 2 ns before OUT rises, as it does 2.25 ns before in the extracted
 # ring_nmos, and rises as ls falls, 0.3 ns before OUT falls. run falls once the EN edge, delayed by a line, has
 # arrived, and with free=0 only while lsx is high, as the run latch does. It can't fall before the time opens.
-# Once run is low, the written pattern extra drives OUT.
+# run is low for the first 5 ns, as the latch holds it until the release. Once run is low, the written pattern
+# extra drives OUT.
 STAND_IN = """.subckt {cell} vdd vss en out
 Vls ls 0 {shifter}
 Vlow low 0 {lsx_low}
@@ -32,7 +33,7 @@ Bclear 0 held I = (time > {opens} && v(late) < 0.6 && ({free} > 0 || v(low) < 0.
 Chold held 0 10f
 Rhold held 0 1e12
 Blsx {lsx} 0 V = 1.2 - v(low)
-Brun {run} 0 V = v(held) < 0.6 ? 1.2 : 0
+Brun {run} 0 V = (time > 5n && v(held) < 0.6) ? 1.2 : 0
 Bgate gated 0 V = v(ls) * (v(held) < 0.6 ? 1 : 0)
 Tout gated 0 lagged 0 z0=50 td=300p
 Rout lagged 0 50
@@ -116,6 +117,15 @@ def test_phases_worked_out_by_hand(tmp_path):
     assert [line["close"] for line in echoed] == pytest.approx(CLOSES, abs=0.02)
 
 
+def test_close_is_sought_after_en(tmp_path):
+    # run is also low before 5 ns, long before any EN edge, and that low time must not be read as the close.
+    figures, errors, echoed = run_deck(tmp_path)
+    assert not errors
+    assert [line["close"] for line in echoed] == pytest.approx(CLOSES, abs=0.02)
+    assert [line["edges"] for line in echoed] == [0] * 5
+    assert figures["stop_edges"] == 0
+
+
 # PULSE FIGURE
 def test_whole_last_pulse_reads_one(tmp_path):
     # The first three phases close before the reference pulse, and the last two after it.
@@ -146,7 +156,8 @@ def test_cut_either_side_of_the_row(tmp_path, width):
 def test_narrowest_cut_comes_first(tmp_path):
     # 9 ns: (64.05 + 9 + 0.3 - 70.05)/10 = 0.33 at the first phase, then (66.05 + 9.3 - 70.05)/10 = 0.53 at the
     # second and 0.65 at the third.
-    figures, _, _ = run_deck(tmp_path, delay="9n", free=1)
+    figures, errors, _ = run_deck(tmp_path, delay="9n", free=1)
+    assert not errors
     assert figures["stop_pulse"] == pytest.approx(0.33, abs=0.005)
 
 
@@ -154,7 +165,8 @@ def test_narrowest_cut_comes_later(tmp_path):
     # 33 ns: the first three phases close in the low time after a whole reference pulse. The fourth keeps that
     # pulse whole too and then cuts the next one to (79.65 + 33.3 - 110.05)/10 = 0.29, narrower than the last
     # phase's (80.15 + 33.3 - 110.05)/10 = 0.34.
-    figures, _, echoed = run_deck(tmp_path, delay="33n", free=1)
+    figures, errors, echoed = run_deck(tmp_path, delay="33n", free=1)
+    assert not errors
     assert [line["pulses"] for line in echoed] == [1, 1, 1, 2, 1]
     assert figures["stop_pulse"] == pytest.approx(0.29, abs=0.005)
 
@@ -225,6 +237,17 @@ def test_settled_rises(tmp_path, rises):
     else:
         assert not errors
         assert figures == {"stop_pulse": pytest.approx(1.0, abs=0.002), "stop_edges": 0}
+
+
+def test_output_stuck_high_after_a_whole_pulse_gives_no_pulse_figure(tmp_path):
+    # The fourth phase closes at 79.75 ns and keeps the whole reference pulse, which ends at 80.05 ns. OUT then
+    # rises at 80.75 ns, inside the margin, and stays high. The last phase closes at 80.15 ns and sees the same
+    # rise inside its margin, and the first three phases end their runs before it.
+    figures, errors, echoed = run_deck(tmp_path, extra=step(80.75))
+    assert not errors
+    assert [line["pulses"] for line in echoed] == [0, 0, 0, 1, 0]
+    assert [line["edges"] for line in echoed] == [0] * 5
+    assert figures == {"stop_edges": 0}
 
 
 def test_run_that_never_falls_gives_no_figure(tmp_path):
