@@ -51,7 +51,7 @@ The stacked floorplan with facing guard rings is 6,035.7 um2, smaller than side 
 ### Drop in the straps, by hand
 
 Sheet resistances come from the high-end corner of the kit's Magic extraction rules: Metal1 0.135 and Metal2 0.103 ohm per square. The typical values in the kit's interconnect table for extraction are 0.110 and 0.088.
-Every piece is assumed to carry the two channels' whole current at ff_125 and 1.32 V. That is taken as 40 uA. The sign-off run reads 17.12 + 13.54 = 30.7 uA at ff_125 and 1.2 V (rows `channel_current_corners` and `pmos_current_corners`). That run, and every sign-off figure in this note, is `.ci/run` on a clean clone of commit eac249b; `make signoff` remakes it.
+Every piece is assumed to carry the two channels' whole current at ff_125 and 1.32 V. That is taken as 40 uA. The sign-off run reads 17.12 + 13.54 = 30.7 uA at ff_125 and 1.2 V (rows `channel_current_corners` and `pmos_current_corners`). That run, and every sign-off figure in this note, is the clean-clone `.ci/run` of commit 5c3a4c9, which `.ci/run` in a clean clone of that commit remakes. The first such run, of commit eac249b, read the same supply currents at ff_125, area and wiring.
 
 | Path | Squares | Ohm | Drop at 40 uA |
 |---|---|---|---|
@@ -63,10 +63,10 @@ Every piece is assumed to carry the two channels' whole current at ff_125 and 1.
 The worst path from the VDD port to a channel's rail runs from the strap's top end to ring_nmos: 3.50 ohm and 0.14 mV.
 The worst path on VSS is 0.074 mV. Both are under the 1 mV that the straps are sized for, with the whole current in every piece.
 
-Inside each channel the current still runs along the channel's own rail and guard ring. Those parts were drawn and signed off with the channels.
+Inside each channel the current still runs along the channel's own rail and guard ring. Those parts were drawn with the channels, whose own cells pass drc, lvs and pex in the sign-off run.
 They are estimated here the same way, with every current put at the far end:
 - ring_nmos's rail, Metal1 and Metal2 in parallel, 0.48 um wide and 147 um long, is 17.9 ohm. It carries only the logic's share leftward from the header, which sits next to the feed. That share is the channel's total less the header's current: 5.9 uA at ff_125 and 1.2 V, about 7.7 uA at 1.32 V when scaled by 40/30.7. That gives 0.14 mV.
-- The ring's ground current enters the 0.3 um Metal1 of the guard ring along the ring row and runs to the left bar. Fed from one end, evenly spread along 108 um, that is 48.6 ohm times half of about 14.6 uA, or 0.36 mV. The header's current at ff_125 and 1.2 V, 11.22 uA, is scaled by 40/30.7 to give that current.
+- The ring's ground current enters the 0.3 um Metal1 of the guard ring along the ring row and runs to the left bar. Fed from one end, evenly spread along 108 um, that is 48.6 ohm times half of about 14.6 uA, or 0.36 mV. The header's current at ff_125 and 1.2 V in the same run, 11.22 uA (row `channel_header_current`), is scaled by 40/30.7 to give that current.
 
 Resistance extraction keeps every one of these wires in the netlist that the benches simulate, so the sign-off figures include their drop.
 
@@ -90,4 +90,5 @@ The channels' logic rows set their lengths, not their rings: ring_pmos's ring ro
 
 - `signoff run` runs drc, lvs and pex on `ring_monitor`: 498 devices and the six ports match, and Magic's RC extraction gives 954.3 fF of wiring. The two channels alone give 421.3 and 527.5 fF, so the straps add 5.5 fF.
 - `make guard-rings` counts one closed p+ guard ring around each of the monitor's two oscillators. The planted fault `monitor_guard_ring_pmos` takes ring_pmos's ring away alone, and the count on the monitor's GDS names that oscillator (design review R16).
-- `tests/test_monitor.py` reads the netlist that xschem writes and the GDS that the generator writes. The netlist must hold one instance of each channel and the six ports of the port table, in its order. The layout must carry the six labels on metal pins in the top cell, and no metal above Metal3.
+- `tests/test_schematic.py` reads the netlist that xschem writes, which must hold one instance of each channel and the six ports of the port table, in its order, and checks that the committed schematic is the one the generator writes.
+- `tests/test_monitor.py` reads the GDS that the generator writes, which must place each channel once and carry the six labels on metal pins in the top cell, with no metal above Metal3.

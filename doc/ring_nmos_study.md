@@ -1,7 +1,7 @@
 # Design study of the NMOS-weighted channel
 
 `ring_nmos` is one whole channel of the monitor: an enable buffer, the NMOS source-follower header that sets the ring rail VR, a 51-stage ring with three stacked NMOS pull-downs and one PMOS pull-up per stage, a tap buffer on VR, a level shifter back to VDD, a run latch and an output gate.
-The PMOS-weighted channel `ring_pmos` shares everything but the ring and the header, and has its own design study.
+The PMOS-weighted channel `ring_pmos` shares everything but the ring, the header and the forced close of its run latch, and has its own design study.
 The stage table in `ring_monitor/sizing.py` is the single source of every size, and both the schematic generator and the layout generator read it.
 
 | Part | Devices (W/L in um) | Note |
@@ -131,34 +131,34 @@ The ring is slower at sf than at fs at every temperature, and the rail stays bet
 
 ## After extraction
 
-The sign-off run of the final table (`taskset -c 0,1 make signoff` on a copy of the repository, verdict SIGNOFF OPEN, all channel rows met) read these figures on the RC-extracted netlist at 1.2 V:
+The clean-clone `.ci/run` of commit 5c3a4c9 (verdict SIGNOFF OPEN, every channel row met), which `.ci/run` in a clean clone of that commit remakes, read these figures on the RC-extracted netlist at 1.2 V:
 
 | Corner | Frequency (MHz) | Supply (uA) | Header (uA) | VR (V) | Start-up (ns) | Early periods |
 |---|---|---|---|---|---|---|
-| tt_27 | 32.58 | 8.91 | 6.02 | 0.816 | 127.1 | 0.00002 |
-| ss_m40 | 15.43 | 4.39 | 2.67 | 0.795 | 136.0 | 0.0006 |
-| ff_125 | 55.55 | 16.26 | 11.22 | 0.831 | 144.9 | 0.0009 |
-| ss_27 | 20.17 | | | | 154.7 | 0.0003 |
-| sf_m40 | | | | | 109.1 | 0.0005 |
-| ff_27 | 49.29 | | | | | |
-| sf_27 | 29.82 | | | | | |
-| fs_27 | 34.46 | | | | | |
+| tt_27 | 32.50 | 9.37 | 6.02 | 0.816 | 129.4 | 0.0004 |
+| ss_m40 | 15.39 | 4.69 | 2.67 | 0.795 | 139.8 | 0.0008 |
+| ff_125 | 55.43 | 17.12 | 11.22 | 0.831 | 146.6 | 0.0008 |
+| ss_27 | 20.12 | | | | 158.3 | 0.0006 |
+| sf_m40 | | | | | 111.8 | 0.0005 |
+| ff_27 | 49.17 | | | | | |
+| sf_27 | 29.75 | | | | | |
+| fs_27 | 34.38 | | | | | |
 
-The ring is slower at sf_27 than at fs_27 (29.82 against 34.46 MHz), as an NMOS-weighted ring must be.
-The standby current is 8.5 nA at tt_27 against the 50 nA row, and 282 nA at ff_125, where the row does not apply.
-Extraction takes about 28 % off the schematic's frequency (45.29 MHz at tt_27, run `final_osc`) and adds about 23 % to the supply current (7.27 uA).
-Most of the current added by extraction is outside the header, in the tap buffer, the shifter, the output gate and their wiring (2.89 uA extracted against 1.29 uA on the schematic at tt_27, run `final_osc`).
-Two channels would draw about 17.8 uA against the monitor's 20 uA row, which is above the 16 uA target of design review R8, so the top cell still has to save about 2 uA, most likely in the shifter and the output stage.
+The ring is slower at sf_27 than at fs_27 (29.75 against 34.38 MHz), as an NMOS-weighted ring must be.
+The standby current is 8.79 nA at tt_27 against the 50 nA row, and 340 nA at ff_125, where the row does not apply.
+On the schematic the same table runs 45.30 MHz with 7.41 uA at tt_27 (candidate N1 of the sizing runs, design study of the PMOS-weighted channel, Sizing), so extraction takes about 28 % off the frequency and adds about 26 % to the supply current.
+The header's current hardly moves with extraction (6.02 uA against 5.97 uA in run `final_osc`, before the latch), so the added current is in the tap buffer, the shifter, the latch, the output gate and their wiring, which draw 3.35 uA after extraction.
+In the same run the two channels draw 15.94 uA at tt_27 (9.37 and 6.57 uA), inside the monitor's 20 uA row and 0.06 uA under the 16 uA target of design review R8 (design study of the PMOS-weighted channel, After extraction).
 
 ## Stopping the ring
 
 OUT clocks an on-die counter, and EN falls at a time unrelated to the ring, so the last OUT pulse after EN falls must be whole or absent (design review R10).
 A pulse cut short can be taken by some counter flip-flops and not by others.
 
-The first channel turned the header off as soon as EN fell and closed the output gate with the release `d`, 70 to 96 ns later.
+The first channel turned the header off as soon as EN fell and closed the output gate with the release `d`, 70 to 96 ns later (at tt_27, ss_m40 and ff_125, run `stop_16`).
 On the schematic at tt_27, EN falling in a window of about 10 ps some 0.3 ns before OUT fell left `ls` near the trip point of the output NAND, which gave a cut pulse or an extra rising edge, the worst a pulse of 0.068 of the high time (runs `stop_tt_cut` and `stop_tt_worst`).
 The run latch below was added for that reason.
-Those runs were made at commit e41d2b4 with that commit's stop deck and runner, and since the present generator always draws the latch, they are remade only from a `git worktree` or an archive of that commit.
+Those three runs were made at commit e41d2b4 with that commit's stop deck and runner, and since the present generator always draws the latch, they are remade only from a `git worktree` or an archive of that commit.
 
 ### The run latch
 
@@ -175,7 +175,7 @@ Both channels stop through the same latch, drawn from the stage table in `ring_m
 `lsx` is the level shifter's other output, which is high only inside the time that `ls` is low, so `run` closes only between two OUT pulses.
 `run` gates the output NAND2 together with `ls`, and the ring's stage 0 (a NAND2 on `run` in ring_nmos, a NOR2 on `runb` in ring_pmos).
 Once `run` is low, `runb` holds the ring at stage 0, resets the shifter and turns the bleeder on, and only then does `hg` turn the header off, so the ring never runs down on a collapsing rail.
-The release chain lowers `d` about 70 ns after EN falls, which returns the latch to its standby state.
+The release chain, sized as in the first channel, lowers `d` long after the last pulse, which returns the latch to its standby state.
 
 Where EN falls while OUT is high, the gate closes just after `lsx` rises and the last pulse keeps its natural width.
 Where EN falls while OUT is low, `run` falls 0.3 to 0.7 ns later on the schematic.
@@ -259,11 +259,12 @@ No OUT edge follows the close, and OUT stays below 0.3 mV once the last pulse ha
 With 51 stages the OUT high time of ring_pmos was 78.4 ns at ss_m40 and 165.8 ns at ss_m40 with 1.08 V (run `stop_pmos_16`), longer than the delay of the release chain, so a low `d` would close the latch while OUT is still high.
 Its forced close is therefore held off. With 31 stages the high time is 46.7 and 99.1 ns, and the forced close is still needed at ss, -40 C and 1.08 V (design study of the PMOS-weighted channel, The forced close).
 At ss_m40, with EN falling between 0.005 of the period before the OUT rise and 0.05 after it, the first ring_pmos table gave last pulses of 0.880 to 0.996 of the high time, closed by `d` 69.7 ns after EN (run `stop_pmos_ss_m40_cut`).
-The present table keeps every pulse of that sweep whole, 0.9998 to 1.0000 of the high time, with `run` falling 69.0 to 79.7 ns after EN, just after `lsx` rises (run `stop_pmos_ss_m40_held`).
+The 51-stage table with the forced close kept every pulse of that sweep whole, 0.9998 to 1.0000 of the high time, with `run` falling 69.0 to 79.7 ns after EN, just after `lsx` rises (run `stop_pmos_ss_m40_held`).
 
 ### Where the latch decides
 
-Fine sweeps at tt_27 across the two places where the latch decides, phases counted from the OUT rise:
+Fine sweeps at tt_27 across the two places where the latch decides, phases counted from the OUT rise.
+The ring_pmos sweeps are of the 51-stage ring_pmos with the forced close, made at commit c0527d9, and have not been repeated on the 31-stage table:
 
 | Channel | Place | Phases | Step | Outcome | Last pulse over high time | Run |
 |---|---|---|---|---|---|---|
@@ -280,7 +281,7 @@ In ring_nmos the first decision lies at phase -0.0388, where EN falls 0.86 ns be
 Within about 2 ps of it the outcome changes back and forth from one EN time to the next, which is the simulator's own noise on the latch's balance point, and the latch takes up to 0.70 ns to close there.
 On the side that keeps the pulse, OUT rises up to 0.12 ns late (a low gap of 1.011 of the settled low time), and the pulse is still 1.002 to 1.006 of the high time, because its fall is late by as much.
 At the second place the outcome changes only where EN passes the OUT fall, at phase 0.4845, and `run` falls 0.43 to 0.94 ns after EN on both sides.
-In ring_pmos the first decision lies near phase -0.01185, where EN falls 0.88 ns before OUT rises and 0.36 ns before `lsx` falls.
+In the 51-stage ring_pmos the first decision lies near phase -0.01185, where EN falls 0.88 ns before OUT rises and 0.36 ns before `lsx` falls.
 Within about 3 ps of it the outcome changes back and forth, and within 13 ps the pulses that are kept are 0.981 to 0.994 of the high time.
 The gate still closes about 0.4 ns after OUT falls there, as it does elsewhere, so such a pulse is short because OUT rises up to 0.3 ns late and falls up to 0.45 ns early while the gate is open, not because the gate cuts it.
 Further from the decision the pulses are 0.9997 to 1.0013 of the high time.
@@ -294,7 +295,7 @@ It settles as the stop deck does, with the time step capped at 100 ps, and lets 
 
 | Edge | Offsets | Why |
 |---|---|---|
-| `lsx` fall before the reference OUT rise | -0.10, -0.05, -0.02 | on both sides of the first decision, which lies 0.055 of the period ahead of `lsx` in the extracted ring_nmos and 0.02 to 0.05 ahead in the extracted ring_pmos at tt_27 |
+| `lsx` fall before the reference OUT rise | -0.10, -0.05, -0.02 | on both sides of the first decision, which lies 0.05 to 0.10 of the period ahead of `lsx` in the extracted ring_nmos and 0.02 to 0.05 ahead in the extracted ring_pmos at tt_27 (1.5 to 3.1 ns and 1.0 to 2.5 ns) |
 | OUT fall after it | -0.01 | the latch waits for `lsx`, and the first channel cut its pulse here |
 | `lsx` rise after it | +0.01 | the latch closes at once |
 
@@ -307,20 +308,22 @@ The margin leaves out OUT following `run` through the output NAND and inverter w
 A settling run with fewer than three OUT rises, an `lsx` that does not switch in the reference period or a `run` that does not fall within two periods of EN (judged on its interpolated crossing) is an error and leaves both figures out, and a pulse that has not ended by the end of a run leaves out `stop_pulse`.
 Each phase's run goes on to two periods after EN plus the margin, one high time and 1 ns, so a close at the limit keeps its whole window.
 ngspice misreads a crossing that lies between the first two samples after a measure's `td`, because it interpolates on the next two samples, which gives inf or a crossing in the wrong place. The first rise after EN is therefore measured from a `td` two samples before the last low sample. Before that mend the bench read the rise of the pulse at the OUT-fall phase of the extracted ring_nmos 0.11 ns early (162.11 against 162.23 ns), and `stop_pulse` read 1.0095 instead of 1.0011.
-Against a 50 ps cap, the 100 ps cap moved the narrowest pulse of the extracted ring_nmos by 0.004 % in 61 % of the time, and a 200 ps cap moved that of ring_pmos by 0.75 %.
+Against a 50 ps cap, the 100 ps cap moved the narrowest pulse of the extracted ring_nmos by 0.004 % in 61 % of the time, and a 200 ps cap moved that of the 51-stage ring_pmos by 0.75 %.
 The rows are `stop_pulse` at least 0.8 and `stop_edges` at most 0, at tt_27.
 
-On the extracted netlists at tt_27 (`make netlist layout`, then `signoff sim signoff/ring_monitor.toml BENCH --corner tt_27` on one core, at commit 0c700ab):
+On the extracted netlists at tt_27 (`make netlist layout`, then `signoff sim signoff/ring_monitor.toml BENCH --corner tt_27` with BENCH `channel_stop` or `pmos_stop`, one core each, from the sources of commit 5c3a4c9):
 
 | Channel | Period (ns) | OUT high (ns) | Closes before the pulse | Keeps a whole pulse | Closes at once after it | `stop_pulse` | `stop_edges` | Time (s) |
 |---|---|---|---|---|---|---|---|---|
-| ring_nmos | 30.87 | 13.63 | -0.10 | -0.05, -0.02, OUT fall | `lsx` rise | 1.0011 | 0 | 134 |
-| ring_pmos | 81.40 | 35.58 | -0.10, -0.05 | -0.02, OUT fall | `lsx` rise | 1.0086 | 0 | 212 |
+| ring_nmos | 30.87 | 13.64 | -0.10 | -0.05, -0.02, OUT fall | `lsx` rise | 1.0011 | 0 | 121 |
+| ring_pmos (31 stages) | 50.71 | 20.25 | -0.10, -0.05 | -0.02, OUT fall | `lsx` rise | 1.0088 | 0 | 96 |
 
 In the extracted ring_nmos the latch's logic is about five times slower than on the schematic: EN to `run` takes 2.58 ns against 0.43 ns, each of its five gates 0.34 to 0.61 ns against 0.07 to 0.10 ns, and `lsx` falls 2.25 ns before OUT rises.
-The pulses that end after EN falls are 1.001 to 1.031 of the settled high time in ring_nmos and 1.009 to 1.021 in ring_pmos.
-The times are those of the first runs of the two benches, before the shared bench and the mend, taken while other runs kept the machine busy (load near 10 on 8 cores).
-With seven phases (-0.06 before the `lsx` fall and -0.01 before the `lsx` rise as well) ring_nmos had taken 117 s and ring_pmos 235 s, so those two were dropped to save sign-off time (design review R4).
+In the extracted ring_pmos EN to `run` takes 3.49 ns against 0.45 ns on the schematic (run `stop_pmos_31`), and `lsx` falls 2.48 ns before OUT rises.
+The pulses that end after EN falls are 1.001 to 1.031 of the settled high time in ring_nmos and 1.009 to 1.034 in ring_pmos.
+The widest are those of the phase just past the first decision (-0.05 in ring_nmos, -0.02 in ring_pmos), where OUT rises 1.12 and 0.76 ns late and falls 1.54 and 1.44 ns late, and `run` falls only after the pulse, 21.6 and 28.7 ns after EN.
+The times are the elapsed times of the two commands, extraction included, taken while other runs kept the machine busy (load 7 to 11 on 8 cores).
+With seven phases (-0.06 before the `lsx` fall and -0.01 before the `lsx` rise as well) ring_nmos had taken 117 s and the 51-stage ring_pmos 235 s, so those two were dropped to save sign-off time (design review R4).
 
 ### Start-up with the latch
 
@@ -382,5 +385,6 @@ A run folder is `build/study/TAG`, which is not kept in the repository, so a run
 | `stop_pmos_ss_m40_cut` | `python3 study/drive.py stop stop_pmos_ss_m40_cut --channel ring_pmos --set close_delay=None --set close_load=None --corner ss,-40,1.2 --param first=-0.01 --param step=0.005 --param count=15 --jobs 1` |
 | `stop_pmos_ss_m40_held` | `python3 study/drive.py stop stop_pmos_ss_m40_held --channel ring_pmos --corner ss,-40,1.2 --param first=-0.01 --param step=0.005 --param count=15 --jobs 1` |
 | `startup_latch` (commit c431f37) | `python3 study/drive.py startup startup_latch --corners --crossings --param tstop=900n --jobs 1` |
+| `stop_16` (commit e41d2b4) | `python3 study/drive.py stop stop_16 --corner tt,27,1.2 --corner ss,-40,1.2 --corner ff,125,1.2 --sweep phase=0,0.0625,0.125,0.1875,0.25,0.3125,0.375,0.4375,0.5,0.5625,0.625,0.6875,0.75,0.8125,0.875,0.9375 --jobs 4` |
 | `stop_tt_cut` (commit e41d2b4) | `python3 study/drive.py stop stop_tt_cut --sweep phase=0.4696,0.46961,0.46962,0.46963,0.46964,0.46965,0.46966,0.46967,0.46968,0.46969,0.4697,0.46971,0.46972,0.46973,0.46974,0.46975,0.46976,0.46977,0.46978,0.46979,0.4698 --jobs 4` |
 | `stop_tt_worst` (commit e41d2b4) | `python3 study/drive.py stop stop_tt_worst --param phase=0.46975 --jobs 1` |

@@ -86,7 +86,7 @@ The run takes 27 minutes on three cores.
 
 The run latch of both channels is closed by `lsx`, the shifter's inverted output, so that the last OUT pulse is whole or absent (design review R10, and the design study of the NMOS-weighted channel, Stopping the ring).
 A low `d` also forces it closed, which gives standby a single operating point even with a stuck ring.
-In `ring_nmos` the release chain's `d` falls 60 to 110 ns after EN, long after the longest OUT high time.
+In the first `ring_nmos` the release chain's `d` fell 70 to 96 ns after EN at tt_27, ss_m40 and ff_125 on the schematic (run `stop_16`, design study of the NMOS-weighted channel, Stopping the ring), long after that ring's OUT high time of at most 22 ns at those corners.
 With 51 stages the OUT high time of `ring_pmos` was 78 ns at ss_m40 and 166 ns at ss_m40 with 1.08 V, so `d` closed the latch while OUT was still high, and a last pulse of 0.89 of the high time came out at ss_m40 where EN fell with the OUT rise (run `stop_pmos_16_first`).
 
 `ring_pmos` therefore forces the close through `dlate`.
@@ -206,8 +206,11 @@ The bench runs took 8 % longer here than as jobs of `p11`.
 
 The projection takes the cost of a run as proportional to its simulated time, with the window of each of the 15 corners set by `ring_pmos`, which starts later and runs slower than `ring_nmos` wherever both were measured.
 Periods and first settled edges come from `p11` where it has them, and otherwise from the schematic start-up run `sch_pmos_startup` scaled by the extracted-to-schematic ratio at the same temperature.
+Every -40 C corner and ss_27 are charged at the rate of the monitor run `mon_ss_m40`, 0.264 core-s per ns, and the other nine corners at that of `mon_tt_27`, 0.290.
+At the tt_27 rate everywhere the total below would be 7,220 instead of 7,107.
 A start-up run costs 0.58 times an oscillation run per ns, the ratio of the channel benches in `p11`.
-The arithmetic is `study/budget_projection.py`.
+The arithmetic is `study/budget_projection.py`, which refuses a schematic run with a failed, repeated, missing or unreadable corner.
+`sch_pmos_startup` remade at commit 5c3a4c9 gives the same figures throughout.
 
 | Item | Runs | Core-s |
 |---|---|---|
@@ -237,7 +240,7 @@ The levers of design review R12, applied one after another:
 | Frequency over one settled period | 4,586 | 872 | -814 |
 
 The three levers that the issue names leave the run 931 core-seconds (17 %) over, 468 at the machine speed of `p11`.
-Every 10 ns taken off the release saves about 185 core-seconds, and the release alone would need an 89 ns cut, shorter than the schematic release of 50 to 110 ns itself.
+The 40 ns release cut saves 776 core-seconds, 194 per 10 ns (185 for the first 10 ns), and the release alone would need an 89 ns cut, more than the whole schematic release at the corners where it is shortest (50 ns).
 The 40 mismatch samples are about half of every total, so the lever that closes the budget is the number of periods in each window.
 Two periods would leave the run 58 core-seconds over on this loaded machine and about 340 under at the speed of `p11`, and one period about 810 under.
 The next issue must show that each figure keeps its stated error with fewer periods before it takes this lever, most of all the mismatch figure, whose sigma is 0.34 % of the frequency.
@@ -280,4 +283,4 @@ An extraction's node order differs from run to run, so the operating-point count
 | `bench_tt_27` | `cd build/study/budget && mkdir -p bench_tt_27 && cp signoff_p11/spec/pmos_oscillation/tt_27/{header,cells}.spice bench_tt_27/ && sed 's#^\.include .*/#.include #' signoff_p11/spec/pmos_oscillation/tt_27/oscillation.sp > bench_tt_27/oscillation.sp && cd bench_tt_27 && PDK=ihp-sg13g2 SPICE_USERINIT_DIR=.. taskset -c 7 /usr/bin/time -f '%U s user' ngspice -b oscillation.sp > run.log` |
 | `bench_ss_m40` | as `bench_tt_27` with `ss_m40` |
 | `sch_pmos_startup` | `python3 study/drive.py startup sch_pmos_startup --channel ring_pmos --corners --param tstop=1200n --jobs 1 --runs build/study/budget` |
-| projection | `python3 study/budget_projection.py`, after `sch_pmos_startup` |
+| projection | `python3 study/budget_projection.py`, after `sch_pmos_startup` (`--runs FOLDER` reads `FOLDER/sch_pmos_startup` instead of `build/study/budget/sch_pmos_startup`) |
