@@ -25,23 +25,23 @@ D3 came after it, from a scouting deck of a whole channel, D4 from schematic sco
      - The request gives the NMOS-weighted ring stacked pull-ups. A stacked pull-up slows the rising edge, so that ring's period follows PMOS current (in scouting decks it ran faster at sf than at fs).
      - high
      - Each ring is named by the device that sets its period. ``ring_nmos`` has stacked NMOS pull-downs and one PMOS pull-up, and ``ring_pmos`` has stacked PMOS pull-ups and one NMOS pull-down.
-     - The single-corner rows of each channel's frequency at sf_27 and fs_27 show the sense of both rings in every sign-off run, and the own goal ``channel_skew`` holds the two channels' ratios to the formula of ``skew_sense``. The locked goal ``skew_sense`` and the planted fault ``outputs swapped`` come with the top cell (``open:fault_outputs``).
+     - The locked goal ``skew_sense`` reads ratio_np of the monitor's oscillation bench at fs_27 and sf_27 in every sign-off run, 0.2372 against 0.10 (design study of the monitor's benches, Second measurement of ratio_np). The planted fault ``outputs_swapped`` turns it to -0.2372 (R6).
    * - D2
      - At a full 1.2 V rail, stacked inverter rings gave 6.6 % skew separation against the 10 % row, and 24 uA for one ring core.
      - high
      - An NMOS source-follower header sets a ring rail near 0.8 V.
-     - ``channel_rail`` and ``channel_current`` after extraction. The skew and active-current rows of the monitor wait for the top cell (``ring_monitor:spec``, ``ring_monitor:goals``).
+     - The header bench of the monitor reads both rails at tt_27 (``rail_n`` 0.816 V, ``rail_p`` 0.795 V), and the locked rows ``active_current`` (16.05 uA) and ``skew_separation`` (0.2372) hold after extraction.
    * - D3
      - While the ring is held the follower carries almost no current and VR sits high, so the first periods after the release are short and a reading that counts from the release reads fast.
      - medium
      - A bleeder on ``runb`` holds VR near its running level while the ring is held, and the release ``d`` comes after a delay chain of long-gate inverters with NMOS loads, so the held chain has settled when the ring runs (design study of the NMOS-weighted channel, Start-up and the release).
-     - The rows ``channel_early_periods`` and ``pmos_early_periods`` (at most 0.2) judge the first three OUT periods after EN against the settled period at every start-up corner of each channel, and ``t_edge_ns`` counts only an edge followed by three settled periods (``tests/test_measure.py``). The settled period is the mean of the last three periods of the run, which never overlap the judged ones and must agree within 2 %, so a ring that still drifts at the end of the run gives no figure.
+     - The rows ``early_periods_n`` and ``early_periods_p`` (at most 0.2) judge the first three periods of each ring after EN against its settled period at all 15 corners, from the monitor's start-up run, and read at most 0.0013. ``t_edge_ns`` counts only an edge followed by three settled periods (``tests/test_measure.py``). The settled period is the mean of the last three periods of the run, which never overlap the judged ones and must agree within 2 %, so a ring that still drifts at the end of the run gives no figure.
 
    * - D4
      - The header sets VR one NMOS gate-source voltage below VDD, so the rail is lower at sf and higher at fs. That adds to the NMOS-weighted ring's skew sense and cancels most of the PMOS-weighted ring's. A mirror of ``ring_nmos`` at its own sizes behind the same header read sf/fs 1.023 on the schematic, and the two channels' skew separation was 13.3 %.
      - high
      - ``ring_pmos`` is sized for its skew sense behind the header: four stacked 0.3/0.13 um pull-ups and a 1.5/0.13 um pull-down, chosen by the sizing code (``python3 -m ring_monitor.candidates``), which holds the two channels' separation on the schematic at 20 % or more as a target of its own.
-     - The own goal ``channel_skew`` (at least 0.10) after extraction in every sign-off run. The locked goals ``skew_separation`` and ``skew_sense`` come with the top cell (``ring_monitor:goals``).
+     - The locked goals ``skew_separation`` and ``skew_sense`` (at least 0.10) on the extracted monitor in every sign-off run, both 0.2372. The own goal ``channel_skew`` on the channels alone was dropped once they were judged.
    * - D5
      - Found at the review of the second channel. Sized for skew and current alone, ``ring_pmos`` had 51 stages and ran 12.28 MHz at tt_27 and 2.53 MHz at ss, -40 C and 1.08 V after extraction. There both of its benches ran out of window although the channel started, a 1 us reading held two or three counts, and every monitor run would last as long as this ring needs. Fewer stages are bounded from below by the separation: 25 stages would bring the two rings within 13 % of each other at sf_27 after extraction.
      - high
@@ -64,7 +64,7 @@ Findings
      - With the feedback net opened, a tap on a node that the hold keeps high, or a shifter that wakes up high, gives one full-swing edge within a few ns of EN, so the start-up row passes with no oscillation.
      - high
      - The tap is a ring node that is low while held (odd in ``ring_nmos``, even in ``ring_pmos``). The shifter is reset low by ``runb`` and the output NAND is gated by ``run``, which opens with the delayed release ``d``. ``t_edge_ns`` is the first rising 90 % crossing followed by three periods each within 20 % of the settled period, and the bench prints the end of a window past 1000 ns where there is none.
-     - Planted fault ``feedback_open_startup`` fails ``spec:channel_startup`` (the patch opens the feedback of both channels). ``tests/test_measure.py`` shows that one edge with no oscillation reads the window end.
+     - Planted fault ``feedback_open_startup`` fails ``spec:startup_typical``, the locked start-up row at tt_27 alone: the patch opens the feedback of both channels, and the monitor's start-up bench reads 1000.11 ns with no early-period figure. ``tests/test_measure.py`` shows that one edge with no oscillation reads the window end, on each output of the monitor's deck.
    * - R2
      - VR follows the header's gate rather than VDD where EN drives the gate, so a PSRR deck reads almost no shift and the EN pin carries the header's gate load.
      - medium
@@ -74,11 +74,11 @@ Findings
      - The mismatch margin was under 20 % with a small header and 31 stages, and a long return wire across an abutted row loads one node.
      - high
      - ``ring_nmos`` has 51 stages at unchanged width, and both rings are folded so that no wire spans more than two stages. The folded row is the library's inverter row (Device library, Primitives), with a gate-tied dummy at each end of the NMOS and the PMOS row, so that the end stages have the same neighbours as the others. The ``ring_nmos`` header is 63 um2 in four fingers of 3.5/4.5 um (W/L 3.1), below the suggested W/L of 8 because two channels at W/L 8 would pass 20 uA after extraction, and 40-sample runs show no measurable mismatch cost (design study of the NMOS-weighted channel, Stage count and header). ``ring_pmos`` has 31 stages, which the sizing run ``faster`` chose between its speed target and the separation (D5), and a 63 um2 header in four fingers of 2.5/6.3 um (W/L 1.6). The sizing code holds each ring's estimated spread after extraction at 0.75 % or less from that ring's own draws (R15).
-     - The mismatch rows run on the top cell's oscillation bench (``ring_monitor:spec:mismatch_n`` and ``ring_monitor:spec:mismatch_p``). Until then, the extracted 31-stage ``ring_pmos`` reads 0.340 % in the 24-sample run ``mismatch_p31`` (design study of the PMOS-weighted channel, Mismatch, with its command under Runs). The 500-sample split of ring and header shares is ``open:corner_study``.
+     - The rows ``mismatch_n`` and ``mismatch_p`` run 40 samples of the monitor's oscillation bench at tt_27 and read 0.476 % and 0.470 % against 1 %. The channel's own 24-sample run ``mismatch_p31`` had read 0.340 % for ``ring_pmos`` (design study of the PMOS-weighted channel, Mismatch). The 500-sample split of ring and header shares is ``open:corner_study``.
    * - R4
      - Oscillation and start-up at 15 corners plus 40 samples on an RC-extracted netlist would take about 40 minutes on two cores before DRC, LVS and the fault rebuilds.
      - high
-     - Short windows: frequency over four periods after 250 ns of settling, and start-up runs that pause every 50 ns from 250 ns and stop once nine full-swing OUT edges follow EN, counted as the post script counts them. Only outputs, the rail and supply currents are saved, and the KLU solver factors the extracted netlist.
+     - Short windows: frequency from the first whole period of each ring with a 100 ps step cap, and start-up runs that pause at every full-swing event and stop at seven full-swing edges after each ring's settled edge, counted as the post script counts them. Only the outputs, the supply and its current are saved, and the KLU solver factors the extracted netlist.
      - The sign-off run ``p11`` of commit 95e3eea, pinned to two cores, took 19 min 12 s (design study of the PMOS-weighted channel, Runs). The clean-clone ``.ci/run`` of commit 5c3a4c9, not pinned on an eight-core machine shared with other runs, took 18 min 52 s, of which 3 min 57 s were the tests. The monitor's benches are costed before their windows are fixed (R12, R17).
    * - R5
      - A fit that reads the rings at 1.2 V only gives a slow part read at 1.32 V a Vmin below the replica's, and one law across temperatures has a slope near zero.
@@ -89,17 +89,17 @@ Findings
      - Swapping OUT_N and OUT_P leaves the skew row unchanged, because the row is symmetric in the two ratios.
      - medium
      - The locked goal ``skew_sense`` requires ratio_fs above ratio_sf by 10 % of the larger.
-     - ``open:fault_outputs``.
+     - The planted fault ``outputs_swapped`` swaps the two outputs in the schematic generator, the committed schematic and the monitor's layout generator, and its copy passes LVS (``tests/test_faults.py``). Its ratios at fs_27 and sf_27 are the inverse of the clean ones, and skew_sense reads -0.2372. signoff does not take a goal as the check that catches a fault, so the entry is listed in ``signoff/pending`` with a 'tool:' reason, and its stand-in ``outputs_swapped_own_check`` must print ``fail: skew_sense`` (design study of the monitor's benches, Planted faults).
    * - R7
      - A planted skew fault that copies widths onto the PMOS ring's pull-up stack, or rebuilds only the netlist, leaves the goal passing.
      - medium
      - The patch gives the PMOS-weighted ring the NMOS ring's stage-table entry and is built with ``make schematics netlist layout``, because ``make netlist layout`` netlists the committed schematic and the copy then fails LVS (R13).
-     - ``open:fault_skew``.
+     - The planted fault ``skew_stage_table`` gives ``ring_pmos`` the stage-table entry of ``ring_nmos``, its copy passes LVS and its ``ring_pmos`` netlist is that of ``ring_nmos`` under another name (``tests/test_faults.py``). ratio_np reads 1.000 at fs_27 and at sf_27, and skew_separation 0.0000065. As for R6, the entry is listed in ``signoff/pending`` with a 'tool:' reason, and its stand-in ``skew_stage_table_own_check`` must print ``fail: skew_separation``.
    * - R8
      - The output gate, shifters and tap buffers add about 6 uA to the ring cores, so wider ring devices would push the active current past 20 uA.
      - medium
      - Mismatch is bought with stage count, the output gate is minimum size, and the channel's current is printed at every sign-off run.
-     - ``channel_current`` and ``pmos_current`` at tt_27 with each header's current beside them after extraction, 9.37 and 6.57 uA (15.94 uA together) in the clean-clone ``.ci/run`` of commit 5c3a4c9. The sizing code holds the two channels' schematic sum, scaled by the extraction's measured uplift, at 16 uA as a target. The oscillation bench finds the header fingers in the extracted netlist by their nets and sums their drain currents (``tests/test_oscillation.py``).
+     - ``active_current`` reads 16.05 uA at tt_27 on the extracted monitor, and the header bench prints each header's current beside it, 6.02 and 4.27 uA. The sizing code holds the two channels' schematic sum, scaled by the extraction's measured uplift, at 16 uA as a target. The header bench finds each channel's header fingers in the flat netlist by their nets and its prefix and sums their drain currents (``tests/test_oscillation.py``).
    * - R9
      - The two rings at nearly equal frequencies on shared supplies could pull each other, and a pulling bench with ideal supplies would show nothing.
      - low
@@ -135,7 +135,7 @@ Review of the top-cell work
 ---------------------------
 
 One more review read the plan, the locked table and the planned top-cell work before the monitor was built.
-R12 enters as far as the faster PMOS-weighted ring could measure it, and R16 with the monitor's layout. R13 and R14 wait for the parts that they test, and the table names the open items that hold them.
+R12 entered as far as the faster PMOS-weighted ring could measure it and R16 with the monitor's layout. R12, R13 and R14 are held by the monitor's benches.
 
 .. list-table::
    :header-rows: 1
@@ -150,17 +150,17 @@ R12 enters as far as the faster PMOS-weighted ring could measure it, and R16 wit
      - A deck with both extracted channels costs about as much as the two channels alone, and the monitor's oscillation bench runs 55 times (15 corners and 40 samples). Even with a faster PMOS-weighted ring and three-period windows, the monitor's two benches alone came near 6,000 core-seconds against the 5,400 of 45 minutes on two cores.
      - high
      - Price the budget before the PMOS-weighted stage count is fixed, then take the levers that touch no row: a release just long enough for the held chain, windows from the first settled edge, start-up decks that stop at seven edges of each ring, frequency from the fewest settled periods that keep each figure's error, the feedback fault at one corner, and only the outputs and the supply current saved.
-     - ``study/monitor_budget.sp`` with both extracted 31-stage channels, timed on one core at tt_27 and ss_m40, projects 7,107 core-seconds with windows from the first settled edge and start-up decks that stop at seven edges, 6,331 with a release 40 ns shorter as well, and 5,458 and 4,586 with frequency over two and one settled periods (design study of the PMOS-weighted channel, Budget of the monitor). These are the runs ``mon_tt_27``, ``mon_ss_m40``, ``bench_tt_27``, ``bench_ss_m40``, ``sch_pmos_startup`` and ``projection``, each remade by its command in that study's Runs table. The measured time of the monitor's run on two cores, with each bench's share, waits for the monitor's benches (``ring_monitor:spec:active_current`` and ``ring_monitor:spec:startup``).
+     - ``study/monitor_budget.sp`` with both extracted 31-stage channels, timed on one core at tt_27 and ss_m40, projects 7,107 core-seconds with windows from the first settled edge and start-up decks that stop at seven edges, 6,331 with a release 40 ns shorter as well, and 5,458 and 4,586 with frequency over two and one settled periods (design study of the PMOS-weighted channel, Budget of the monitor). These are the runs ``mon_tt_27``, ``mon_ss_m40``, ``bench_tt_27``, ``bench_ss_m40``, ``sch_pmos_startup`` and ``projection``, each remade by its command in that study's Runs table. The monitor's benches read frequency from one period with a 100 ps step cap, and the measured time of the sign-off run on two cores, with each bench's share, is in the design study of the monitor's benches (Sign-off time).
    * - R13
      - The planted skew fault patches the stage table and was to be built with ``make netlist layout``, but ``netlist`` runs xschem on the committed schematic, so the copy has an NMOS-weighted layout and a PMOS-weighted netlist. LVS fails, probes of inner nets are void under a layout fault, ratio_fs and ratio_sf get no figure, and the fault counts as not caught.
      - high
      - The fault is built with ``make schematics netlist layout``, so that the patched copy passes LVS, and every figure that a row or goal reads comes from the top cell's ports only.
-     - ``open:fault_skew``: the fault entry must fail ``goals:skew_separation``, and a test runs LVS on the patched copy.
+     - ``tests/test_faults.py`` builds the patched copy with ``make schematics netlist layout`` and shows that it passes LVS on all three cells, and that with ``make netlist layout`` it fails on ``ring_pmos`` and ``ring_monitor``. Every figure of the monitor's rows and goals comes from its ports. The fault is caught by its stand-in entry (R7).
    * - R14
      - ``idd_ua`` of the two-ring run is integrated over whole periods of the slower ring, which hold a fraction of a period of the faster one. One output edge of the faster channel (tens of fC) moves the figure by a few per cent over a 150 ns window, and once the channel benches leave the run there is nothing to compare it with.
      - medium
      - Bound the error by hand, from the charge of one output edge of the faster channel over the window and the strap drop times the supply slope, and compare once, outside CI, with a long run over twenty periods of both rings and with each channel run alone.
-     - The comparison and its bound go into a design study with the monitor's oscillation bench (``ring_monitor:spec:active_current``).
+     - The bound at tt_27 is 1.06 uA from the edges (53.7 fC of charge swing over the 50.68 ns window) plus 0.02 uA from the strap. The bench reads 16.049 uA, a long run over twenty ring_pmos periods 15.958 uA and the channels alone 15.938 uA (design study of the monitor's benches, Supply current and its error).
    * - R15
      - The sizing code scaled every ring's schematic spread by the extraction ratio of the first ``ring_nmos`` (0.64/0.44), while ``ring_pmos`` reads 0.390 % on the schematic and 0.384 % after extraction. A PMOS-weighted candidate of fewer stages would then read 0.66 to 0.75 % against the 0.75 % target and miss at random.
      - medium
@@ -176,7 +176,7 @@ Review of the monitor's remaining benches
 -----------------------------------------
 
 Before the psrr, reading and pulling benches, the cross measurement, the 500-sample target and the monitor's crossing runs were built, one more review read the plan, the locked table and those pieces of work, and found five faults between them.
-None of these parts is built yet, so each row names the open item that holds it.
+Where a part is not built yet, its row names the open item that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +196,7 @@ None of these parts is built yet, so each row names the open item that holds it.
      - Seven ``ring_pmos`` edges come 457 ns after EN at tt_27 and 890 ns at ss_m40, and near 1,840 ns at ss, -40 C and 1.08 V (353 ns start, 247.6 ns period). A 400 ns window reruns at most corners, and a cap of 1,750 ns reads a late start at that crossing although the ring started at 353 ns.
      - high
      - One pausing run that stops at seven edges of each ring, capped near 2,500 ns, and that stops at 1,000 ns when no full-swing edge has come.
-     - A stand-in with a 353 ns start and a 247.6 ns period must read 353, and one with no edge must print more than 1000 and stop near 1,005 ns. The monitor's start-up bench is ``ring_monitor:spec:startup``, and its run at the crossing ``open:crossings``. The channel bench ``pmos_startup`` reads 353.2 ns there today (run ``crossing_p31``, design study of the PMOS-weighted channel, After extraction).
+     - ``tests/test_measure.py`` runs the monitor's start-up deck on stand-in outputs: a 353 ns start with a 247.6 ns period reads 353 ns and stops at its seventh edge, and an output with no edge stops 1000.1 to 1000.2 ns after EN and reads the window's end. The monitor's run at the crossing is ``open:crossings``. The channel bench ``pmos_startup`` reads 353.2 ns there (run ``crossing_p31``, design study of the PMOS-weighted channel, After extraction).
    * - R19
      - Against the 0.1 % limit of pulling, short windows differ by about 0.07 % with no pull (the last three periods agree within 0.05 %, and the step cap moves a frequency by up to 0.2 %), and the third harmonic of ``ring_nmos`` beats with the fifth of ``ring_pmos`` near 950 ns. The extracted top cell has a single VSS net, so a substrate resistor between the channels' grounds has nowhere to go.
      - medium

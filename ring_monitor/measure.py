@@ -107,15 +107,29 @@ def first_settled_edge(edges):
     raise NotSettled(f"no edge is followed by {JUDGED_PERIODS} periods within {100 * PERIOD_TOLERANCE:g} % of the reference")
 
 
-def edges_after_enable(time, out, enable, supply):
-    """The time the enable rises, and the full-swing edges of the output after it."""
+def enable_rise(time, enable, supply):
+    """The supply's high level, and the time the enable first rises through half of it."""
     vdd = max(supply)
     if vdd <= 0:
         raise MeasureError("the supply never rises above zero")
     starts = crossings(time, enable, vdd / 2)
     if not starts:
         raise MeasureError("the enable never rises")
-    return starts[0], [edge for edge in full_swing_edges(time, out, vdd) if edge > starts[0]]
+    return vdd, starts[0]
+
+
+def edges_after_enable(time, out, enable, supply):
+    """The time the enable rises, and the full-swing edges of the output after it."""
+    vdd, start = enable_rise(time, enable, supply)
+    return start, [edge for edge in full_swing_edges(time, out, vdd) if edge > start]
+
+
+def window_end_ns(time, start, reason):
+    """The end of a record with no settled edge, which must reach past the limit to read as a late start."""
+    window = (time[-1] - start) * 1e9
+    if window <= LIMIT_NS:
+        raise MeasureError(f"{reason}, in a window of {window:.1f} ns that ends before the {LIMIT_NS:.0f} ns limit")
+    return window
 
 
 def startup_delay_ns(time, out, enable, supply):
@@ -124,10 +138,7 @@ def startup_delay_ns(time, out, enable, supply):
     try:
         return (first_settled_edge(edges) - start) * 1e9
     except NotSettled as reason:
-        window = (time[-1] - start) * 1e9
-        if window <= LIMIT_NS:
-            raise MeasureError(f"{reason}, in a window of {window:.1f} ns that ends before the {LIMIT_NS:.0f} ns limit") from None
-        return window
+        return window_end_ns(time, start, reason)
 
 
 def early_period_error(time, out, enable, supply):
@@ -142,7 +153,36 @@ def startup_columns(folder):
 
 
 FIGURES = {"t_edge_ns": startup_delay_ns, "early_period_error": early_period_error}
-POSTS = {"startup": "t_edge_ns", "early": "early_period_error"}
+RINGS = {"n": "v(out_n)", "p": "v(out_p)"}
+
+
+def channel_post(name):
+    def post(folder):
+        return {name: FIGURES[name](*startup_columns(folder))}
+    return post
+
+
+def monitor(folder):
+    """The later settled edge of the two rings, and each settled ring's own edge and early periods.
+
+    A ring that never settles gets neither figure of its own, and the later edge is then the window's end.
+    """
+    time, *outputs, enable, supply = read_wrdata(Path(folder) / "startup.txt", [*RINGS.values(), "v(en)", "v(vdd)"])
+    start = enable_rise(time, enable, supply)[1]
+    edges, early, unsettled = {}, {}, []
+    for ring, out in zip(RINGS, outputs):
+        ring_edges = edges_after_enable(time, out, enable, supply)[1]
+        try:
+            edges[f"t_edge_{ring}_ns"] = (first_settled_edge(ring_edges) - start) * 1e9
+        except NotSettled as reason:
+            unsettled.append(f"ring {ring}: {reason}")
+            continue
+        early[f"early_period_error_{ring}"] = early_period_error(time, out, enable, supply)
+    if unsettled:
+        latest = window_end_ns(time, start, "; ".join(unsettled))
+    else:
+        latest = max(edges.values())
+    return {"t_edge_ns": latest, **edges, **early}
 
 
 def startup(folder):
@@ -151,18 +191,24 @@ def startup(folder):
     return {name: figure(*columns) for name, figure in FIGURES.items()}
 
 
+POSTS = {"startup": ("t_edge_ns", channel_post("t_edge_ns")),
+         "early": ("early_period_error", channel_post("early_period_error")),
+         "monitor": ("monitor", monitor)}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in POSTS:
         print(f"usage: python3 -m ring_monitor.measure {{{','.join(POSTS)}}}", file=sys.stderr)
         return 2
-    name = POSTS[argv[0]]
+    label, post = POSTS[argv[0]]
     try:
-        value = FIGURES[name](*startup_columns(os.environ.get("SIGNOFF_DIR", ".")))
+        figures = post(os.environ.get("SIGNOFF_DIR", "."))
     except MeasureError as error:
-        print(f"error: {name}: {error}", file=sys.stderr)
+        print(f"error: {label}: {error}", file=sys.stderr)
         return 1
-    print(f"{name} = {value:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -16,10 +16,12 @@ MODEL = "sg13_lv_nmos"
 INNER_DEVICE = "nsg13_lv_nmos"  # the PSP instance inside the kit's subcircuit
 GATE, SUPPLY, RAIL = "hg", "vdd", "vr"
 BENCH_FIGURES = ("freq_mhz", "idd_ua", "vr_v")
+MONITOR_FIGURES = ("freq_n_mhz", "freq_p_mhz", "idd_ua", "vr_n_v", "vr_p_v")
 MAY_FAIL = {"probe"}  # the bench's own test for a slow corner, which reruns longer
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)")
+CHARGE = re.compile(r"(?i)^\s*meas\s+tran\s+charge(?:_([a-z]))?\s+integ\s+\S+\s+(from=.*)$")
 WINDOW = re.compile(r"^\s*from=\s*(\S+)\s+to=\s*(\S+)\s*$")
 FAILED_MEASURE = re.compile(r"error:\s*measure\s+(\w+)|\bmeas\w*\s+\w+\s+(\w+)\s.*\bfailed!", re.I)
 ERROR = re.compile(r"\berror\b|\bfatal\b|timestep too small|simulation\(s\) aborted", re.I)
@@ -37,6 +39,7 @@ class Finger:
     name: str
     sign: int  # +1 with its drain on VDD, -1 with its drain on VR
     width: float  # um, over all its gate fingers and multipliers
+    channel: str = ""  # letter of the monitor's channel, empty in a channel's own netlist
 
 
 # NETLIST
@@ -131,8 +134,14 @@ def finger_width(name, parameters, where):
     return width * multiplier * 1e6
 
 
-def header_fingers(text, cell, source="netlist"):
-    """NMOS fingers with the gate on hg, one side on VDD and the other on VR."""
+def channel_prefix(letter):
+    """Magic flattens the monitor, so each channel's nets carry its instance name (xn, xp) in front."""
+    return f"x{letter}_" if letter else ""
+
+
+def header_fingers(text, cell, source="netlist", channel=""):
+    """NMOS fingers with the gate on hg, one side on VDD and the other on VR, hg and VR of the given channel."""
+    gate_net, rail = (channel_prefix(channel) + net for net in (GATE, RAIL))
     fingers = []
     for number, line in subckt_lines(text, cell, source):
         if line[0].lower() != "x":
@@ -144,11 +153,11 @@ def header_fingers(text, cell, source="netlist"):
         if len(nodes) != 4:
             raise BenchError(f"{where}: {MODEL} needs 4 nodes, {name} has {len(nodes)}")
         drain, gate, source_net = (base_name(net) for net in nodes[:3])
-        if gate != GATE or {drain, source_net} != {SUPPLY, RAIL}:
+        if gate != gate_net or {drain, source_net} != {SUPPLY, rail}:
             continue
-        fingers.append(Finger(name, 1 if drain == SUPPLY else -1, finger_width(name, parameters, where)))
+        fingers.append(Finger(name, 1 if drain == SUPPLY else -1, finger_width(name, parameters, where), channel))
     if not fingers:
-        raise BenchError(f"{source}: no {MODEL} in {cell} with its gate on {GATE} between {SUPPLY.upper()} and {RAIL.upper()}")
+        raise BenchError(f"{source}: no {MODEL} in {cell} with its gate on {gate_net} between {SUPPLY.upper()} and {rail.upper()}")
     return fingers
 
 
@@ -158,18 +167,30 @@ def stage_table(cell):
     return sizing.CHANNELS[cell]
 
 
-def checked_fingers(text, cell, source="netlist"):
-    """The header fingers, which must add up to the cell's own stage table's header width."""
-    expected = stage_table(cell).header.w
-    fingers = header_fingers(text, cell, source)
-    total = sum(finger.width for finger in fingers)
+def headers(cell):
+    """(channel letter, stage table) of each header in the cell: a channel's own, or one for each channel of the monitor."""
+    if cell == sizing.MONITOR:
+        return [(letter.lower(), channel) for letter, channel in sizing.MONITOR_CHANNELS.items()]
+    return [("", stage_table(cell))]
 
-    # Only float rounding is allowed for. One 5 nm grid step on one finger must already fail.
-    if not math.isclose(total, expected, rel_tol=1e-9):
-        names = ", ".join(finger.name for finger in fingers)
-        raise BenchError(f"{source}: the header fingers found in {cell} ({names}) add up to {total:.6g} um, "
-                         f"the stage table gives {expected:.6g} um")
-    return fingers
+
+def checked_fingers(text, cell, source="netlist"):
+    """The header fingers, which must add up to the header width of each channel's own stage table."""
+    checked = []
+    for letter, channel in headers(cell):
+        fingers = header_fingers(text, cell, source, letter)
+        total = sum(finger.width for finger in fingers)
+
+        # Only float rounding is allowed for. One 5 nm grid step on one finger must already fail.
+        if not math.isclose(total, channel.header.w, rel_tol=1e-9):
+            names = ", ".join(finger.name for finger in fingers)
+            place, table = cell, "the stage table"
+            if letter:
+                place, table = f"{cell} on {channel_prefix(letter)}{GATE}", f"the stage table of {channel.name}"
+            raise BenchError(f"{source}: the header fingers found in {place} ({names}) add up to {total:.6g} um, "
+                             f"{table} gives {channel.header.w:.6g} um")
+        checked += fingers
+    return checked
 
 
 # DECK
@@ -185,11 +206,15 @@ def build_deck(bench, header, netlist, cell, fingers):
         raise BenchError("the bench is empty")
     labels = [line.strip().lower() for line in lines]
     instances = [line.split()[0] for line in lines if re.match(rf"(?i)^x\S*\s.*\s{re.escape(cell)}\s*$", line)]
-    windows = [match[1] for line in lines if (match := re.match(r"(?i)^\s*meas\s+tran\s+charge\s+integ\s+\S+\s+(from=.*)$", line))]
+    found = [((match[1] or "").lower(), match[2]) for line in lines if (match := CHARGE.match(line))]
+    windows = dict(found)
+    channels = sorted({finger.channel for finger in fingers})
+    charges = ", ".join(f"charge_{letter}" if letter else "charge" for letter in channels)
     if len(instances) != 1:
         raise BenchError(f"the bench places {len(instances)} instances of {cell}, expected one")
-    if ".control" not in labels or "* figures" not in labels or len(windows) != 1:
-        raise BenchError("the bench needs a .control line, one charge measure and a '* FIGURES' label")
+    if ".control" not in labels or "* figures" not in labels or len(found) != len(windows) or sorted(windows) != channels:
+        raise BenchError(f"the bench needs a .control line, one charge measure for each header ({charges}) "
+                         "and a '* FIGURES' label")
 
     # Drain currents of PSP are given from the side that acts as drain, so sdint restores the instance's own sense.
     saves, measures = [], ["* HEADER FINGERS"]
@@ -197,7 +222,7 @@ def build_deck(bench, header, netlist, cell, fingers):
         ids, sdint = current_vectors(instances[0], finger)
         saves.append(f"save {ids} {sdint}")
         measures.append(f"let finger_{index} = {ids} * {sdint}")
-        measures.append(f"meas tran header_{index} integ finger_{index} {windows[0]}")
+        measures.append(f"meas tran header_{index} integ finger_{index} {windows[finger.channel]}")
     measures.append("")
 
     control, label = labels.index(".control"), labels.index("* figures")
@@ -248,24 +273,28 @@ def error_lines(text, allowed=MAY_FAIL):
     return found
 
 
-def figures(code, stdout, stderr, fingers):
-    """The bench's figures and the header current, from one ngspice run."""
+def figures(code, stdout, stderr, fingers, required=BENCH_FIGURES):
+    """The bench's figures and each header's current, from one ngspice run."""
     if code != 0:
         raise BenchError(f"ngspice exited with code {code}")
     errors = error_lines(stdout + "\n" + stderr)
     if errors:
         raise BenchError(f"ngspice: {errors[0]}")
     values = read_values(stdout)
-    names = list(BENCH_FIGURES) + [f"header_{index}" for index in range(1, len(fingers) + 1)]
+    names = list(required) + [f"header_{index}" for index in range(1, len(fingers) + 1)]
     missing = [name for name in names if name not in values]
     if missing:
         raise BenchError(f"ngspice printed no {missing[0]}")
-    result = {name: number(name, values[name][0]) for name in BENCH_FIGURES}
+    result = {name: number(name, values[name][0]) for name in required}
     currents = [mean_current(f"header_{index}", *values[f"header_{index}"]) for index in range(1, len(fingers) + 1)]
-    result["header_ua"] = sum(finger.sign * current for finger, current in zip(fingers, currents)) * 1e6
-    if result["header_ua"] <= 0:
-        raise BenchError(f"header current of {result['header_ua']:.6g} uA is not positive")
-    result["header_fingers"] = len(fingers)
+    channels = list(dict.fromkeys(finger.channel for finger in fingers))
+    for letter in channels:
+        name = f"header_{letter}_ua" if letter else "header_ua"
+        result[name] = sum(finger.sign * current for finger, current in zip(fingers, currents) if finger.channel == letter) * 1e6
+        if result[name] <= 0:
+            raise BenchError(f"header current of {result[name]:.6g} uA is not positive ({name})")
+    for letter in channels:
+        result[f"header_{letter}_fingers" if letter else "header_fingers"] = sum(finger.channel == letter for finger in fingers)
     return result
 
 
@@ -304,7 +333,7 @@ def run_ngspice(folder):
 
 def bench_of(cell, given=None):
     """The given bench, or else the cell's own."""
-    stage_table(cell)
+    headers(cell)
     if given is not None:
         return given
     if cell not in BENCHES:
@@ -322,7 +351,7 @@ def measure(cell, bench_path=None):
     deck = build_deck(bench, paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], cell, fingers)
     folder = paths["SIGNOFF_DIR"]
     write_file(folder / DECK, deck)
-    return figures(*run_ngspice(folder), fingers)
+    return figures(*run_ngspice(folder), fingers, MONITOR_FIGURES if cell == sizing.MONITOR else BENCH_FIGURES)
 
 
 def main(argv=None):
@@ -335,9 +364,8 @@ def main(argv=None):
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name in (*BENCH_FIGURES, "header_ua"):
-        print(f"{name} = {result[name]:.6g}")
-    print(f"header_fingers = {result['header_fingers']}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

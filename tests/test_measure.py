@@ -419,3 +419,234 @@ def test_pmos_deck_reads_a_ring_that_never_starts_as_late(tmp_path):
 def test_nmos_deck_window_is_too_short_for_the_slow_ring(tmp_path):
     """The ring_nmos deck stops at 1105 ns, so six periods of 186 ns after a start at 400 ns do not fit and it reads late."""
     assert measure.startup_delay_ns(*run_startup_deck(tmp_path, "channel_startup.sp", "ring_nmos", 400.0)) > measure.LIMIT_NS
+
+
+# MONITOR RECORD
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def write_monitor(folder, out_n_edges, out_p_edges, end, step=0.1e-9):
+    """A monitor record with both outputs on one time axis; None gives an output that stays low."""
+    time = square_wave([], end, step=step)[0]
+    outputs = [square_wave(edges, end, step=step)[1] if edges else [0.0] * len(time) for edges in (out_n_edges, out_p_edges)]
+    rows = ["time v(out_n) v(out_p) v(en) v(vdd)"]
+    rows += [f"{t:.9e} {n:.6e} {p:.6e} {e:.6e} {VDD:.6e}" for t, n, p, e in zip(time, *outputs, enable_wave(time))]
+    (folder / "startup.txt").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+FAST = edges_from(20e-9, [15e-9] * 20)  # settled edge 15.18 ns after EN
+SLOW = edges_from(100e-9, [45e-9] * 7)  # settled edge 95.18 ns after EN
+
+
+@pytest.mark.parametrize("out_n, out_p, later", [(FAST, SLOW, "p"), (SLOW, FAST, "n")], ids=["p_later", "n_later"])
+def test_monitor_reads_the_later_ring_in_either_order(tmp_path, out_n, out_p, later):
+    figures = measure.monitor(write_monitor(tmp_path, out_n, out_p, 420e-9))
+    earlier = "n" if later == "p" else "p"
+    assert list(figures) == ["t_edge_ns", "t_edge_n_ns", "t_edge_p_ns", "early_period_error_n", "early_period_error_p"]
+    assert figures["t_edge_ns"] == pytest.approx(95.18, abs=0.05)
+    assert figures[f"t_edge_{later}_ns"] == pytest.approx(95.18, abs=0.05)
+    assert figures[f"t_edge_{earlier}_ns"] == pytest.approx(15.18, abs=0.05)
+    assert figures["early_period_error_n"] == pytest.approx(0.0, abs=0.005)
+    assert figures["early_period_error_p"] == pytest.approx(0.0, abs=0.005)
+
+
+def test_monitor_keeps_each_ring_its_own_early_figure(tmp_path):
+    out_n = edges_from(20e-9, [15e-9 * 0.85] + [15e-9] * 20)
+    out_p = edges_from(100e-9, [45e-9 * 1.1] + [45e-9] * 7)
+    figures = measure.monitor(write_monitor(tmp_path, out_n, out_p, 470e-9))
+    assert figures["early_period_error_n"] == pytest.approx(0.15, abs=0.005)
+    assert figures["early_period_error_p"] == pytest.approx(0.1, abs=0.005)
+
+
+UNSETTLED = {
+    "one_edge": [20e-9],
+    "silent": None,
+    "short_reference": edges_from(20e-9, [10.5e-9] * 3 + [15e-9] * 3),  # a channel's early post would read 0.3
+}
+
+
+@pytest.mark.parametrize("kind", UNSETTLED)
+@pytest.mark.parametrize("ring", ["n", "p"])
+def test_ring_that_never_settles_reads_window_end_and_has_no_figures(tmp_path, ring, kind):
+    out_n, out_p = (UNSETTLED[kind], FAST) if ring == "n" else (FAST, UNSETTLED[kind])
+    figures = measure.monitor(write_monitor(tmp_path, out_n, out_p, 1105e-9, step=0.5e-9))
+    other = "p" if ring == "n" else "n"
+    assert figures["t_edge_ns"] == pytest.approx(1100.0, abs=0.5)
+    assert list(figures) == ["t_edge_ns", f"t_edge_{other}_ns", f"early_period_error_{other}"]
+    assert figures[f"t_edge_{other}_ns"] == pytest.approx(15.18, abs=0.6)  # 0.5 ns samples
+
+
+def test_neither_ring_settling_reads_window_end_alone(tmp_path):
+    assert measure.monitor(write_monitor(tmp_path, [20e-9], None, 1105e-9, step=0.5e-9)) == pytest.approx({"t_edge_ns": 1100.0}, abs=0.5)
+
+
+@pytest.mark.parametrize("window_ns, passes", [(999.9, False), (1000.1, True)])
+def test_monitor_window_against_the_limit(tmp_path, window_ns, passes):
+    time = [0.0, 4.9e-9, 5.1e-9, 100e-9, 5e-9 + window_ns * 1e-9]
+    rows = ["time v(out_n) v(out_p) v(en) v(vdd)"]
+    rows += [f"{t:.12e} 0 0 {VDD if t > 5e-9 else 0.0} {VDD}" for t in time]
+    (tmp_path / "startup.txt").write_text("\n".join(rows) + "\n")
+    if passes:
+        assert measure.monitor(tmp_path) == pytest.approx({"t_edge_ns": 1000.1}, abs=1e-6)
+    else:
+        with pytest.raises(measure.MeasureError, match="ring n: 0 periods.*; ring p: 0 periods.*999.9 ns that ends before"):
+            measure.monitor(tmp_path)
+
+
+def test_monitor_settled_ring_beside_a_short_window_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="ring p: .*ends before the 1000 ns limit"):
+        measure.monitor(write_monitor(tmp_path, FAST, [20e-9], 420e-9))
+
+
+def test_monitor_enable_that_never_rises_fails(tmp_path):
+    write_monitor(tmp_path, FAST, SLOW, 420e-9)
+    rows = (tmp_path / "startup.txt").read_text().splitlines()
+    held = [rows[0]] + [" ".join(row.split()[:3] + ["0", row.split()[4]]) for row in rows[1:]]
+    (tmp_path / "startup.txt").write_text("\n".join(held) + "\n")
+    with pytest.raises(measure.MeasureError, match="enable"):
+        measure.monitor(tmp_path)
+
+
+def test_monitor_missing_record_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such waveform file"):
+        measure.monitor(tmp_path)
+
+
+def test_monitor_garbled_record_fails(tmp_path):
+    shutil.copy(CASES / "startup_monitor_garbled.txt", tmp_path / "startup.txt")
+    with pytest.raises(measure.MeasureError, match=":4: could not convert"):
+        measure.monitor(tmp_path)
+
+
+def test_monitor_refuses_a_channel_record(tmp_path):
+    time, out = square_wave(FAST, 420e-9)
+    write_columns(tmp_path, time, out, enable_wave(time), [VDD] * len(time))
+    with pytest.raises(measure.MeasureError, match="columns time v\\(out\\) v\\(en\\) v\\(vdd\\), expected time v\\(out_n\\)"):
+        measure.monitor(tmp_path)
+
+
+def test_monitor_post_prints_every_figure(tmp_path, monkeypatch, capsys):
+    out_n = edges_from(20e-9, [15e-9 * 0.85] + [15e-9] * 20)
+    write_monitor(tmp_path, out_n, SLOW, 420e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["monitor"]) == 0
+    printed = capsys.readouterr()
+    assert printed.err == ""
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in printed.out.splitlines())}
+    assert list(figures) == ["t_edge_ns", "t_edge_n_ns", "t_edge_p_ns", "early_period_error_n", "early_period_error_p"]
+    assert figures == pytest.approx({"t_edge_ns": 95.18, "t_edge_n_ns": 15.18, "t_edge_p_ns": 95.18,
+                                     "early_period_error_n": 0.15, "early_period_error_p": 0.0}, abs=0.1)
+    assert figures["early_period_error_n"] == pytest.approx(0.15, abs=0.005)
+
+
+def test_monitor_post_prints_window_end_without_the_unsettled_ring(tmp_path, monkeypatch, capsys):
+    write_monitor(tmp_path, FAST, [20e-9], 1105e-9, step=0.5e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["monitor"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["t_edge_ns", "t_edge_n_ns", "early_period_error_n"]
+    assert lines[0].startswith("t_edge_ns = 1099.")
+
+
+def test_monitor_post_fails_on_missing_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["monitor"]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err.startswith("error: monitor: ") and "no such waveform file" in printed.err
+
+
+# MONITOR DECK
+def pulse(first_edge_ns, period_ns):
+    """A pulse train whose first 90 % crossing comes first_edge_ns after EN crosses half the supply (5.05 ns)."""
+    rise_ns = 0.2
+    return f"pulse(0 1.2 {5.05 + first_edge_ns - 0.9 * rise_ns}n {rise_ns}n {rise_ns}n {period_ns / 2 - rise_ns}n {period_ns}n)"
+
+
+def pwl_train(edges_ns, end_ns):
+    """A pulse train with the given 90 % crossings after EN, each high for half of the period that follows it."""
+    rise_ns, points = 0.2, ["0 0"]
+    periods = [later - earlier for earlier, later in zip(edges_ns, edges_ns[1:])]
+    for edge, period in zip(edges_ns, periods + periods[-1:]):
+        start = 5.05 + edge - 0.9 * rise_ns
+        fall = start + period / 2
+        points += [f"{start}n 0", f"{start + rise_ns}n 1.2", f"{fall}n 1.2", f"{fall + rise_ns}n 0"]
+    points.append(f"{end_ns}n 0")
+    return f"pwl({' '.join(points)})"
+
+
+def run_monitor_deck(folder, out_n, out_p):
+    """benches/startup.sp around a stand-in ring_monitor whose outputs are the given sources."""
+    assert shutil.which("ngspice"), "ngspice is needed"
+    lines = (BENCHES / "startup.sp").read_text().splitlines()
+    standin = [".subckt ring_monitor VDD VSS EN_N EN_P OUT_N OUT_P", f"Vn OUT_N VSS {out_n}", f"Vp OUT_P VSS {out_p}", ".ends"]
+    (folder / "deck.sp").write_text("\n".join([lines[0], ".param vdd=1.2", *standin, *lines[1:]]) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "error" not in (done.stdout + done.stderr).lower(), done.stdout + done.stderr
+    time = measure.read_wrdata(folder / "startup.txt", ["v(out_n)", "v(out_p)", "v(en)", "v(vdd)"])[0]
+    return (time[-1] - 5.05e-9) * 1e9, measure.monitor(folder)
+
+
+@pytest.mark.parametrize("slower", ["n", "p"])
+def test_deck_stops_at_the_seventh_edge_of_the_slower_ring(tmp_path, slower):
+    fast, slow = pulse(15.0, 15.0), pulse(95.0, 45.0)
+    end_ns, figures = run_monitor_deck(tmp_path, *((slow, fast) if slower == "n" else (fast, slow)))
+    assert 95.0 + 6 * 45.0 <= end_ns <= 95.0 + 6 * 45.0 + 0.1
+    assert figures["t_edge_ns"] == pytest.approx(95.0, abs=0.01)
+    assert figures[f"t_edge_{slower}_ns"] == pytest.approx(95.0, abs=0.01)
+    assert figures[f"t_edge_{'p' if slower == 'n' else 'n'}_ns"] == pytest.approx(15.0, abs=0.01)
+    assert len(figures) == 5
+
+
+@pytest.mark.parametrize("slower", ["n", "p"])
+def test_deck_waits_for_seven_edges_after_a_late_settled_edge(tmp_path, slower):
+    """A first period 30 % short moves the settled edge to the second, so the deck needs an eighth edge."""
+    slow_edges = edges_from(95.0, [45.0 * 0.7] + [45.0] * 8)
+    fast, slow = pulse(15.0, 15.0), pwl_train(slow_edges, 3000.0)
+    end_ns, figures = run_monitor_deck(tmp_path, *((slow, fast) if slower == "n" else (fast, slow)))
+    assert slow_edges[7] <= end_ns <= slow_edges[7] + 0.1
+    assert figures["t_edge_ns"] == pytest.approx(slow_edges[1], abs=0.01)
+    assert figures[f"early_period_error_{slower}"] == pytest.approx(0.3, abs=0.001)
+
+
+@pytest.mark.parametrize("first_edge_ns", [990.0, 1010.0], ids=["just_inside", "just_past"])
+def test_deck_holds_a_slow_start_near_the_limit(tmp_path, first_edge_ns):
+    end_ns, figures = run_monitor_deck(tmp_path, pulse(15.0, 15.0), pulse(first_edge_ns, 186.0))
+    if first_edge_ns < measure.LIMIT_NS:
+        assert end_ns == pytest.approx(first_edge_ns + 6 * 186.0, abs=0.1)
+        assert figures["t_edge_ns"] == pytest.approx(first_edge_ns, abs=0.01)
+        assert figures["early_period_error_p"] == pytest.approx(0.0, abs=1e-4)
+    else:
+        assert 1000.1 <= end_ns <= 1000.2
+        assert figures["t_edge_ns"] == pytest.approx(end_ns, abs=1e-6)
+        assert "t_edge_p_ns" not in figures and "early_period_error_p" not in figures
+
+
+@pytest.mark.parametrize("silent", ["n", "p"])
+def test_deck_stops_soon_after_the_limit_for_an_output_that_never_starts(tmp_path, silent):
+    running = pulse(15.0, 15.0)
+    end_ns, figures = run_monitor_deck(tmp_path, *(("dc 0", running) if silent == "n" else (running, "dc 0")))
+    assert 1000.1 <= end_ns <= 1000.2
+    assert figures["t_edge_ns"] == pytest.approx(end_ns, abs=1e-6)
+    other = "p" if silent == "n" else "n"
+    assert list(figures) == ["t_edge_ns", f"t_edge_{other}_ns", f"early_period_error_{other}"]
+
+
+@pytest.mark.parametrize("stuck", ["n", "p"])
+def test_deck_runs_to_the_cap_for_an_output_that_never_settles(tmp_path, stuck):
+    """One edge and then high for good: the ring is not silent, so only the cap ends the run."""
+    running, single = pulse(15.0, 15.0), "pwl(0 0 24.87n 0 25.07n 1.2)"
+    end_ns, figures = run_monitor_deck(tmp_path, *((single, running) if stuck == "n" else (running, single)))
+    assert end_ns == pytest.approx(2505.0 - 5.05, abs=0.1)
+    assert figures["t_edge_ns"] == pytest.approx(end_ns, abs=1e-6)
+    assert f"t_edge_{stuck}_ns" not in figures and f"early_period_error_{stuck}" not in figures
+
+
+def test_deck_reads_the_slow_crossing_start(tmp_path):
+    """Design review R18: at ss, -40 C and 1.08 V ring_pmos starts at 353 ns with a 247.6 ns period, and its seventh
+    edge comes near 1839 ns, inside the cap."""
+    end_ns, figures = run_monitor_deck(tmp_path, pulse(140.0, 134.4), pulse(353.0, 247.6))
+    assert end_ns == pytest.approx(353.0 + 6 * 247.6, abs=0.1)
+    assert figures["t_edge_ns"] == pytest.approx(353.0, abs=0.01)

@@ -13,6 +13,11 @@ TESTS = Path(__file__).resolve().parent
 CASES = TESTS / "cases"
 BENCH = TESTS.parent / "benches" / "channel_oscillation.sp"
 PMOS_BENCH = TESTS.parent / "benches" / "pmos_oscillation.sp"
+MONITOR_BENCH = TESTS.parent / "benches" / "headers.sp"
+MONITOR_FINGERS = [
+    Finger("X38", -1, 3.5, "n"), Finger("X180", 1, 3.5, "n"), Finger("X264", 1, 3.5, "n"), Finger("X443", -1, 3.5, "n"),
+    Finger("X36", -1, 2.5, "p"), Finger("X168", 1, 2.5, "p"), Finger("X290", -1, 2.5, "p"), Finger("X410", 1, 2.5, "p"),
+]
 
 
 def fingers_of(case, cell="ring_nmos"):
@@ -428,8 +433,8 @@ def test_command_for_ring_pmos_checks_its_own_table(tmp_path, monkeypatch, capsy
     assert not (tmp_path / oscillation.DECK).exists()
 
 
-def run_kit(tmp_path, monkeypatch, capsys, netlist, options=("--bench", str(BENCH))):
-    """The command on a netlist with the kit's typical models at 1.2 V, as signoff would run it."""
+def use_kit(tmp_path, monkeypatch):
+    """The kit's typical models at 1.2 V, as signoff would give them to the command."""
     assert shutil.which("ngspice"), "ngspice is needed"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -440,6 +445,11 @@ def run_kit(tmp_path, monkeypatch, capsys, netlist, options=("--bench", str(BENC
     (init / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", *osdi]) + "\n")
     (tmp_path / "header.spice").write_text(f".lib {kit}/models/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+
+
+def run_kit(tmp_path, monkeypatch, capsys, netlist, options=("--bench", str(BENCH))):
+    """The command on a netlist with the kit's typical models at 1.2 V, as signoff would run it."""
+    use_kit(tmp_path, monkeypatch)
     code, printed = run_main(tmp_path, monkeypatch, capsys, netlist=netlist, options=options)
     assert code == 0, printed.err
     values = dict(line.split(" = ") for line in printed.out.splitlines())
@@ -498,3 +508,199 @@ def test_ngspice_on_a_pmos_stand_in(tmp_path, monkeypatch, capsys, pulse, freq_m
     assert float(values["freq_mhz"]) == pytest.approx(freq_mhz, rel=0.01)
     assert float(values["vr_v"]) == pytest.approx(0.5, rel=0.01)
     assert float(values["idd_ua"]) - float(values["header_ua"]) == pytest.approx(1.2 / 20e3 * 1e6, rel=0.01)
+
+
+# THE MONITOR
+def monitor_text():
+    return (CASES / "oscillation_monitor.spice").read_text()
+
+
+def test_monitor_finds_both_channels():
+    fingers = checked(monitor_text(), "ring_monitor")
+    assert fingers == MONITOR_FINGERS
+    for letter, channel in (("n", sizing.RING_NMOS), ("p", sizing.RING_PMOS)):
+        width = sum(finger.width for finger in fingers if finger.channel == letter)
+        assert width == pytest.approx(channel.header.w)
+
+
+@pytest.mark.parametrize("letter", ["n", "p"])
+def test_monitor_without_a_channel_fails(letter):
+    text, count = re.subn(rf"(?m)^X\d+ .* x{letter}_hg .*\n", "", monitor_text())
+    assert count == 4
+    with pytest.raises(BenchError, match=f"no sg13_lv_nmos in ring_monitor with its gate on x{letter}_hg between VDD and X{letter.upper()}_VR"):
+        checked(text, "ring_monitor")
+
+
+@pytest.mark.parametrize("finger, width, message", [
+    ("X38", "3.505u", r"on xn_hg \(X38, X180, X264, X443\) add up to 14.005 um, the stage table of ring_nmos gives 14 um"),
+    ("X443", "3.495u", r"on xn_hg \(X38, X180, X264, X443\) add up to 13.995 um, the stage table of ring_nmos gives 14 um"),
+    ("X290", "2.505u", r"on xp_hg \(X36, X168, X290, X410\) add up to 10.005 um, the stage table of ring_pmos gives 10 um"),
+    ("X36", "2.495u", r"on xp_hg \(X36, X168, X290, X410\) add up to 9.995 um, the stage table of ring_pmos gives 10 um"),
+], ids=["nmos_wide", "nmos_narrow", "pmos_wide", "pmos_narrow"])
+def test_monitor_channel_off_by_a_grid_step_fails(finger, width, message):
+    with pytest.raises(BenchError, match=message):
+        checked(with_width("oscillation_monitor.spice", finger, width), "ring_monitor")
+
+
+def test_monitor_fingers_go_by_their_own_nets():
+    moved = variant("oscillation_monitor.spice", "X36 xp_vr__w_108_3600t25 xp_hg", "X36 xn_vr__w_108_3600t25 xn_hg")
+    assert [finger.name for finger in oscillation.header_fingers(moved, "ring_monitor", channel="p")] == ["X168", "X290", "X410"]
+    with pytest.raises(BenchError, match=r"on xn_hg \(X36, X38, X180, X264, X443\) add up to 16.5 um"):
+        checked(moved, "ring_monitor")
+
+
+def test_monitor_channels_in_either_order_keep_their_tables(monkeypatch):
+    monkeypatch.setattr(sizing, "MONITOR_CHANNELS", {"P": sizing.RING_PMOS, "N": sizing.RING_NMOS})
+    fingers = checked(monitor_text(), "ring_monitor")
+    assert fingers == MONITOR_FINGERS[4:] + MONITOR_FINGERS[:4]
+
+
+def test_monitor_channels_swapped_fail(monkeypatch):
+    monkeypatch.setattr(sizing, "MONITOR_CHANNELS", {"N": sizing.RING_PMOS, "P": sizing.RING_NMOS})
+    with pytest.raises(BenchError, match="on xn_hg .* add up to 14 um, the stage table of ring_pmos gives 10 um"):
+        checked(monitor_text(), "ring_monitor")
+
+
+def test_channel_netlist_is_no_monitor():
+    with pytest.raises(BenchError, match="no .subckt ring_monitor"):
+        checked((CASES / "oscillation_extracted.spice").read_text(), "ring_monitor")
+    with pytest.raises(BenchError, match="no .subckt ring_nmos"):
+        checked(monitor_text(), "ring_nmos")
+
+
+# MONITOR DECK
+def test_monitor_deck_takes_each_channel_window():
+    fingers = [Finger("X38", -1, 7.0, "n"), Finger("X36", 1, 5.0, "p"), Finger("X180", 1, 7.0, "n")]
+    deck = oscillation.build_deck(MONITOR_BENCH.read_text(), Path("h"), Path("n"), "ring_monitor", fingers).splitlines()
+    windows = {letter: next(line for line in deck if line.startswith(f"meas tran charge_{letter}")).split("i(vdd) ")[1]
+               for letter in "np"}
+    assert windows["n"] != windows["p"]
+    assert "save @n.xdut.x36.nsg13_lv_nmos[ids] @n.xdut.x36.nsg13_lv_nmos[sdint]" in deck
+    header = deck[deck.index("* HEADER FINGERS"):deck.index("* FIGURES")]
+    assert [line for line in header if line.startswith("meas")] == [
+        f"meas tran header_1 integ finger_1 {windows['n']}",
+        f"meas tran header_2 integ finger_2 {windows['p']}",
+        f"meas tran header_3 integ finger_3 {windows['n']}",
+    ]
+
+
+def test_monitor_bench_without_a_window_fails():
+    bench = MONITOR_BENCH.read_text()
+    assert bench.count("meas tran charge_p ") == 1
+    with pytest.raises(BenchError, match=r"one charge measure for each header \(charge_n, charge_p\)"):
+        oscillation.build_deck(bench.replace("meas tran charge_p ", "meas tran supply_p "), Path("h"), Path("n"), "ring_monitor", MONITOR_FINGERS)
+
+
+def test_monitor_bench_with_a_window_twice_fails():
+    bench = MONITOR_BENCH.read_text().replace("meas tran charge_p ", "meas tran charge_n ")
+    with pytest.raises(BenchError, match="charge_n, charge_p"):
+        oscillation.build_deck(bench, Path("h"), Path("n"), "ring_monitor", MONITOR_FINGERS)
+
+
+def test_channel_bench_for_the_monitor_fails():
+    with pytest.raises(BenchError, match="places 0 instances of ring_monitor"):
+        oscillation.build_deck(BENCH.read_text(), Path("h"), Path("n"), "ring_monitor", MONITOR_FINGERS)
+
+
+def test_monitor_bench_for_a_channel_fails():
+    with pytest.raises(BenchError, match=r"places 0 instances of ring_nmos"):
+        oscillation.build_deck(MONITOR_BENCH.read_text(), Path("h"), Path("n"), "ring_nmos", [Finger("X1", 1, 14.0)])
+
+
+# MONITOR OUTPUT
+def monitor_output(currents, fingers):
+    """The monitor's figures, and each finger's charge over its own channel's window."""
+    windows = {"n": (2.1705e-7, 2.7705e-7), "p": (2.1305e-7, 3.1305e-7)}
+    lines = ["freq_n_mhz = 3.3333e+01", "freq_p_mhz = 2.0000e+01", "idd_ua = 1.6e+01", "vr_n_v = 8.16e-01", "vr_p_v = 7.95e-01"]
+    for index, (finger, current) in enumerate(zip(fingers, currents), start=1):
+        start, stop = windows[finger.channel]
+        lines.append(f"header_{index}            =  {current * (stop - start):.6e} from=  {start:.5e} to=  {stop:.5e}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0]], ids=["nmos_first", "pmos_first"])
+def test_monitor_headers_add_up_by_channel(order):
+    fingers = [Finger("X1", 1, 7.0, "n"), Finger("X2", -1, 7.0, "n"), Finger("X3", 1, 5.0, "p"), Finger("X4", -1, 5.0, "p")]
+    currents = [3e-6, -3.1e-6, 2e-6, -2.2e-6]
+    fingers, currents = [fingers[index] for index in order], [currents[index] for index in order]
+    result = oscillation.figures(0, monitor_output(currents, fingers), "", fingers, oscillation.MONITOR_FIGURES)
+    assert result["header_n_ua"] == pytest.approx(6.1)
+    assert result["header_p_ua"] == pytest.approx(4.2)
+    assert (result["header_n_fingers"], result["header_p_fingers"]) == (2, 2)
+    assert (result["vr_n_v"], result["vr_p_v"]) == (0.816, 0.795)
+    assert "header_ua" not in result
+
+
+def test_monitor_output_without_a_rail_fails():
+    text = monitor_output([5e-6, 4e-6], MONITOR_FINGERS[3:5]).replace("vr_p_v =", "vr_p =")
+    with pytest.raises(BenchError, match="no vr_p_v"):
+        oscillation.figures(0, text, "", MONITOR_FINGERS[3:5], oscillation.MONITOR_FIGURES)
+
+
+def test_monitor_header_not_positive_fails():
+    with pytest.raises(BenchError, match=r"not positive \(header_p_ua\)"):
+        oscillation.figures(0, monitor_output([-5e-6, 0.0], MONITOR_FINGERS[3:5]), "", MONITOR_FINGERS[3:5], oscillation.MONITOR_FIGURES)
+
+
+# MONITOR COMMAND
+def test_monitor_needs_its_bench(tmp_path, monkeypatch, capsys):
+    code, printed = run_main(tmp_path, monkeypatch, capsys, options=["--cell", "ring_monitor"])
+    assert code == 1
+    assert "ring_monitor has no bench of its own; give --bench" in printed.err
+
+
+def test_monitor_command_without_a_channel_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "header.spice").write_text("* header\n")
+    netlist = tmp_path / "monitor.spice"
+    netlist.write_text(re.sub(r"(?m)^X\d+ .* xp_hg .*\n", "", monitor_text()))
+    options = ["--cell", "ring_monitor", "--bench", str(MONITOR_BENCH)]
+    code, printed = run_main(tmp_path, monkeypatch, capsys, netlist=netlist, options=options)
+    assert code == 1
+    assert "with its gate on xp_hg" in printed.err
+    assert not (tmp_path / oscillation.DECK).exists()
+
+
+def monitor_stand_in(tmp_path, nmos_pulse, pmos_pulse):
+    netlist = tmp_path / "monitor_standin.spice"
+    text = variant("oscillation_monitor_standin.spice", "pulse(0 1.2 0 0.1n 0.1n 14.9n 30n)", nmos_pulse)
+    netlist.write_text(text.replace("pulse(0 1.2 0 0.1n 0.1n 24.9n 50n)", pmos_pulse))
+    return netlist
+
+
+NMOS_FAST, PMOS_SLOW = "pulse(0 1.2 7n 0.1n 0.1n 14.9n 30n)", "pulse(0 1.2 13n 0.1n 0.1n 24.9n 50n)"
+NMOS_SLOW, PMOS_FAST = "pulse(0 1.2 13n 0.1n 0.1n 24.9n 50n)", "pulse(0 1.2 7n 0.1n 0.1n 14.9n 30n)"
+
+
+@pytest.mark.parametrize("pulses, freqs", [
+    ((NMOS_FAST, PMOS_SLOW), (1e3 / 30, 20.0)),
+    ((NMOS_SLOW, PMOS_FAST), (20.0, 1e3 / 30)),
+], ids=["pmos_slower", "nmos_slower"])
+def test_ngspice_on_a_monitor_stand_in(tmp_path, monkeypatch, capsys, pulses, freqs):
+    """Pulses on both outputs, each rail held by its own resistor, and a ramp of 100 uA per us across the supply.
+
+    Counting starts at 200 ns, so the 30 ns ring is timed from 217.05 to 277.05 ns and the 50 ns ring from 213.05 to
+    313.05 ns. The ramp's mean over the slower ring's window is then 26.305 uA, and over the faster one's 24.705 uA."""
+    use_kit(tmp_path, monkeypatch)
+    options = ["--cell", "ring_monitor", "--bench", str(MONITOR_BENCH)]
+    code, printed = run_main(tmp_path, monkeypatch, capsys, netlist=monitor_stand_in(tmp_path, *pulses), options=options)
+    assert code == 0, printed.err
+    values = {name: float(value) for name, value in (line.split(" = ") for line in printed.out.splitlines())}
+    assert list(values) == [*oscillation.MONITOR_FIGURES, "header_n_ua", "header_p_ua", "header_n_fingers", "header_p_fingers"]
+    assert (values["header_n_fingers"], values["header_p_fingers"]) == (4, 4)
+    assert (values["freq_n_mhz"], values["freq_p_mhz"]) == pytest.approx(freqs, rel=1e-3)
+
+    # Each header feeds only its rail's resistor, 20 kOhm on xn_vr and 50 kOhm on xp_vr.
+    assert values["header_n_ua"] == pytest.approx(values["vr_n_v"] / 20e3 * 1e6, rel=1e-3)
+    assert values["header_p_ua"] == pytest.approx(values["vr_p_v"] / 50e3 * 1e6, rel=1e-3)
+    rest = values["idd_ua"] - values["header_n_ua"] - values["header_p_ua"] - 1.2 / 20e3 * 1e6
+    assert rest == pytest.approx(26.305, abs=0.05)
+
+
+def test_ngspice_on_a_monitor_stand_in_without_its_periods(tmp_path, monkeypatch, capsys):
+    """The slower output rises at 500 ns and 1000.05 ns, so its third rise after 200 ns is past the end of the run."""
+    use_kit(tmp_path, monkeypatch)
+    netlist = monitor_stand_in(tmp_path, NMOS_FAST, "pulse(0 1.2 0 0.1n 0.1n 249.9n 500n)")
+    options = ["--cell", "ring_monitor", "--bench", str(MONITOR_BENCH)]
+    code, printed = run_main(tmp_path, monkeypatch, capsys, netlist=netlist, options=options)
+    assert code == 1
+    assert "last_p" in printed.err

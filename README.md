@@ -30,24 +30,26 @@ Software reads the frequencies as a measure of silicon speed and maps the slower
 | OUT_N | output | full-swing clock of the NMOS-weighted ring, held low while the ring is off |
 | OUT_P | output | full-swing clock of the PMOS-weighted ring, held low while the ring is off |
 
-Both channels, `ring_nmos` and `ring_pmos`, are built end to end: sizing, schematic, layout, extraction and their benches, with a clean stop of the output when EN falls.
-The top cell `ring_monitor` holds one of each, and its schematic and layout pass DRC and LVS and are extracted.
-The monitor's own benches, the views and the fit are still open and are listed in `signoff/pending`.
+Both channels, `ring_nmos` and `ring_pmos`, are built end to end: sizing, schematic, layout, extraction and benches, with a clean stop of the output when EN falls.
+The top cell `ring_monitor` holds one of each. Its schematic and layout pass DRC and LVS, and its own benches judge every binding row of the specification on its RC extraction, over the 15 corners and 40 mismatch samples (design study of the monitor's benches).
+The psrr, reading and pulling benches, the views and the fit are still open and are listed in `signoff/pending`.
 
 ## Figures
 
-The clean-clone `.ci/run` of commit 5c3a4c9 took 18 min 52 s of wall time, 3 min 57 s of it in pytest (721 tests), on an eight-core machine shared with other runs.
-It ended `SIGNOFF OPEN`: DRC, LVS and PEX pass on all three cells, every channel row is met, and 6 of 6 planted faults are caught.
-The items that fail are the monitor's five specification rows and its three locked goals, whose benches are not written yet, and `signoff/pending` lists them beside the parts not built yet.
-`.ci/run` in a clean clone of that commit remakes the run. Its figures after RC extraction at tt_27 and 1.2 V, against the specification's limits:
+The figures below come from the sign-off run `so17`, pinned to two cores, which `make signoff` remakes (design study of the monitor's benches, Runs).
+Every binding row and the three locked goals are met, and every planted fault is caught, except that signoff refuses a goal as the check that catches a fault, so the two skew faults are judged by stand-in entries and listed in `signoff/pending` with a 'tool:' reason.
+The figures after RC extraction of the whole monitor, at 1.2 V:
 
 | Figure | Value | Limit |
 |---|---|---|
-| Frequency, ring_nmos and ring_pmos | 32.50 and 19.71 MHz | |
-| Supply current, ring_nmos and ring_pmos | 9.37 and 6.57 uA, 15.94 uA together | 20 uA for the monitor |
-| Standby current, ring_nmos and ring_pmos | 8.79 and 7.42 nA | 50 nA for the monitor |
-| Start-up, ring_nmos and ring_pmos | 129.4 and 152.5 ns, at most 194.2 ns over the judged corners | 1000 ns |
-| Skew separation of the two channels (`channel_skew`) | 0.2372 | at least 0.10 |
+| Supply current, both rings running, tt_27 | 16.05 uA | at most 20 uA |
+| Standby current, tt_27 | 16.2 nA | at most 50 nA |
+| Start-up, later of the two rings | 152.4 ns at tt_27, at most 225.5 ns (ss_125) | at most 1000 ns |
+| Mismatch, sigma/mean over 40 samples at tt_27 | 0.476 % (NMOS-weighted), 0.470 % (PMOS-weighted) | at most 1 % |
+| Frequency at tt_27, NMOS-weighted and PMOS-weighted ring | 32.41 and 19.73 MHz | |
+| ratio_np at fs_27 and sf_27 | 1.854 and 1.414 | |
+| skew_separation and skew_sense | 0.2372 and 0.2372 | at least 0.10 |
+| speed_sensitivity, freq_n at ff_27 over ss_27 | 48.76 / 20.10 = 2.426 | at least 1.3 |
 | Area of `ring_monitor` | 6,035.7 um2 | 10,000 um2 (stretch) |
 
 ## Other commands
@@ -73,8 +75,8 @@ The IHP SG13G2 PDK must lie in `$PDK_ROOT/ihp-sg13g2`.
 | `ring_monitor/primitives/` | the device library, usable without the monitor (`doc/primitives.md`) |
 | `xschem/` | schematics and symbols, with the generator of the channel and monitor schematics |
 | `benches/` | ngspice benches that signoff runs on the extracted netlists |
-| `study/` | study decks and their drivers (`drive.py` on the schematic, `op_orders.py` on a bench's operating point, the monitor's budget deck and projection), with runs under `build/study` |
-| `signoff/` | the sign-off configuration, the locked limits copy and the pending list |
+| `study/` | study decks and their drivers (`drive.py` on the schematic, `op_orders.py` on a bench's operating point, the monitor's budget deck and projection, the monitor's long decks), with runs under `build/study` |
+| `signoff/` | the sign-off configuration, the locked limits copy, the pending list, and `study.toml` with the benches that run only in studies |
 | `doc/` | design review, design studies and notes |
 | `tests/` | pytest, `tests/cases` (own inputs), `tests/fixtures` (files from elsewhere), `tests/faults` (planted faults) |
 

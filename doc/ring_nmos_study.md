@@ -92,13 +92,13 @@ Extraction slows the chain further, because the wiring adds to the small nodes o
 The slow chain brought a third fault, found on the extracted netlist at ff_125 (`channel_early_periods` read 0.31 in a sign-off run).
 The release ramped over several ns, and the ring's release device turned on well before the shifter's reset let go, so at a fast corner the first tap edge came while the shifter was still held low and OUT rose mid-cycle when the reset released.
 Two logic inverters after the chain now square the release up, so the ring, the shifter reset and the output gate switch within a gate delay of each other.
-The same corner then read 0.0009 (`signoff sim signoff/ring_monitor.toml channel_startup --corner ff_125`).
+The same corner then read 0.0009 (`signoff sim signoff/study.toml channel_startup --corner ff_125`).
 With the final table every specification corner and the four crossings start cleanly on the schematic (run `final_startup`).
 The release comes 51 to 111 ns after EN, the first settled edge 60 to 140 ns after EN, and the first three periods after EN are within 0.24 % of the settled period at all 19 points.
 The latest start is ss_m40 at 1.08 V (140 ns), far inside the 1000 ns row.
 A 40-sample mismatch run at ss_m40 (run `mc_ss_m40`) shows no sample in a higher mode, with periods of 43.9 to 45.1 ns, early-period figures of at most 0.0021 and start-up between 85.7 and 89.7 ns.
 
-The row `channel_early_periods` judges this in every sign-off run.
+The rows `early_periods_n` and `early_periods_p` of the monitor's start-up bench judge this at all 15 corners in every sign-off run, as the row `channel_early_periods` did on this channel alone up to commit 3062c39.
 It is the largest deviation of the first three OUT periods after EN from the reference period, at most 0.2 (design review D3), and where the ring never settles the figure cannot be measured and its row fails.
 
 ## Corners on the schematic
@@ -340,7 +340,7 @@ The oscillation bench at tt_27 had taken 90.0 s with the default solver.
 The benches of the final table, timed the same way at tt_27, take 83.1 s (oscillation, counting after 250 ns) and 55.3 s (start-up).
 The whole sign-off run, pinned to two cores, took 688 s, of which the specification rows took 415 s and the four planted faults 272 s.
 The start-up bench now pauses every 50 ns from 250 ns and stops once nine full-swing OUT edges follow EN, counted as its post script counts them.
-Timed again with `signoff sim signoff/ring_monitor.toml channel_startup --corner CORNER`, it takes 29.3 s at tt_27 and 50.5 s at ss_m40, where it used to run to 1105 ns.
+Timed again with `signoff sim signoff/study.toml channel_startup --corner CORNER`, it takes 29.3 s at tt_27 and 50.5 s at ss_m40, where it used to run to 1105 ns.
 The early periods have their own bench on the same deck, so that a ring that never settles voids only that bench, and the whole sign-off run then took 534 s on two cores (`taskset -c 0,1 make signoff` on a copy of the working tree at commit 36dde37), of which the specification rows took 349 s and the planted faults 184 s.
 
 The oscillation bench caps the time step at 50 ps.
@@ -349,6 +349,7 @@ At tt_27 it read 35.824 MHz and 9.942 uA against 35.866 MHz and 9.955 uA with a 
 ## Runs
 
 Every run below was made from the repository root on the final stage table, with `--set` giving the variants, and pinned with `taskset` to at most four cores.
+The channel benches left the sign-off configuration after commit 3062c39 and live in `signoff/study.toml`, which the commands name. Up to that commit they were in `signoff/ring_monitor.toml`.
 The start-up runs were measured with the sign-off's measurement at commit 36dde37.
 A run folder is `build/study/TAG`, which is not kept in the repository, so a run is remade from its command.
 

@@ -248,6 +248,7 @@ The next issue must show that each figure keeps its stated error with fewer peri
 ## Runs
 
 Every run below was made from the repository root, pinned with `taskset`, and is remade by its command.
+The channel benches left the sign-off configuration after commit 3062c39 and live in `signoff/study.toml`, which the commands name. Up to that commit they were in `signoff/ring_monitor.toml`.
 The runs above `faster` in the table are of the 51-stage table, and the stop runs among them (`stop_pmos_16_first`, `late_b`, `late_d` and `stop_pmos_16`) were remade at commit c0527d9 with the mended stop deck (design study of the NMOS-weighted channel, Stopping the ring).
 Runs that set `close_delay=None` and `close_load=None` show the table without the forced close.
 The run `size` was made before the sizing code judged the slower ring's speed and the points away from 27 C, so its command now remakes the run with today's targets.
@@ -268,11 +269,11 @@ An extraction's node order differs from run to run, so the operating-point count
 | `late_d_start` | `python3 study/drive.py startup late_d_start --channel ring_pmos --corner ss,-40,1.08 --corner ff,125,1.2 --corner tt,27,1.2 --param tstop=3000n --jobs 1` |
 | `faster` | `python3 -m ring_monitor.candidates faster --jobs 3` |
 | `p11` | `signoff run signoff/ring_monitor.toml` with `taskset -c 0,1` (19 min 12 s) |
-| `pmos_27_p31` | `signoff sim signoff/ring_monitor.toml pmos_oscillation --corner ss_27,ff_27 -j 1 --out build/study/pmos_27_p31` |
-| `crossing_p31` | `signoff sim signoff/ring_monitor.toml pmos_oscillation pmos_startup channel_oscillation channel_startup --corner ss_m40 --at vdd=1.08 -j 1 --out build/study/crossing_p31` |
-| `mismatch_p31` | `signoff sim signoff/ring_monitor.toml pmos_oscillation --corner tt_27 --samples 24 -j 2 --out build/study/mismatch_p31` |
-| `time_pmos_oscillation`, `time_pmos_startup` | `signoff sim signoff/ring_monitor.toml BENCH -j 1 --out build/study/time_BENCH` on one core |
-| `time_pmos_startup2` | `signoff sim signoff/ring_monitor.toml pmos_startup -j 1 --out build/study/time_pmos_startup2` on one core, at commit ce9e2df |
+| `pmos_27_p31` | `signoff sim signoff/study.toml pmos_oscillation --corner ss_27,ff_27 -j 1 --out build/study/pmos_27_p31` |
+| `crossing_p31` | `signoff sim signoff/study.toml pmos_oscillation pmos_startup channel_oscillation channel_startup --corner ss_m40 --at vdd=1.08 -j 1 --out build/study/crossing_p31` |
+| `mismatch_p31` | `signoff sim signoff/study.toml pmos_oscillation --corner tt_27 --samples 24 -j 2 --out build/study/mismatch_p31` |
+| `time_pmos_oscillation`, `time_pmos_startup` | `signoff sim signoff/study.toml BENCH -j 1 --out build/study/time_BENCH` on one core |
+| `time_pmos_startup2` | `signoff sim signoff/study.toml pmos_startup -j 1 --out build/study/time_pmos_startup2` on one core, at commit ce9e2df |
 | `p31_noclose_cold` | `python3 study/drive.py stop p31_noclose_cold --channel ring_pmos --set close_delay=None --set close_load=None --corner ss,-40,1.2 --corner ss,-40,1.08 --corner sf,-40,1.08 --param tsettle=3u --jobs 3` |
 | `stop_pmos_31` | `python3 study/drive.py stop stop_pmos_31 --channel ring_pmos --corners --crossings --param tsettle=3u --jobs 3` |
 | `op_orders` | `python3 study/op_orders.py FOLDER/run.sp build/study/op_orders/TAG --spiceinit build/study/time_pmos_startup/spice --orders 60 --rshunt 1e11`, where FOLDER is a corner folder of a `signoff sim` run of the bench (its `spec/BENCH/CORNER`), and `--rshunt 1e12` for the old shunt |
