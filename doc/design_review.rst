@@ -79,7 +79,7 @@ Findings
      - Oscillation and start-up at 15 corners plus 40 samples on an RC-extracted netlist would take about 40 minutes on two cores before DRC, LVS and the fault rebuilds.
      - high
      - Short windows: frequency from the first whole period of each ring with a 100 ps step cap, and start-up runs that pause at every full-swing event and stop at seven full-swing edges after each ring's settled edge, counted as the post script counts them. Only the outputs, the supply and its current are saved, and the KLU solver factors the extracted netlist.
-     - The sign-off run ``p11`` of commit 95e3eea, pinned to two cores, took 19 min 12 s (design study of the PMOS-weighted channel, Runs). The clean-clone ``.ci/run`` of commit 5c3a4c9, not pinned on an eight-core machine shared with other runs, took 18 min 52 s, of which 3 min 57 s were the tests. The monitor's benches are costed before their windows are fixed (R12, R17).
+     - The sign-off run ``p11`` of commit 95e3eea, pinned to two cores, took 19 min 12 s (design study of the PMOS-weighted channel, Runs). The clean-clone ``.ci/run`` of commit 9f54378, pinned to two cores, took 35 min 4 s with the monitor's benches, of which 2 min 6 s were the tests and 33 min 12 s the sign-off run (design study of the monitor's benches, Sign-off time).
    * - R5
      - A fit that reads the rings at 1.2 V only gives a slow part read at 1.32 V a Vmin below the replica's, and one law across temperatures has a slope near zero.
      - medium
@@ -160,7 +160,7 @@ R12 entered as far as the faster PMOS-weighted ring could measure it and R16 wit
      - ``idd_ua`` of the two-ring run is integrated over whole periods of the slower ring, which hold a fraction of a period of the faster one. One output edge of the faster channel (tens of fC) moves the figure by a few per cent over a 150 ns window, and once the channel benches leave the run there is nothing to compare it with.
      - medium
      - Bound the error by hand, from the charge of one output edge of the faster channel over the window and the strap drop times the supply slope, and compare once, outside CI, with a long run over twenty periods of both rings and with each channel run alone.
-     - The bound at tt_27 is 1.06 uA from the edges (53.7 fC of charge swing over the 50.68 ns window) plus 0.02 uA from the strap. The bench reads 16.049 uA, a long run over twenty ring_pmos periods 15.958 uA and the channels alone 15.938 uA (design study of the monitor's benches, Supply current and its error).
+     - The bound at tt_27 is 1.06 uA from the edges (53.7 fC of charge swing over the 50.68 ns window) plus 0.02 uA from the strap. The bench reads 16.051 uA, a long run over twenty ring_pmos periods 15.958 uA and the channels alone 15.938 uA (design study of the monitor's benches, Supply current and its error).
    * - R15
      - The sizing code scaled every ring's schematic spread by the extraction ratio of the first ``ring_nmos`` (0.64/0.44), while ``ring_pmos`` reads 0.390 % on the schematic and 0.384 % after extraction. A PMOS-weighted candidate of fewer stages would then read 0.66 to 0.75 % against the 0.75 % target and miss at random.
      - medium
@@ -191,7 +191,7 @@ Where a part is not built yet, its row names the open item that holds it.
      - The projection of R12 fits 45 minutes on two cores only with one-period windows at 0.29 core-seconds per simulated ns (4,586 of 5,400). The reading bench (about 1,000 ns), psrr (about 300 ns), three pulling runs (about 750 ns) and the header bench add about 650 core-seconds, which leaves 3 % spare, and at 0.39 core-seconds per ns the whole is about 6,900, 28 % over.
      - high
      - Every new bench is costed in the projection at both rates before its window is fixed, and pulling runs outside CI as a make target, with its phases in one deck.
-     - The projection at 0.39 core-seconds per ns must stay under 5,400, and a sign-off run pinned to two cores must end within 45 minutes, or the design study states by how much it does not. Held by ``open:psrr``, ``open:reading`` and ``open:pulling``.
+     - The projection at 0.39 core-seconds per ns must stay under 5,400, and a sign-off run pinned to two cores must end within 45 minutes, or the design study states by how much it does not. The header bench is in the run at 89 s, and the whole sign-off run of commit 9f54378 took 33 min 12 s on two cores, about 3,980 core-seconds (design study of the monitor's benches, Sign-off time). The rest is held by ``open:psrr``, ``open:reading`` and ``open:pulling``.
    * - R18
      - Seven ``ring_pmos`` edges come 457 ns after EN at tt_27 and 890 ns at ss_m40, and near 1,840 ns at ss, -40 C and 1.08 V (353 ns start, 247.6 ns period). A 400 ns window reruns at most corners, and a cap of 1,750 ns reads a late start at that crossing although the ring started at 353 ns.
      - high

@@ -36,8 +36,10 @@ The psrr, reading and pulling benches, the views and the fit are still open and 
 
 ## Figures
 
-The figures below come from the sign-off run `so17`, pinned to two cores, which `make signoff` remakes (design study of the monitor's benches, Runs).
-Every binding row and the three locked goals are met, and every planted fault is caught, except that signoff refuses a goal as the check that catches a fault, so the two skew faults are judged by stand-in entries and listed in `signoff/pending` with a 'tool:' reason.
+The clean-clone `.ci/run` of commit 9f54378, pinned to two cores, took 35 min 4 s, 2 min 6 s of it in pytest (878 tests), and its sign-off run 33 min 12 s.
+It ended `SIGNOFF OPEN`: DRC, LVS and PEX pass on all three cells, every binding row and the three locked goals are met, and every planted fault entry is caught but two.
+signoff refuses a goal as the check that catches a fault, so the entries of the two skew faults error and are listed in `signoff/pending` with a 'tool:' reason, and a stand-in entry of each, which works the goal from the oscillation bench in the patched copy, is caught.
+`.ci/run` in a clean clone of that commit remakes the run (design study of the monitor's benches, Runs).
 The figures after RC extraction of the whole monitor, at 1.2 V:
 
 | Figure | Value | Limit |

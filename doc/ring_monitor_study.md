@@ -60,7 +60,7 @@ It moves ring_nmos more than ring_pmos because ring_nmos has the faster stages:
 | ff_m40 | 50 ps | 43.632 | 27.468 | |
 | ff_m40 | 100 ps | 43.356 | 27.474 | 35 |
 
-The 20 ps and 50 ps rows are runs `cap20` and `cap50`, and the 100 ps rows come from the sign-off run `so17` below.
+The 20 ps and 50 ps rows are runs `cap20` and `cap50`, and the 100 ps rows come from the sign-off run `ci17` below.
 Over the two corners the 20 ps runs took 235 s and the 50 ps runs 107 s on one core, against 74 s with 100 ps.
 The frequencies of ring_nmos therefore read 0.4 to 0.8 % low, and ratio_np by the same share, while ring_pmos is within 0.05 %.
 The offset is the same for every sample: ten samples of the mismatch run, rerun with a 20 ps cap (run `mc_cap`), moved by -0.438 % for ring_nmos and +0.026 % for ring_pmos, each with a standard deviation of 0.008 % over the ten.
@@ -88,11 +88,11 @@ The bench's bound is therefore 1.08 uA, 6.7 % of the current, at tt_27.
 
 | Measurement | Window | Supply current (uA) | ring_nmos (MHz) | ring_pmos (MHz) |
 |---|---|---|---|---|
-| `oscillation` bench, sign-off run `so17` | 157.3 to 208.0 ns, one ring_pmos period | 16.049 | 32.411 | 19.732 |
+| `oscillation` bench, sign-off run `ci17` | 157.3 to 208.0 ns, one ring_pmos period | 16.051 | 32.411 | 19.732 |
 | Long run `monitor_current` | 208.0 to 1221.5 ns, twenty ring_pmos periods, 33.0 of ring_nmos | 15.958 | 32.533 | 19.734 |
 | Channels alone, `channels_alone` | four periods of each from 250 ns | 9.369 + 6.569 = 15.938 | 32.501 | 19.712 |
 
-The bench reads 0.091 uA above the long run and 0.111 uA above the channels alone, well inside the bound.
+The bench reads 0.093 uA above the long run and 0.113 uA above the channels alone, well inside the bound.
 The long run and the channels alone agree within 0.020 uA, inside the long run's own bound of 0.053 uA from the edge charge plus 0.02 uA from the strap.
 Over each single ring_pmos period of run `monitor_long` at tt_27 the current reads 15.39 to 16.77 uA against 15.96 uA over seventeen periods, which the sliding-window figures above predict.
 The active-current row has 3.95 uA of margin at tt_27, more than three times the bound.
@@ -100,7 +100,7 @@ The active-current row has 3.95 uA of margin at tt_27, more than three times the
 ## Second measurement of ratio_np
 
 ratio_np is the slower period over the faster, so it is worked by hand from the two frequencies of the same run.
-At fs_27 the sign-off run `so17` printed freq_n_mhz = 34.284382 and freq_p_mhz = 18.492526, whose quotient is 1.853959, and ratio_np = 1.853959.
+At fs_27 the sign-off run `ci17` printed freq_n_mhz = 34.284382 and freq_p_mhz = 18.492526, whose quotient is 1.853959, and ratio_np = 1.853959.
 At sf_27 it printed 29.673855 and 20.983805, quotient 1.414131, and ratio_np = 1.414131.
 The goals by hand are then (1.853959 - 1.414131) / 1.853959 = 0.2372 for both skew_separation and skew_sense, and 48.764550 / 20.098846 = 2.4262 for speed_sensitivity (freq_n_mhz at ff_27 over ss_27), as signoff printed.
 The bench's stand-in tests (`tests/test_monitor_benches.py`) give each ring a known square wave, with the slower one on either output, and a known load current, and check both frequencies, ratio_np, the window of the slower ring and 24 uA from a 12 uA pulse inside that window.
@@ -119,12 +119,12 @@ Both skew patches redraw the schematics from the patched sources, and `tests/tes
 Built with `make netlist layout` alone, the skew copy fails LVS on ring_pmos and ring_monitor, which the same test shows too.
 signoff refuses a goal as the check that catches a fault ("'goals' is not a check that can catch a fault"), so the two entries that name the goals error, and `signoff/pending` lists them with a reason that starts with 'tool:'.
 Each has a stand-in entry whose command runs the oscillation bench in the patched copy at fs_27 and sf_27 and works the two locked formulas from ratio_fs and ratio_sf (`ring_monitor/skew.py`, tested in `tests/test_skew.py`).
-The stand-in entries' commands print, on the patched copies:
+The stand-in entries' commands print, on the patched copies of run `ci17`:
 
 | Copy | ratio_np at fs_27 | ratio_np at sf_27 | skew_separation | skew_sense |
 |---|---|---|---|---|
-| clean (sign-off run `so17`) | 1.85396 | 1.41413 | 0.2372 | 0.2372 |
-| `skew_stage_table` | 1.00000 | 1.00000 | 0.000003 | 0.000003 |
+| clean (sign-off run `ci17`) | 1.85396 | 1.41413 | 0.2372 | 0.2372 |
+| `skew_stage_table` | 1.00000 | 1.00000 | under 0.00001 | under 0.00001 |
 | `outputs_swapped` | 0.53939 | 0.70715 | 0.2372 | -0.2372 |
 
 With both rings NMOS-weighted, the ratio stays at 1.000 from fs to sf, and with the outputs swapped the separation keeps its value while the sense changes sign, which is why skew_sense exists (design review R6).
@@ -133,19 +133,21 @@ Under the feedback fault both rings stay silent, because the patch edits the row
 ## Sign-off time
 
 Each bench was timed once with `signoff sim` on one core before its window was fixed, extraction included (about 3 s): the oscillation bench with the standby bench 41.8 s at tt_27 and 58.9 s at ss_m40 (runs `time_tt_27`, `time_ss_m40`), the start-up bench 99 s at tt_27 and 154 s at ss_m40 (runs `startup_tt_27`, `startup_ss_m40`), and the header bench 95 s at tt_27.
-The sign-off run `so17`, pinned to two cores on a machine that ran other simulations on its other six cores, spent:
+The clean-clone `.ci/run` of commit 9f54378 (run `ci17`), pinned to two cores of an otherwise idle machine with an empty HOME, took 35 min 4 s, of which pytest took 2 min 6 s (878 tests).
+Its sign-off run took 33 min 12 s: drc, lvs and pex 20 s, the spec check 1,722 s and the ten fault entries 250 s, against the 45 minutes of design review R4.
+The runs of the spec check add up to 3,378 s on the two cores:
 
 | Item | Runs | Sum of run times (s) | Share |
 |---|---|---|---|
-| Oscillation, 40 samples at tt_27 | 40 | 1,483 | 40 % |
-| Start-up, 15 corners | 15 | 1,384 | 37 % |
-| Oscillation, 15 corners | 15 | 585 | 16 % |
-| Stop benches on the channels | 2 | 122 | 3 % |
-| Header bench | 1 | 98 | 3 % |
-| Standby | 2 | 6 | 0 % |
+| Oscillation, 40 samples at tt_27 | 40 | 1,396 | 41 % |
+| Start-up, 15 corners | 15 | 1,236 | 37 % |
+| Oscillation, 15 corners | 15 | 536 | 16 % |
+| Header bench | 1 | 89 | 3 % |
+| Stop benches on the channels | 2 | 116 | 3 % |
+| Standby | 2 | 4 | 0 % |
 
-The spec check took 1,873 s on the two cores, drc, lvs and pex 16 s, and the six faults that the run then had 124 s.
-The two stand-in entries of the skew faults came after `so17`. Timed apart on the same two cores, their command took 46 s on the clean copy and 95 s on the two patched copies together, builds included.
+The whole sign-off run used about 3,980 of the 5,400 core-seconds of 45 minutes on two cores, so the psrr and reading benches of design review R17 (about 650 core-seconds at 0.29 core-seconds per ns) fit in the rest.
+The earlier run `so17`, with other simulations on the machine's other six cores, spent 1,873 s in the spec check and read the same figures.
 
 ## Runs
 
@@ -154,7 +156,8 @@ Run folders are under `build/`, which is never committed.
 
 | Run | Command |
 |---|---|
-| `so17` | `taskset -c 0,1 make signoff` |
+| `ci17` | `taskset -c 0,1 .ci/run` in a clean clone of commit 9f54378 beside `../shared`, with an empty HOME and `/usr/bin` first on PATH |
+| `so17` | `taskset -c 0,1 make signoff` on the working tree before that commit, without the stand-in fault entries |
 | `time_tt_27`, `time_ss_m40` | `signoff sim signoff/ring_monitor.toml oscillation standby --corner CORNER --samples 0 -j 1 --out build/time17/osc_CORNER` on one core |
 | `startup_tt_27`, `startup_ss_m40` | `signoff sim signoff/ring_monitor.toml startup --corner CORNER --out build/startup17/CORNER` on one core |
 | `monitor_long` | `signoff sim signoff/study.toml monitor_long --corner tt_27,ss_m40,ff_125 --samples 0 -j 1 --out build/study/monitor_long` |
