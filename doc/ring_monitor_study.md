@@ -51,17 +51,17 @@ The early-period rows judge the first three periods of each ring at all 15 corne
 The step cap is 100 ps, as in the start-up deck, against 50 ps in the channel benches.
 It moves ring_nmos more than ring_pmos because ring_nmos has the faster stages:
 
-| Corner | Cap | freq_n_mhz | freq_p_mhz | Run time (s) |
-|---|---|---|---|---|
-| tt_27 | 20 ps | 32.554 | 19.727 | |
-| tt_27 | 50 ps | 32.524 | 19.728 | |
-| tt_27 | 100 ps | 32.411 | 19.732 | 39 |
-| ff_m40 | 20 ps | 43.712 | 27.465 | |
-| ff_m40 | 50 ps | 43.632 | 27.468 | |
-| ff_m40 | 100 ps | 43.356 | 27.474 | 35 |
+| Corner | Cap | freq_n_mhz | freq_p_mhz |
+|---|---|---|---|
+| tt_27 | 20 ps | 32.554 | 19.727 |
+| tt_27 | 50 ps | 32.524 | 19.728 |
+| tt_27 | 100 ps | 32.411 | 19.732 |
+| ff_m40 | 20 ps | 43.712 | 27.465 |
+| ff_m40 | 50 ps | 43.632 | 27.468 |
+| ff_m40 | 100 ps | 43.356 | 27.474 |
 
 The 20 ps and 50 ps rows are runs `cap20` and `cap50`, and the 100 ps rows come from the sign-off run `ci17` below.
-Over the two corners the 20 ps runs took 235 s and the 50 ps runs 107 s on one core, against 74 s with 100 ps.
+Over the two corners the 20 ps runs took 235 s and the 50 ps runs 107 s on one core, extraction included, and the two 100 ps runs of `ci17` took 35 s and 24 s.
 The frequencies of ring_nmos therefore read 0.4 to 0.8 % low, and ratio_np by the same share, while ring_pmos is within 0.05 %.
 The offset is the same for every sample: ten samples of the mismatch run, rerun with a 20 ps cap (run `mc_cap`), moved by -0.438 % for ring_nmos and +0.026 % for ring_pmos, each with a standard deviation of 0.008 % over the ten.
 The cap therefore adds nothing to the mismatch figures, and in the goals it cancels to within 0.5 % of their value.
@@ -73,7 +73,7 @@ At each pause it searches the new samples for full-swing edges as the post scrip
 The run stops at the sample that completes the second judgement, so at seven full-swing edges after the later ring's settled edge.
 It also stops at 1000.1 ns after EN while a ring has shown no full-swing edge, and at a cap of 2505 ns, which holds the seventh edge of ring_pmos at ss, -40 C and 1.08 V (353 ns start, 247.6 ns period).
 The post script prints t_edge_ns as the later of the two settled edges, or the window's end where a ring never settles, and each settled ring's own edge and early-period figure.
-`tests/test_measure.py` runs the deck on stand-in outputs: it stops within 0.1 ns of the seventh edge of the slower ring in either order, reads a start at 990 ns and a start at 1010 ns as late, stops between 1000.1 and 1000.2 ns for an output that never starts, and reads the R18 crossing at 353 ns.
+`tests/test_measure.py` runs the deck on stand-in outputs: it stops within 0.1 ns of the seventh edge of the slower ring in either order, reads a start at 990 ns as 990 ns and one at 1010 ns as late, stops between 1000.1 and 1000.2 ns for an output that never starts, and reads the R18 crossing at 353 ns.
 
 ## Supply current and its error
 
@@ -132,7 +132,7 @@ Under the feedback fault both rings stay silent, because the patch edits the row
 
 ## Sign-off time
 
-Each bench was timed once with `signoff sim` on one core before its window was fixed, extraction included (about 3 s): the oscillation bench with the standby bench 41.8 s at tt_27 and 58.9 s at ss_m40 (runs `time_tt_27`, `time_ss_m40`), the start-up bench 99 s at tt_27 and 154 s at ss_m40 (runs `startup_tt_27`, `startup_ss_m40`), and the header bench 95 s at tt_27.
+Each bench was timed once with `signoff sim` on one core before its window was fixed, extraction included (about 3 s): the oscillation bench with the standby bench 41.8 s at tt_27 and 58.9 s at ss_m40 (runs `time_tt_27`, `time_ss_m40`), the start-up bench 99 s at tt_27 and 154 s at ss_m40 (runs `startup_tt_27`, `startup_ss_m40`), and the header bench 95 s at tt_27 (run `headers_tt_27`).
 The clean-clone `.ci/run` of commit 9f54378 (run `ci17`), pinned to two cores of an otherwise idle machine with an empty HOME, took 35 min 4 s, of which pytest took 2 min 6 s (878 tests).
 Its sign-off run took 33 min 12 s: drc, lvs and pex 20 s, the spec check 1,722 s and the ten fault entries 250 s, against the 45 minutes of design review R4.
 The runs of the spec check add up to 3,378 s on the two cores:
@@ -146,7 +146,7 @@ The runs of the spec check add up to 3,378 s on the two cores:
 | Stop benches on the channels | 2 | 116 | 3 % |
 | Standby | 2 | 4 | 0 % |
 
-The whole sign-off run used about 3,980 of the 5,400 core-seconds of 45 minutes on two cores, so the psrr and reading benches of design review R17 (about 650 core-seconds at 0.29 core-seconds per ns) fit in the rest.
+The whole sign-off run used about 3,980 of the 5,400 core-seconds of 45 minutes on two cores, so the psrr and reading benches, which design review R17 prices with pulling and the header bench at about 650 core-seconds, fit in the rest.
 The earlier run `so17`, with other simulations on the machine's other six cores, spent 1,873 s in the spec check and read the same figures.
 
 ## Runs
@@ -159,6 +159,7 @@ Run folders are under `build/`, which is never committed.
 | `ci17` | `taskset -c 0,1 .ci/run` in a clean clone of commit 9f54378 beside `../shared`, with an empty HOME and `/usr/bin` first on PATH |
 | `so17` | `taskset -c 0,1 make signoff` on the working tree before that commit, without the stand-in fault entries |
 | `time_tt_27`, `time_ss_m40` | `signoff sim signoff/ring_monitor.toml oscillation standby --corner CORNER --samples 0 -j 1 --out build/time17/osc_CORNER` on one core |
+| `headers_tt_27` | `signoff sim CONFIG headers --corner tt_27 --out build/headers17/tt_27` on one core, where CONFIG was a copy of `signoff/ring_monitor.toml` under `build/headers17` with the same `headers` entry, before it entered the sign-off configuration |
 | `startup_tt_27`, `startup_ss_m40` | `signoff sim signoff/ring_monitor.toml startup --corner CORNER --out build/startup17/CORNER` on one core |
 | `monitor_long` | `signoff sim signoff/study.toml monitor_long --corner tt_27,ss_m40,ff_125 --samples 0 -j 1 --out build/study/monitor_long` |
 | `cap20`, `cap50` | `sed 's/ 0 100p$/ 0 20p/' benches/oscillation.sp > build/study/oscillation_cap20.sp` (and 50p for `cap50`), then `signoff sim signoff/study.toml oscillation_cap20 --corner tt_27,ff_m40 --samples 0 -j 1 --out build/study/cap20` |
