@@ -160,7 +160,7 @@ R12 entered as far as the faster PMOS-weighted ring could measure it and R16 wit
      - ``idd_ua`` of the two-ring run is integrated over whole periods of the slower ring, which hold a fraction of a period of the faster one. One output edge of the faster channel (tens of fC) moves the figure by a few per cent over a 150 ns window, and once the channel benches leave the run there is nothing to compare it with.
      - medium
      - Bound the error by hand, from the charge of one output edge of the faster channel over the window and the strap drop times the supply slope, and compare once, outside CI, with a long run over twenty periods of both rings and with each channel run alone.
-     - The bound at tt_27 is 1.06 uA from the edges (53.7 fC of charge swing over the 50.68 ns window) plus 0.02 uA from the strap. The bench reads 16.051 uA, a long run over twenty ring_pmos periods 15.958 uA and the channels alone 15.938 uA (design study of the monitor's benches, Supply current and its error).
+     - The bound at tt_27 is 1.06 uA from the edges (53.7 fC of charge swing over the 50.68 ns window) plus 0.02 uA from the strap. The bench reads 16.051 uA, a long run over twenty ring_pmos periods 15.957 uA and the channels alone 15.938 uA (design study of the monitor's benches, Supply current and its error).
    * - R15
      - The sizing code scaled every ring's schematic spread by the extraction ratio of the first ``ring_nmos`` (0.64/0.44), while ``ring_pmos`` reads 0.390 % on the schematic and 0.384 % after extraction. A PMOS-weighted candidate of fewer stages would then read 0.66 to 0.75 % against the 0.75 % target and miss at random.
      - medium

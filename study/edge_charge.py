@@ -6,22 +6,23 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from ring_monitor.measure import crossings  # noqa: E402
+
 HALF = 0.6  # V
 SETTLED = 250e-9  # s, after the release
 GRID = 1e-12  # s
 
 
-def crossings(time, out, rising):
-    above = out > HALF
-    index = np.flatnonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))
-    found = time[index] + (HALF - out[index]) / (out[index + 1] - out[index]) * (time[index + 1] - time[index])
+def settled_crossings(time, out, rising):
+    found = np.array(crossings(time, out, HALF, rising))
     return found[found > SETTLED]
 
 
 def main(window_ns, folder):
     record = np.loadtxt(Path(folder) / "record.txt", skiprows=1)
     time, current, out = record[:, 0], -record[:, 1], record[:, 2]
-    rises, falls = crossings(time, out, True), crossings(time, out, False)
+    rises, falls = settled_crossings(time, out, True), settled_crossings(time, out, False)
     if len(rises) < 4:
         sys.exit("error: fewer than four settled rises in the record")
     first, last = rises[0], rises[-1]

@@ -51,6 +51,21 @@ def test_periods_of_a_known_record_in_either_order(tmp_path, capsys, period_n, p
     assert figures["idd_period_low_ua"] == pytest.approx(16.0, rel=1e-6)
 
 
+def test_long_current_takes_twenty_periods_of_the_slower_ring(tmp_path, capsys):
+    """ring_pmos rises at 150 ns and every 50 ns, so twenty periods after its first end at 1200 ns, where the current
+    doubles. The window holds 32 whole periods of ring_nmos (rises every 30 ns from 100 ns)."""
+    time = np.arange(0, 1400e-9, STEP)
+    current = np.where(time < 1200e-9, 16e-6, 32e-6)
+    columns = np.column_stack([time, square(time, 100e-9, 30e-9), square(time, 150e-9, 50e-9), -current])
+    np.savetxt(tmp_path / "long.txt", columns, header="time v(out_n) v(out_p) i(vdd)", comments="")
+    periods.main(tmp_path)
+    figures = values(capsys.readouterr().out)
+    assert figures["idd_long_periods"] == 20
+    assert figures["idd_long_fast_periods"] == 32
+    assert figures["idd_long_ua"] == pytest.approx(16.0, rel=1e-4)
+    assert figures["idd_period_high_ua"] == pytest.approx(32.0, rel=1e-4)
+
+
 def test_long_first_period_is_reported(tmp_path, capsys):
     """OUT_P rises at 150, 210 and then every 50 ns: its first period is 20 % long."""
     time = np.arange(0, 1100e-9, STEP)

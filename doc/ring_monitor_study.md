@@ -37,12 +37,12 @@ A period counts only where its output swings past 10 % and 90 % of the supply, a
 The supply charge is integrated over the period of the slower ring, whichever it is, so a fault that makes ring_pmos the faster one is still read correctly.
 
 The first period lies close to the settled period.
-Run `monitor_long` holds both rings from EN to 1100 ns with a 50 ps step cap, and `study/periods.py` compares each ring's first period with the mean of its later ones:
+Run `monitor_long` holds both rings from EN to 1250 ns with a 50 ps step cap, and `study/periods.py` compares each ring's first period with the mean of its later ones:
 
 | Corner | ring_nmos settled (MHz) | First period off by | ring_pmos settled (MHz) | First period off by |
 |---|---|---|---|---|
-| tt_27 | 32.532 | +0.024 % | 19.734 | +0.031 % |
-| ss_m40 | 15.406 | +0.084 % | 8.597 | +0.080 % |
+| tt_27 | 32.532 | +0.024 % | 19.734 | +0.033 % |
+| ss_m40 | 15.406 | +0.084 % | 8.598 | +0.082 % |
 | ff_125 | 55.482 | +0.052 % | 38.832 | +0.118 % |
 
 The first period is the longest, so the bench reads a frequency at most 0.12 % low at these corners.
@@ -89,12 +89,12 @@ The bench's bound is therefore 1.08 uA, 6.7 % of the current, at tt_27.
 | Measurement | Window | Supply current (uA) | ring_nmos (MHz) | ring_pmos (MHz) |
 |---|---|---|---|---|
 | `oscillation` bench, sign-off run `ci17` | 157.3 to 208.0 ns, one ring_pmos period | 16.051 | 32.411 | 19.732 |
-| Long run `monitor_current` | 208.0 to 1221.5 ns, twenty ring_pmos periods, 33.0 of ring_nmos | 15.958 | 32.533 | 19.734 |
+| Long run `monitor_long` | twenty ring_pmos periods from its second rise, about 208 to 1222 ns, which hold 32 whole periods of ring_nmos | 15.957 | 32.532 | 19.734 |
 | Channels alone, `channels_alone` | four periods of each from 250 ns | 9.369 + 6.569 = 15.938 | 32.501 | 19.712 |
 
-The bench reads 0.093 uA above the long run and 0.113 uA above the channels alone, well inside the bound.
-The long run and the channels alone agree within 0.020 uA, inside the long run's own bound of 0.053 uA from the edge charge plus 0.02 uA from the strap.
-Over each single ring_pmos period of run `monitor_long` at tt_27 the current reads 15.39 to 16.77 uA against 15.96 uA over seventeen periods, which the sliding-window figures above predict.
+The bench reads 0.094 uA above the long run and 0.113 uA above the channels alone, well inside the bound.
+The long run and the channels alone agree within 0.019 uA, inside the long run's own bound of 0.053 uA from the edge charge plus 0.02 uA from the strap.
+Over each single ring_pmos period of run `monitor_long` at tt_27 the current reads 15.39 to 16.77 uA against 15.96 uA over twenty periods, which the sliding-window figures above predict.
 The active-current row has 3.95 uA of margin at tt_27, more than three times the bound.
 
 ## Second measurement of ratio_np
@@ -161,11 +161,10 @@ Run folders are under `build/`, which is never committed.
 | `time_tt_27`, `time_ss_m40` | `signoff sim signoff/ring_monitor.toml oscillation standby --corner CORNER --samples 0 -j 1 --out build/time17/osc_CORNER` on one core |
 | `headers_tt_27` | `signoff sim CONFIG headers --corner tt_27 --out build/headers17/tt_27` on one core, where CONFIG was a copy of `signoff/ring_monitor.toml` under `build/headers17` with the same `headers` entry, before it entered the sign-off configuration |
 | `startup_tt_27`, `startup_ss_m40` | `signoff sim signoff/ring_monitor.toml startup --corner CORNER --out build/startup17/CORNER` on one core |
-| `monitor_long` | `signoff sim signoff/study.toml monitor_long --corner tt_27,ss_m40,ff_125 --samples 0 -j 1 --out build/study/monitor_long` |
+| `monitor_long` | `signoff sim signoff/study.toml monitor_long --corner tt_27,ss_m40,ff_125 --samples 0 -j 3 --out build/study/monitor_long` on three cores |
 | `cap20`, `cap50` | `sed 's/ 0 100p$/ 0 20p/' benches/oscillation.sp > build/study/oscillation_cap20.sp` (and 50p for `cap50`), then `signoff sim signoff/study.toml oscillation_cap20 --corner tt_27,ff_m40 --samples 0 -j 1 --out build/study/cap20` |
 | `mc_cap` | the run decks of samples 1 to 10 of `so17` (`build/signoff/ring_monitor/spec/oscillation/tt_27_sample_N/run.sp`, with its `cells.spice` and the run's `spice/.spiceinit`), with ` 0 100p` replaced by ` 0 20p`, each run by `ngspice -b run.sp` in its own folder `build/study/mc_cap/sN` |
 | `edge_charge` | `signoff sim signoff/study.toml edge_charge --corner tt_27 --samples 0 --out build/study/edge_charge_run` |
-| `monitor_current` | `signoff sim signoff/study.toml monitor_current --corner tt_27 --samples 0 --out build/study/monitor_current` |
 | `channels_alone` | `signoff sim signoff/study.toml channel_oscillation pmos_oscillation --corner tt_27 --samples 0 -j 1 --out build/study/channels_alone` |
 | `channels_slope` | `signoff sim signoff/study.toml channel_oscillation pmos_oscillation --corner tt_27 --samples 0 -j 1 --at vdd=1.18,1.22 --out build/study/channels_slope` |
 | patched copies | `python3 -m pytest tests/test_faults.py` builds them under `build/faults17/`, then in each copy `signoff sim signoff/ring_monitor.toml oscillation --corner fs_27,sf_27 --samples 0 -j 1 --out build/osc` |
