@@ -47,6 +47,12 @@ D3 came after it, from a scouting deck of a whole channel, D4 from schematic sco
      - high
      - The sizing code prices the slower ring's speed, at least 18 MHz at tt_27 and 4 MHz at ss, -40 C and 1.08 V, estimated after extraction from each channel's measured ratio of extracted to schematic frequency, and judges the 20 % separation on the same estimates at the five corners at 27 C and at sf_125 and ff_125. The run ``faster`` chose 31 stages (tap 28) with every other size kept (design study of the PMOS-weighted channel, Sizing).
      - ``tests/test_sizing.py`` holds each new target just inside and just past its value for both rings. The clean-clone ``.ci/run`` of commit 5c3a4c9 reads 19.71 MHz at tt_27, and the crossing run ``crossing_p31`` reads 4.04 MHz at ss, -40 C and 1.08 V with both benches of both channels judging (design study of the PMOS-weighted channel, After extraction, with the command under Runs).
+   * - D6
+     - EN returning before ``d`` answered a stop reopened ``ring_nmos``, and the late fall of ``d`` cut a pulse.
+     - high
+     - A stop clears the release chain, and the forced close waits for EN low.
+     - Rows ``channel_reenable_pulse`` and ``channel_reenable_periods``.
+
 
 Findings
 --------

@@ -51,6 +51,7 @@ class Channel:
     bleeder: Size | None = None
     close_delay: Size | None = None  # weak PMOS that holds the forced close off after d falls
     close_load: Size | None = None  # PMOS capacitor on the held-off node, off in standby so that its gate does not leak
+    clear_release: bool = False  # a stop clears the release chain, and the forced close waits for EN low
     ports: tuple = ("VDD", "VSS", "EN", "OUT")
 
 
@@ -58,7 +59,8 @@ class Channel:
 # RING_NMOS was chosen by `python3 -m ring_monitor.candidates` (make size), run folder build/sizing/size. RING_PMOS
 # (candidate P11, 31 stages) was chosen by `python3 -m ring_monitor.candidates faster --jobs 3`, run folder
 # build/sizing/faster, which adds the slower ring's speed after extraction to the targets. The forced-close fields
-# of RING_PMOS came from the stop study and do not change its oscillation.
+# of RING_PMOS came from the stop study, and clear_release of RING_NMOS from the study of an enable that returns
+# soon after a stop. Neither changes the oscillation.
 RING_NMOS = Channel(
     name="ring_nmos",
     stages=51,
@@ -72,6 +74,7 @@ RING_NMOS = Channel(
     delay_p=Size(0.15, 4.0),
     delay_load=Size(2.0, 2.0),
     bleeder=Size(0.15, 1.0),
+    clear_release=True,
 )
 
 RING_PMOS = Channel(
@@ -183,14 +186,24 @@ def devices(channel):
         _inverter(out, f"dly{index}", node, following, "VDD", "VSS", channel.delay_n, channel.delay_p, "delay", index)
         if channel.delay_load:
             out.append(Device(f"dly{index}_c", "sg13_lv_nmos", "VSS", following, "VSS", "VSS", channel.delay_load, "delay", index))
+        if channel.clear_release:
+            # Each node is pulled to its standby level once run has closed with EN low (hg low), so d falls a few
+            # gate delays after the close and an enable that follows waits for a whole release.
+            if index % 2 == 0:
+                out.append(Device(f"dly{index}_clear", "sg13_lv_pmos", following, "hg", "VDD", "VDD", channel.logic_p, "delay", index))
+            else:
+                out.append(Device(f"dly{index}_clear", "sg13_lv_nmos", following, "hgb", "VSS", "VSS", channel.logic_n, "delay", index))
         node = following
     _inverter(out, "rel", node, "db", "VDD", "VSS", *logic, "delay", channel.delay_stages)
     _inverter(out, "relb", "db", "d", "VDD", "VSS", *logic, "delay", channel.delay_stages + 1)
+    if channel.clear_release:
+        _inverter(out, "hgi", "hg", "hgb", "VDD", "VSS", *logic, "delay", channel.delay_stages + 2)
 
     # RUN LATCH
     # run closes only while lsx is high, which is inside the time that ls is low at the output gate, so the last OUT
     # pulse is whole or absent. It opens with d, while the shifter is still reset. Set and clear come from req and its
-    # inverse, so they are never asserted together. A low d forces run closed, so standby has one operating point.
+    # inverse, so they are never asserted together. A low d forces run closed in standby, so standby has one
+    # operating point.
     _inverter(out, "reqi", "req", "reqb", "VDD", "VSS", *logic, "latch", 0)
     _nand(out, "set", ["req", "d"], "setb", "VDD", "VSS", *logic, "latch", 1)
     _nand(out, "lq", ["setb", "runb"], "run", "VDD", "VSS", *logic, "latch", 2)
@@ -204,6 +217,11 @@ def devices(channel):
             out.append(Device("late_c", "sg13_lv_pmos", "VDD", "dx", "VDD", "VDD", channel.close_load, "latch", 4))
         _inverter(out, "lateb", "dx", "dlate", "VDD", "VSS", *logic, "latch", 5)
         force = "dlate"
+    if channel.clear_release:
+        # An EN low time too short for the latch to close still sends a low pulse down the release chain, and a low d
+        # must then not close the run, so the forced close acts only while EN is low.
+        _nand(out, "idle", ["reqb", {"d": "db", "dlate": "dx"}[force]], "idleb", "VDD", "VSS", *logic, "latch", 6)
+        force = "idleb"
     _nand(out, "lqb", ["clrb", "run", force], "runb", "VDD", "VSS", *logic, "latch", 3)
 
     # HEADER

@@ -110,3 +110,57 @@ def test_monitor_netlist_holds_one_of_each_channel_and_the_six_ports(tmp_path):
 def test_netlist_reader_refuses_a_subcircuit_without_end():
     with pytest.raises(AssertionError, match="no .ends"):
         subcircuit(".subckt ring_monitor VDD VSS\nxn VDD VSS ring_nmos\n", "ring_monitor")
+
+
+# CLEARED RELEASE
+# A switch-level reading of the static gates: a net is high where on PMOS reach VDD from it, low where on NMOS reach
+# VSS, and None where neither or both do.
+def level(devices, net, values):
+    def reaches(model, rail, on):
+        seen, front = {net}, [net]
+        while front:
+            node = front.pop()
+            for device in devices:
+                if device.model != model or values.get(device.gate) != on or node not in (device.drain, device.source):
+                    continue
+                other = device.source if node == device.drain else device.drain
+                if other == rail:
+                    return True
+                if other not in seen:
+                    seen.add(other)
+                    front.append(other)
+        return False
+    high, low = reaches("sg13_lv_pmos", "VDD", 0), reaches("sg13_lv_nmos", "VSS", 1)
+    return None if high == low else int(high)
+
+
+def test_forced_close_waits_for_en_low():
+    devices = sizing.devices(sizing.RING_NMOS)
+    table = {(req, d): level(devices, "idleb", {"reqb": 1 - req, "db": 1 - d}) for req in (0, 1) for d in (0, 1)}
+    assert table == {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 1}
+    runb = {force: level(devices, "runb", {"clrb": 1, "run": 1, "idleb": force}) for force in (0, 1)}
+    assert runb == {0: 1, 1: 0}
+
+
+@pytest.mark.parametrize("reqb, runb, cleared", [(1, 1, True), (0, 1, False), (1, 0, False), (0, 0, False)])
+def test_release_chain_is_cleared_only_once_run_has_closed_with_en_low(reqb, runb, cleared):
+    devices = sizing.devices(sizing.RING_NMOS)
+    hg = level(devices, "hg", {"reqb": reqb, "runb": runb})
+    hgb = level(devices, "hgb", {"hg": hg})
+    assert (hg, hgb) == ((0, 1) if cleared else (1, 0))
+    resets = [device for device in devices if device.name.endswith("_clear")]
+    assert sorted(device.drain for device in resets) == [f"dl{index}" for index in range(sizing.RING_NMOS.delay_stages)]
+    for device in resets:
+        # In standby (req low) the chain's inverters alone set dl0 high, dl1 low and so on.
+        standby = 1 - int(device.drain[2:]) % 2
+        pulled = level([device], device.drain, {"hg": hg, "hgb": hgb})
+        assert pulled == (standby if cleared else None), device.name
+
+
+@pytest.mark.parametrize("name, force", [("ring_nmos", "d"), ("ring_pmos", "dlate")])
+def test_a_channel_without_cleared_release_keeps_its_own_forced_close(name, force):
+    table = dataclasses.replace(sizing.CHANNELS[name], clear_release=False)
+    devices = sizing.devices(table)
+    assert not [device for device in devices if device.name.endswith("_clear") or device.name.startswith(("idle", "hgi"))]
+    close = [device.gate for device in devices if device.name == "lqb_nc"]
+    assert close == [force]

@@ -30,7 +30,7 @@ Software reads the frequencies as a measure of silicon speed and maps the slower
 | OUT_N | output | full-swing clock of the NMOS-weighted ring, held low while the ring is off |
 | OUT_P | output | full-swing clock of the PMOS-weighted ring, held low while the ring is off |
 
-Both channels, `ring_nmos` and `ring_pmos`, are built end to end: sizing, schematic, layout, extraction and benches, with a clean stop of the output when EN falls.
+Both channels, `ring_nmos` and `ring_pmos`, are built end to end: sizing, schematic, layout, extraction and benches, with a clean stop of the output when EN falls and a whole release when EN rises again, however soon after a stop.
 The top cell `ring_monitor` holds one of each. Its schematic and layout pass DRC and LVS, and its own benches judge every binding row of the specification on its RC extraction, over the 15 corners and 40 mismatch samples (design study of the monitor's benches).
 The psrr, reading and pulling benches, the views and the fit are still open and are listed in `signoff/pending`.
 

@@ -1,7 +1,7 @@
 # Design study of the NMOS-weighted channel
 
 `ring_nmos` is one whole channel of the monitor: an enable buffer, the NMOS source-follower header that sets the ring rail VR, a 51-stage ring with three stacked NMOS pull-downs and one PMOS pull-up per stage, a tap buffer on VR, a level shifter back to VDD, a run latch and an output gate.
-The PMOS-weighted channel `ring_pmos` shares everything but the ring, the header and the forced close of its run latch, and has its own design study.
+The PMOS-weighted channel `ring_pmos` shares everything but the ring, the header, the forced close of its run latch and the clearing of its release chain, and has its own design study.
 The stage table in `ring_monitor/sizing.py` is the single source of every size, and both the schematic generator and the layout generator read it.
 
 | Part | Devices (W/L in um) | Note |
@@ -10,8 +10,8 @@ The stage table in `ring_monitor/sizing.py` is the single source of every size, 
 | Header | NMOS 14/4.5 in four fingers of 3.5 (63 um2, W/L 3.1) | gate `hg` = `req` or `run`, a NAND2 on VDD |
 | Tap | node 49, low while the ring is held | two inverters on VR |
 | Level shifter | NMOS 0.6/0.13, cross-coupled PMOS 0.15/0.5, reset NMOS on `runb` | low while `run` is low |
-| Release | four inverters of 0.15/4.0 with an NMOS load of 2.0/2.0 on each node, then two logic inverters giving `db` and `d` | `d` sets the run latch |
-| Run latch | two cross-coupled NAND gates (`run`, `runb`), set by `req` and `d`, cleared by `lsx` and `reqb`, forced closed by a low `d` | closes only while `lsx` is high |
+| Release | four inverters of 0.15/4.0 with an NMOS load of 2.0/2.0 on each node, then two logic inverters giving `db` and `d`, and a logic-size device on each node that clears it after a stop | `d` sets the run latch |
+| Run latch | two cross-coupled NAND gates (`run`, `runb`), set by `req` and `d`, cleared by `lsx` and `reqb`, forced closed while EN and `d` are both low | closes only while `lsx` is high |
 | Bleeder | NMOS 0.15/1.0 from VR to VSS, gate `runb` | on only while the ring is held |
 | Output | NAND2 of `ls` and `run`, inverter, logic sizes | drives OUT |
 
@@ -169,13 +169,14 @@ Both channels stop through the same latch, drawn from the stage table in `ring_m
 | `req`, `reqb` | EN through two inverters, and its inverse | stop request |
 | `setb` | NAND2 of `req` and `d` | opens `run` once the release `d` has risen |
 | `clrb` | NAND2 of `lsx` and `reqb` | closes `run` while `lsx` is high |
-| `run`, `runb` | NAND2 of `setb` and `runb`, NAND3 of `clrb`, `run` and `d` (`dlate` in ring_pmos) | the latch, forced closed while `d` is low |
-| `hg` | NAND2 of `reqb` and `runb` | header gate, on while EN is high or `run` is open |
+| `run`, `runb` | NAND2 of `setb` and `runb`, NAND3 of `clrb`, `run` and `idleb` (`dlate` in ring_pmos) | the latch, forced closed in standby |
+| `idleb` | NAND2 of `reqb` and `db` | low only while EN and `d` are both low |
+| `hg`, `hgb` | NAND2 of `reqb` and `runb`, and its inverse | header gate, on while EN is high or `run` is open, and the clear of the release chain while it is off |
 
 `lsx` is the level shifter's other output, which is high only inside the time that `ls` is low, so `run` closes only between two OUT pulses.
 `run` gates the output NAND2 together with `ls`, and the ring's stage 0 (a NAND2 on `run` in ring_nmos, a NOR2 on `runb` in ring_pmos).
 Once `run` is low, `runb` holds the ring at stage 0, resets the shifter and turns the bleeder on, and only then does `hg` turn the header off, so the ring never runs down on a collapsing rail.
-The release chain, sized as in the first channel, lowers `d` long after the last pulse, which returns the latch to its standby state.
+Once `run` has closed with EN low, `hg` and `hgb` pull each node of the release chain to its standby level, so `d` falls a few gate delays after the close and the latch is in its standby state (Enabling again after a stop).
 
 Where EN falls while OUT is high, the gate closes just after `lsx` rises and the last pulse keeps its natural width.
 Where EN falls while OUT is low, `run` falls 0.3 to 0.7 ns later on the schematic.
@@ -332,6 +333,63 @@ Run `startup_latch` repeats `final_startup` on ring_nmos at the 15 corners and t
 The release comes 0.9 to 2.4 ns earlier than in the table of the corners on the schematic, the start-up 0.2 to 0.9 ns earlier, except ss_m40 at 1.08 V (140.2 against 139.7 ns), and the first three periods after EN stay within 0.23 % of the settled period (0.24 % before).
 VR at the release is now its held level, 0.69 to 0.79 V at the 1.2 V corners (0.76 to 0.85 V before), because the bleeder turns off only after `d` has risen.
 
+## Enabling again after a stop
+
+EN may rise again at any time after it has fallen, and a counter that reads OUT from the enable must then see the same whole pulses and settled periods as after a start from standby (design review R10 and D3).
+The release chain answers EN in about one start-up time in both directions.
+An EN that rose again before the chain had answered the last stop would find `d` still high, so the set gate would open `run` at once, on a rail that the header is only bringing back, and the late fall of `d` would then force `run` closed whatever `lsx` says.
+Table field `clear_release` closes both paths:
+
+- Once `run` has closed with EN low, `hg` is low, and a logic-size device on each node of the release chain pulls it to its standby level (a PMOS on `hg` for dl0 and dl2, an NMOS on `hgb`, the inverse of `hg`, for dl1 and dl3). `d` falls a few gate delays after the close. An enable that follows, however soon, starts the chain from its standby state and waits for a whole release, with the header on and the ring held, as from standby.
+- The forced close takes `idleb`, a NAND2 of `reqb` and `db`, in place of `d`, so it acts only while EN is low. An EN low time too short for the latch to close still sends a low pulse down the chain, and the low `d` that it gives later must not close a running ring.
+
+`hg` falls only after `run` has closed, so the clear never comes before the last pulse has ended, and the stop stays as described above.
+In standby `req` and the clear hold the chain at the same levels, so standby keeps one operating point.
+The ten devices sit in the logic row beside the release chain and the latch, and they do not switch while the ring runs.
+They widen ring_nmos from 147.3 to 162.7 um (The monitor's top cell, Area) and their load on the chain's nodes adds about 5 ns to the release at tt_27 (start-up 134.7 against 129.3 ns).
+
+### Re-enable bench
+
+`benches/channel_reenable.sp` (ring_nmos) and `benches/pmos_reenable.sp` (ring_pmos) include `benches/reenable_common.sp`, which the sign-off runs on the extracted channel.
+A first run from standby pauses at each OUT edge up to the third rise and takes the start-up time (EN to the first OUT rise at mid-supply), the settled period and the high time.
+The bench then runs nine cycles in one transient.
+EN falls 0.75 of a period after the third rise, in the low time, and stays low for 0.5, 0.6, 0.7, 0.8, 0.9 and 1.0 of the start-up time and for 85, 100 and 110 ns, which span the release chain's answer in the extracted channel at tt_27.
+Each cycle is judged from the EN rise to one start-up time and 4.5 periods later, where EN falls for the next one, so it holds a stall until the release returns and at least three periods after a whole release.
+
+It prints two figures, and neither where a cycle can't be measured (OUT high when EN rises, or fewer than four OUT rises in a cycle):
+
+- `reenable_pulse`, over all cycles, the narrowest OUT high pulse (at mid-supply) that rises in the window, over the settled high time,
+- `reenable_periods`, over all cycles, the largest deviation of a period between two OUT rises in the window from the settled period, as a fraction.
+
+A pulse that has not ended by the end of the run leaves out `reenable_pulse`.
+The rows are `channel_reenable_pulse` at least 0.8 and `channel_reenable_periods` at most 0.2, at tt_27, the corner of the stop rows.
+`tests/test_reenable.py` runs the deck on a written OUT wave whose schedule is worked out by hand, with cuts and stretches either side of both limits and a stall like the one below.
+
+The table of commit 4080888, without `clear_release`, fails the bench on the extracted channel at tt_27 (run `reenable_old_tt27`): in the cycles with EN low for 85, 90.5, 100 and 103.4 ns OUT rises again 15 to 19 ns after EN, and the late fall of `d` then cuts an OUT pulse to 0.28 of the high time or stalls the ring, so that one period is 3.10 times the settled one (`reenable_pulse` 0.282, `reenable_periods` 2.099).
+The cycles with EN low for 64.6 and 77.6 ns also reopen at once but keep running, because so short a low does not get through the chain to `d`, and those of 110 ns and more see a whole release.
+
+With `clear_release`, every cycle at every corner on the extracted channel sees a whole release (run `reenable_corners`):
+
+| Corner | Start-up (ns) | Period (ns) | EN low (ns) | First OUT rise after EN (ns) | `reenable_pulse` | `reenable_periods` |
+|---|---|---|---|---|---|---|
+| tt_m40 | 113.5 | 37.15 | 56.7 to 113.5 | 112.7 | 0.9996 | 0.00016 |
+| tt_27 | 134.7 | 30.89 | 67.3 to 134.7 | 134.5 | 0.9999 | 0.00027 |
+| tt_125 | 173.2 | 25.40 | 85.0 to 173.2 | 173.2 | 0.9997 | 0.00054 |
+| ss_m40 | 145.6 | 65.04 | 72.8 to 145.6 | 143.8 | 1.0000 | 0.00014 |
+| ss_27 | 165.0 | 49.78 | 82.5 to 164.9 | 163.9 | 1.0000 | 0.00022 |
+| ss_125 | 202.8 | 37.14 | 85.0 to 202.8 | 202.7 | 0.9999 | 0.00044 |
+| ff_m40 | 94.3 | 23.09 | 47.1 to 110.0 | 94.1 | 0.9996 | 0.00051 |
+| ff_27 | 115.1 | 20.53 | 57.5 to 115.0 | 115.0 to 115.1 | 0.9981 | 0.00072 |
+| ff_125 | 152.2 | 18.25 | 76.1 to 152.2 | 152.3 | 0.9989 | 0.00073 |
+| sf_m40 | 115.9 | 41.82 | 58.0 to 115.9 | 114.8 | 1.0000 | 0.00040 |
+| sf_27 | 134.9 | 33.73 | 67.4 to 134.9 | 134.6 | 0.9999 | 0.00031 |
+| sf_125 | 171.2 | 26.91 | 85.0 to 171.2 | 171.2 | 0.9991 | 0.00075 |
+| fs_m40 | 113.0 | 34.26 | 56.5 to 113.0 | 112.3 | 0.9997 | 0.00016 |
+| fs_27 | 136.0 | 29.20 | 68.0 to 136.0 | 135.9 | 1.0000 | 0.00026 |
+| fs_125 | 176.5 | 24.53 | 85.0 to 176.5 | 176.5 | 1.0000 | 0.00053 |
+
+The first OUT rise after each EN comes within 2 ns of the start-up time from standby at every corner, so the re-enabled ring starts as it does from standby.
+
 ## Simulation time
 
 The benches use the KLU solver, which factors the extracted netlist about ten times faster than ngspice's default (a 10 ns slice of the oscillation deck at ss_m40 took 18.1 s with the default solver and 1.8 s with KLU, one core each). Every run below was pinned to cores with `taskset`.
@@ -385,6 +443,8 @@ A run folder is `build/study/TAG`, which is not kept in the repository, so a run
 | `stop_pmos_fine_fall` | `python3 study/drive.py stop stop_pmos_fine_fall --channel ring_pmos --param first=0.455 --param step=0.001 --param count=51 --jobs 1` |
 | `stop_pmos_ss_m40_cut` | `python3 study/drive.py stop stop_pmos_ss_m40_cut --channel ring_pmos --set close_delay=None --set close_load=None --corner ss,-40,1.2 --param first=-0.01 --param step=0.005 --param count=15 --jobs 1` |
 | `stop_pmos_ss_m40_held` | `python3 study/drive.py stop stop_pmos_ss_m40_held --channel ring_pmos --corner ss,-40,1.2 --param first=-0.01 --param step=0.005 --param count=15 --jobs 1` |
+| `reenable_corners` | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml channel_reenable --corner ss_m40,sf_m40,tt_m40,fs_m40,ff_m40,ss_27,tt_27,ff_27,sf_27,fs_27,ss_125,tt_125,ff_125,sf_125,fs_125 -j 6 --out build/study/reenable_corners` |
+| `reenable_old_tt27` (commit 4080888) | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml channel_reenable --corner tt_27 --out build/study/reenable_old_tt27` |
 | `startup_latch` (commit c431f37) | `python3 study/drive.py startup startup_latch --corners --crossings --param tstop=900n --jobs 1` |
 | `stop_16` (commit e41d2b4) | `python3 study/drive.py stop stop_16 --corner tt,27,1.2 --corner ss,-40,1.2 --corner ff,125,1.2 --sweep phase=0,0.0625,0.125,0.1875,0.25,0.3125,0.375,0.4375,0.5,0.5625,0.625,0.6875,0.75,0.8125,0.875,0.9375 --jobs 4` |
 | `stop_tt_cut` (commit e41d2b4) | `python3 study/drive.py stop stop_tt_cut --sweep phase=0.4696,0.46961,0.46962,0.46963,0.46964,0.46965,0.46966,0.46967,0.46968,0.46969,0.4697,0.46971,0.46972,0.46973,0.46974,0.46975,0.46976,0.46977,0.46978,0.46979,0.4698 --jobs 4` |
