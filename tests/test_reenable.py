@@ -5,6 +5,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from channel_decks import check_channel_decks
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -299,16 +300,7 @@ def test_missing_shared_bench_fails(tmp_path):
 
 # TWO CHANNELS
 def test_decks_hold_only_their_cell_and_the_shared_bench():
-    titles = []
-    for cell, deck in DECKS.items():
-        title, *lines = deck.read_text().splitlines()
-        titles.append(title.replace(cell, "CELL"))
-        kept = [line.strip() for line in lines if line.strip() and not line.lstrip().startswith("*")]
-        assert kept == [f"xdut vdd 0 en out {cell}", ".include $ROOT/benches/reenable_common.sp", ".end"]
-    assert titles[0] == titles[1]
-    shared = SHARED.read_text()
-    assert not re.search(r"ring_nmos|ring_pmos", shared)
-    assert not re.search(r"(?im)^\s*(x\S*\s|\.end\s*$|\.inc|\.lib)", shared)
+    check_channel_decks(DECKS, SHARED)
 
 
 def test_pmos_deck_runs_on_its_cell(tmp_path):

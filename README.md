@@ -30,9 +30,14 @@ Software reads the frequencies as a measure of silicon speed and maps the slower
 | OUT_N | output | full-swing clock of the NMOS-weighted ring, held low while the ring is off |
 | OUT_P | output | full-swing clock of the PMOS-weighted ring, held low while the ring is off |
 
-Both channels, `ring_nmos` and `ring_pmos`, are built end to end: sizing, schematic, layout, extraction and benches, with a clean stop of the output when EN falls and a whole release when EN rises again, however soon after a stop.
+Both channels, `ring_nmos` and `ring_pmos`, are built end to end: sizing, schematic, layout, extraction and benches, with a clean stop of the output when EN falls.
+In `ring_nmos` a stop also clears the release chain, so an EN_N that rises again, however soon after a stop, waits for a whole release and gives whole OUT_N pulses from the first one (design study of the NMOS-weighted channel, Enabling again after a stop).
 The top cell `ring_monitor` holds one of each. Its schematic and layout pass DRC and LVS, and its own benches judge every binding row of the specification on its RC extraction, over the 15 corners and 40 mismatch samples (design study of the monitor's benches).
 The psrr, reading and pulling benches, the views and the fit are still open and are listed in `signoff/pending`.
+
+Two restarts are known to fail and are open.
+`ring_pmos` has no such clear, and an EN_P that rises again within about 0.8 of its start-up time after it fell restarts the ring at once, on a rail that is still coming back from ground: the first OUT_P pulses are then cut to 0.06 to 0.26 of the high time at the five corners run (design study of the PMOS-weighted channel, Enabling again after a stop).
+At ss, -40 C and 1.08 V, a restart of `ring_nmos` after a stop is not clean at most of the bench's off times, while a start from standby is (design study of the NMOS-weighted channel, Enabling again after a stop).
 
 ## Figures
 

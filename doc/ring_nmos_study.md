@@ -390,6 +390,26 @@ With `clear_release`, every cycle at every corner on the extracted channel sees 
 
 The first OUT rise after each EN comes within 2 ns of the start-up time from standby at every corner, so the re-enabled ring starts as it does from standby.
 
+### Crossings
+
+At three of the four crossings every cycle is whole as well:
+
+| Corner | Supply (V) | `reenable_pulse` | `reenable_periods` | Run |
+|---|---|---|---|---|
+| sf_m40 | 1.08 | 1.0000 | 0.00008 | `reenable_sf_m40_108` |
+| ff_125 | 1.08 | 1.0000 | 0.00067 | `reenable_ff_125_108` |
+| ff_125 | 1.32 | 0.9992 | 0.0010 | `reenable_ff_125_132` |
+
+At ss, -40 C and 1.08 V the bench gives no figure, with the new table as with the old one (runs `reenable_ss_m40_108` and `reenable_old_ss_m40_108`).
+In five of the nine cycles of the new table OUT does not rise at all within one start-up time and 4.5 periods of EN, in two the first pulses are 0.20 and 0.23 of the high time, and only the cycles with EN low for 0.8 and 1.0 of the start-up time are whole.
+The old table reads much the same (four cycles without a rise, pulses of 0.26 and 0.29).
+The start from standby that opens the same run settles at once (its first two periods, 134.60 and 134.47 ns, agree within 0.1 %), so the fault lies in the state that a stop leaves.
+A start from standby begins at the operating point, where VR and every node of the ring are low.
+After a stop the header turns off once `run` has closed and the bleeder pulls VR to ground, so the ring's nodes keep whatever levels they held.
+When the rail returns, the held ring must clear that pattern through its stages before the release, and at this crossing, where the held rail is lowest, the release comes too soon.
+This case is listed as open: a restart after a stop at ss, -40 C and 1.08 V is not clean in either table, and the cleared release does not change that.
+
+
 ## Simulation time
 
 The benches use the KLU solver, which factors the extracted netlist about ten times faster than ngspice's default (a 10 ns slice of the oscillation deck at ss_m40 took 18.1 s with the default solver and 1.8 s with KLU, one core each). Every run below was pinned to cores with `taskset`.
@@ -444,6 +464,8 @@ A run folder is `build/study/TAG`, which is not kept in the repository, so a run
 | `stop_pmos_ss_m40_cut` | `python3 study/drive.py stop stop_pmos_ss_m40_cut --channel ring_pmos --set close_delay=None --set close_load=None --corner ss,-40,1.2 --param first=-0.01 --param step=0.005 --param count=15 --jobs 1` |
 | `stop_pmos_ss_m40_held` | `python3 study/drive.py stop stop_pmos_ss_m40_held --channel ring_pmos --corner ss,-40,1.2 --param first=-0.01 --param step=0.005 --param count=15 --jobs 1` |
 | `reenable_corners` | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml channel_reenable --corner ss_m40,sf_m40,tt_m40,fs_m40,ff_m40,ss_27,tt_27,ff_27,sf_27,fs_27,ss_125,tt_125,ff_125,sf_125,fs_125 -j 6 --out build/study/reenable_corners` |
+| `reenable_sf_m40_108`, `reenable_ff_125_108`, `reenable_ff_125_132`, `reenable_ss_m40_108` | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml channel_reenable --corner CORNER --at vdd=SUPPLY --out build/study/TAG` |
+| `reenable_old_ss_m40_108` (commit 4080888) | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml channel_reenable --corner ss_m40 --at vdd=1.08 --out build/study/reenable_old_ss_m40_108` |
 | `reenable_old_tt27` (commit 4080888) | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml channel_reenable --corner tt_27 --out build/study/reenable_old_tt27` |
 | `startup_latch` (commit c431f37) | `python3 study/drive.py startup startup_latch --corners --crossings --param tstop=900n --jobs 1` |
 | `stop_16` (commit e41d2b4) | `python3 study/drive.py stop stop_16 --corner tt,27,1.2 --corner ss,-40,1.2 --corner ff,125,1.2 --sweep phase=0,0.0625,0.125,0.1875,0.25,0.3125,0.375,0.4375,0.5,0.5625,0.625,0.6875,0.75,0.8125,0.875,0.9375 --jobs 4` |

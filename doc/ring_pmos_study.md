@@ -176,6 +176,27 @@ With the forced close, the sixteen phases of the 31-stage ring at the 15 specifi
 The narrowest last pulse at each point is 0.9992 (ff, 125 C, 1.32 V) to 1.0009 (sf, -40 C, 1.08 V) of the settled high time, and no OUT edge follows the close.
 The latch closes at most 99.9 ns after EN falls (ss, -40 C, 1.08 V), just after the 99.1 ns high time there.
 
+## Enabling again after a stop
+
+The re-enable bench of the design study of the NMOS-weighted channel (Enabling again after a stop) runs on ring_pmos as `pmos_reenable`, a study bench of `signoff/study.toml`.
+ring_pmos fails it on the extracted netlist at every corner run (runs `reenable_pmos` and `reenable_pmos_more`):
+
+| Corner | Start-up (ns) | Period (ns) | Failing cycles, EN low (ns) | First OUT rise after EN (ns) | `reenable_pulse` | `reenable_periods` |
+|---|---|---|---|---|---|---|
+| tt_27 | 152.4 | 50.71 | 76.2 to 110.0, five of nine | 17.0 to 31.5 | 0.140 | 0.758 |
+| fs_27 | 155.9 | 54.09 | 78.0 to 124.8, seven of nine | 19.2 to 34.3 | 0.112 | 0.758 |
+| sf_27 | 150.0 | 47.69 | 75.0 to 120.0, three of nine | 17.1 to 30.2 | 0.177 | 0.720 |
+| ss_125 | 225.4 | 59.89 | 85.0 and 110.0 | 36.3 and 57.0 | 0.055 | 0.704 |
+| ff_m40 | 106.3 | 36.43 | 53.2 and 63.8 | 12.2 and 16.5 | 0.258 | 0.606 |
+
+In every failing cycle EN has returned before `d` has answered the stop, so `run` opens at once, and `dlate` keeps the forced close off, as it was drawn to.
+The ring then starts while the header brings VR back from ground, with its nodes at the levels that the stop left, so its first OUT pulses are cut and its first periods uneven.
+A run of the tt_27 deck that also saves `run`, `d`, `dlate` and VR (run `pmos_diag`) shows it in the cycle with EN low for 85 ns.
+`run` opens 1.3 ns after EN, VR is back at 0.72 V 10 ns after EN, and `dlate` never falls.
+OUT rises at 31.5, 46.0, 100.0, 112.3 and 159.0 ns and every 50.7 ns after that, and its first pulse is 3.2 ns against a settled high time of 20.3 ns.
+The cycles in which `d` has fallen before EN returns see a whole release and are whole.
+This case is listed as open for ring_pmos. ring_nmos avoids it with a release chain that a stop clears, so that every enable waits for a whole release (design study of the NMOS-weighted channel, Enabling again after a stop).
+
 ## Mismatch
 
 A 24-sample mismatch draw of the extracted 31-stage channel at tt_27 with signoff's fixed seeds (run `mismatch_p31`) read a mean of 19.643 MHz and a sigma of 0.0667 MHz, so sigma/mean is 0.340 %, against the 0.75 % design target of design review R3 and the specification's 1 %.
@@ -283,5 +304,8 @@ An extraction's node order differs from run to run, so the operating-point count
 | `mon_ss_m40` | as `mon_tt_27` with `mos_ss`, `.temp -40` and `tstop=550n` |
 | `bench_tt_27` | `cd build/study/budget && mkdir -p bench_tt_27 && cp signoff_p11/spec/pmos_oscillation/tt_27/{header,cells}.spice bench_tt_27/ && sed 's#^\.include .*/#.include #' signoff_p11/spec/pmos_oscillation/tt_27/oscillation.sp > bench_tt_27/oscillation.sp && cd bench_tt_27 && PDK=ihp-sg13g2 SPICE_USERINIT_DIR=.. taskset -c 7 /usr/bin/time -f '%U s user' ngspice -b oscillation.sp > run.log` |
 | `bench_ss_m40` | as `bench_tt_27` with `ss_m40` |
+| `reenable_pmos` | `make netlist layout`, then `signoff sim signoff/study.toml pmos_reenable --corner tt_27,fs_27,sf_27 -j 3 --out build/study/reenable_pmos` |
+| `reenable_pmos_more` | as `reenable_pmos` with `--corner ss_125,ff_m40 -j 2 --out build/study/reenable_pmos_more` |
+| `pmos_diag` | after `reenable_pmos`: `mkdir -p build/study/pmos_diag && cd build/study/pmos_diag && cp ../reenable_pmos/spec/pmos_reenable/tt_27/run.sp ../reenable_pmos/spec/pmos_reenable/tt_27/cells.spice ../reenable_pmos/spice/.spiceinit .`, then add `v(xdut.run) v(xdut.d) v(xdut.dlate) v(xdut.vr)` to the `save` line of `run.sp` and a `wrdata wave.txt` line of the same vectors before `.endc`, and run `SPICE_USERINIT_DIR=$PWD ngspice -b run.sp > run.log` |
 | `sch_pmos_startup` | `python3 study/drive.py startup sch_pmos_startup --channel ring_pmos --corners --param tstop=1200n --jobs 1 --runs build/study/budget` |
 | projection | `python3 study/budget_projection.py`, after `sch_pmos_startup` (`--runs FOLDER` reads `FOLDER/sch_pmos_startup` instead of `build/study/budget/sch_pmos_startup`) |
