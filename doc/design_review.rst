@@ -25,23 +25,23 @@ D3 came after it, from a scouting deck of a whole channel, D4 from schematic sco
      - The request gives the NMOS-weighted ring stacked pull-ups. A stacked pull-up slows the rising edge, so that ring's period follows PMOS current (in scouting decks it ran faster at sf than at fs).
      - high
      - Each ring is named by the device that sets its period. ``ring_nmos`` has stacked NMOS pull-downs and one PMOS pull-up, and ``ring_pmos`` has stacked PMOS pull-ups and one NMOS pull-down.
-     - The locked goal ``skew_sense`` reads ratio_np of the monitor's oscillation bench at fs_27 and sf_27 in every sign-off run, 0.2372 against 0.10 (design study of the monitor's benches, Second measurement of ratio_np). The planted fault ``outputs_swapped`` turns it to -0.2372 (R6).
+     - The locked goal ``skew_sense`` reads ratio_np of the monitor's oscillation bench at fs_27 and sf_27 in every sign-off run, 0.2364 against 0.10 in the clean-clone run of commit f18a776 (design study of the monitor's benches, Second measurement of ratio_np, for the run of commit 9f54378, which read 0.2372). The planted fault ``outputs_swapped`` turned it to -0.2372 in that run (R6).
    * - D2
      - At a full 1.2 V rail, stacked inverter rings gave 6.6 % skew separation against the 10 % row, and 24 uA for one ring core.
      - high
      - An NMOS source-follower header sets a ring rail near 0.8 V.
-     - The header bench of the monitor reads both rails at tt_27 (``rail_n`` 0.816 V, ``rail_p`` 0.795 V), and the locked rows ``active_current`` (16.05 uA) and ``skew_separation`` (0.2372) hold after extraction.
+     - The header bench of the monitor reads both rails at tt_27 (``rail_n`` 0.816 V, ``rail_p`` 0.795 V), and the locked rows ``active_current`` (16.11 uA) and ``skew_separation`` (0.2364) hold after extraction, in the clean-clone run of commit f18a776.
    * - D3
      - While the ring is held the follower carries almost no current and VR sits high, so the first periods after the release are short and a reading that counts from the release reads fast.
      - medium
      - A bleeder on ``runb`` holds VR near its running level while the ring is held, and the release ``d`` comes after a delay chain of long-gate inverters with NMOS loads, so the held chain has settled when the ring runs (design study of the NMOS-weighted channel, Start-up and the release).
-     - The rows ``early_periods_n`` and ``early_periods_p`` (at most 0.2) judge the first three periods of each ring after EN against its settled period at all 15 corners, from the monitor's start-up run, and read at most 0.0013. ``t_edge_ns`` counts only an edge followed by three settled periods (``tests/test_measure.py``). The settled period is the mean of the last three periods of the run, which never overlap the judged ones and must agree within 2 %, so a ring that still drifts at the end of the run gives no figure.
+     - The rows ``early_periods_n`` and ``early_periods_p`` (at most 0.2) judge the first three periods of each ring after EN against its settled period at all 15 corners, from the monitor's start-up run, and read at most 0.0014 in the clean-clone run of commit f18a776. ``t_edge_ns`` counts only an edge followed by three settled periods (``tests/test_measure.py``). The settled period is the mean of the last three periods of the run, which never overlap the judged ones and must agree within 2 %, so a ring that still drifts at the end of the run gives no figure.
 
    * - D4
      - The header sets VR one NMOS gate-source voltage below VDD, so the rail is lower at sf and higher at fs. That adds to the NMOS-weighted ring's skew sense and cancels most of the PMOS-weighted ring's. A mirror of ``ring_nmos`` at its own sizes behind the same header read sf/fs 1.023 on the schematic, and the two channels' skew separation was 13.3 %.
      - high
      - ``ring_pmos`` is sized for its skew sense behind the header: four stacked 0.3/0.13 um pull-ups and a 1.5/0.13 um pull-down, chosen by the sizing code (``python3 -m ring_monitor.candidates``), which holds the two channels' separation on the schematic at 20 % or more as a target of its own.
-     - The locked goals ``skew_separation`` and ``skew_sense`` (at least 0.10) on the extracted monitor in every sign-off run, both 0.2372. The own goal ``channel_skew`` on the channels alone was dropped once they were judged.
+     - The locked goals ``skew_separation`` and ``skew_sense`` (at least 0.10) on the extracted monitor in every sign-off run, both 0.2364 in the clean-clone run of commit f18a776. The own goal ``channel_skew`` on the channels alone was dropped once they were judged.
    * - D5
      - Found at the review of the second channel. Sized for skew and current alone, ``ring_pmos`` had 51 stages and ran 12.28 MHz at tt_27 and 2.53 MHz at ss, -40 C and 1.08 V after extraction. There both of its benches ran out of window although the channel started, a 1 us reading held two or three counts, and every monitor run would last as long as this ring needs. Fewer stages are bounded from below by the separation: 25 stages would bring the two rings within 13 % of each other at sf_27 after extraction.
      - high
@@ -80,12 +80,12 @@ Findings
      - The mismatch margin was under 20 % with a small header and 31 stages, and a long return wire across an abutted row loads one node.
      - high
      - ``ring_nmos`` has 51 stages at unchanged width, and both rings are folded so that no wire spans more than two stages. The folded row is the library's inverter row (Device library, Primitives), with a gate-tied dummy at each end of the NMOS and the PMOS row, so that the end stages have the same neighbours as the others. The ``ring_nmos`` header is 63 um2 in four fingers of 3.5/4.5 um (W/L 3.1), below the suggested W/L of 8 because two channels at W/L 8 would pass 20 uA after extraction, and 40-sample runs show no measurable mismatch cost (design study of the NMOS-weighted channel, Stage count and header). ``ring_pmos`` has 31 stages, which the sizing run ``faster`` chose between its speed target and the separation (D5), and a 63 um2 header in four fingers of 2.5/6.3 um (W/L 1.6). The sizing code holds each ring's estimated spread after extraction at 0.75 % or less from that ring's own draws (R15).
-     - The rows ``mismatch_n`` and ``mismatch_p`` run 40 samples of the monitor's oscillation bench at tt_27 and read 0.476 % and 0.470 % against 1 %. The channel's own 24-sample run ``mismatch_p31`` had read 0.340 % for ``ring_pmos`` (design study of the PMOS-weighted channel, Mismatch). The 500-sample split of ring and header shares is ``open:corner_study``.
+     - The rows ``mismatch_n`` and ``mismatch_p`` run 40 samples of the monitor's oscillation bench at tt_27 and read 0.466 % and 0.466 % against 1 % in the clean-clone run of commit f18a776. The channel's own 24-sample run ``mismatch_p31`` had read 0.340 % for ``ring_pmos`` (design study of the PMOS-weighted channel, Mismatch). The 500-sample split of ring and header shares is ``open:corner_study``.
    * - R4
      - Oscillation and start-up at 15 corners plus 40 samples on an RC-extracted netlist would take about 40 minutes on two cores before DRC, LVS and the fault rebuilds.
      - high
      - Short windows: frequency from the first whole period of each ring with a 100 ps step cap, and start-up runs that pause at every full-swing event and stop at seven full-swing edges after each ring's settled edge, counted as the post script counts them. Only the outputs, the supply and its current are saved, and the KLU solver factors the extracted netlist.
-     - The sign-off run ``p11`` of commit 95e3eea, pinned to two cores, took 19 min 12 s (design study of the PMOS-weighted channel, Runs). The clean-clone ``.ci/run`` of commit 9f54378, pinned to two cores, took 35 min 4 s with the monitor's benches, of which 2 min 6 s were the tests and 33 min 12 s the sign-off run (design study of the monitor's benches, Sign-off time).
+     - The sign-off run ``p11`` of commit 95e3eea, pinned to two cores, took 19 min 12 s (design study of the PMOS-weighted channel, Runs). The clean-clone ``.ci/run`` of commit 9f54378, pinned to two cores, took 35 min 4 s with the monitor's benches, of which 2 min 6 s were the tests and 33 min 12 s the sign-off run. The run of commit f18a776, which adds the re-enable bench, took 97 min 53 s on a machine about two and a half times slower, and projects to about 37 minutes on two cores at the earlier speed (design study of the monitor's benches, Sign-off time).
    * - R5
      - A fit that reads the rings at 1.2 V only gives a slow part read at 1.32 V a Vmin below the replica's, and one law across temperatures has a slope near zero.
      - medium
@@ -95,7 +95,7 @@ Findings
      - Swapping OUT_N and OUT_P leaves the skew row unchanged, because the row is symmetric in the two ratios.
      - medium
      - The locked goal ``skew_sense`` requires ratio_fs above ratio_sf by 10 % of the larger.
-     - The planted fault ``outputs_swapped`` swaps the two outputs in the schematic generator, the committed schematic and the monitor's layout generator, and its copy passes LVS (``tests/test_faults.py``). Its ratios at fs_27 and sf_27 are the inverse of the clean ones, and skew_sense reads -0.2372. signoff does not take a goal as the check that catches a fault, so the entry is listed in ``signoff/pending`` with a 'tool:' reason, and its stand-in ``outputs_swapped_own_check`` must print ``fail: skew_sense`` (design study of the monitor's benches, Planted faults).
+     - The planted fault ``outputs_swapped`` swaps the two outputs in the schematic generator, the committed schematic and the monitor's layout generator, and its copy passes LVS (``tests/test_faults.py``). Its ratios at fs_27 and sf_27 are the inverse of the clean ones, and skew_sense reads -0.2364 in the clean-clone run of commit f18a776. signoff does not take a goal as the check that catches a fault, so the entry is listed in ``signoff/pending`` with a 'tool:' reason, and its stand-in ``outputs_swapped_own_check`` must print ``fail: skew_sense`` (design study of the monitor's benches, Planted faults).
    * - R7
      - A planted skew fault that copies widths onto the PMOS ring's pull-up stack, or rebuilds only the netlist, leaves the goal passing.
      - medium
@@ -105,7 +105,7 @@ Findings
      - The output gate, shifters and tap buffers add about 6 uA to the ring cores, so wider ring devices would push the active current past 20 uA.
      - medium
      - Mismatch is bought with stage count, the output gate is minimum size, and the channel's current is printed at every sign-off run.
-     - ``active_current`` reads 16.05 uA at tt_27 on the extracted monitor, and the header bench prints each header's current beside it, 6.02 and 4.27 uA. The sizing code holds the two channels' schematic sum, scaled by the extraction's measured uplift, at 16 uA as a target. The header bench finds each channel's header fingers in the flat netlist by their nets and its prefix and sums their drain currents (``tests/test_oscillation.py``).
+     - ``active_current`` reads 16.11 uA at tt_27 on the extracted monitor in the clean-clone run of commit f18a776, and the header bench prints each header's current beside it, 6.02 and 4.27 uA. The sizing code holds the two channels' schematic sum, scaled by the extraction's measured uplift, at 16 uA as a target. The header bench finds each channel's header fingers in the flat netlist by their nets and its prefix and sums their drain currents (``tests/test_oscillation.py``).
    * - R9
      - The two rings at nearly equal frequencies on shared supplies could pull each other, and a pulling bench with ideal supplies would show nothing.
      - low
@@ -197,7 +197,7 @@ Where a part is not built yet, its row names the open item that holds it.
      - The projection of R12 fits 45 minutes on two cores only with one-period windows at 0.29 core-seconds per simulated ns (4,586 of 5,400). The reading bench (about 1,000 ns), psrr (about 300 ns), three pulling runs (about 750 ns) and the header bench add about 650 core-seconds, which leaves 3 % spare, and at 0.39 core-seconds per ns the whole is about 6,900, 28 % over.
      - high
      - Every new bench is costed in the projection at both rates before its window is fixed, and pulling runs outside CI as a make target, with its phases in one deck.
-     - The projection at 0.39 core-seconds per ns must stay under 5,400, and a sign-off run pinned to two cores must end within 45 minutes, or the design study states by how much it does not. The header bench is in the run at 89 s, and the whole sign-off run of commit 9f54378 took 33 min 12 s on two cores, about 3,980 core-seconds (design study of the monitor's benches, Sign-off time). The rest is held by ``open:psrr``, ``open:reading`` and ``open:pulling``.
+     - The projection at 0.39 core-seconds per ns must stay under 5,400, and a sign-off run pinned to two cores must end within 45 minutes, or the design study states by how much it does not. The header bench is in the run at 89 s, and the whole sign-off run of commit 9f54378 took 33 min 12 s on two cores, about 3,980 core-seconds. The re-enable bench adds about 200 core-seconds at that speed, and the sign-off run of commit f18a776, which took 5,503 s on a slower machine, projects to about 4,400 (design study of the monitor's benches, Sign-off time). The rest is held by ``open:psrr``, ``open:reading`` and ``open:pulling``.
    * - R18
      - Seven ``ring_pmos`` edges come 457 ns after EN at tt_27 and 890 ns at ss_m40, and near 1,840 ns at ss, -40 C and 1.08 V (353 ns start, 247.6 ns period). A 400 ns window reruns at most corners, and a cap of 1,750 ns reads a late start at that crossing although the ring started at 353 ns.
      - high

@@ -1,4 +1,30 @@
+import os
 import re
+import shutil
+import subprocess
+
+VALUE = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?(\w+)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^\s*(Error|Fatal)\b|^Warning from checkvalid|simulation\(s\) aborted|Timestep too small", re.I)
+INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+
+
+def run_channel_deck(tmp_path, deck, stand_in, root, timeout):
+    """A channel's deck in plain ngspice, with a stand-in subcircuit in place of the cell and $ROOT set as the
+    sign-off sets it: ngspice's output lines, and its error lines with a failed exit among them."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not installed"
+    title, body = deck.read_text().split("\n", 1)
+    body = "\n".join(line for line in body.split("\n") if line.strip().lower() != ".end")
+    (tmp_path / "deck.sp").write_text(f"{title}\n.option klu\n{stand_in}{body}\n.param vdd=1.2\n.end\n")
+    (tmp_path / ".spiceinit").write_text(INIT)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path), OMP_NUM_THREADS="1", ROOT=str(root))
+    done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=tmp_path, env=environment, capture_output=True, text=True,
+                          timeout=timeout)
+    lines = (done.stdout + done.stderr).splitlines()
+    errors = [line for line in lines if ERROR.search(line)]
+    if done.returncode:
+        errors.append(f"exit code {done.returncode}")
+    return lines, errors
 
 
 def check_channel_decks(decks, shared):

@@ -1,23 +1,17 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
-from channel_decks import check_channel_decks
+from channel_decks import VALUE, check_channel_decks, run_channel_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 DECKS = {"ring_nmos": BENCHES / "channel_reenable.sp", "ring_pmos": BENCHES / "pmos_reenable.sp"}
 SHARED = BENCHES / "reenable_common.sp"
 FIGURES = ("reenable_pulse", "reenable_periods")
-VALUE = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?(\w+)\s*=\s*(\S+)\s*$")
-ERROR = re.compile(r"^\s*(Error|Fatal)\b|^Warning from checkvalid|simulation\(s\) aborted|Timestep too small", re.I)
 ECHO = re.compile(r"^cycle (\d+): EN low for (\S+) ns or (\S+) of the start-up time then (\d+) rises from (\S+) ns after "
                   r"EN with the narrowest pulse (\S+) and the worst period (\S+)\s*$")
 OPEN = re.compile(r"^cycle (\d+): OUT is high at the end of the run so its last pulse has no width\s*$")
-INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
 
 # STAND-IN CHANNEL
 # OUT is a written wave with 100 ps edges, so each mid-supply crossing lies exactly at the time given. It does not
@@ -105,19 +99,10 @@ def wave(cycles=None, settled=3):
 
 def run_deck(tmp_path, points=None, cell="ring_nmos", root=ROOT):
     """The bench deck on the stand-in, as the sign-off feeds it: its figures, its error lines and its cycle lines."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not installed"
-    title, body = DECKS[cell].read_text().split("\n", 1)
-    body = "\n".join(line for line in body.split("\n") if line.strip().lower() != ".end")
     stand_in = STAND_IN.format(cell=cell, points=points or wave())
-    (tmp_path / "deck.sp").write_text(f"{title}\n.option klu\n{stand_in}{body}\n.param vdd=1.2\n.end\n")
-    (tmp_path / ".spiceinit").write_text(INIT)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path), OMP_NUM_THREADS="1", ROOT=str(root))
-    done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=tmp_path, env=environment, capture_output=True, text=True,
-                          timeout=60)
-    text = done.stdout + done.stderr
+    lines, errors = run_channel_deck(tmp_path, DECKS[cell], stand_in, root, 60)
     figures, echoed, open_cycles = {}, [], set()
-    for line in text.splitlines():
+    for line in lines:
         match = VALUE.match(line)
         if match and match[1] in FIGURES:
             figures[match[1]] = float(match[2])
@@ -131,9 +116,6 @@ def run_deck(tmp_path, points=None, cell="ring_nmos", root=ROOT):
             assert not line.startswith("cycle "), f"unparsed cycle line: {line}"
     for line in echoed:
         line["open"] = line["cycle"] in open_cycles
-    errors = [line for line in text.splitlines() if ERROR.search(line)]
-    if done.returncode:
-        errors.append(f"exit code {done.returncode}")
     return figures, errors, echoed
 
 

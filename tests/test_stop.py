@@ -1,21 +1,15 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
-from channel_decks import check_channel_decks
+from channel_decks import VALUE, check_channel_decks, run_channel_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 DECKS = {"ring_nmos": BENCHES / "channel_stop.sp", "ring_pmos": BENCHES / "pmos_stop.sp"}
 SHARED = BENCHES / "stop_common.sp"
-VALUE = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?(\w+)\s*=\s*(\S+)\s*$")
-ERROR = re.compile(r"^\s*(Error|Fatal)\b|^Warning from checkvalid|simulation\(s\) aborted|Timestep too small", re.I)
 ECHO = re.compile(r"^phase (\d+) at (\S+) of the period: run falls (\S+) ns after EN with (\d+) pulses of (\S+) "
                   r"and (\d+) edges after the close")
-INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
 
 # STAND-IN CHANNEL
 # The shifter output ls is high for 10 ns of every 40 ns, from 29.75 ns to 39.75 ns between mid-supply crossings,
@@ -64,29 +58,17 @@ CLOSES = [0, 0, 0, 0.1, 0]
 def run_deck(tmp_path, cell="ring_nmos", shifter=SHIFTER, delay="1p", free=0, extra="0 0 1u 0", run="run", opens="40n",
              lsx="lsx", root=ROOT):
     """The bench deck on the stand-in, as the sign-off feeds it: its figures, its error lines and its phase lines."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not installed"
-    title, body = DECKS[cell].read_text().split("\n", 1)
-    body = "\n".join(line for line in body.split("\n") if line.strip().lower() != ".end")
     stand_in = STAND_IN.format(cell=cell, shifter=shifter, lsx_low=LSX_LOW, delay=delay, free=free, extra=extra, run=run,
                                opens=opens, lsx=lsx)
-    (tmp_path / "deck.sp").write_text(f"{title}\n.option klu\n{stand_in}{body}\n.param vdd=1.2\n.end\n")
-    (tmp_path / ".spiceinit").write_text(INIT)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path), OMP_NUM_THREADS="1", ROOT=str(root))
-    done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=tmp_path, env=environment, capture_output=True, text=True,
-                          timeout=120)
-    text = done.stdout + done.stderr
+    lines, errors = run_channel_deck(tmp_path, DECKS[cell], stand_in, root, 120)
     figures, echoed = {}, []
-    for line in text.splitlines():
+    for line in lines:
         match = VALUE.match(line)
         if match and match[1] in ("stop_pulse", "stop_edges"):
             figures[match[1]] = float(match[2])
         if match := ECHO.match(line):
             echoed.append({"phase": float(match[2]), "close": float(match[3]), "pulses": int(match[4]),
                            "edges": int(match[6])})
-    errors = [line for line in text.splitlines() if ERROR.search(line)]
-    if done.returncode:
-        errors.append(f"exit code {done.returncode}")
     return figures, errors, echoed
 
 

@@ -41,23 +41,25 @@ At ss, -40 C and 1.08 V, a restart of `ring_nmos` after a stop is not clean at m
 
 ## Figures
 
-The clean-clone `.ci/run` of commit 9f54378, pinned to two cores, took 35 min 4 s, 2 min 6 s of it in pytest (878 tests), and its sign-off run 33 min 12 s.
-It ended `SIGNOFF OPEN`: DRC, LVS and PEX pass on all three cells, every binding row and the three locked goals are met, and every planted fault entry is caught but two.
+The clean-clone `.ci/run` of commit f18a776, pinned to two cores, took 97 min 53 s, 6 min 45 s of it in pytest (911 tests), and its sign-off checks 5,503 s.
+The machine ran about two and a half times slower than for the run of commit 9f54378, which took 35 min 4 s, and at that speed the sign-off run of f18a776 projects to about 37 minutes on two cores (design study of the monitor's benches, Sign-off time).
+It ended `SIGNOFF OPEN`: DRC, LVS and PEX pass on all three cells, every binding row, the three locked goals and the re-enable rows of ring_nmos are met, and every planted fault entry is caught but two.
 signoff refuses a goal as the check that catches a fault, so the entries of the two skew faults error and are listed in `signoff/pending` with a 'tool:' reason, and a stand-in entry of each, which works the goal from the oscillation bench in the patched copy, is caught.
 `.ci/run` in a clean clone of that commit remakes the run (design study of the monitor's benches, Runs).
 The figures after RC extraction of the whole monitor, at 1.2 V:
 
 | Figure | Value | Limit |
 |---|---|---|
-| Supply current, both rings running, tt_27 | 16.05 uA | at most 20 uA |
-| Standby current, tt_27 | 16.2 nA | at most 50 nA |
+| Supply current, both rings running, tt_27 | 16.11 uA | at most 20 uA |
+| Standby current, tt_27 | 16.3 nA | at most 50 nA |
 | Start-up, later of the two rings | 152.4 ns at tt_27, at most 225.5 ns (ss_125) | at most 1000 ns |
-| Mismatch, sigma/mean over 40 samples at tt_27 | 0.476 % (NMOS-weighted), 0.470 % (PMOS-weighted) | at most 1 % |
-| Frequency at tt_27, NMOS-weighted and PMOS-weighted ring | 32.41 and 19.73 MHz | |
-| ratio_np at fs_27 and sf_27 | 1.854 and 1.414 | |
-| skew_separation and skew_sense | 0.2372 and 0.2372 | at least 0.10 |
-| speed_sensitivity, freq_n at ff_27 over ss_27 | 48.76 / 20.10 = 2.426 | at least 1.3 |
-| Area of `ring_monitor` | 6,035.7 um2 | 10,000 um2 (stretch) |
+| Mismatch, sigma/mean over 40 samples at tt_27 | 0.466 % (NMOS-weighted), 0.466 % (PMOS-weighted) | at most 1 % |
+| Frequency at tt_27, NMOS-weighted and PMOS-weighted ring | 32.40 and 19.73 MHz | |
+| ratio_np at fs_27 and sf_27 | 1.852 and 1.414 | |
+| skew_separation and skew_sense | 0.2364 and 0.2364 | at least 0.10 |
+| speed_sensitivity, freq_n at ff_27 over ss_27 | 48.73 / 20.09 = 2.425 | at least 1.3 |
+| ring_nmos re-enabled after a stop at nine off times, tt_27: narrowest OUT_N pulse over the settled high time, and largest period deviation | 0.9999 and 0.00027 | at least 0.8, at most 0.2 |
+| Area of `ring_monitor` | 6,190.0 um2 | 10,000 um2 (stretch) |
 
 ## Other commands
 

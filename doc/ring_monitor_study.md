@@ -46,7 +46,7 @@ Run `monitor_long` holds both rings from EN to 1250 ns with a 50 ps step cap, an
 | ff_125 | 55.482 | +0.052 % | 38.832 | +0.118 % |
 
 The first period is the longest, so the bench reads a frequency at most 0.12 % low at these corners.
-The early-period rows judge the first three periods of each ring at all 15 corners on the start-up run, and the largest figure there is 0.0013 (fs_125, ring_pmos).
+The early-period rows judge the first three periods of each ring at all 15 corners on the start-up run, and the largest figure there is 0.0014 (sf_125, ring_nmos) in sign-off run `ci31`.
 
 The step cap is 100 ps, as in the start-up deck, against 50 ps in the channel benches.
 It moves ring_nmos more than ring_pmos because ring_nmos has the faster stages:
@@ -82,7 +82,7 @@ The part period of ring_nmos carries charge that is not spread evenly over its p
 
 The bound has two terms.
 - The charge of the faster ring's output edges over the window. Run `edge_charge` records ring_nmos alone at tt_27 and integrates its supply current from 250 ns. A rising OUT edge draws 38.6 fC above the mean within 4 ns and a falling one 16.8 fC. The 10 fF load and the wire on OUT take only about 16 fC of a rise, and the output gate, the shifter and their crossing current take the rest. The cumulative charge swings by 53.7 fC about its mean within one period, which bounds the error of a window of any length at any phase. Over the bench's window of 50.68 ns that is 1.06 uA, and the same record gives -0.56 to +0.81 uA for a window of that length slid over every phase.
-- The supply strap's drop times the current's supply slope. The channels alone draw 36.9 and 25.9 uA/V more at 1.22 V than at 1.18 V (run `channels_slope`), 62.8 uA/V together. Even 20 ohm of strap and rail, more than the 3.5 ohm of the worst strap path in the monitor's layout note (The monitor's top cell, Drop in the straps, by hand), drops 0.32 mV at 16 uA and moves the current by 0.02 uA.
+- The supply strap's drop times the current's supply slope. The channels alone draw 36.9 and 25.9 uA/V more at 1.22 V than at 1.18 V (run `channels_slope`), 62.8 uA/V together. Even 20 ohm of strap and rail, more than the 2.8 ohm of the worst strap path in the monitor's layout note (The monitor's top cell, Drop in the straps, by hand), drops 0.32 mV at 16 uA and moves the current by 0.02 uA.
 
 The bench's bound is therefore 1.08 uA, 6.7 % of the current, at tt_27.
 
@@ -127,6 +127,7 @@ The stand-in entries' commands print, on the patched copies of run `ci17`:
 | `skew_stage_table` | 1.00000 | 1.00000 | under 0.00001 | under 0.00001 |
 | `outputs_swapped` | 0.53939 | 0.70715 | 0.2372 | -0.2372 |
 
+In run `ci31`, with the cleared release of ring_nmos in both copies, the skew copy reads 0.000006 for both goals and the swapped copy 0.2364 and -0.2364.
 With both rings NMOS-weighted, the ratio stays at 1.000 from fs to sf, and with the outputs swapped the separation keeps its value while the sense changes sign, which is why skew_sense exists (design review R6).
 Under the feedback fault both rings stay silent, because the patch edits the row generator that both channels share, and the start-up bench stops at 1000.1 ns and prints t_edge_ns = 1000.11 with no per-ring figures.
 
@@ -147,6 +148,26 @@ The runs of the spec check add up to 3,378 s on the two cores:
 | Standby | 2 | 4 | 0 % |
 
 The whole sign-off run used about 3,980 of the 5,400 core-seconds of 45 minutes on two cores, so the psrr and reading benches, which design review R17 prices with pulling and the header bench at about 650 core-seconds, fit in the rest.
+
+The clean-clone `.ci/run` of commit f18a776 (run `ci31`), which adds the re-enable bench of ring_nmos and the release chain that a stop clears, was pinned to two cores in the same way and took 97 min 53 s, of which pytest took 6 min 45 s (911 tests).
+Its sign-off checks took 5,503 s: drc, lvs and pex 48 s, the spec check 4,931 s and the ten fault entries 524 s.
+That is 47 minutes over the 45 of design review R4, but the machine ran about two and a half times slower than for `ci17`.
+The oscillation and standby benches of the old table at tt_27, 41.8 s in run `time_tt_27`, took 99.6 and 109.8 s on one core during `ci31` (run `reenable_ratio`), and the benches that `ci17` also ran took 2.41 to 2.88 times as long in sum:
+
+| Item | Runs | Sum of run times (s) | Share | Against `ci17` |
+|---|---|---|---|---|
+| Start-up, 15 corners | 15 | 3,560 | 38 % | 2.88 |
+| Oscillation, 40 samples at tt_27 | 40 | 3,371 | 36 % | 2.41 |
+| Oscillation, 15 corners | 15 | 1,447 | 15 % | 2.70 |
+| Re-enable bench of ring_nmos, tt_27 | 1 | 509 | 5 % | |
+| Header bench | 1 | 229 | 2 % | 2.57 |
+| Stop benches on the channels | 2 | 286 | 3 % | 2.47 |
+| Standby | 2 | 9 | 0 % | |
+
+Timed in turn with the old oscillation and standby benches on one core, the re-enable bench took 4.76 times as long (4.25 and 5.27 in two pairs, run `reenable_ratio`), about 200 s at the speed of `ci17`.
+The monitor's oscillation bench of the new table took 1.07 times as long as that of the old one (0.77 to 1.14 in three pairs, run `osc_ratio`), because ring_nmos has ten more devices.
+At the speed of `ci17` the sign-off run is then about 3,980 + 200 + 0.07 x 3,260 = 4,400 core-seconds, where 3,260 is the monitor benches' share, or about 37 minutes on two cores.
+The re-enable bench runs at tt_27 alone for that reason. Its 15 corners and the crossings are study runs (design study of the NMOS-weighted channel, Enabling again after a stop).
 The earlier run `so17`, with other simulations on the machine's other six cores, spent 1,873 s in the spec check and read the same figures.
 
 ## Runs
@@ -157,6 +178,9 @@ Run folders are under `build/`, which is never committed.
 | Run | Command |
 |---|---|
 | `ci17` | `taskset -c 0,1 .ci/run` in a clean clone of commit 9f54378 beside `../shared`, with an empty HOME and `/usr/bin` first on PATH |
+| `ci31` | `taskset -c 0,1 .ci/run` in a clean clone of commit f18a776 under `build/ci`, with an empty HOME and `/usr/bin` first on PATH |
+| `reenable_ratio` | in turn, twice each, on one pinned core: `taskset -c 5 /usr/bin/time -v signoff sim signoff/ring_monitor.toml channel_reenable --corner tt_27 -j 1 --out build/study/fb_reenable` in the working tree of commit 3310722, and `taskset -c 5 /usr/bin/time -v signoff sim signoff/ring_monitor.toml oscillation standby --corner tt_27 --samples 0 -j 1 --out build/fb_osc2` in a worktree of commit 4080888 under `build/base`, each after `make netlist layout` |
+| `osc_ratio` | as `reenable_ratio`, three pairs, with `oscillation --corner tt_27 --samples 0` in both trees |
 | `so17` | `taskset -c 0,1 make signoff` on the working tree before that commit, without the stand-in fault entries |
 | `time_tt_27`, `time_ss_m40` | `signoff sim signoff/ring_monitor.toml oscillation standby --corner CORNER --samples 0 -j 1 --out build/time17/osc_CORNER` on one core |
 | `headers_tt_27` | `signoff sim CONFIG headers --corner tt_27 --out build/headers17/tt_27` on one core, where CONFIG was a copy of `signoff/ring_monitor.toml` under `build/headers17` with the same `headers` entry, before it entered the sign-off configuration |

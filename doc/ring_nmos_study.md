@@ -343,7 +343,7 @@ Table field `clear_release` closes both paths:
 - Once `run` has closed with EN low, `hg` is low, and a logic-size device on each node of the release chain pulls it to its standby level (a PMOS on `hg` for dl0 and dl2, an NMOS on `hgb`, the inverse of `hg`, for dl1 and dl3). `d` falls a few gate delays after the close. An enable that follows, however soon, starts the chain from its standby state and waits for a whole release, with the header on and the ring held, as from standby.
 - The forced close takes `idleb`, a NAND2 of `reqb` and `db`, in place of `d`, so it acts only while EN is low. An EN low time too short for the latch to close still sends a low pulse down the chain, and the low `d` that it gives later must not close a running ring.
 
-`hg` falls only after `run` has closed, so the clear never comes before the last pulse has ended, and the stop stays as described above.
+`hg` falls only after `run` has closed, so the clear never comes before the last pulse has ended, and the stop stays as described above: the sixteen-phase stop sweep on the schematic at the 15 corners and the four crossings keeps every last pulse at 0.9981 to 1.0003 of the settled high time, with no OUT edge after the close (run `stop_nmos_clear`).
 In standby `req` and the clear hold the chain at the same levels, so standby keeps one operating point.
 The ten devices sit in the logic row beside the release chain and the latch, and they do not switch while the ring runs.
 They widen ring_nmos from 147.3 to 162.7 um (The monitor's top cell, Area) and their load on the chain's nodes adds about 5 ns to the release at tt_27 (start-up 134.7 against 129.3 ns).
@@ -463,6 +463,7 @@ A run folder is `build/study/TAG`, which is not kept in the repository, so a run
 | `stop_pmos_fine_fall` | `python3 study/drive.py stop stop_pmos_fine_fall --channel ring_pmos --param first=0.455 --param step=0.001 --param count=51 --jobs 1` |
 | `stop_pmos_ss_m40_cut` | `python3 study/drive.py stop stop_pmos_ss_m40_cut --channel ring_pmos --set close_delay=None --set close_load=None --corner ss,-40,1.2 --param first=-0.01 --param step=0.005 --param count=15 --jobs 1` |
 | `stop_pmos_ss_m40_held` | `python3 study/drive.py stop stop_pmos_ss_m40_held --channel ring_pmos --corner ss,-40,1.2 --param first=-0.01 --param step=0.005 --param count=15 --jobs 1` |
+| `stop_nmos_clear` (commit 3310722) | `python3 study/drive.py stop stop_nmos_clear --corners --crossings --jobs 3` |
 | `reenable_corners` | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml channel_reenable --corner ss_m40,sf_m40,tt_m40,fs_m40,ff_m40,ss_27,tt_27,ff_27,sf_27,fs_27,ss_125,tt_125,ff_125,sf_125,fs_125 -j 6 --out build/study/reenable_corners` |
 | `reenable_sf_m40_108`, `reenable_ff_125_108`, `reenable_ff_125_132`, `reenable_ss_m40_108` | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml channel_reenable --corner CORNER --at vdd=SUPPLY --out build/study/TAG` |
 | `reenable_old_ss_m40_108` (commit 4080888) | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml channel_reenable --corner ss_m40 --at vdd=1.08 --out build/study/reenable_old_ss_m40_108` |
