@@ -22,8 +22,8 @@ from .primitives.rules import METAL1_SPACE, METAL_SPACE, PSD_SPACE
 
 CHANNEL_GAP = PSD_SPACE  # between the two channels' outlines, which are the pSD of the facing guard rings
 STRAP_WIDTH = 2000  # the VSS column and the VDD strap
-FEED_WIDTH = 2000  # the Metal2 feed from the VDD strap to ring_nmos's rail, where it clears ring_nmos
-FEED_NECK = 500  # the feed at the rail's height where it overlaps ring_nmos's rail and clears its other Metal2
+FEED_WIDTH = 2000  # the Metal2 feed from the VDD strap to the shorter channel's rail, where it clears that channel
+FEED_NECK = 500  # the feed at the rail's height where it overlaps a channel's rail and clears its other Metal2
 PIN_LAYERS = ("Metal1", "Metal2", "Metal3")
 
 
@@ -70,12 +70,16 @@ def build():
     vss = canvas.box("Metal1", -STRAP_WIDTH, strip, GUARD_WIDTH, height - strip)
 
     # VDD
+    # The longer channel's rail meets the strap. The shorter one's continues on a feed as wide as the strap, along
+    # the outer edge of the empty corner that the shorter channel leaves.
     right = max(lower_box.right, upper_box.right) + METAL_SPACE
     vdd = canvas.box("Metal2", right, 0, right + STRAP_WIDTH, height)
-    canvas.box("Metal2", upper_box.right - FEED_NECK, height - RAIL_HEIGHT, right, height)  # ring_pmos's rail
-    neck = lower_box.right + METAL_SPACE
-    canvas.box("Metal2", lower_box.right - FEED_NECK, 0, neck, RAIL_HEIGHT)  # ring_nmos's rail
-    canvas.box("Metal2", neck, 0, right, FEED_WIDTH)
+    for box, rail, feed in ((lower_box, (0, RAIL_HEIGHT), (0, FEED_WIDTH)),
+                            (upper_box, (height - RAIL_HEIGHT, height), (height - FEED_WIDTH, height))):
+        neck = box.right + METAL_SPACE
+        canvas.box("Metal2", box.right - FEED_NECK, rail[0], neck, rail[1])
+        if neck < right:
+            canvas.box("Metal2", neck, feed[0], right, feed[1])
 
     # PORTS
     pin(canvas, "Metal1", "VSS", vss)

@@ -51,7 +51,10 @@ class Channel:
     bleeder: Size | None = None
     close_delay: Size | None = None  # weak PMOS that holds the forced close off after d falls
     close_load: Size | None = None  # PMOS capacitor on the held-off node, off in standby so that its gate does not leak
-    clear_release: bool = False  # a stop clears the release chain, and the forced close waits for EN low
+    clear_release: bool = False  # the release chain starts from a stop, not from EN, and a stop clears it
+    idle_delay: Size | None = None  # weak PMOS that forces run closed once EN has been low for a while
+    idle_load: Size | None = None  # PMOS capacitor on the idle timer's node, off in standby
+    flush_load: Size | None = None  # NMOS capacitor that a replica ring pull-down discharges after a stop
     ports: tuple = ("VDD", "VSS", "EN", "OUT")
 
 
@@ -59,8 +62,8 @@ class Channel:
 # RING_NMOS was chosen by `python3 -m ring_monitor.candidates` (make size), run folder build/sizing/size. RING_PMOS
 # (candidate P11, 31 stages) was chosen by `python3 -m ring_monitor.candidates faster --jobs 3`, run folder
 # build/sizing/faster, which adds the slower ring's speed after extraction to the targets. The forced-close fields
-# of RING_PMOS came from the stop study, and clear_release of RING_NMOS from the study of an enable that returns
-# soon after a stop. Neither changes the oscillation.
+# of RING_PMOS came from the stop study, and the release and flush fields of RING_NMOS from the studies of an enable
+# that returns after a stop. None of them changes the oscillation.
 RING_NMOS = Channel(
     name="ring_nmos",
     stages=51,
@@ -75,6 +78,9 @@ RING_NMOS = Channel(
     delay_load=Size(2.0, 2.0),
     bleeder=Size(0.15, 1.0),
     clear_release=True,
+    idle_delay=Size(0.15, 10.0),
+    idle_load=Size(2.0, 4.0),
+    flush_load=Size(2.0, 32.0),
 )
 
 RING_PMOS = Channel(
@@ -129,6 +135,16 @@ def _nand(devices, name, inputs, vout, hi, lo, n, p, group, stage=-1):
         devices.append(Device(f"{name}_p{suffixes[k]}", "sg13_lv_pmos", vout, net, hi, hi, p, group, stage))
 
 
+def _timer(devices, name, trigger, node, inverse, delay, load, logic, stage):
+    """A weak PMOS charges node while trigger is low, into a PMOS capacitor that is off once node is high, an NMOS
+    clears it at once while trigger is high, and an inverter gives its inverse."""
+    devices.append(Device(f"{name}_p", "sg13_lv_pmos", node, trigger, "VDD", "VDD", delay, "latch", stage))
+    devices.append(Device(f"{name}_n", "sg13_lv_nmos", node, trigger, "VSS", "VSS", logic[0], "latch", stage))
+    if load:
+        devices.append(Device(f"{name}_c", "sg13_lv_pmos", "VDD", node, "VDD", "VDD", load, "latch", stage))
+    _inverter(devices, f"{name}b", node, inverse, "VDD", "VSS", *logic, "latch", stage + 1)
+
+
 def ring_node(index):
     return f"n{index}"
 
@@ -169,6 +185,8 @@ def devices(channel):
         raise ValueError(f"{channel.name}: weighted must be nmos or pmos, not {channel.weighted}")
     if channel.stages % 2 == 0 or not hold_low(channel, channel.tap):
         raise ValueError(f"{channel.name}: an odd ring is needed, tapped at a node that is low while held")
+    if channel.clear_release != bool(channel.idle_delay) or channel.clear_release != bool(channel.flush_load):
+        raise ValueError(f"{channel.name}: the cleared release, the idle timer and the flush tracker come together")
     out = []
     rail = "VR"
     logic = (channel.logic_n, channel.logic_p)
@@ -177,59 +195,87 @@ def devices(channel):
     _inverter(out, "en0", "EN", "enb", "VDD", "VSS", *logic, "enable", 0)
     _inverter(out, "en1", "enb", "req", "VDD", "VSS", *logic, "enable", 1)
 
+    # STOP STATE
+    # live is high while run is open, and while it is closed only once EN is high and fl has risen. A short EN low
+    # time that the latch does not answer leaves it high.
+    if channel.clear_release:
+        _nand(out, "rdy", ["req", "fl"], "rdyb", "VDD", "VSS", *logic, "enable", 2)
+        _nand(out, "liv", ["runb", "rdyb"], "live", "VDD", "VSS", *logic, "enable", 3)
+        _inverter(out, "livi", "live", "idle", "VDD", "VSS", *logic, "enable", 4)
+
     # RELEASE DELAY
     # The long-gate chain ramps slowly, so two logic inverters square it up: the ring, the shifter reset and the
     # output gate then switch together, and no tap edge can arrive while the shifter is still held low.
-    node = "req"
+    node = "live" if channel.clear_release else "req"
     for index in range(channel.delay_stages):
         following = f"dl{index}"
         _inverter(out, f"dly{index}", node, following, "VDD", "VSS", channel.delay_n, channel.delay_p, "delay", index)
         if channel.delay_load:
             out.append(Device(f"dly{index}_c", "sg13_lv_nmos", "VSS", following, "VSS", "VSS", channel.delay_load, "delay", index))
         if channel.clear_release:
-            # Each node is pulled to its standby level once run has closed with EN low (hg low), so d falls a few
-            # gate delays after the close and an enable that follows waits for a whole release.
+            # Each node is pulled to its standby level while live is low, so d falls a few gate delays after the
+            # close and an enable that follows waits for fl and then for a whole release.
             if index % 2 == 0:
-                out.append(Device(f"dly{index}_clear", "sg13_lv_pmos", following, "hg", "VDD", "VDD", channel.logic_p, "delay", index))
+                out.append(Device(f"dly{index}_clear", "sg13_lv_pmos", following, "live", "VDD", "VDD", channel.logic_p, "delay", index))
             else:
-                out.append(Device(f"dly{index}_clear", "sg13_lv_nmos", following, "hgb", "VSS", "VSS", channel.logic_n, "delay", index))
+                out.append(Device(f"dly{index}_clear", "sg13_lv_nmos", following, "idle", "VSS", "VSS", channel.logic_n, "delay", index))
         node = following
     _inverter(out, "rel", node, "db", "VDD", "VSS", *logic, "delay", channel.delay_stages)
     _inverter(out, "relb", "db", "d", "VDD", "VSS", *logic, "delay", channel.delay_stages + 1)
-    if channel.clear_release:
-        _inverter(out, "hgi", "hg", "hgb", "VDD", "VSS", *logic, "delay", channel.delay_stages + 2)
+
+    # IDLE TIMER
+    # Once EN has been low for longer than the latch can wait for lsx, fe forces run closed, so standby has one
+    # operating point although the release chain starts from live.
+    if channel.idle_delay:
+        _timer(out, "wait", "req", "fe", "feb", channel.idle_delay, channel.idle_load, logic, 7)
+
+    # FLUSH TRACKER
+    # fq is held high while the ring runs. Once run has closed, a replica of one ring pull-down with its gates on VR
+    # discharges it, so fl rises after a time that follows the held ring's stage delay at every corner, and by then
+    # the ring has carried out every edge that the stop left. Until fl rises the header stays on, the bleeder is
+    # off, so the ring clears at the unloaded rail, and the release chain can't start. Once fl is high it holds fq
+    # low through flush_g, so the edge is clean and fq is defined in standby, where VR is at ground and the replica
+    # is off.
+    if channel.flush_load:
+        chain = ["fq", "fq_g"] + [f"fq_r{k}" for k in range(1, channel.stack)] + ["VSS"]
+        out.append(Device("flush_p", "sg13_lv_pmos", "fq", "runb", "VDD", "VDD", channel.logic_p, "latch", 9))
+        out.append(Device("flush_g", "sg13_lv_nmos", chain[0], "runb", chain[1], "VSS", channel.logic_n, "latch", 9))
+        for k in range(channel.stack):
+            out.append(Device(f"flush_r{k}", "sg13_lv_nmos", chain[k + 1], rail, chain[k + 2], "VSS", channel.ring_n, "latch", 9))
+        out.append(Device("flush_c", "sg13_lv_nmos", "VSS", "fq", "VSS", "VSS", channel.flush_load, "latch", 9))
+        out.append(Device("flush_snap", "sg13_lv_nmos", "fq_g", "fl", "VSS", "VSS", channel.logic_n, "latch", 9))
+        _inverter(out, "flushi", "fq", "fl", "VDD", "VSS", *logic, "latch", 10)
 
     # RUN LATCH
     # run closes only while lsx is high, which is inside the time that ls is low at the output gate, so the last OUT
     # pulse is whole or absent. It opens with d, while the shifter is still reset. Set and clear come from req and its
-    # inverse, so they are never asserted together. A low d forces run closed in standby, so standby has one
-    # operating point.
+    # inverse, so they are never asserted together. A low d forces run closed until the release, and in standby d
+    # is low, or fe is high where the chain starts from live, so standby has one operating point.
     _inverter(out, "reqi", "req", "reqb", "VDD", "VSS", *logic, "latch", 0)
     _nand(out, "set", ["req", "d"], "setb", "VDD", "VSS", *logic, "latch", 1)
     _nand(out, "lq", ["setb", "runb"], "run", "VDD", "VSS", *logic, "latch", 2)
-    force = "d"
+    force = ["d"]
     if channel.close_delay:
         # A ring slower than the release chain is still high when d falls, so the forced close waits for a weak
         # pull-up to charge dx. d rising discharges dx at once, so the release is not delayed.
-        out.append(Device("late_p", "sg13_lv_pmos", "dx", "d", "VDD", "VDD", channel.close_delay, "latch", 4))
-        out.append(Device("late_n", "sg13_lv_nmos", "dx", "d", "VSS", "VSS", channel.logic_n, "latch", 4))
-        if channel.close_load:
-            out.append(Device("late_c", "sg13_lv_pmos", "VDD", "dx", "VDD", "VDD", channel.close_load, "latch", 4))
-        _inverter(out, "lateb", "dx", "dlate", "VDD", "VSS", *logic, "latch", 5)
-        force = "dlate"
-    if channel.clear_release:
-        # An EN low time too short for the latch to close still sends a low pulse down the release chain, and a low d
-        # must then not close the run, so the forced close acts only while EN is low.
-        _nand(out, "idle", ["reqb", {"d": "db", "dlate": "dx"}[force]], "idleb", "VDD", "VSS", *logic, "latch", 6)
-        force = "idleb"
-    _nand(out, "lqb", ["clrb", "run", force], "runb", "VDD", "VSS", *logic, "latch", 3)
+        _timer(out, "late", "d", "dx", "dlate", channel.close_delay, channel.close_load, logic, 4)
+        force = ["dlate"]
+    if channel.idle_delay:
+        force.append("feb")
+    _nand(out, "lqb", ["clrb", "run"] + force, "runb", "VDD", "VSS", *logic, "latch", 3)
 
     # HEADER
-    # The header stays on until run has closed, so the ring never runs down on a collapsing rail.
-    _nand(out, "hgd", ["reqb", "runb"], "hg", "VDD", "VSS", *logic, "enable", 2)
+    # The header stays on until run has closed, and with a flush tracker until fl has risen, so the ring never runs
+    # down on a collapsing rail.
+    if channel.flush_load:
+        _nand(out, "hgd", ["reqb", "fl"], "hg", "VDD", "VSS", *logic, "enable", 5)
+    else:
+        _nand(out, "hgd", ["reqb", "runb"], "hg", "VDD", "VSS", *logic, "enable", 2)
     out.append(Device("header", "sg13_lv_nmos", "VDD", "hg", rail, "VSS", channel.header, "header"))
     if channel.bleeder:
-        out.append(Device("bleeder", "sg13_lv_nmos", rail, "runb", "VSS", "VSS", channel.bleeder, "bleeder"))
+        # fl is low while the ring runs, as runb is, and also while the held ring clears after a stop.
+        gate = "fl" if channel.flush_load else "runb"
+        out.append(Device("bleeder", "sg13_lv_nmos", rail, gate, "VSS", "VSS", channel.bleeder, "bleeder"))
 
     # RING
     _ring(out, channel, rail)

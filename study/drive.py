@@ -21,7 +21,7 @@ from ring_monitor.sizing import Size  # noqa: E402
 
 MODELS = kit.models().parent
 RUNS = ROOT / "build" / "study"
-BENCHES = ["oscillation", "startup", "standby", "shifter", "stop"]
+BENCHES = ["oscillation", "startup", "standby", "shifter", "stop", "flush"]
 CORNERS = [(process, temp, 1.2) for process in ("tt", "ss", "ff", "sf", "fs") for temp in (-40, 27, 125)]
 CROSSINGS = [("ss", -40, 1.08), ("sf", -40, 1.08), ("ff", 125, 1.08), ("ff", 125, 1.32)]
 VALUE = re.compile(r"^(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*) = ([-+0-9.eE]+)\s*$")  # print lines only, not meas lines

@@ -40,3 +40,21 @@ def check_channel_decks(decks, shared):
     text = shared.read_text()
     assert not re.search(r"ring_nmos|ring_pmos", text)
     assert not re.search(r"(?im)^\s*(x\S*\s|\.end\s*$|\.inc|\.lib)", text)
+
+
+def pulse_points(pulses, end):
+    """PWL points of a written OUT wave for a stand-in: low from 0, a pulse at each (rise, width) in ns with 100 ps
+    edges, so each mid-supply crossing lies exactly at the time given, and held to end. A width of None leaves OUT
+    high."""
+    points, last = [(0.0, 0.0)], 0.0
+    for rise, width in pulses:
+        edges = [(rise - 0.05, 0.0), (rise + 0.05, 1.2)]
+        if width is not None:
+            edges += [(rise + width - 0.05, 1.2), (rise + width + 0.05, 0.0)]
+        for time, level in edges:
+            assert time > last, f"stand-in pulses overlap at {time:.2f} ns"
+            points.append((time, level))
+            last = time
+    points.append((end, points[-1][1]))
+    text = [f"{time:.4f}n {level}" for time, level in points]
+    return "\n+ ".join(" ".join(text[start:start + 8]) for start in range(0, len(text), 8))

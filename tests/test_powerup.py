@@ -2,7 +2,7 @@ import re
 from pathlib import Path
 
 import pytest
-from channel_decks import VALUE, run_channel_deck
+from channel_decks import VALUE, pulse_points, run_channel_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "channel_powerup.sp"
@@ -48,16 +48,7 @@ def clock(first=FIRST, count=8, widths=None, deviations=None):
 
 def points(pulses):
     """A wave's PWL points, held low to 5 us, past the end of either run."""
-    points, last = [(0.0, 0.0)], 0.0
-    for rise, width in pulses:
-        for time, level in [(rise - 0.05, 0.0), (rise + 0.05, 1.2), (rise + width - 0.05, 1.2),
-                            (rise + width + 0.05, 0.0)]:
-            assert time > last, f"stand-in pulses overlap at {time:.2f} ns"
-            points.append((time, level))
-            last = time
-    points.append((5000.0, 0.0))
-    text = [f"{time:.4f}n {level}" for time, level in points]
-    return "\n+ ".join(" ".join(text[start:start + 8]) for start in range(0, len(text), 8))
+    return pulse_points(pulses, 5000.0)
 
 
 def run_deck(tmp_path, powerup=None, settled=5):

@@ -2,7 +2,7 @@ import re
 from pathlib import Path
 
 import pytest
-from channel_decks import VALUE, check_channel_decks, run_channel_deck
+from channel_decks import VALUE, check_channel_decks, pulse_points, run_channel_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -83,18 +83,7 @@ def wave(cycles=None, settled=3):
     pulses = [(SETTLED[0] + number * PERIOD, HIGH) for number in range(settled)]
     for cycle, on in enumerate(ON, 1):
         pulses += [(on + rise, width) for rise, width in cycles.get(cycle, clean())]
-    points, last = [(0.0, 0.0)], 0.0
-    for rise, width in pulses:
-        edges = [(rise - 0.05, 0.0), (rise + 0.05, 1.2)]
-        if width is not None:
-            edges += [(rise + width - 0.05, 1.2), (rise + width + 0.05, 0.0)]
-        for time, level in edges:
-            assert time > last, f"stand-in pulses overlap at {time:.2f} ns"
-            points.append((time, level))
-            last = time
-    points.append((4000.0, points[-1][1]))
-    text = [f"{time:.4f}n {level}" for time, level in points]
-    return "\n+ ".join(" ".join(text[start:start + 8]) for start in range(0, len(text), 8))
+    return pulse_points(pulses, 4000.0)
 
 
 def run_deck(tmp_path, points=None, cell="ring_nmos", root=ROOT):

@@ -2,7 +2,7 @@ import re
 from pathlib import Path
 
 import pytest
-from channel_decks import VALUE, run_channel_deck
+from channel_decks import VALUE, pulse_points, run_channel_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "channel_restart.sp"
@@ -77,18 +77,7 @@ STANDBY = clock(widths={0: 1.25, 3: 0.75}, deviations={0: 0.1, 2: -0.1})
 
 def points(on, pulses):
     """A wave's PWL points, low from 0 and held to 6 us, past the end of every run."""
-    points, last = [(0.0, 0.0)], 0.0
-    for rise, width in pulses:
-        edges = [(on + rise - 0.05, 0.0), (on + rise + 0.05, 1.2)]
-        if width is not None:
-            edges += [(on + rise + width - 0.05, 1.2), (on + rise + width + 0.05, 0.0)]
-        for time, level in edges:
-            assert time > last, f"stand-in pulses overlap at {time:.2f} ns"
-            points.append((time, level))
-            last = time
-    points.append((6000.0, points[-1][1]))
-    text = [f"{time:.4f}n {level}" for time, level in points]
-    return "\n+ ".join(" ".join(text[start:start + 8]) for start in range(0, len(text), 8))
+    return pulse_points([(on + rise, width) for rise, width in pulses], 6000.0)
 
 
 def stand_in(cycles, standby, release):

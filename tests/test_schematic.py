@@ -134,33 +134,80 @@ def level(devices, net, values):
     return None if high == low else int(high)
 
 
-def test_forced_close_waits_for_en_low():
+def test_run_is_forced_closed_by_a_low_d_or_a_high_fe():
     devices = sizing.devices(sizing.RING_NMOS)
-    table = {(req, d): level(devices, "idleb", {"reqb": 1 - req, "db": 1 - d}) for req in (0, 1) for d in (0, 1)}
-    assert table == {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 1}
-    runb = {force: level(devices, "runb", {"clrb": 1, "run": 1, "idleb": force}) for force in (0, 1)}
-    assert runb == {0: 1, 1: 0}
+    runb = {(d, feb): level(devices, "runb", {"clrb": 1, "run": 1, "d": d, "feb": feb}) for d in (0, 1) for feb in (0, 1)}
+    assert runb == {(0, 0): 1, (0, 1): 1, (1, 0): 1, (1, 1): 0}
+    fe = {req: level(devices, "fe", {"req": req}) for req in (0, 1)}
+    assert fe == {0: 1, 1: 0}
+    assert level(devices, "feb", {"fe": 1}) == 0
 
 
-@pytest.mark.parametrize("reqb, runb, cleared", [(1, 1, True), (0, 1, False), (1, 0, False), (0, 0, False)])
-def test_release_chain_is_cleared_only_once_run_has_closed_with_en_low(reqb, runb, cleared):
+@pytest.mark.parametrize("req, fl, runb, live", [
+    (0, 0, 0, 1), (0, 1, 0, 1), (1, 0, 0, 1), (1, 1, 0, 1),  # the ring runs
+    (0, 0, 1, 0), (0, 1, 1, 0), (1, 0, 1, 0),  # stopped, or EN back before fl has risen
+    (1, 1, 1, 1),
+])
+def test_release_chain_starts_once_en_is_back_and_fl_has_risen(req, fl, runb, live):
     devices = sizing.devices(sizing.RING_NMOS)
-    hg = level(devices, "hg", {"reqb": reqb, "runb": runb})
-    hgb = level(devices, "hgb", {"hg": hg})
-    assert (hg, hgb) == ((0, 1) if cleared else (1, 0))
+    rdyb = level(devices, "rdyb", {"req": req, "fl": fl})
+    assert level(devices, "live", {"runb": runb, "rdyb": rdyb}) == live
+
+
+@pytest.mark.parametrize("name, gate", [("ring_nmos", "fl"), ("ring_pmos", "runb")])
+def test_bleeder_is_off_while_the_ring_runs_and_while_it_clears(name, gate):
+    bleeder = [device for device in sizing.devices(sizing.CHANNELS[name]) if device.group == "bleeder"]
+    assert [(device.drain, device.gate, device.source) for device in bleeder] == [("VR", gate, "VSS")]
+
+
+@pytest.mark.parametrize("values, fq", [
+    ({"runb": 0, "VR": 1, "fl": 1}, 1),  # flush_g is off while the ring runs, so the snap can't fight the precharge
+    ({"runb": 0, "VR": 1, "fl": 0}, 1),
+    ({"runb": 1, "VR": 1, "fl": 0}, 0),
+    ({"runb": 1, "VR": 0, "fl": 1}, 0),
+    ({"runb": 1, "VR": 0, "fl": 0}, None),  # left to the loop through the header, which turns on and discharges fq
+])
+def test_flush_tracker_is_held_high_while_the_ring_runs_and_discharged_after_a_stop(values, fq):
+    devices = sizing.devices(sizing.RING_NMOS)
+    assert level(devices, "fq", values) == fq
+    replica = [device for device in devices if device.name.startswith("flush_r")]
+    assert [(device.gate, device.size) for device in replica] == [("VR", sizing.RING_NMOS.ring_n)] * sizing.RING_NMOS.stack
+
+
+@pytest.mark.parametrize("live, cleared", [(0, True), (1, False)])
+def test_release_chain_is_cleared_while_live_is_low(live, cleared):
+    devices = sizing.devices(sizing.RING_NMOS)
+    idle = level(devices, "idle", {"live": live})
+    assert idle == 1 - live
+    first = [device.gate for device in devices if device.name in ("dly0_n", "dly0_p")]
+    assert first == ["live", "live"]
     resets = [device for device in devices if device.name.endswith("_clear")]
     assert sorted(device.drain for device in resets) == [f"dl{index}" for index in range(sizing.RING_NMOS.delay_stages)]
     for device in resets:
-        # In standby (req low) the chain's inverters alone set dl0 high, dl1 low and so on.
+        # With live low the chain's inverters alone set dl0 high, dl1 low and so on.
         standby = 1 - int(device.drain[2:]) % 2
-        pulled = level([device], device.drain, {"hg": hg, "hgb": hgb})
+        pulled = level([device], device.drain, {"live": live, "idle": idle})
         assert pulled == (standby if cleared else None), device.name
+
+
+@pytest.mark.parametrize("reqb, fl, on", [(1, 1, 0), (1, 0, 1), (0, 1, 1), (0, 0, 1)])
+def test_header_stays_on_after_a_stop_until_fl_has_risen(reqb, fl, on):
+    devices = sizing.devices(sizing.RING_NMOS)
+    assert level(devices, "hg", {"reqb": reqb, "fl": fl}) == on
 
 
 @pytest.mark.parametrize("name, force", [("ring_nmos", "d"), ("ring_pmos", "dlate")])
 def test_a_channel_without_cleared_release_keeps_its_own_forced_close(name, force):
-    table = dataclasses.replace(sizing.CHANNELS[name], clear_release=False)
+    table = dataclasses.replace(sizing.CHANNELS[name], clear_release=False, idle_delay=None, idle_load=None,
+                                flush_load=None)
     devices = sizing.devices(table)
-    assert not [device for device in devices if device.name.endswith("_clear") or device.name.startswith(("idle", "hgi"))]
+    assert not [device for device in devices if device.name.endswith("_clear") or device.name.startswith(("liv", "flush", "wait"))]
     close = [device.gate for device in devices if device.name == "lqb_nc"]
     assert close == [force]
+
+
+@pytest.mark.parametrize("changes", [{"clear_release": False}, {"idle_delay": None}, {"flush_load": None}])
+def test_cleared_release_idle_timer_and_flush_tracker_come_together(changes):
+    table = dataclasses.replace(sizing.RING_NMOS, **changes)
+    with pytest.raises(ValueError, match="the cleared release, the idle timer and the flush tracker come together"):
+        sizing.devices(table)

@@ -398,6 +398,18 @@ w = 0.15
 l = 10.0
 ng = 1
 
+[[mos]]
+model = "sg13_lv_pmos"
+w = 2.0
+l = 4.0
+ng = 1
+
+[[mos]]
+model = "sg13_lv_nmos"
+w = 2.0
+l = 32.0
+ng = 1
+
 # TAPS
 [[tap]]
 kind = "ptap1"

@@ -82,7 +82,7 @@ The part period of ring_nmos carries charge that is not spread evenly over its p
 
 The bound has two terms.
 - The charge of the faster ring's output edges over the window. Run `edge_charge` records ring_nmos alone at tt_27 and integrates its supply current from 250 ns. A rising OUT edge draws 38.6 fC above the mean within 4 ns and a falling one 16.8 fC. The 10 fF load and the wire on OUT take only about 16 fC of a rise, and the output gate, the shifter and their crossing current take the rest. The cumulative charge swings by 53.7 fC about its mean within one period, which bounds the error of a window of any length at any phase. Over the bench's window of 50.68 ns that is 1.06 uA, and the same record gives -0.56 to +0.81 uA for a window of that length slid over every phase.
-- The supply strap's drop times the current's supply slope. The channels alone draw 36.9 and 25.9 uA/V more at 1.22 V than at 1.18 V (run `channels_slope`), 62.8 uA/V together. Even 20 ohm of strap and rail, more than the 2.8 ohm of the worst strap path in the monitor's layout note (The monitor's top cell, Drop in the straps, by hand), drops 0.32 mV at 16 uA and moves the current by 0.02 uA.
+- The supply strap's drop times the current's supply slope. The channels alone draw 36.9 and 25.9 uA/V more at 1.22 V than at 1.18 V (run `channels_slope`), 62.8 uA/V together. Even 20 ohm of strap and rail, more than the 4.9 ohm of the worst strap path in the monitor's layout note (The monitor's top cell, Drop in the straps, by hand), drops 0.32 mV at 16 uA and moves the current by 0.02 uA.
 
 The bench's bound is therefore 1.08 uA, 6.7 % of the current, at tt_27.
 

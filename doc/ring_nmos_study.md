@@ -1,18 +1,20 @@
 # Design study of the NMOS-weighted channel
 
 `ring_nmos` is one whole channel of the monitor: an enable buffer, the NMOS source-follower header that sets the ring rail VR, a 51-stage ring with three stacked NMOS pull-downs and one PMOS pull-up per stage, a tap buffer on VR, a level shifter back to VDD, a run latch and an output gate.
-The PMOS-weighted channel `ring_pmos` shares everything but the ring, the header, the forced close of its run latch and the clearing of its release chain, and has its own design study.
+The PMOS-weighted channel `ring_pmos` shares everything but the ring, the header, the forced close of its run latch, and the cleared release, idle timer and flush tracker of this channel, and has its own design study.
 The stage table in `ring_monitor/sizing.py` is the single source of every size, and both the schematic generator and the layout generator read it.
 
 | Part | Devices (W/L in um) | Note |
 |---|---|---|
 | Ring | 51 stages, NMOS 0.3/0.13 three in series, PMOS 0.3/0.13 | stage 0 is a NAND2 on `run` |
-| Header | NMOS 14/4.5 in four fingers of 3.5 (63 um2, W/L 3.1) | gate `hg` = `req` or `run`, a NAND2 on VDD |
+| Header | NMOS 14/4.5 in four fingers of 3.5 (63 um2, W/L 3.1) | gate `hg`, a NAND2 of `reqb` and `fl` on VDD, on while EN is high and after a stop until `fl` rises |
 | Tap | node 49, low while the ring is held | two inverters on VR |
 | Level shifter | NMOS 0.6/0.13, cross-coupled PMOS 0.15/0.5, reset NMOS on `runb` | low while `run` is low |
-| Release | four inverters of 0.15/4.0 with an NMOS load of 2.0/2.0 on each node, then two logic inverters giving `db` and `d`, and a logic-size device on each node that clears it after a stop | `d` sets the run latch |
-| Run latch | two cross-coupled NAND gates (`run`, `runb`), set by `req` and `d`, cleared by `lsx` and `reqb`, forced closed while EN and `d` are both low | closes only while `lsx` is high |
-| Bleeder | NMOS 0.15/1.0 from VR to VSS, gate `runb` | on only while the ring is held |
+| Release | four inverters of 0.15/4.0 with an NMOS load of 2.0/2.0 on each node, started from `live`, then two logic inverters giving `db` and `d`, and a logic-size device on each node that clears it while `live` is low | `d` sets the run latch |
+| Run latch | two cross-coupled NAND gates (`run`, `runb`), set by `req` and `d`, cleared by `lsx` and `reqb`, forced closed while `d` is low or `feb` is low | closes only while `lsx` is high |
+| Idle timer | PMOS 0.15/10 charging `fe` into a PMOS load of 2/4 while EN is low, NMOS reset, inverter giving `feb` | forces `run` closed in standby |
+| Flush tracker | logic PMOS holding `fq` high while the ring runs, three ring NMOS (0.3/0.13, gates on VR) behind an NMOS on `runb` discharging it into an NMOS load of 2/32, snap NMOS, inverter giving `fl` | times the held ring's clearing after a stop |
+| Bleeder | NMOS 0.15/1.0 from VR to VSS, gate `fl` | on while the ring is held, except while it clears after a stop |
 | Output | NAND2 of `ls` and `run`, inverter, logic sizes | drives OUT |
 
 The schematic figures below come from `study/drive.py`, which runs the kit's models on the plain subcircuit of the stage table (schematic, no parasitics).
@@ -169,14 +171,14 @@ Both channels stop through the same latch, drawn from the stage table in `ring_m
 | `req`, `reqb` | EN through two inverters, and its inverse | stop request |
 | `setb` | NAND2 of `req` and `d` | opens `run` once the release `d` has risen |
 | `clrb` | NAND2 of `lsx` and `reqb` | closes `run` while `lsx` is high |
-| `run`, `runb` | NAND2 of `setb` and `runb`, NAND3 of `clrb`, `run` and `idleb` (`dlate` in ring_pmos) | the latch, forced closed in standby |
-| `idleb` | NAND2 of `reqb` and `db` | low only while EN and `d` are both low |
-| `hg`, `hgb` | NAND2 of `reqb` and `runb`, and its inverse | header gate, on while EN is high or `run` is open, and the clear of the release chain while it is off |
+| `run`, `runb` | NAND2 of `setb` and `runb`, NAND4 of `clrb`, `run`, `d` and `feb` (NAND3 of `clrb`, `run` and `dlate` in ring_pmos) | the latch, forced closed in standby |
+| `hg` | NAND2 of `reqb` and `fl` (of `reqb` and `runb` in ring_pmos) | header gate, on while EN is high or `run` is open, and after a stop until `fl` rises |
+| `live`, `idle` | NAND2 of `runb` and `rdyb`, `rdyb` a NAND2 of `req` and `fl`, and the inverse of `live` (ring_nmos only) | start of the release chain, and its clear while `live` is low |
 
 `lsx` is the level shifter's other output, which is high only inside the time that `ls` is low, so `run` closes only between two OUT pulses.
 `run` gates the output NAND2 together with `ls`, and the ring's stage 0 (a NAND2 on `run` in ring_nmos, a NOR2 on `runb` in ring_pmos).
-Once `run` is low, `runb` holds the ring at stage 0, resets the shifter and turns the bleeder on, and only then does `hg` turn the header off, so the ring never runs down on a collapsing rail.
-Once `run` has closed with EN low, `hg` and `hgb` pull each node of the release chain to its standby level, so `d` falls a few gate delays after the close and the latch is in its standby state (Enabling again after a stop).
+Once `run` is low, `runb` holds the ring at stage 0 and resets the shifter, and only then does `hg` turn the header off, so the ring never runs down on a collapsing rail.
+In ring_pmos `runb` also turns the bleeder on and the header off at once. In ring_nmos both wait for `fl`, so the held ring clears before the rail drops, and `live` pulls each node of the release chain to its standby level, so `d` falls a few gate delays after the close (Enabling again after a stop).
 
 Where EN falls while OUT is high, the gate closes just after `lsx` rises and the last pulse keeps its natural width.
 Where EN falls while OUT is low, `run` falls 0.3 to 0.7 ns later on the schematic.
@@ -328,25 +330,70 @@ With seven phases (-0.06 before the `lsx` fall and -0.01 before the `lsx` rise a
 
 ### Start-up with the latch
 
-The release chain now starts from `req`, and the bleeder follows `runb`.
+In the table of that run (commit c431f37) the release chain started from `req`, and the bleeder followed `runb`.
 Run `startup_latch` repeats `final_startup` on ring_nmos at the 15 corners and the four crossings.
 The release comes 0.9 to 2.4 ns earlier than in the table of the corners on the schematic, the start-up 0.2 to 0.9 ns earlier, except ss_m40 at 1.08 V (140.2 against 139.7 ns), and the first three periods after EN stay within 0.23 % of the settled period (0.24 % before).
 VR at the release is now its held level, 0.69 to 0.79 V at the 1.2 V corners (0.76 to 0.85 V before), because the bleeder turns off only after `d` has risen.
 
 ## Enabling again after a stop
 
-EN may rise again at any time after it has fallen, and a counter that reads OUT from the enable must then see the same whole pulses and settled periods as after a start from standby (design review R10 and D3).
-The release chain answers EN in about one start-up time in both directions.
-An EN that rose again before the chain had answered the last stop would find `d` still high, so the set gate would open `run` at once, on a rail that the header is only bringing back, and the late fall of `d` would then force `run` closed whatever `lsx` says.
-Table field `clear_release` closes both paths:
+EN may rise again at any time after it has fallen, and the supply may come up with EN already high.
+A counter that reads OUT from the enable must then see the same whole pulses and settled periods as after a start from standby (design review R10 and D3).
+A start from standby begins at the operating point: the latch is closed, the release chain is in its standby state, and VR and every node of the ring are low, so the hold pattern only has to be pulled up stage by stage as the rail comes.
+ring_nmos brings every other start to the same held state, with four fields of its stage table (`clear_release`, `idle_delay`, `idle_load` and `flush_load`).
 
-- Once `run` has closed with EN low, `hg` is low, and a logic-size device on each node of the release chain pulls it to its standby level (a PMOS on `hg` for dl0 and dl2, an NMOS on `hgb`, the inverse of `hg`, for dl1 and dl3). `d` falls a few gate delays after the close. An enable that follows, however soon, starts the chain from its standby state and waits for a whole release, with the header on and the ring held, as from standby.
-- The forced close takes `idleb`, a NAND2 of `reqb` and `db`, in place of `d`, so it acts only while EN is low. An EN low time too short for the latch to close still sends a low pulse down the chain, and the low `d` that it gives later must not close a running ring.
+### The held ring after a stop
 
-`hg` falls only after `run` has closed, so the clear never comes before the last pulse has ended, and the stop stays as described above: the sixteen-phase stop sweep on the schematic at the 15 corners and the four crossings keeps every last pulse at 0.9981 to 1.0003 of the settled high time, with no OUT edge after the close (run `stop_nmos_clear`).
-In standby `req` and the clear hold the chain at the same levels, so standby keeps one operating point.
-The ten devices sit in the logic row beside the release chain and the latch, and they do not switch while the ring runs.
-They widen ring_nmos from 147.3 to 162.7 um (The monitor's top cell, Area) and their load on the chain's nodes adds about 5 ns to the release at tt_27 (start-up 134.7 against 129.3 ns).
+When `run` closes, stage 0 holds the ring, but the edges that were in flight still have to run out through the stages.
+After a stop in the low time a new front starts at stage 0 and has to travel the whole ring, half a period.
+Were the header to turn off before that, the ring's nodes would keep the levels that the stop left (at -40 C they do not leak away within microseconds), and the next enable would start the ring with several edges in flight.
+The 30 devices below see to it that the ring has cleared before the header turns off and before the release can start:
+
+- Flush tracker. `fq` is held high by `flush_p` while the ring runs. Once `run` has closed, a replica of one ring pull-down (three NMOS of the ring's 0.3/0.13, gates on VR, behind `flush_g` on `runb`) discharges it into `flush_c`, an NMOS capacitor of 2/32, and its inverse `fl` rises. The replica slows with the ring wherever VR or the NMOS is slow, so `fl` follows the held ring's stage delay at every corner. Once `fl` is high, `flush_snap` holds `fq` at ground, which gives a clean edge and defines `fq` in standby, where VR is at ground.
+- Header and bleeder. The header gate `hg` is a NAND2 of `reqb` and `fl`, and the bleeder's gate is `fl`. After a stop the header stays on and the bleeder off until `fl` rises, so the held ring clears at the unloaded rail, a little above its running level. The bleeder then pulls VR down, to ground if EN is still low, or to its held level with the header on if EN has come back.
+- Cleared release. The release chain starts from `live`, a NAND2 of `runb` and `rdyb` (`rdyb` a NAND2 of `req` and `fl`). `live` is high while `run` is open, and while it is closed only once EN is high and `fl` has risen. While `live` is low, a logic-size device on each node of the chain pulls it to its standby level (a PMOS on `live` for dl0 and dl2, an NMOS on its inverse `idle` for dl1 and dl3), so `d` falls a few gate delays after the close. An enable that follows, however soon, waits for `fl` and then for a whole release with the header and the bleeder on, as from standby. A short EN low time that the latch does not answer leaves `live` high, so the chain is never disturbed while the ring runs, and a low `d` can force `run` closed at any time.
+- Idle timer. With the chain started from `live`, a low `d` no longer follows from EN alone, and standby would have a second operating point with `run` open. A weak PMOS (`wait_p`, 0.15/10) charges `fe` into a PMOS capacitor of 2/4 (`wait_c`, off in standby) once EN is low, and `feb` then forces `run` closed as the fourth input of the NAND that gives `runb`. EN must stay low for 82 to 168 ns before it does, 125 ns at ss, -40 C and 1.08 V (`idle_ns` of run `flush_sch`, below). That is well above the longest time the latch waits for `lsx`, the OUT high time, which is 63.6 ns at that crossing after extraction (run `restart_ss_m40_108`).
+
+With the supply coming up with EN high, every node starts at 0 V.
+`fq` starts low, so `fl` is high and the bleeder holds VR as in a start from standby, and `live` is high, so the chain's nodes settle from 0 V towards the released state.
+`d` stays low until the chain has settled and holds `run` closed, and the ring is released with the hold pattern formed, as from standby.
+
+The flush study deck (`study/flush.sp`, bench `flush` of `study/drive.py`) settles the ring, lets EN fall 0.85 of a period after the fourth OUT rise, late in the low time, and reports the time from the close to the last rise of node 50 through half the held rail (the flush), the time from the close to `fl` (the tracker), their ratio, VR half way through the flush, and the time from EN to the fall of `feb`.
+On the schematic (run `flush_sch`):
+
+| Corner | Supply (V) | Period (ns) | VR while it clears (V) | Flush (ns) | `fl` (ns) | Ratio | EN low before `feb` falls (ns) |
+|---|---|---|---|---|---|---|---|
+| tt_m40 | 1.20 | 26.18 | 0.881 | 13.5 | 50.8 | 3.78 | 89.9 |
+| tt_27 | 1.20 | 22.08 | 0.901 | 11.4 | 40.7 | 3.58 | 114.5 |
+| tt_125 | 1.20 | 18.58 | 0.930 | 9.6 | 33.5 | 3.51 | 147.9 |
+| ss_m40 | 1.20 | 43.91 | 0.866 | 22.7 | 82.1 | 3.62 | 101.2 |
+| ss_27 | 1.20 | 34.21 | 0.889 | 17.7 | 61.0 | 3.45 | 130.1 |
+| ss_125 | 1.20 | 26.24 | 0.921 | 13.6 | 45.9 | 3.38 | 168.0 |
+| ff_m40 | 1.20 | 16.89 | 0.895 | 8.7 | 33.6 | 3.88 | 82.0 |
+| ff_27 | 1.20 | 15.15 | 0.913 | 7.8 | 29.0 | 3.73 | 103.0 |
+| ff_125 | 1.20 | 13.74 | 0.940 | 7.0 | 25.9 | 3.68 | 133.0 |
+| sf_m40 | 1.20 | 29.01 | 0.874 | 14.9 | 60.1 | 4.03 | 90.0 |
+| sf_27 | 1.20 | 23.80 | 0.894 | 12.3 | 46.6 | 3.80 | 114.3 |
+| sf_125 | 1.20 | 19.48 | 0.923 | 10.0 | 36.9 | 3.68 | 147.9 |
+| fs_m40 | 1.20 | 24.45 | 0.887 | 12.6 | 43.3 | 3.44 | 90.2 |
+| fs_27 | 1.20 | 21.10 | 0.906 | 10.9 | 36.1 | 3.32 | 115.2 |
+| fs_125 | 1.20 | 18.11 | 0.938 | 9.3 | 30.9 | 3.32 | 148.5 |
+| ss_m40 | 1.08 | 89.38 | 0.777 | 46.3 | 158.1 | 3.41 | 125.2 |
+| ff_125 | 1.08 | 17.49 | 0.849 | 9.0 | 32.4 | 3.61 | 151.2 |
+| ff_125 | 1.32 | 11.23 | 1.032 | 5.7 | 21.5 | 3.74 | 119.0 |
+| sf_m40 | 1.08 | 52.04 | 0.784 | 26.9 | 105.0 | 3.91 | 105.8 |
+
+The tracker waits 3.32 to 4.03 times the flush at the 19 corners and crossings of this run.
+
+The same deck on the extracted channel, as bench `channel_flush` of `signoff/study.toml`, at the typical corner and the fast hot one (run `flush_corners`):
+
+| Corner | Supply (V) | Period (ns) | VR while it clears (V) | Flush (ns) | `fl` (ns) | Ratio | EN low before `feb` falls (ns) | Run |
+|---|---|---|---|---|---|---|---|---|
+| tt_27 | 1.20 | 30.81 | 0.877 | 18.6 | 52.6 | 2.83 | 153.6 | `flush_corners` |
+| ff_125 | 1.20 | 18.07 | 0.912 | 10.8 | 32.2 | 2.97 | 171.8 | `flush_corners` |
+
+The latch closes as before, and OUT is gated by `run`, so the edges that run out after the close never reach it. The sign-off's stop rows judge that at tt_27 (README, Figures). The sixteen-phase stop sweep on the schematic at every corner and crossing was not run again on this table.
+The 30 devices widen ring_nmos from 147.3 to 237.3 um (The monitor's top cell, Area), and they do not switch while the ring runs.
 
 ### Re-enable bench
 
@@ -363,52 +410,77 @@ It prints two figures, and neither where a cycle can't be measured (OUT high whe
 
 A pulse that has not ended by the end of the run leaves out `reenable_pulse`.
 The rows are `channel_reenable_pulse` at least 0.8 and `channel_reenable_periods` at most 0.2, at tt_27, the corner of the stop rows.
-`tests/test_reenable.py` runs the deck on a written OUT wave whose schedule is worked out by hand, with cuts and stretches either side of both limits and a stall like the one below.
+`tests/test_reenable.py` runs the deck on a written OUT wave whose schedule is worked out by hand, with cuts and stretches either side of both limits and a stall.
 
-The table of commit 4080888, without `clear_release`, fails the bench on the extracted channel at tt_27 (run `reenable_old_tt27`): in the cycles with EN low for 85, 90.5, 100 and 103.4 ns OUT rises again 15 to 19 ns after EN, and the late fall of `d` then cuts an OUT pulse to 0.28 of the high time or stalls the ring, so that one period is 3.10 times the settled one (`reenable_pulse` 0.282, `reenable_periods` 2.099).
-The cycles with EN low for 64.6 and 77.6 ns also reopen at once but keep running, because so short a low does not get through the chain to `d`, and those of 110 ns and more see a whole release.
+On the extracted channel, in the study runs made on this table:
 
-With `clear_release`, every cycle at every corner on the extracted channel sees a whole release (run `reenable_corners`):
+| Corner | Supply (V) | Start-up (ns) | Period (ns) | EN low (ns) | First OUT rise after EN (ns) | `reenable_pulse` | `reenable_periods` | Run |
+|---|---|---|---|---|---|---|---|---|
+| tt_27 | 1.20 | 137.6 | 30.91 | 68.8 to 137.6 | 137.4 to 137.4 | 1.0000 | 0.00131 | `reenable_tt_27` |
+| sf_m40 | 1.20 | 119.7 | 41.86 | 59.8 to 119.7 | 118.5 to 129.5 | 0.9996 | 0.00062 | `reenable_corners` |
+| ff_125 | 1.08 | 173.5 | 23.32 | 85.0 to 173.5 | 173.4 to 173.4 | 1.0000 | 0.00618 | `reenable_ff_125_108` |
+| sf_m40 | 1.08 | 160.4 | 76.31 | 80.2 to 160.4 | 158.4 to 190.4 | 0.9999 | 0.00050 | `reenable_sf_m40_108` |
 
-| Corner | Start-up (ns) | Period (ns) | EN low (ns) | First OUT rise after EN (ns) | `reenable_pulse` | `reenable_periods` |
-|---|---|---|---|---|---|---|
-| tt_m40 | 113.5 | 37.15 | 56.7 to 113.5 | 112.7 | 0.9996 | 0.00016 |
-| tt_27 | 134.7 | 30.89 | 67.3 to 134.7 | 134.5 | 0.9999 | 0.00027 |
-| tt_125 | 173.2 | 25.40 | 85.0 to 173.2 | 173.2 | 0.9997 | 0.00054 |
-| ss_m40 | 145.6 | 65.04 | 72.8 to 145.6 | 143.8 | 1.0000 | 0.00014 |
-| ss_27 | 165.0 | 49.78 | 82.5 to 164.9 | 163.9 | 1.0000 | 0.00022 |
-| ss_125 | 202.8 | 37.14 | 85.0 to 202.8 | 202.7 | 0.9999 | 0.00044 |
-| ff_m40 | 94.3 | 23.09 | 47.1 to 110.0 | 94.1 | 0.9996 | 0.00051 |
-| ff_27 | 115.1 | 20.53 | 57.5 to 115.0 | 115.0 to 115.1 | 0.9981 | 0.00072 |
-| ff_125 | 152.2 | 18.25 | 76.1 to 152.2 | 152.3 | 0.9989 | 0.00073 |
-| sf_m40 | 115.9 | 41.82 | 58.0 to 115.9 | 114.8 | 1.0000 | 0.00040 |
-| sf_27 | 134.9 | 33.73 | 67.4 to 134.9 | 134.6 | 0.9999 | 0.00031 |
-| sf_125 | 171.2 | 26.91 | 85.0 to 171.2 | 171.2 | 0.9991 | 0.00075 |
-| fs_m40 | 113.0 | 34.26 | 56.5 to 113.0 | 112.3 | 0.9997 | 0.00016 |
-| fs_27 | 136.0 | 29.20 | 68.0 to 136.0 | 135.9 | 1.0000 | 0.00026 |
-| fs_125 | 176.5 | 24.53 | 85.0 to 176.5 | 176.5 | 1.0000 | 0.00053 |
+The other corners of the specification were not run again on this table.
 
-The first OUT rise after each EN comes within 2 ns of the start-up time from standby at every corner, so the re-enabled ring starts as it does from standby.
+### Restart bench
 
-### Crossings
+`benches/channel_restart.sp` includes `benches/restart_common.sp`.
+A first run from standby pauses at each OUT edge up to the fifth rise and takes the start-up time, the settled period and high time (from the second period) and the reference frequency over the first four periods.
+Eight cycles follow, each its own run from standby, so the third rise comes at the same time in each.
+EN falls 0.3 of a period after that rise (in the high time) or 0.75 (in the low time), and rises again after 0.5, 1, 2 or 7 start-up times, from inside the release delay to about a microsecond at the slow cold crossing.
+Each cycle's run pauses at each OUT edge after EN and ends at the fall of the fifth pulse, or 2 us after EN, so a start that waits for the flush tracker is judged on its own rises.
+It prints, over all cycles:
 
-At three of the four crossings every cycle is whole as well:
+- `restart_freq`, the largest deviation of the frequency from the first to the fifth rise after EN from the reference, as a fraction (1 where a cycle has fewer than two rises),
+- `restart_pulse`, the narrowest OUT high pulse over the settled high time (0 where a cycle has no rise),
+- `restart_periods`, the largest deviation of a period from the settled period (1 where a cycle has fewer than two rises).
 
-| Corner | Supply (V) | `reenable_pulse` | `reenable_periods` | Run |
-|---|---|---|---|---|
-| sf_m40 | 1.08 | 1.0000 | 0.00008 | `reenable_sf_m40_108` |
-| ff_125 | 1.08 | 1.0000 | 0.00067 | `reenable_ff_125_108` |
-| ff_125 | 1.32 | 0.9992 | 0.0010 | `reenable_ff_125_132` |
+A cycle with OUT high when EN rises again leaves out every figure, and a pulse that has not ended leaves out `restart_pulse`.
+The rows `restart_cold_freq` (at most 0.02), `restart_cold_pulse` (at least 0.8) and `restart_cold_periods` (at most 0.2) judge ss, -40 C and 1.08 V in `signoff/study.toml`, outside the sign-off, and `signoff sim signoff/study.toml channel_restart --corner ss_m40 --at vdd=1.08` runs the bench and judges them.
+`tests/test_restart.py` runs the deck on written OUT waves that follow EN, with cases either side of each limit.
 
-At ss, -40 C and 1.08 V the bench gives no figure, with the new table as with the old one (runs `reenable_ss_m40_108` and `reenable_old_ss_m40_108`).
-In five of the nine cycles of the new table OUT does not rise at all within one start-up time and 4.5 periods of EN, in two the first pulses are 0.20 and 0.23 of the high time, and only the cycles with EN low for 0.8 and 1.0 of the start-up time are whole.
-The old table reads much the same (four cycles without a rise, pulses of 0.26 and 0.29).
-The start from standby that opens the same run settles at once (its first two periods, 134.60 and 134.47 ns, agree within 0.1 %), so the fault lies in the state that a stop leaves.
-A start from standby begins at the operating point, where VR and every node of the ring are low.
-After a stop the header turns off once `run` has closed and the bleeder pulls VR to ground, so the ring's nodes keep whatever levels they held.
-When the rail returns, the held ring must clear that pattern through its stages before the release, and at this crossing, where the held rail is lowest, the release comes too soon.
-This case is listed as open: a restart after a stop at ss, -40 C and 1.08 V is not clean in either table, and the cleared release does not change that.
+| Corner | Supply (V) | Start-up (ns) | Reference (MHz) | First OUT rise after EN (ns) | `restart_freq` | `restart_pulse` | `restart_periods` | Run |
+|---|---|---|---|---|---|---|---|---|
+| tt_27 | 1.20 | 137.6 | 32.337 | 137.4 to 137.6 | 0.00006 | 1.0000 | 0.00134 | `restart_tt_27_12` |
+| ss_m40 | 1.08 | 241.5 | 7.429 | 223.9 to 283.4 | 0.00017 | 1.0000 | 0.00033 | `restart_ss_m40_108` |
+| ff_125 | 1.32 | 138.4 | 66.770 | 138.3 to 138.4 | 0.00027 | 0.9992 | 0.01043 | `restart_ff_125_132` |
 
+### Power-up with EN high
+
+`benches/channel_powerup.sp` first starts the channel from standby for the settled period and high time.
+It then ramps VDD and EN together from 0 V to the corner's supply in 10 ns with every node at 0 V (`uic`), runs to the seventh OUT rise, and judges the first six pulses and the five periods between them:
+
+- `powerup_pulse`, the narrowest of the six pulses over the settled high time,
+- `powerup_periods`, the largest deviation of the five periods from the settled period, as a fraction,
+- `powerup_first_ns`, the first OUT rise after the end of the ramp, printed only.
+
+The rows `channel_powerup_pulse` (at least 0.8) and `channel_powerup_periods` (at most 0.2) hold at tt_27, and `channel_powerup_pulse_fast` and `channel_powerup_periods_fast` at ff_125 with 1.32 V, in every sign-off run.
+`tests/test_powerup.py` runs the deck on a stand-in whose OUT follows one wave from standby and another after the ramp.
+
+| Corner | Supply (V) | Period (ns) | OUT high (ns) | First OUT rise after the ramp (ns) | `powerup_pulse` | `powerup_periods` | Run |
+|---|---|---|---|---|---|---|---|
+| tt_m40 | 1.20 | 37.18 | 17.08 | 54.8 | 0.9997 | 0.00072 | `powerup_corners` |
+| tt_27 | 1.20 | 30.91 | 13.66 | 58.2 | 0.9997 | 0.00119 | `powerup_corners` |
+| tt_125 | 1.20 | 25.41 | 10.54 | 69.3 | 0.9997 | 0.00460 | `powerup_corners` |
+| ss_m40 | 1.20 | 65.09 | 30.65 | 86.4 | 0.9999 | 0.00077 | `powerup_corners` |
+| ss_27 | 1.20 | 49.82 | 22.72 | 78.8 | 0.9999 | 0.00076 | `powerup_corners` |
+| ss_125 | 1.20 | 37.17 | 15.97 | 83.8 | 1.0000 | 0.00209 | `powerup_corners` |
+| ff_m40 | 1.20 | 23.12 | 10.27 | 40.6 | 0.9988 | 0.00090 | `powerup_corners` |
+| ff_27 | 1.20 | 20.56 | 8.77 | 46.4 | 0.9984 | 0.00188 | `powerup_corners` |
+| ff_125 | 1.20 | 18.27 | 7.30 | 62.0 | 0.9999 | 0.00798 | `powerup_corners` |
+| sf_m40 | 1.20 | 41.86 | 19.44 | 58.1 | 1.0000 | 0.00116 | `powerup_corners` |
+| sf_27 | 1.20 | 33.76 | 15.19 | 60.0 | 0.9998 | 0.00089 | `powerup_corners` |
+| sf_125 | 1.20 | 26.94 | 11.41 | 70.2 | 0.9987 | 0.00311 | `powerup_corners` |
+| fs_m40 | 1.20 | 34.30 | 15.56 | 52.9 | 0.9997 | 0.00047 | `powerup_corners` |
+| fs_27 | 1.20 | 29.23 | 12.72 | 57.3 | 0.9996 | 0.00122 | `powerup_corners` |
+| fs_125 | 1.20 | 24.56 | 10.01 | 69.5 | 0.9998 | 0.00467 | `powerup_corners` |
+| ss_m40 | 1.08 | 134.57 | 63.65 | 173.2 | 1.0000 | 0.00090 | `powerup_crossings` |
+| ss_m40 | 1.32 | 38.16 | 17.61 | 54.7 | 0.9995 | 0.00075 | `powerup_corners` |
+| ff_125 | 1.08 | 23.32 | 9.54 | 73.3 | 0.9995 | 0.00618 | `powerup_crossings` |
+| ff_125 | 1.32 | 14.94 | 5.86 | 53.9 | 0.9993 | 0.00945 | `powerup_ff_125_132` |
+| sf_m40 | 1.08 | 76.31 | 35.76 | 100.6 | 1.0000 | 0.00083 | `powerup_crossings` |
+| sf_m40 | 1.32 | 26.70 | 12.15 | 42.6 | 0.9984 | 0.00099 | `powerup_corners` |
 
 ## Simulation time
 
@@ -463,11 +535,15 @@ A run folder is `build/study/TAG`, which is not kept in the repository, so a run
 | `stop_pmos_fine_fall` | `python3 study/drive.py stop stop_pmos_fine_fall --channel ring_pmos --param first=0.455 --param step=0.001 --param count=51 --jobs 1` |
 | `stop_pmos_ss_m40_cut` | `python3 study/drive.py stop stop_pmos_ss_m40_cut --channel ring_pmos --set close_delay=None --set close_load=None --corner ss,-40,1.2 --param first=-0.01 --param step=0.005 --param count=15 --jobs 1` |
 | `stop_pmos_ss_m40_held` | `python3 study/drive.py stop stop_pmos_ss_m40_held --channel ring_pmos --corner ss,-40,1.2 --param first=-0.01 --param step=0.005 --param count=15 --jobs 1` |
-| `stop_nmos_clear` (commit 3310722) | `python3 study/drive.py stop stop_nmos_clear --corners --crossings --jobs 3` |
-| `reenable_corners` | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml channel_reenable --corner ss_m40,sf_m40,tt_m40,fs_m40,ff_m40,ss_27,tt_27,ff_27,sf_27,fs_27,ss_125,tt_125,ff_125,sf_125,fs_125 -j 6 --out build/study/reenable_corners` |
-| `reenable_sf_m40_108`, `reenable_ff_125_108`, `reenable_ff_125_132`, `reenable_ss_m40_108` | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml channel_reenable --corner CORNER --at vdd=SUPPLY --out build/study/TAG` |
-| `reenable_old_ss_m40_108` (commit 4080888) | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml channel_reenable --corner ss_m40 --at vdd=1.08 --out build/study/reenable_old_ss_m40_108` |
-| `reenable_old_tt27` (commit 4080888) | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml channel_reenable --corner tt_27 --out build/study/reenable_old_tt27` |
+| `flush_sch` | `python3 study/drive.py flush flush_sch --corners --crossings --param twait=1.5u --jobs 3` |
+| `flush_corners` | `make netlist layout`, then `signoff sim signoff/study.toml channel_flush --corner tt_27,ff_125 --out build/study/flush_corners` |
+| `reenable_tt_27` | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml channel_reenable --corner tt_27 --out build/study/reenable_tt_27` |
+| `reenable_corners` | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml channel_reenable --corner sf_m40 --out build/study/reenable_corners` |
+| `reenable_sf_m40_108`, `reenable_ff_125_108` | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml channel_reenable --corner CORNER --at vdd=SUPPLY --out build/study/TAG` |
+| `restart_ss_m40_108`, `restart_ff_125_132`, `restart_tt_27_12` | `make netlist layout`, then `signoff sim signoff/study.toml channel_restart --corner CORNER --at vdd=SUPPLY --out build/study/TAG` |
+| `powerup_corners` | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml channel_powerup --corner ss_m40,sf_m40,tt_m40,fs_m40,ff_m40,ss_27,tt_27,ff_27,sf_27,fs_27,ss_125,tt_125,ff_125,sf_125,fs_125 -j 1 --out build/study/powerup_corners` (it runs each corner at 1.2 V and at 1.32 V, the supply of the fast power-up rows; the 1.32 V runs other than ss_m40 and sf_m40 were stopped before they ended) |
+| `powerup_crossings` | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml channel_powerup --corner sf_m40,ff_125 --at vdd=1.08 -j 2 --out build/study/powerup_crossings` |
+| `powerup_ff_125_132` | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml channel_powerup --corner ff_125 --at vdd=1.32 --out build/study/powerup_ff_125_132` |
 | `startup_latch` (commit c431f37) | `python3 study/drive.py startup startup_latch --corners --crossings --param tstop=900n --jobs 1` |
 | `stop_16` (commit e41d2b4) | `python3 study/drive.py stop stop_16 --corner tt,27,1.2 --corner ss,-40,1.2 --corner ff,125,1.2 --sweep phase=0,0.0625,0.125,0.1875,0.25,0.3125,0.375,0.4375,0.5,0.5625,0.625,0.6875,0.75,0.8125,0.875,0.9375 --jobs 4` |
 | `stop_tt_cut` (commit e41d2b4) | `python3 study/drive.py stop stop_tt_cut --sweep phase=0.4696,0.46961,0.46962,0.46963,0.46964,0.46965,0.46966,0.46967,0.46968,0.46969,0.4697,0.46971,0.46972,0.46973,0.46974,0.46975,0.46976,0.46977,0.46978,0.46979,0.4698 --jobs 4` |

@@ -195,7 +195,7 @@ A run of the tt_27 deck that also saves `run`, `d`, `dlate` and VR (run `pmos_di
 `run` opens 1.3 ns after EN, VR is back at 0.72 V 10 ns after EN, and `dlate` never falls.
 OUT rises at 31.5, 46.0, 100.0, 112.3 and 159.0 ns and every 50.7 ns after that, and its first pulse is 3.2 ns against a settled high time of 20.3 ns.
 The cycles in which `d` has fallen before EN returns see a whole release and are whole.
-This case is listed as open for ring_pmos. ring_nmos avoids it with a release chain that a stop clears, so that every enable waits for a whole release (design study of the NMOS-weighted channel, Enabling again after a stop).
+This case is listed as open for ring_pmos. ring_nmos avoids it with a flush tracker and a release chain that a stop clears, so that every enable waits until the held ring has cleared and then for a whole release (design study of the NMOS-weighted channel, Enabling again after a stop).
 
 ## Mismatch
 
