@@ -6,6 +6,7 @@ from channel_decks import VALUE, pulse_points, run_channel_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "channel_restart.sp"
+PMOS_DECK = ROOT / "benches" / "pmos_restart.sp"
 FIGURES = ("restart_freq", "restart_pulse", "restart_periods")
 START = re.compile(r"^start from standby: first rise (\S+) ns after EN and (\S+) MHz over four periods\s*$")
 ECHO = re.compile(r"^cycle (\d+): EN fell (\S+) of a period after the third rise and stayed low for (\S+) ns,? then "
@@ -21,7 +22,7 @@ OPEN = re.compile(r"^cycle (\d+): OUT is high at the end of the run so its last 
 # it keeps the level the standby wave had when EN fell (the held node tracks that wave while EN is high). The waves
 # are PWL sources with 100 ps edges whose corners are breakpoints, so each mid-supply crossing lies exactly at the
 # time given. Rheld only gives the held node a DC path for the operating point.
-STAND_IN = """.subckt ring_nmos vdd vss en out
+STAND_IN = """.subckt {cell} vdd vss en out
 Bstart vss start i = v(en) < 0.6 ? time*1e6 - v(start) : 0
 Cstart start vss 1n
 Bheld vss held i = v(en) > 0.6 ? v(standby) - v(held) : 0
@@ -30,7 +31,7 @@ Rheld held vss 1t
 Vstandby standby vss pwl({standby})
 {sources}
 Bout out vss v = v(start) < 0.1 ? v(standby) : (v(en) < 0.6 ? {stopped} : {select})
-.ends ring_nmos
+.ends {cell}
 """
 STARTUP = 100.0
 PERIOD = 40.0
@@ -57,6 +58,20 @@ ON = [5.05, 251.10, 301.10, 401.10, 901.10, 269.10, 319.10, 419.10, 919.10]
 PHASES = [0.3] * 4 + [0.75] * 4
 OFFS = [50.0, 100.0, 200.0, 700.0] * 2
 
+# ring_pmos's deck stops the ring at 0.5, 0.6 and 0.75 of a period after the third rise, all in the low time, at
+# 209.05, 213.05 and 219.05 ns, and lets EN start to rise 0.1, 0.2, 0.3, 0.7, 0.55 and 0.75 S later:
+#   cycle  phase  off  t_fall   t_on     EN crossing
+#   1      0.5    10   209.05   219.05   219.10
+#   2      0.6    20   213.05   233.05   233.10
+#   3      0.75   30   219.05   249.05   249.10
+#   4      0.5    70   209.05   279.05   279.10
+#   5      0.6    55   213.05   268.05   268.10
+#   6      0.75   75   219.05   294.05   294.10
+# The closest returns, cycles 5 and 4, are 11 ns apart.
+PMOS_ON = [5.05, 219.10, 233.10, 249.10, 279.10, 268.10, 294.10]
+PMOS_PHASES = [0.5, 0.6, 0.75] * 2
+PMOS_OFFS = [10.0, 20.0, 30.0, 70.0, 55.0, 75.0]
+
 
 def clock(first=STARTUP, count=6, widths=None, deviations=None, ratio=1.0):
     """(rise, width) in ns from EN's crossing of count pulses from a first rise, some cut to fractions of the high
@@ -80,20 +95,21 @@ def points(on, pulses):
     return pulse_points([(on + rise, width) for rise, width in pulses], 6000.0)
 
 
-def stand_in(cycles, standby, release):
+def stand_in(cycles, standby, release, on=ON, cell="ring_nmos"):
     sources, select = [], "0"
-    for cycle in range(8, 0, -1):
-        sources.append(f"Vcycle{cycle} cycle{cycle} vss pwl({points(ON[cycle], cycles.get(cycle, clock()))})")
-        select = f"(abs(v(start) - {ON[cycle] * 1e-3:.5f}) < 0.005 ? v(cycle{cycle}) : {select})"
-    return STAND_IN.format(standby=points(ON[0], standby), sources="\n".join(sources), select=select,
+    for cycle in range(len(on) - 1, 0, -1):
+        sources.append(f"Vcycle{cycle} cycle{cycle} vss pwl({points(on[cycle], cycles.get(cycle, clock()))})")
+        select = f"(abs(v(start) - {on[cycle] * 1e-3:.5f}) < 0.005 ? v(cycle{cycle}) : {select})"
+    return STAND_IN.format(cell=cell, standby=points(on[0], standby), sources="\n".join(sources), select=select,
                            stopped=f"(v(start) < {release * 1e-3:.5f} ? v(held) : 0)")
 
 
-def run_deck(tmp_path, cycles=None, standby=None, release=0.0, root=ROOT):
-    """The bench deck on the stand-in, as the sign-off feeds it: its figures, its error lines, its line on the start
-    from standby (None where it has none) and its lines on the cycles."""
-    text = stand_in(cycles or {}, STANDBY if standby is None else standby, release)
-    lines, errors = run_channel_deck(tmp_path, DECK, text, root, 60)
+def run_deck(tmp_path, cycles=None, standby=None, release=0.0, root=ROOT, cell="ring_nmos"):
+    """The bench deck of the cell on the stand-in, as the sign-off feeds it: its figures, its error lines, its line on
+    the start from standby (None where it has none) and its lines on the cycles."""
+    deck, on = (DECK, ON) if cell == "ring_nmos" else (PMOS_DECK, PMOS_ON)
+    text = stand_in(cycles or {}, STANDBY if standby is None else standby, release, on, cell)
+    lines, errors = run_channel_deck(tmp_path, deck, text, root, 60)
     figures, start, echoed, opened = {}, None, [], []
     for line in lines:
         match = VALUE.match(line)
@@ -285,3 +301,38 @@ def test_pulse_figure_above_the_settled_high_time(tmp_path):
     assert not errors
     assert [line["pulse"] for line in echoed] == pytest.approx([1.05] * 8, abs=0.002)
     assert figures == {**CLEAN, "restart_pulse": pytest.approx(1.05, abs=0.002)}
+
+
+# RING_PMOS
+def test_pmos_deck_holds_its_cell_schedule_and_shunt():
+    title, *lines = PMOS_DECK.read_text().splitlines()
+    kept = [line.strip() for line in lines if line.strip() and not line.lstrip().startswith("*")]
+    assert title.startswith("ring_pmos channel:")
+    assert kept == ["xdut vdd 0 en out ring_pmos", ".control", "compose phases values 0.5 0.6 0.75 0.5 0.6 0.75",
+                    "compose offs values 0.1 0.2 0.3 0.7 0.55 0.75", ".endc", ".option rshunt=1e11",
+                    ".include $ROOT/benches/restart_common.sp", ".end"]
+
+
+def test_pmos_schedule_and_clean_restarts(tmp_path):
+    # Every cycle rises 100 ns after its EN crossing and every 40 ns after, with 16 ns pulses.
+    figures, errors, start, echoed = run_deck(tmp_path, cell="ring_pmos")
+    assert not errors
+    assert start == {"first": pytest.approx(STARTUP, abs=0.01), "mhz": pytest.approx(25.0, abs=0.001)}
+    assert [line["cycle"] for line in echoed] == list(range(1, 7))
+    assert [line["phase"] for line in echoed] == pytest.approx(PMOS_PHASES, abs=0.0001)
+    assert [line["off"] for line in echoed] == pytest.approx(PMOS_OFFS, abs=0.01)
+    assert [line["rises"] for line in echoed] == [5] * 6
+    assert [line["first"] for line in echoed] == pytest.approx([STARTUP] * 6, abs=0.01)
+    assert figures == CLEAN
+
+
+@pytest.mark.parametrize("early, late", [(NARROW, SKEWED), (SKEWED, NARROW)])
+def test_pmos_worst_of_unequal_cycles_in_either_order(tmp_path, early, late):
+    # Cycles 1 and 5, whose returns are the first and the fourth in time.
+    figures, errors, _, echoed = run_deck(tmp_path, {1: early, 5: late}, cell="ring_pmos")
+    assert not errors
+    assert [echoed[0]["pulse"], echoed[4]["pulse"]] == pytest.approx(
+        [0.5 if pulses is NARROW else 0.6 for pulses in (early, late)], abs=0.002)
+    assert figures == {"restart_freq": pytest.approx(160 / 154 - 1, abs=0.0005),
+                       "restart_pulse": pytest.approx(0.5, abs=0.002),
+                       "restart_periods": pytest.approx(0.3, abs=0.002)}

@@ -37,6 +37,7 @@ The psrr, reading and pulling benches, the views and the fit are still open and 
 
 One restart is known to fail and is open.
 `ring_pmos` has no such tracker, and an EN_P that rises again within about 0.8 of its start-up time after it fell restarts the ring at once, on a rail that is still coming back from ground: the first OUT_P pulses are then cut to 0.06 to 0.26 of the high time at the five corners run (design study of the PMOS-weighted channel, Enabling again after a stop).
+The sign-off's restart rows of ring_pmos, `pmos_restart_pulse` and `pmos_restart_periods`, fail on it at tt_27 and are listed in `signoff/pending`.
 
 ## Figures
 

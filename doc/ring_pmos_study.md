@@ -195,6 +195,11 @@ A run of the tt_27 deck that also saves `run`, `d`, `dlate` and VR (run `pmos_di
 `run` opens 1.3 ns after EN, VR is back at 0.72 V 10 ns after EN, and `dlate` never falls.
 OUT rises at 31.5, 46.0, 100.0, 112.3 and 159.0 ns and every 50.7 ns after that, and its first pulse is 3.2 ns against a settled high time of 20.3 ns.
 The cycles in which `d` has fallen before EN returns see a whole release and are whole.
+
+The sign-off judges the case with `benches/pmos_restart.sp`, which includes the restart bench of ring_nmos (`benches/restart_common.sp`, design study of the NMOS-weighted channel, Restart bench).
+Each of its six cycles starts from standby, lets EN fall 0.5, 0.6 or 0.75 of a period after the third OUT rise, all in the low time, and keeps EN low for 0.1, 0.2, 0.3, 0.7, 0.55 and 0.75 of the start-up time (0.5 and 0.1, 0.6 and 0.2, 0.75 and 0.3, then 0.5 and 0.7, 0.6 and 0.55, 0.75 and 0.75).
+The rows `pmos_restart_pulse` (at least 0.8) and `pmos_restart_periods` (at most 0.2) judge tt_27, and `pmos_restart_freq` prints the worst frequency against the start from standby.
+At tt_27 the present table reads a narrowest pulse of 0.328 and a worst period of 0.696 in the two cycles stopped at 0.6, where OUT first rises 27.6 ns after EN (the other four read pulses of 0.872 to 0.883 and periods of 0.186 to 0.305), and a frequency 63 % off (run `restart_pmos_old`), so both rows are listed in `signoff/pending` under `open:reenable_pmos`.
 This case is listed as open for ring_pmos. ring_nmos avoids it with a flush tracker and a release chain that a stop clears, so that every enable waits until the held ring has cleared and then for a whole release (design study of the NMOS-weighted channel, Enabling again after a stop).
 
 ## Mismatch
@@ -307,5 +312,6 @@ An extraction's node order differs from run to run, so the operating-point count
 | `reenable_pmos` | `make netlist layout`, then `signoff sim signoff/study.toml pmos_reenable --corner tt_27,fs_27,sf_27 -j 3 --out build/study/reenable_pmos` |
 | `reenable_pmos_more` | as `reenable_pmos` with `--corner ss_125,ff_m40 -j 2 --out build/study/reenable_pmos_more` |
 | `pmos_diag` | after `reenable_pmos`: `mkdir -p build/study/pmos_diag && cd build/study/pmos_diag && cp ../reenable_pmos/spec/pmos_reenable/tt_27/run.sp ../reenable_pmos/spec/pmos_reenable/tt_27/cells.spice ../reenable_pmos/spice/.spiceinit .`, then add `v(xdut.run) v(xdut.d) v(xdut.dlate) v(xdut.vr)` to the `save` line of `run.sp` and a `wrdata wave.txt` line of the same vectors before `.endc`, and run `SPICE_USERINIT_DIR=$PWD ngspice -b run.sp > run.log` |
+| `restart_pmos_old` | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml pmos_restart --corner tt_27 --out build/study/restart_pmos_old`, at the commit that added the bench |
 | `sch_pmos_startup` | `python3 study/drive.py startup sch_pmos_startup --channel ring_pmos --corners --param tstop=1200n --jobs 1 --runs build/study/budget` |
 | projection | `python3 study/budget_projection.py`, after `sch_pmos_startup` (`--runs FOLDER` reads `FOLDER/sch_pmos_startup` instead of `build/study/budget/sch_pmos_startup`) |
