@@ -34,7 +34,7 @@ D3 came after it, from a scouting deck of a whole channel, D4 from schematic sco
    * - D3
      - While the ring is held the follower carries almost no current and VR sits high, so the first periods after the release are short and a reading that counts from the release reads fast.
      - medium
-     - A bleeder holds VR near its running level while the ring is held (on ``runb`` in ``ring_pmos``, on ``fl`` in ``ring_nmos``, which keeps it off while the held ring clears after a stop), and the release ``d`` comes after a delay chain of long-gate inverters with NMOS loads, so the held chain has settled when the ring runs (design study of the NMOS-weighted channel, Start-up and the release).
+     - A bleeder holds VR near its running level while the ring is held (on ``fl``, which keeps it off while the held ring clears after a stop), and the release ``d`` comes after a delay chain of long-gate inverters with NMOS loads, so the held chain has settled when the ring runs (design study of the NMOS-weighted channel, Start-up and the release).
      - The rows ``early_periods_n`` and ``early_periods_p`` (at most 0.2) judge the first three periods of each ring after EN against its settled period at all 15 corners, from the monitor's start-up run, and read at most 0.0014 in the clean-clone run of commit f18a776. ``t_edge_ns`` counts only an edge followed by three settled periods (``tests/test_measure.py``). The settled period is the mean of the last three periods of the run, which never overlap the judged ones and must agree within 2 %, so a ring that still drifts at the end of the run gives no figure.
 
    * - D4

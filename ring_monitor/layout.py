@@ -22,7 +22,8 @@ GUARD_WIDTH = TIE_WIDTH
 EXIT_MARGIN = 300  # Metal3 exits reach this far past the guard ring
 RAIL_HEIGHT = 480
 STRIP_GAP = 240  # Metal1 of the VDD rail to the substrate tie strip
-LOGIC_CLUSTERS = (("tap",), ("shifter",), ("output",), ("latch",), ("bleeder", "delay"), ("enable",))  # left to right
+# Left to right. The tap cluster sits under the ring's tap exit, so nothing may come between it and the shifter.
+LOGIC_CLUSTERS = (("tap",), ("shifter",), ("output",), ("flush",), ("latch",), ("bleeder", "delay"), ("enable",))
 HEADER_GAP = 1000  # guard ring or logic row to the header
 WELL_RUN = 12000  # PMOS slots per well tie, Activ and stubs, well inside the 20 um of rule LU.a
 

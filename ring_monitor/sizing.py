@@ -22,7 +22,7 @@ class Device:
     source: str
     bulk: str
     size: Size
-    group: str  # enable, delay, latch, header, bleeder, ring, dummy, tap, shifter, output
+    group: str  # enable, delay, latch, flush, header, bleeder, ring, dummy, tap, shifter, output
     stage: int = -1  # ring stage, or position in its group
 
     @property
@@ -61,9 +61,9 @@ class Channel:
 # RING TABLE
 # RING_NMOS was chosen by `python3 -m ring_monitor.candidates` (make size), run folder build/sizing/size. RING_PMOS
 # (candidate P11, 31 stages) was chosen by `python3 -m ring_monitor.candidates faster --jobs 3`, run folder
-# build/sizing/faster, which adds the slower ring's speed after extraction to the targets. The forced-close fields
-# of RING_PMOS came from the stop study, and the release and flush fields of RING_NMOS from the studies of an enable
-# that returns after a stop. None of them changes the oscillation.
+# build/sizing/faster, which adds the slower ring's speed after extraction to the targets. The release, idle and
+# flush fields of both channels came from the studies of an enable that returns after a stop, and none of them
+# changes the oscillation.
 RING_NMOS = Channel(
     name="ring_nmos",
     stages=51,
@@ -96,8 +96,10 @@ RING_PMOS = Channel(
     delay_p=Size(0.15, 4.0),
     delay_load=Size(2.0, 2.0),
     bleeder=Size(0.15, 1.0),
-    close_delay=Size(0.15, 10.0),
-    close_load=Size(4.0, 8.0),
+    clear_release=True,
+    idle_delay=Size(0.15, 10.0),
+    idle_load=Size(2.0, 8.0),
+    flush_load=Size(2.0, 12.0),
 )
 
 CHANNELS = {channel.name: channel for channel in (RING_NMOS, RING_PMOS)}
@@ -230,13 +232,13 @@ def devices(channel):
         _timer(out, "wait", "req", "fe", "feb", channel.idle_delay, channel.idle_load, logic, 7)
 
     # FLUSH TRACKER
-    # fq is held high while the ring runs. Once run has closed, a replica of one ring pull-down with its gates on VR
-    # discharges it, so fl rises after a time that follows the held ring's stage delay at every corner, and by then
-    # the ring has carried out every edge that the stop left. Until fl rises the header stays on, the bleeder is
-    # off, so the ring clears at the unloaded rail, and the release chain can't start. Once fl is high it holds fq
-    # low through flush_g, so the edge is clean and fq is defined in standby, where VR is at ground and the replica
-    # is off.
-    if channel.flush_load:
+    # fl is low while the ring runs and rises once the held ring has carried out every edge that a stop left: a
+    # replica of one ring stack on its weighted side, behind flush_g, drives fq into flush_c once run has closed, so
+    # fl follows the held ring's stage delay at every corner. Until fl rises the header stays on, the bleeder is off,
+    # so the ring clears at the unloaded rail, and the release chain can't start. The snap then holds fq at its
+    # flushed level, so the edge is clean and fq is defined in standby, where VR is at ground and the replica is off.
+    if channel.flush_load and channel.weighted == "nmos":
+        # fq is precharged high; a stack of ring NMOS with their gates on VR discharges it.
         chain = ["fq", "fq_g"] + [f"fq_r{k}" for k in range(1, channel.stack)] + ["VSS"]
         out.append(Device("flush_p", "sg13_lv_pmos", "fq", "runb", "VDD", "VDD", channel.logic_p, "latch", 9))
         out.append(Device("flush_g", "sg13_lv_nmos", chain[0], "runb", chain[1], "VSS", channel.logic_n, "latch", 9))
@@ -245,6 +247,19 @@ def devices(channel):
         out.append(Device("flush_c", "sg13_lv_nmos", "VSS", "fq", "VSS", "VSS", channel.flush_load, "latch", 9))
         out.append(Device("flush_snap", "sg13_lv_nmos", "fq_g", "fl", "VSS", "VSS", channel.logic_n, "latch", 9))
         _inverter(out, "flushi", "fq", "fl", "VDD", "VSS", *logic, "latch", 10)
+    elif channel.flush_load:
+        # fq is held low; a stack of ring PMOS from VR charges it with their gates on fl, which is low until they have
+        # done so. Once fl is high they are off, and the snap pulls fq to VDD through flush_g. Their well is on VDD,
+        # as the snap then holds their far end there, which would forward-bias a drain in a well on VR.
+        chain = ["fq", "fq_g"] + [f"fq_r{k}" for k in range(1, channel.stack)] + [rail]
+        out.append(Device("flush_n", "sg13_lv_nmos", "fq", "run", "VSS", "VSS", channel.logic_n, "flush", 0))
+        out.append(Device("flush_g", "sg13_lv_pmos", chain[0], "run", chain[1], "VDD", channel.logic_p, "flush", 0))
+        for k in range(channel.stack):
+            out.append(Device(f"flush_r{k}", "sg13_lv_pmos", chain[k + 1], "fl", chain[k + 2], "VDD", channel.ring_p, "flush", 0))
+        out.append(Device("flush_c", "sg13_lv_pmos", "VDD", "fq", "VDD", "VDD", channel.flush_load, "flush", 0))
+        out.append(Device("flush_snap", "sg13_lv_pmos", "fq_g", "flb", "VDD", "VDD", channel.logic_p, "flush", 0))
+        _inverter(out, "flushi", "fq", "flb", "VDD", "VSS", *logic, "flush", 1)
+        _inverter(out, "flushj", "flb", "fl", "VDD", "VSS", *logic, "flush", 2)
 
     # RUN LATCH
     # run closes only while lsx is high, which is inside the time that ls is low at the output gate, so the last OUT
@@ -257,7 +272,8 @@ def devices(channel):
     force = ["d"]
     if channel.close_delay:
         # A ring slower than the release chain is still high when d falls, so the forced close waits for a weak
-        # pull-up to charge dx. d rising discharges dx at once, so the release is not delayed.
+        # pull-up to charge dx. d rising discharges dx at once, so the release is not delayed. With the cleared
+        # release d falls only once run has closed, and no table has it.
         _timer(out, "late", "d", "dx", "dlate", channel.close_delay, channel.close_load, logic, 4)
         force = ["dlate"]
     if channel.idle_delay:

@@ -46,9 +46,10 @@ let t_fall = rise_4 + phase*period
 let t_end = t_fall + twait
 
 * STOP
-* The latch closes at once, the ring is held, and every edge left in it runs out to stage 50 while the header holds
-* VR. The last rise of node 50 through half the held rail ends that, and fl then turns the header off. feb falls
-* once EN has been low for the idle timer's time.
+* The latch closes at once, the ring is held, and every edge left in it runs out to the last stage (node 50, which
+* study/drive.py turns into ring_pmos's node 30) while the header holds VR. The last crossing of that node through
+* half the held rail ends that, a rise in ring_nmos and a fall in ring_pmos, and fl then turns the header off. feb
+* falls once EN has been low for the idle timer's time.
 alterparam toff = $&t_fall
 reset
 tran 50p $&t_end
@@ -57,7 +58,7 @@ meas tran tracked when v(xdut.fl)=$&half rise=1 td=$&closed
 let middle = (closed + tracked)/2
 meas tran held find v(xdut.vr) at=$&middle
 let level = held/2
-meas tran cleared when v(xdut.n50)=$&level rise=last
+meas tran cleared when v(xdut.n50)=$&level cross=last
 meas tran idled when v(xdut.feb)=$&half fall=1 td=$&t_fall
 let period_ns = period*1e9
 let close_ns = (closed - t_fall)*1e9

@@ -27,11 +27,19 @@ Vn50 n50 vss pwl(0 0.8 259.95n 0.8 260.05n 0 269.95n 0 270.05n 0.8 277.95n 0.8 2
 OUT = pulse_points([(rise, 16.0) for rise in (100.0, 140.0, 180.0, 220.0, 260.0)], 2000.0)
 
 
-def run_deck(tmp_path, fl="0 0 299.95n 0 300.05n 1.2 2u 1.2"):
+# ring_pmos's last node ends low: the same crossings with the levels swapped, so the last one, at 285 ns, is a fall.
+N50_FALLING = "0 0 259.95n 0 260.05n 0.8 269.95n 0.8 270.05n 0 277.95n 0 278.05n 0.8 284.95n 0.8 285.05n 0 2u 0"
+
+
+def run_deck(tmp_path, fl="0 0 299.95n 0 300.05n 1.2 2u 1.2", n50=None):
     title, rest = drive.deck("flush", {"tsettle": "1u", "twait": "400n"})
     deck = tmp_path / "flush.sp"
     deck.write_text(f"{title}\n{rest}")
-    lines, errors = run_channel_deck(tmp_path, deck, STAND_IN.format(out=OUT, fl=fl), ROOT, 60)
+    stand_in = STAND_IN.format(out=OUT, fl=fl)
+    if n50:
+        stand_in = "".join(f"Vn50 n50 vss pwl({n50})\n" if line.startswith("Vn50") else line
+                           for line in stand_in.splitlines(keepends=True))
+    lines, errors = run_channel_deck(tmp_path, deck, stand_in, ROOT, 60)
     figures = {}
     for line in lines:
         match = VALUE.match(line)
@@ -47,6 +55,22 @@ def test_flush_tracker_and_idle_timer_by_hand(tmp_path):
                        "flush_ns": pytest.approx(25.0, abs=0.01), "fl_ns": pytest.approx(40.0, abs=0.01),
                        "vr_held_v": pytest.approx(0.8, abs=1e-6), "tracker_margin": pytest.approx(1.6, abs=0.001),
                        "idle_ns": pytest.approx(100.0, abs=0.01)}
+
+
+def test_last_crossing_may_be_a_fall(tmp_path):
+    figures, errors = run_deck(tmp_path, n50=N50_FALLING)
+    assert not errors
+    assert figures["flush_ns"] == pytest.approx(25.0, abs=0.01)
+    assert figures["tracker_margin"] == pytest.approx(1.6, abs=0.001)
+
+
+def test_drive_probes_the_last_ring_node_of_each_channel(tmp_path):
+    # study/drive.py turns ring_nmos's n50 into ring_pmos's n30 before it runs the deck.
+    nmos = drive.deck("flush", {})[1]
+    pmos = drive.deck("flush", {}, "ring_pmos")[1]
+    assert "xdut.n50" in nmos and "xdut.n30" not in nmos
+    assert "xdut.n30" in pmos and "xdut.n50" not in pmos
+    assert "ring_pmos" in pmos and "ring_nmos" not in pmos
 
 
 def test_tracker_that_never_rises_gives_no_figure(tmp_path):

@@ -133,20 +133,22 @@ CLEAN = {"restart_freq": pytest.approx(0, abs=0.001), "restart_pulse": pytest.ap
 
 
 # CLEAN RESTARTS
-def test_schedule_and_clean_restarts(tmp_path):
+@pytest.mark.parametrize("cell, phases, offs", [("ring_nmos", PHASES, OFFS), ("ring_pmos", PMOS_PHASES, PMOS_OFFS)])
+def test_schedule_and_clean_restarts(tmp_path, cell, phases, offs):
     # Every cycle rises 100 ns after its EN crossing and every 40 ns after, with 16 ns pulses. The run ends at the
     # fall of the fifth pulse, so the sixth is never seen.
-    figures, errors, start, echoed = run_deck(tmp_path)
+    figures, errors, start, echoed = run_deck(tmp_path, cell=cell)
+    count = len(phases)
     assert not errors
     assert start == {"first": pytest.approx(STARTUP, abs=0.01), "mhz": pytest.approx(25.0, abs=0.001)}
-    assert [line["cycle"] for line in echoed] == list(range(1, 9))
-    assert [line["phase"] for line in echoed] == pytest.approx(PHASES, abs=0.0001)
-    assert [line["off"] for line in echoed] == pytest.approx(OFFS, abs=0.01)
-    assert [line["rises"] for line in echoed] == [5] * 8
-    assert [line["first"] for line in echoed] == pytest.approx([STARTUP] * 8, abs=0.01)
-    assert [line["pulse"] for line in echoed] == pytest.approx([1.0] * 8, abs=0.001)
-    assert [line["period"] for line in echoed] == pytest.approx([0.0] * 8, abs=0.001)
-    assert [line["drift"] for line in echoed] == pytest.approx([0.0] * 8, abs=0.001)
+    assert [line["cycle"] for line in echoed] == list(range(1, count + 1))
+    assert [line["phase"] for line in echoed] == pytest.approx(phases, abs=0.0001)
+    assert [line["off"] for line in echoed] == pytest.approx(offs, abs=0.01)
+    assert [line["rises"] for line in echoed] == [5] * count
+    assert [line["first"] for line in echoed] == pytest.approx([STARTUP] * count, abs=0.01)
+    assert [line["pulse"] for line in echoed] == pytest.approx([1.0] * count, abs=0.001)
+    assert [line["period"] for line in echoed] == pytest.approx([0.0] * count, abs=0.001)
+    assert [line["drift"] for line in echoed] == pytest.approx([0.0] * count, abs=0.001)
     assert not any(line["open"] for line in echoed)
     assert figures == CLEAN
 
@@ -311,19 +313,6 @@ def test_pmos_deck_holds_its_cell_schedule_and_shunt():
     assert kept == ["xdut vdd 0 en out ring_pmos", ".control", "compose phases values 0.5 0.6 0.75 0.5 0.6 0.75",
                     "compose offs values 0.1 0.2 0.3 0.7 0.55 0.75", ".endc", ".option rshunt=1e11",
                     ".include $ROOT/benches/restart_common.sp", ".end"]
-
-
-def test_pmos_schedule_and_clean_restarts(tmp_path):
-    # Every cycle rises 100 ns after its EN crossing and every 40 ns after, with 16 ns pulses.
-    figures, errors, start, echoed = run_deck(tmp_path, cell="ring_pmos")
-    assert not errors
-    assert start == {"first": pytest.approx(STARTUP, abs=0.01), "mhz": pytest.approx(25.0, abs=0.001)}
-    assert [line["cycle"] for line in echoed] == list(range(1, 7))
-    assert [line["phase"] for line in echoed] == pytest.approx(PMOS_PHASES, abs=0.0001)
-    assert [line["off"] for line in echoed] == pytest.approx(PMOS_OFFS, abs=0.01)
-    assert [line["rises"] for line in echoed] == [5] * 6
-    assert [line["first"] for line in echoed] == pytest.approx([STARTUP] * 6, abs=0.01)
-    assert figures == CLEAN
 
 
 @pytest.mark.parametrize("early, late", [(NARROW, SKEWED), (SKEWED, NARROW)])

@@ -115,7 +115,8 @@ def test_netlist_reader_refuses_a_subcircuit_without_end():
 # CLEARED RELEASE
 # A switch-level reading of the static gates: a net is high where on PMOS reach VDD from it, low where on NMOS reach
 # VSS, and None where neither or both do.
-def level(devices, net, values):
+def level(devices, net, values, high="VDD"):
+    """1 or 0 where only a PMOS path to high (gates at 0) or only an NMOS path to VSS (gates at 1) is on, else None."""
     def reaches(model, rail, on):
         seen, front = {net}, [net]
         while front:
@@ -130,12 +131,13 @@ def level(devices, net, values):
                     seen.add(other)
                     front.append(other)
         return False
-    high, low = reaches("sg13_lv_pmos", "VDD", 0), reaches("sg13_lv_nmos", "VSS", 1)
-    return None if high == low else int(high)
+    up, down = reaches("sg13_lv_pmos", high, 0), reaches("sg13_lv_nmos", "VSS", 1)
+    return None if up == down else int(up)
 
 
-def test_run_is_forced_closed_by_a_low_d_or_a_high_fe():
-    devices = sizing.devices(sizing.RING_NMOS)
+@pytest.mark.parametrize("name", sorted(sizing.CHANNELS))
+def test_run_is_forced_closed_by_a_low_d_or_a_high_fe(name):
+    devices = sizing.devices(sizing.CHANNELS[name])
     runb = {(d, feb): level(devices, "runb", {"clrb": 1, "run": 1, "d": d, "feb": feb}) for d in (0, 1) for feb in (0, 1)}
     assert runb == {(0, 0): 1, (0, 1): 1, (1, 0): 1, (1, 1): 0}
     fe = {req: level(devices, "fe", {"req": req}) for req in (0, 1)}
@@ -148,16 +150,17 @@ def test_run_is_forced_closed_by_a_low_d_or_a_high_fe():
     (0, 0, 1, 0), (0, 1, 1, 0), (1, 0, 1, 0),  # stopped, or EN back before fl has risen
     (1, 1, 1, 1),
 ])
-def test_release_chain_starts_once_en_is_back_and_fl_has_risen(req, fl, runb, live):
-    devices = sizing.devices(sizing.RING_NMOS)
+@pytest.mark.parametrize("name", sorted(sizing.CHANNELS))
+def test_release_chain_starts_once_en_is_back_and_fl_has_risen(req, fl, runb, live, name):
+    devices = sizing.devices(sizing.CHANNELS[name])
     rdyb = level(devices, "rdyb", {"req": req, "fl": fl})
     assert level(devices, "live", {"runb": runb, "rdyb": rdyb}) == live
 
 
-@pytest.mark.parametrize("name, gate", [("ring_nmos", "fl"), ("ring_pmos", "runb")])
-def test_bleeder_is_off_while_the_ring_runs_and_while_it_clears(name, gate):
+@pytest.mark.parametrize("name", sorted(sizing.CHANNELS))
+def test_bleeder_is_off_while_the_ring_runs_and_while_it_clears(name):
     bleeder = [device for device in sizing.devices(sizing.CHANNELS[name]) if device.group == "bleeder"]
-    assert [(device.drain, device.gate, device.source) for device in bleeder] == [("VR", gate, "VSS")]
+    assert [(device.drain, device.gate, device.source) for device in bleeder] == [("VR", "fl", "VSS")]
 
 
 @pytest.mark.parametrize("values, fq", [
@@ -174,15 +177,32 @@ def test_flush_tracker_is_held_high_while_the_ring_runs_and_discharged_after_a_s
     assert [(device.gate, device.size) for device in replica] == [("VR", sizing.RING_NMOS.ring_n)] * sizing.RING_NMOS.stack
 
 
+@pytest.mark.parametrize("values, fq, to_vr", [
+    ({"run": 1, "fl": 0, "flb": 1}, 0, 0),  # held low while the ring runs; flush_g keeps the replica away
+    ({"run": 1, "fl": 1, "flb": 0}, 0, 0),  # flush_g is off while the ring runs, so the snap can't fight the hold
+    ({"run": 0, "fl": 0, "flb": 1}, None, 1),  # after a stop only the replica drives fq, up to VR
+    ({"run": 0, "fl": 1, "flb": 0}, 1, None),  # flushed: the replica is off and the snap holds fq at VDD
+])
+def test_pmos_flush_tracker_is_held_low_while_the_ring_runs_and_charged_from_vr_after_a_stop(values, fq, to_vr):
+    devices = sizing.devices(sizing.RING_PMOS)
+    assert level(devices, "fq", values) == fq
+    assert level(devices, "fq", values, high="VR") == to_vr
+    replica = [device for device in devices if device.name.startswith("flush_r")]
+    assert [(device.model, device.gate, device.bulk, device.size) for device in replica] == \
+        [("sg13_lv_pmos", "fl", "VDD", sizing.RING_PMOS.ring_p)] * sizing.RING_PMOS.stack
+    assert {fq: level(devices, "fl", {"flb": level(devices, "flb", {"fq": fq})}) for fq in (0, 1)} == {0: 0, 1: 1}
+
+
 @pytest.mark.parametrize("live, cleared", [(0, True), (1, False)])
-def test_release_chain_is_cleared_while_live_is_low(live, cleared):
-    devices = sizing.devices(sizing.RING_NMOS)
+@pytest.mark.parametrize("name", sorted(sizing.CHANNELS))
+def test_release_chain_is_cleared_while_live_is_low(live, cleared, name):
+    devices = sizing.devices(sizing.CHANNELS[name])
     idle = level(devices, "idle", {"live": live})
     assert idle == 1 - live
     first = [device.gate for device in devices if device.name in ("dly0_n", "dly0_p")]
     assert first == ["live", "live"]
     resets = [device for device in devices if device.name.endswith("_clear")]
-    assert sorted(device.drain for device in resets) == [f"dl{index}" for index in range(sizing.RING_NMOS.delay_stages)]
+    assert sorted(device.drain for device in resets) == [f"dl{index}" for index in range(sizing.CHANNELS[name].delay_stages)]
     for device in resets:
         # With live low the chain's inverters alone set dl0 high, dl1 low and so on.
         standby = 1 - int(device.drain[2:]) % 2
@@ -191,19 +211,20 @@ def test_release_chain_is_cleared_while_live_is_low(live, cleared):
 
 
 @pytest.mark.parametrize("reqb, fl, on", [(1, 1, 0), (1, 0, 1), (0, 1, 1), (0, 0, 1)])
-def test_header_stays_on_after_a_stop_until_fl_has_risen(reqb, fl, on):
-    devices = sizing.devices(sizing.RING_NMOS)
+@pytest.mark.parametrize("name", sorted(sizing.CHANNELS))
+def test_header_stays_on_after_a_stop_until_fl_has_risen(reqb, fl, on, name):
+    devices = sizing.devices(sizing.CHANNELS[name])
     assert level(devices, "hg", {"reqb": reqb, "fl": fl}) == on
 
 
-@pytest.mark.parametrize("name, force", [("ring_nmos", "d"), ("ring_pmos", "dlate")])
-def test_a_channel_without_cleared_release_keeps_its_own_forced_close(name, force):
+@pytest.mark.parametrize("name", sorted(sizing.CHANNELS))
+def test_a_channel_without_cleared_release_is_forced_closed_by_d(name):
     table = dataclasses.replace(sizing.CHANNELS[name], clear_release=False, idle_delay=None, idle_load=None,
                                 flush_load=None)
     devices = sizing.devices(table)
     assert not [device for device in devices if device.name.endswith("_clear") or device.name.startswith(("liv", "flush", "wait"))]
     close = [device.gate for device in devices if device.name == "lqb_nc"]
-    assert close == [force]
+    assert close == ["d"]
 
 
 @pytest.mark.parametrize("changes", [{"clear_release": False}, {"idle_delay": None}, {"flush_load": None}])

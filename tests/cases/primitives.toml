@@ -410,6 +410,18 @@ w = 2.0
 l = 32.0
 ng = 1
 
+[[mos]]
+model = "sg13_lv_pmos"
+w = 2.0
+l = 8.0
+ng = 1
+
+[[mos]]
+model = "sg13_lv_pmos"
+w = 2.0
+l = 12.0
+ng = 1
+
 # TAPS
 [[tap]]
 kind = "ptap1"

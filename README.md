@@ -31,13 +31,9 @@ Software reads the frequencies as a measure of silicon speed and maps the slower
 | OUT_P | output | full-swing clock of the PMOS-weighted ring, held low while the ring is off |
 
 Both channels, `ring_nmos` and `ring_pmos`, are built end to end: sizing, schematic, layout, extraction and benches, with a clean stop of the output when EN falls.
-In `ring_nmos` the header holds the rail after a stop until a flush tracker, a replica of one ring pull-down, has timed the held ring's clearing, and only then can the release chain start, so an EN_N that rises again, however soon after a stop, and a supply that comes up with EN_N high give whole OUT_N pulses from the first one (design study of the NMOS-weighted channel, Enabling again after a stop).
+In each channel the header holds the rail after a stop until a flush tracker, a replica of one stack of the ring's weighted side, has timed the held ring's clearing, and only then can the release chain start, so an EN that rises again, however soon after a stop, gives whole OUT pulses from the first one (design studies of the NMOS-weighted and the PMOS-weighted channel, Enabling again after a stop). In `ring_nmos` a supply that comes up with EN_N high does so as well.
 The top cell `ring_monitor` holds one of each. Its schematic and layout pass DRC and LVS, and its own benches judge every binding row of the specification on its RC extraction, over the 15 corners and 40 mismatch samples (design study of the monitor's benches).
 The psrr, reading and pulling benches, the views and the fit are still open and are listed in `signoff/pending`.
-
-One restart is known to fail and is open.
-`ring_pmos` has no such tracker, and an EN_P that rises again within about 0.8 of its start-up time after it fell restarts the ring at once, on a rail that is still coming back from ground: the first OUT_P pulses are then cut to 0.06 to 0.26 of the high time at the five corners run (design study of the PMOS-weighted channel, Enabling again after a stop).
-The sign-off's restart rows of ring_pmos, `pmos_restart_pulse` and `pmos_restart_periods`, fail on it at tt_27 and are listed in `signoff/pending`.
 
 ## Figures
 
@@ -46,7 +42,7 @@ The machine ran about two and a half times slower than for the run of commit 9f5
 It ended `SIGNOFF OPEN`: DRC, LVS and PEX pass on all three cells, every binding row, the three locked goals and the re-enable rows of ring_nmos are met, and every planted fault entry is caught but two.
 signoff refuses a goal as the check that catches a fault, so the entries of the two skew faults error and are listed in `signoff/pending` with a 'tool:' reason, and a stand-in entry of each, which works the goal from the oscillation bench in the patched copy, is caught.
 `.ci/run` in a clean clone of that commit remakes the run (design study of the monitor's benches, Runs).
-Since that run, ring_nmos's control logic has gained the flush tracker, the idle timer and the release chain that starts from the stop, which move no device of either ring. The rows of ring_nmos's re-enable and power-up benches and the area below come from runs of the present sources, named with each figure, and every sign-off run judges every row again.
+Since that run, the control logic of both channels has gained the flush tracker, the idle timer and the release chain that starts from the stop, and ring_pmos has lost its late timer; no device of either ring has moved. The rows of the re-enable, restart and power-up benches and the area below come from runs of the present sources, named with each figure, and every sign-off run judges every row again.
 The figures after RC extraction of the whole monitor, at 1.2 V:
 
 | Figure | Value | Limit |
@@ -61,9 +57,11 @@ The figures after RC extraction of the whole monitor, at 1.2 V:
 | speed_sensitivity, freq_n at ff_27 over ss_27 | 48.73 / 20.09 = 2.425 | at least 1.3 |
 | ring_nmos re-enabled after a stop at nine off times, tt_27: narrowest OUT_N pulse over the settled high time, and largest period deviation (run `reenable_tt_27`) | 1.0000 and 0.00131 | at least 0.8, at most 0.2 |
 | ring_nmos powered up with EN_N high, tt_27 and ff_125 at 1.32 V: narrowest of the first six OUT_N pulses over the settled high time, and largest deviation of the first five periods (runs `powerup_corners` and `powerup_ff_125_132`) | 0.9997 and 0.00119, 0.9993 and 0.00945 | at least 0.8, at most 0.2 |
-| Area of `ring_monitor` (`signoff run signoff/ring_monitor.toml --only drc,lvs,pex`) | 8,341.1 um2 | 10,000 um2 (stretch) |
+| ring_pmos restarted after six stops in the low time (0.5, 0.6 and 0.75 of a period after a rise, EN low for 0.1 to 0.75 of the start-up time), tt_27: narrowest OUT_P pulse over the settled high time, and largest period deviation (run `restart_pmos_tt_27` of the design study of the PMOS-weighted channel) | 0.9998 and 0.00051 | at least 0.8, at most 0.2 |
+| Area of `ring_monitor` (`signoff run signoff/ring_monitor.toml --only drc,lvs,pex`) | 7,959.5 um2 | 10,000 um2 (stretch) |
 
 Outside the sign-off, at ss, -40 C and 1.08 V, ring_nmos restarted after eight stops (in the high time and the low time, with EN low from 0.5 to 7 start-up times) runs within 0.017 % of the frequency of its start from standby from the first OUT_N pulse, with pulses of at least 0.99998 of the settled high time and periods within 0.033 % of the settled period (rows `restart_cold_freq`, `restart_cold_pulse` and `restart_cold_periods` of `signoff/study.toml`, run `restart_ss_m40_108` of the design study of the NMOS-weighted channel).
+ring_pmos restarted after its six stops in the low time at the same crossing runs within 0.025 % of the frequency of its start from standby, with pulses of at least 0.99999 of the settled high time and periods within 0.026 % of the settled period (rows `pmos_restart_cold_pulse` and `pmos_restart_cold_periods` of `signoff/study.toml`, run `restart_pmos_ss_m40_108` of the design study of the PMOS-weighted channel).
 
 ## Other commands
 

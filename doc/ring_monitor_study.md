@@ -170,6 +170,11 @@ At the speed of `ci17` the sign-off run is then about 3,980 + 200 + 0.07 x 3,260
 The re-enable bench runs at tt_27 alone for that reason. Its 15 corners and the crossings are study runs (design study of the NMOS-weighted channel, Enabling again after a stop).
 The earlier run `so17`, with other simulations on the machine's other six cores, spent 1,873 s in the spec check and read the same figures.
 
+The clean-clone `.ci/run` of commit f8611e2 (run `ci37`), which adds the power-up bench of ring_nmos and its flush tracker, was pinned to two cores with other simulations on the machine's other six cores, and took 2 h 5 min: pytest 969 passed in 8 min 26 s, the spec check 6,305 s and the ten fault entries 670 s, and it ended `SIGNOFF OPEN` with every row met.
+In that run the re-enable bench of ring_nmos took 668 s and its stop bench 200 s on one core.
+The restart bench of ring_pmos, which the sign-off runs since, took 821 s at tt_27 on one core of the same loaded machine (run `restart_pmos_tt_27` of the design study of the PMOS-weighted channel), about as long as the re-enable bench.
+These loaded runs do not show whether the sign-off run fits the 45 minutes of design review R4 on two cores of an idle machine, and no such run was made of these commits.
+
 ## Runs
 
 Every run below was made from the repository root, or from the patched copy where it says so, pinned with `taskset`, and is remade by its command.
@@ -178,6 +183,7 @@ Run folders are under `build/`, which is never committed.
 | Run | Command |
 |---|---|
 | `ci17` | `taskset -c 0,1 .ci/run` in a clean clone of commit 9f54378 beside `../shared`, with an empty HOME and `/usr/bin` first on PATH |
+| `ci37` | `taskset -c 0,1 /usr/bin/time -v .ci/run` in a clean clone of commit f8611e2 beside `../shared`, with an empty HOME, while other simulations ran on the other six cores |
 | `ci31` | `taskset -c 0,1 .ci/run` in a clean clone of commit f18a776 under `build/ci`, with an empty HOME and `/usr/bin` first on PATH |
 | `reenable_ratio` | in turn, twice each, on one pinned core: `taskset -c 5 /usr/bin/time -v signoff sim signoff/ring_monitor.toml channel_reenable --corner tt_27 -j 1 --out build/study/fb_reenable` in the working tree of commit 3310722, and `taskset -c 5 /usr/bin/time -v signoff sim signoff/ring_monitor.toml oscillation standby --corner tt_27 --samples 0 -j 1 --out build/fb_osc2` in a worktree of commit 4080888 under `build/base`, each after `make netlist layout` |
 | `osc_ratio` | as `reenable_ratio`, three pairs, with `oscillation --corner tt_27 --samples 0` in both trees |

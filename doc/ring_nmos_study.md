@@ -1,7 +1,7 @@
 # Design study of the NMOS-weighted channel
 
 `ring_nmos` is one whole channel of the monitor: an enable buffer, the NMOS source-follower header that sets the ring rail VR, a 51-stage ring with three stacked NMOS pull-downs and one PMOS pull-up per stage, a tap buffer on VR, a level shifter back to VDD, a run latch and an output gate.
-The PMOS-weighted channel `ring_pmos` shares everything but the ring, the header, the forced close of its run latch, and the cleared release, idle timer and flush tracker of this channel, and has its own design study.
+The PMOS-weighted channel `ring_pmos` shares everything but the ring, the header, the load of its idle timer and its flush tracker, which replicates a ring pull-up, and has its own design study.
 The stage table in `ring_monitor/sizing.py` is the single source of every size, and both the schematic generator and the layout generator read it.
 
 | Part | Devices (W/L in um) | Note |
@@ -171,9 +171,9 @@ Both channels stop through the same latch, drawn from the stage table in `ring_m
 | `req`, `reqb` | EN through two inverters, and its inverse | stop request |
 | `setb` | NAND2 of `req` and `d` | opens `run` once the release `d` has risen |
 | `clrb` | NAND2 of `lsx` and `reqb` | closes `run` while `lsx` is high |
-| `run`, `runb` | NAND2 of `setb` and `runb`, NAND4 of `clrb`, `run`, `d` and `feb` (NAND3 of `clrb`, `run` and `dlate` in ring_pmos) | the latch, forced closed in standby |
-| `hg` | NAND2 of `reqb` and `fl` (of `reqb` and `runb` in ring_pmos) | header gate, on while EN is high or `run` is open, and after a stop until `fl` rises |
-| `live`, `idle` | NAND2 of `runb` and `rdyb`, `rdyb` a NAND2 of `req` and `fl`, and the inverse of `live` (ring_nmos only) | start of the release chain, and its clear while `live` is low |
+| `run`, `runb` | NAND2 of `setb` and `runb`, NAND4 of `clrb`, `run`, `d` and `feb` | the latch, forced closed in standby |
+| `hg` | NAND2 of `reqb` and `fl` | header gate, on while EN is high or `run` is open, and after a stop until `fl` rises |
+| `live`, `idle` | NAND2 of `runb` and `rdyb`, `rdyb` a NAND2 of `req` and `fl`, and the inverse of `live` | start of the release chain, and its clear while `live` is low |
 
 `lsx` is the level shifter's other output, which is high only inside the time that `ls` is low, so `run` closes only between two OUT pulses.
 `run` gates the output NAND2 together with `ls`, and the ring's stage 0 (a NAND2 on `run` in ring_nmos, a NOR2 on `runb` in ring_pmos).
@@ -260,7 +260,7 @@ No OUT edge follows the close, and OUT stays below 0.3 mV once the last pulse ha
 `run` falls at most 0.8 ns after the end of the last pulse, so the counter sees the last high time at its natural length.
 
 With 51 stages the OUT high time of ring_pmos was 78.4 ns at ss_m40 and 165.8 ns at ss_m40 with 1.08 V (run `stop_pmos_16`), longer than the delay of the release chain, so a low `d` would close the latch while OUT is still high.
-Its forced close is therefore held off. With 31 stages the high time is 46.7 and 99.1 ns, and the forced close is still needed at ss, -40 C and 1.08 V (design study of the PMOS-weighted channel, The forced close).
+Its forced close was therefore held off by a late timer. With 31 stages the high time is 46.7 and 99.1 ns. The present table of both channels starts the release chain from the stop, so `d` no longer falls while `run` is open, and the forced close in standby comes from an idle timer that waits longer than the high time (design study of the PMOS-weighted channel, The forced close).
 At ss_m40, with EN falling between 0.005 of the period before the OUT rise and 0.05 after it, the first ring_pmos table gave last pulses of 0.880 to 0.996 of the high time, closed by `d` 69.7 ns after EN (run `stop_pmos_ss_m40_cut`).
 The 51-stage table with the forced close kept every pulse of that sweep whole, 0.9998 to 1.0000 of the high time, with `run` falling 69.0 to 79.7 ns after EN, just after `lsx` rises (run `stop_pmos_ss_m40_held`).
 

@@ -8,12 +8,13 @@ The stage table in `ring_monitor/sizing.py` is the single source of every size, 
 | Part | Devices (W/L in um) | Note |
 |---|---|---|
 | Ring | 31 stages, PMOS 0.3/0.13 four in series, NMOS 1.5/0.13 | stage 0 is a NOR2 on `runb`, with its PMOS at the rail end of the stack |
-| Header | NMOS 10/6.3 in four fingers of 2.5 (63 um2, W/L 1.6) | gate `hg` = `req` or `run` |
+| Header | NMOS 10/6.3 in four fingers of 2.5 (63 um2, W/L 1.6) | gate `hg` = `req` or not `fl` |
 | Tap | node 28, low while the ring is held | two inverters on VR |
-| Release | four inverters of 0.15/4.0 with an NMOS load of 2.0/2.0 on each node, then two logic inverters giving `db` and `d` | as in `ring_nmos` |
-| Run latch | two cross-coupled NAND gates (`run`, `runb`), set by `req` and `d`, cleared by `lsx` and `reqb` | opens with `d`, closes only while `lsx` is high |
-| Forced close | PMOS 0.15/10 charging `dx` against a PMOS capacitor of 4.0/8.0, then an inverter giving `dlate` | only in `ring_pmos`, see below |
-| Bleeder | NMOS 0.15/1.0 from VR to VSS, gate `runb` | on only while the ring is held |
+| Release | from `live`, four inverters of 0.15/4.0 with an NMOS load of 2.0/2.0 on each node, then two logic inverters giving `db` and `d` | as in `ring_nmos`, cleared while `live` is low |
+| Run latch | two cross-coupled NAND gates (`run`, `runb`), set by `req` and `d`, cleared by `lsx` and `reqb`, forced closed while `d` or `feb` is low | opens with `d`, closes only while `lsx` is high |
+| Idle timer | PMOS 0.15/10 charging `fe` against a PMOS capacitor of 2.0/8.0, then an inverter giving `feb` | as in `ring_nmos`, with its own load |
+| Flush tracker | four PMOS of 0.3/0.13 in series from VR, charging `fq` against a PMOS capacitor of 2.0/12, then two inverters giving `fl` | the PMOS-weighted form of `ring_nmos`'s tracker, see Enabling again after a stop |
+| Bleeder | NMOS 0.15/1.0 from VR to VSS, gate `fl` | on only once the held ring has cleared |
 | Output | NAND2 of `ls` and `run`, inverter, logic sizes | drives OUT |
 
 ## Sizing
@@ -85,22 +86,12 @@ The run takes 27 minutes on three cores.
 ## The forced close
 
 The run latch of both channels is closed by `lsx`, the shifter's inverted output, so that the last OUT pulse is whole or absent (design review R10, and the design study of the NMOS-weighted channel, Stopping the ring).
-A low `d` also forces it closed, which gives standby a single operating point even with a stuck ring.
-In the first `ring_nmos` the release chain's `d` fell 70 to 96 ns after EN at tt_27, ss_m40 and ff_125 on the schematic (run `stop_16`, design study of the NMOS-weighted channel, Stopping the ring), long after that ring's OUT high time of at most 22 ns at those corners.
-With 51 stages the OUT high time of `ring_pmos` was 78 ns at ss_m40 and 166 ns at ss_m40 with 1.08 V, so `d` closed the latch while OUT was still high, and a last pulse of 0.89 of the high time came out at ss_m40 where EN fell with the OUT rise (run `stop_pmos_16_first`).
-
-`ring_pmos` therefore forces the close through `dlate`.
-When `d` falls, a 0.15/10 PMOS charges `dx` against a 4.0/8.0 PMOS capacitor, and only then does `dlate` fall.
-When `d` rises an NMOS discharges `dx` at once, so the release is not delayed.
-The capacitor is a PMOS with its gate on `dx`, so that it is off in standby, where `dx` sits at VDD, and its gate does not leak.
-At ss_m40, with EN falling with the OUT rise and 0.05 of a period later, the last pulse of the 51-stage ring is whole at 1.2 V (0.9998 of the high time) and at 1.08 V (0.9999), against 0.95 and 0.54 with the weak PMOS and no capacitor (runs `late_d` and `late_b`).
-The schematic standby current is 7.4 nA at tt_27 (run `late_d_standby`).
-
-With 31 stages the forced close is still needed, though only at the slow cold corners.
-Without it (run `p31_noclose_cold`, sixteen phases on the schematic), `d` closes the latch 83 ns after EN falls at ss, -40 C and 1.08 V, inside the 99 ns high time, and the last pulse is cut to 0.842 of the high time where EN falls with the OUT rise.
-At ss_m40 the chain closes 47.2 ns after EN falls against a high time of 46.7 ns, a margin of about 1 % that the 16 % longer period after extraction would take away.
-sf, -40 C and 1.08 V is whole without it (1.0008).
-The forced close therefore stays as it was.
+Two more inputs of the NAND that gives `runb` force it closed without `lsx`: a low `d` and a low `feb`.
+The release chain starts from `live`, as in `ring_nmos` (Enabling again after a stop, below), so `d` stays high while `run` is open and falls a few gate delays after the close. A low `d` holds the latch closed in standby and until a release.
+`feb` comes from the idle timer: once EN is low, a 0.15/10 PMOS (`wait_p`) charges `fe` against a PMOS capacitor of 2.0/8.0 (`wait_c`, whose gate is on `fe`, so that it is off in standby and does not leak), and `feb` then falls. It gives standby one operating point even with a ring that has stopped.
+It must not close the latch before `lsx` does, and the latch waits for `lsx` at most one OUT high time, which is longest at ss, -40 C and 1.08 V: 99.1 ns on the schematic (run `stop_pmos_31`) and 103.9 ns after extraction (run `restart_pmos_ss_m40_108`).
+EN must stay low for 171.5 to 287.1 ns before `feb` falls at the nine points of run `flush_pmos` (Enabling again after a stop, below), 238.3 ns at that crossing.
+The capacitor is 2.0 um wide, as wide as the other devices of the logic row, so that it does not make the row taller; the channel's outline is then within the 4,000 um2 that `tests/test_layout.py` allows a channel (After extraction).
 
 ## Start-up
 
@@ -153,9 +144,12 @@ For `ring_nmos` it reads 4.2 % high at ss_27, 3.7 % low at ff_27 and 7.9 % high 
 The extracted share is larger at the slow corners, so the 4 MHz target is met with 1.0 % to spare rather than the 7.5 % of the estimate, and P10 (4.05 MHz estimated) would by the same share have read about 3.80 MHz.
 At tt_27 the 31-stage ring keeps 0.896 of its schematic frequency against 0.912 with 51 stages.
 
-The layout of the 31-stage channel is 179.5 by 18.35 um, 3293.8 um2, against 178.9 by 18.35 um and 3282.2 um2 with 51 stages.
-The ring row shrank from 133.5 to 82.5 um, but the channel's width is set by the release chain, the run latch, the shifter and the forced close in the logic row below the ring, with the header beside them.
-The top cell's floorplan is the place to win that area back.
+The layout of the 31-stage channel with its flush tracker and idle timer is 233.77 by 16.77 um, 3,920.3 um2 (`signoff run signoff/ring_monitor.toml --only drc,lvs,pex`).
+Its ring row is 82.5 um long, and the channel's length is set by the logic row below the ring: the release chain, the run latch, the idle timer, the flush tracker, the shifter and the output gate, with the header beside them.
+The logic row's clusters run left to right from the tap buffer, under the ring's tap exit, through the shifter and the output gate to the flush tracker, the latch, the release chain and the enable logic, so that the tap node and the shifter's inputs stay short.
+Every long device of the row is at most 2 um wide, so the row is no taller than the release chain's loads make it.
+
+The flush tracker, the idle timer and the cleared release move no device of the ring. On the present table the channel alone reads, at tt_27 after extraction (run `pmos_benches_tt_27`), 19.773 MHz, 6.405 uA, 4.239 uA through the header, VR 0.795 V, 7.64 nA in standby, a start-up of 150.0 ns and an early-period figure of 0.0004, and the sign-off's stop bench a narrowest last pulse of 1.0145 of the high time with no edge after the close (run `stop_pmos_tt_27`).
 
 ## Operating point at the cold corners
 
@@ -172,35 +166,77 @@ The `ring_nmos` start-up deck, which has no shunt, converged in 20 of 20 orders 
 ## Stopping
 
 The stop was studied for both channels together, in the design study of the NMOS-weighted channel, Stopping the ring.
-With the forced close, the sixteen phases of the 31-stage ring at the 15 specification corners and the four crossings give a whole last pulse or none at all (run `stop_pmos_31`).
-The narrowest last pulse at each point is 0.9992 (ff, 125 C, 1.32 V) to 1.0009 (sf, -40 C, 1.08 V) of the settled high time, and no OUT edge follows the close.
-The latch closes at most 99.9 ns after EN falls (ss, -40 C, 1.08 V), just after the 99.1 ns high time there.
+The sixteen phases of the 31-stage ring at the 15 specification corners and the four crossings gave a whole last pulse or none at all on the table before the flush tracker, whose forced close waited for a late timer on `d` (run `stop_pmos_31`): the narrowest last pulse at each point was 0.9992 (ff, 125 C, 1.32 V) to 1.0009 (sf, -40 C, 1.08 V) of the settled high time, no OUT edge followed the close, and the latch closed at most 99.9 ns after EN fell (ss, -40 C, 1.08 V), just after the 99.1 ns high time there.
+The present table closes the latch on `lsx` as before, and its forced close comes from the idle timer, well after the longest high time (The forced close).
+On this table the sign-off's stop rows read a narrowest last pulse of 1.0145 of the high time at tt_27 with no edge after the close (run `stop_pmos_tt_27`), and the sixteen-phase sweep has not been run again.
 
 ## Enabling again after a stop
 
-The re-enable bench of the design study of the NMOS-weighted channel (Enabling again after a stop) runs on ring_pmos as `pmos_reenable`, a study bench of `signoff/study.toml`.
-ring_pmos fails it on the extracted netlist at every corner run (runs `reenable_pmos` and `reenable_pmos_more`):
+EN_P may rise again at any time after it has fallen, and a counter that reads OUT from the enable must then see whole pulses and settled periods from the first one (design review R10 and D3).
+`ring_pmos` brings every start after a stop to the held state of a start from standby with the four fields of its stage table that `ring_nmos` has (`clear_release`, `idle_delay`, `idle_load` and `flush_load`) and the same logic around them (design study of the NMOS-weighted channel, Enabling again after a stop).
+After a stop the header stays on and the bleeder off until the flush tracker's `fl` rises, so the held ring carries out every edge that the stop left at the unloaded rail.
+The release chain starts from `live`, which is low while `run` is closed until EN is high and `fl` has risen, and the chain is cleared while `live` is low. So an EN that returns however soon waits for `fl` and then for a whole release, with the hold pattern formed, as from standby.
 
-| Corner | Start-up (ns) | Period (ns) | Failing cycles, EN low (ns) | First OUT rise after EN (ns) | `reenable_pulse` | `reenable_periods` |
-|---|---|---|---|---|---|---|
-| tt_27 | 152.4 | 50.71 | 76.2 to 110.0, five of nine | 17.0 to 31.5 | 0.140 | 0.758 |
-| fs_27 | 155.9 | 54.09 | 78.0 to 124.8, seven of nine | 19.2 to 34.3 | 0.112 | 0.758 |
-| sf_27 | 150.0 | 47.69 | 75.0 to 120.0, three of nine | 17.1 to 30.2 | 0.177 | 0.720 |
-| ss_125 | 225.4 | 59.89 | 85.0 and 110.0 | 36.3 and 57.0 | 0.055 | 0.704 |
-| ff_m40 | 106.3 | 36.43 | 53.2 and 63.8 | 12.2 and 16.5 | 0.258 | 0.606 |
+Only the tracker differs from that of `ring_nmos`, because the slow edge of this ring is the rise through four stacked PMOS:
 
-In every failing cycle EN has returned before `d` has answered the stop, so `run` opens at once, and `dlate` keeps the forced close off, as it was drawn to.
-The ring then starts while the header brings VR back from ground, with its nodes at the levels that the stop left, so its first OUT pulses are cut and its first periods uneven.
-A run of the tt_27 deck that also saves `run`, `d`, `dlate` and VR (run `pmos_diag`) shows it in the cycle with EN low for 85 ns.
-`run` opens 1.3 ns after EN, VR is back at 0.72 V 10 ns after EN, and `dlate` never falls.
-OUT rises at 31.5, 46.0, 100.0, 112.3 and 159.0 ns and every 50.7 ns after that, and its first pulse is 3.2 ns against a settled high time of 20.3 ns.
-The cycles in which `d` has fallen before EN returns see a whole release and are whole.
+- `flush_n` holds `fq` at ground while `run` is high. Once `run` has closed, a replica of one ring pull-up (four PMOS of the ring's 0.3/0.13 in series from VR, gates on `fl`) charges `fq` through `flush_g`, a PMOS on `run`, against `flush_c`, a PMOS capacitor of 2.0/12 whose gate is on `fq`. Two inverters give `flb` and `fl`.
+- Once `fl` is high the replica is off, and `flush_snap`, a PMOS on `flb`, pulls `fq` to VDD through `flush_g`. This gives a clean edge and defines `fq` in standby, where VR is at ground. When `run` opens, `flush_g` turns off as `flush_n` pulls `fq` down, so the snap never fights the hold.
+- The replica's well is on VDD, not on VR as the ring's is. The snap holds the replica's far end at VDD, which would forward-bias a drain in a well on VR and feed the bleeder from VDD in standby. The body effect makes the replica slower than a ring pull-up.
 
-The sign-off judges the case with `benches/pmos_restart.sp`, which includes the restart bench of ring_nmos (`benches/restart_common.sp`, design study of the NMOS-weighted channel, Restart bench).
-Each of its six cycles starts from standby, lets EN fall 0.5, 0.6 or 0.75 of a period after the third OUT rise, all in the low time, and keeps EN low for 0.1, 0.2, 0.3, 0.7, 0.55 and 0.75 of the start-up time (0.5 and 0.1, 0.6 and 0.2, 0.75 and 0.3, then 0.5 and 0.7, 0.6 and 0.55, 0.75 and 0.75).
-The rows `pmos_restart_pulse` (at least 0.8) and `pmos_restart_periods` (at most 0.2) judge tt_27, and `pmos_restart_freq` prints the worst frequency against the start from standby.
-At tt_27 the present table reads a narrowest pulse of 0.328 and a worst period of 0.696 in the two cycles stopped at 0.6, where OUT first rises 27.6 ns after EN (the other four read pulses of 0.872 to 0.883 and periods of 0.186 to 0.305), and a frequency 63 % off (run `restart_pmos_old`), so both rows are listed in `signoff/pending` under `open:reenable_pmos`.
-This case is listed as open for ring_pmos. ring_nmos avoids it with a flush tracker and a release chain that a stop clears, so that every enable waits until the held ring has cleared and then for a whole release (design study of the NMOS-weighted channel, Enabling again after a stop).
+The flush deck of the design study of the NMOS-weighted channel (`study/flush.sp`, bench `flush` of `study/drive.py`) runs on `ring_pmos` with `--channel ring_pmos`, which probes the last ring node, n30, whose last crossing after the stop is a fall.
+On the schematic (run `flush_pmos`):
+
+| Corner | Supply (V) | Period (ns) | VR while it clears (V) | Flush (ns) | `fl` (ns) | Ratio | EN low before `feb` falls (ns) |
+|---|---|---|---|---|---|---|---|
+| tt_27 | 1.20 | 45.44 | 0.830 | 24.4 | 89.0 | 3.65 | 218.3 |
+| ss_m40 | 1.20 | 100.68 | 0.810 | 53.8 | 218.6 | 4.06 | 193.0 |
+| ff_125 | 1.20 | 23.99 | 0.836 | 12.7 | 46.6 | 3.66 | 252.2 |
+| sf_m40 | 1.20 | 51.27 | 0.796 | 27.4 | 110.0 | 4.02 | 171.5 |
+| fs_27 | 1.20 | 48.49 | 0.851 | 26.0 | 91.4 | 3.51 | 219.6 |
+| ss_m40 | 1.08 | 212.18 | 0.728 | 113.8 | 487.7 | 4.29 | 238.3 |
+| sf_m40 | 1.08 | 86.62 | 0.712 | 46.2 | 190.2 | 4.11 | 201.6 |
+| ff_125 | 1.08 | 30.86 | 0.757 | 16.4 | 58.8 | 3.58 | 287.1 |
+| ff_125 | 1.32 | 19.34 | 0.916 | 10.2 | 38.0 | 3.73 | 225.6 |
+
+The tracker waits 3.51 to 4.29 times the flush at the nine points of this run, 4.02 to 4.29 at -40 C and 3.51 to 3.73 at the other points. The other ten corners of the specification were not run with this deck.
+
+The sign-off judges a restart with `benches/pmos_restart.sp`, which includes the restart bench of `ring_nmos` (`benches/restart_common.sp`, design study of the NMOS-weighted channel, Restart bench).
+Each of its six cycles starts from standby, lets EN fall 0.5, 0.6 or 0.75 of a period after the third OUT rise, all in the low time, where the latch closes at once with an edge in the ring, and keeps EN low for 0.1, 0.2, 0.3, 0.7, 0.55 and 0.75 of the start-up time (0.5 and 0.1, 0.6 and 0.2, 0.75 and 0.3, then 0.5 and 0.7, 0.6 and 0.55, 0.75 and 0.75).
+At tt_27 the first three come back before `fl` has risen, and the last three inside the release delay of a start from standby, where EN came back before `d` had answered the stop in the table before the tracker.
+The rows `pmos_restart_pulse` (at least 0.8) and `pmos_restart_periods` (at most 0.2) judge tt_27 in the sign-off, and `pmos_restart_freq` prints the worst deviation of the frequency over the first four periods from that of the start from standby.
+`pmos_restart_cold` runs the same deck at ss, -40 C and 1.08 V in `signoff/study.toml`, with rows of its own, `pmos_restart_cold_pulse` and `pmos_restart_cold_periods`.
+`tests/test_restart.py` runs the deck on a written OUT wave with its own schedule, worked out by hand.
+
+| Netlist | Corner | Supply (V) | Start-up (ns) | Reference (MHz) | First OUT rise after EN (ns) | `restart_pulse` | `restart_periods` | `restart_freq` | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| extracted | tt_27 | 1.20 | 149.8 | 19.776 | 149.6 to 240.5 | 0.9998 | 0.00051 | 0.00002 | `restart_pmos_tt_27` |
+| extracted | ss_m40 | 1.08 | 351.9 | 4.052 | 537.2 to 817.5 | 1.0000 | 0.00026 | 0.00025 | `restart_pmos_ss_m40_108` |
+| schematic | tt_m40 | 1.20 | 86.8 | 18.210 | 128.9 to 186.2 | 0.9990 | 0.00081 | 0.00006 | `restart_pmos_sch` |
+| schematic | tt_27 | 1.20 | 98.2 | 22.027 | 109.2 to 170.6 | 0.9995 | 0.00091 | 0.00008 | `restart_pmos_sch` |
+| schematic | tt_125 | 1.20 | 121.7 | 28.597 | 121.8 to 168.1 | 1.0003 | 0.00091 | 0.00025 | `restart_pmos_sch` |
+| schematic | ss_m40 | 1.20 | 134.0 | 9.942 | 221.9 to 316.2 | 0.9992 | 0.00025 | 0.00017 | `restart_pmos_sch` |
+| schematic | ss_27 | 1.20 | 124.1 | 13.166 | 172.0 to 255.3 | 0.9996 | 0.00049 | 0.00005 | `restart_pmos_sch` |
+| schematic | ss_125 | 1.20 | 142.5 | 18.840 | 142.6 to 217.1 | 0.9992 | 0.00066 | 0.00005 | `restart_pmos_sch` |
+| schematic, 10 Gohm shunt | ff_m40 | 1.20 | 70.0 | 30.105 | 82.0 to 125.2 | 0.9974 | 0.00076 | 0.00022 | `restart_pmos_ff_m40_10g` |
+| schematic | ff_27 | 1.20 | 83.0 | 34.436 | 83.0 to 125.8 | 0.9990 | 0.00075 | 0.00023 | `restart_pmos_sch` |
+| schematic | ff_125 | 1.20 | 107.7 | 41.708 | 107.7 to 138.3 | 0.9978 | 0.00179 | 0.00017 | `restart_pmos_sch` |
+| schematic | sf_m40 | 1.20 | 84.2 | 19.525 | 125.7 to 180.4 | 0.9998 | 0.00069 | 0.00019 | `restart_pmos_sch` |
+| schematic | sf_27 | 1.20 | 95.6 | 23.415 | 107.4 to 166.5 | 0.9999 | 0.00067 | 0.00008 | `restart_pmos_sch` |
+| schematic | sf_125 | 1.20 | 118.6 | 30.047 | 118.6 to 165.4 | 0.9994 | 0.00083 | 0.00007 | `restart_pmos_sch` |
+| schematic | fs_m40 | 1.20 | 90.5 | 16.916 | 132.4 to 193.1 | 0.9994 | 0.00029 | 0.00006 | `restart_pmos_sch` |
+| schematic | fs_27 | 1.20 | 101.6 | 20.646 | 111.6 to 175.9 | 0.9988 | 0.00096 | 0.00014 | `restart_pmos_sch` |
+| schematic | fs_125 | 1.20 | 125.7 | 27.130 | 125.7 to 171.9 | 0.9997 | 0.00142 | 0.00023 | `restart_pmos_sch` |
+| schematic | ss_m40 | 1.08 | 243.6 | 4.710 | 459.7 to 644.1 | 0.9997 | 0.00037 | 0.00033 | `restart_pmos_sch_108` |
+| schematic | ff_125 | 1.08 | 121.5 | 32.406 | 121.5 to 161.4 | 0.9978 | 0.00083 | 0.00011 | `restart_pmos_sch_108` |
+| schematic | sf_m40 | 1.08 | 117.4 | 11.555 | 203.6 to 284.1 | 0.9998 | 0.00045 | 0.00009 | `restart_pmos_sch_108` |
+| schematic | ff_125 | 1.32 | 97.4 | 51.872 | 97.4 to 121.6 | 0.9968 | 0.00167 | 0.00037 | `restart_pmos_sch_132` |
+
+Every cycle at every point gives whole pulses and settled periods from the first OUT rise, and runs within 0.037 % of the frequency of the start from standby.
+A cycle whose EN returns while the held ring still clears starts up to about one flush wait later than a start from standby: at ss, -40 C and 1.08 V after extraction the first rise comes 537 to 818 ns after EN against 352 ns from standby.
+At ff_m40 the schematic deck's operating point failed on a singular matrix at an internal node of a ring PMOS, which gmin and source stepping did not resolve, as in Operating point at the cold corners; the same deck with a shunt of 10 Gohm in place of 100 Gohm converges, and its row is the one above (run `restart_pmos_ff_m40_10g`).
+
+The re-enable bench of ring_nmos runs on ring_pmos as `pmos_reenable`, a study bench of `signoff/study.toml` (nine cycles in one run, EN falling 0.75 of a period after a rise and then 4.5 periods after each restart, design study of the NMOS-weighted channel, Re-enable bench).
+It was run on the table before the flush tracker, where it failed at every corner run, and has not been run on this table.
 
 ## Mismatch
 
@@ -275,8 +311,8 @@ The next issue must show that each figure keeps its stated error with fewer peri
 
 Every run below was made from the repository root, pinned with `taskset`, and is remade by its command.
 The channel benches left the sign-off configuration after commit 3062c39 and live in `signoff/study.toml`, which the commands name. Up to that commit they were in `signoff/ring_monitor.toml`.
-The runs above `faster` in the table are of the 51-stage table, and the stop runs among them (`stop_pmos_16_first`, `late_b`, `late_d` and `stop_pmos_16`) were remade at commit c0527d9 with the mended stop deck (design study of the NMOS-weighted channel, Stopping the ring).
-Runs that set `close_delay=None` and `close_load=None` show the table without the forced close.
+The runs above `faster` in the table are of the 51-stage table, and `stop_pmos_16` among them was remade at commit c0527d9 with the mended stop deck (design study of the NMOS-weighted channel, Stopping the ring).
+The runs from `restart_pmos_tt_27` on are of the present table. Every run above them is of an earlier table, with the late timer in place of the flush tracker and the idle timer, and is remade at commit 273e9b8 or at the commit named for it.
 The run `size` was made before the sizing code judged the slower ring's speed and the points away from 27 C, so its command now remakes the run with today's targets.
 `faster`, `p11`, `pmos_27_p31`, `p31_noclose_cold`, `stop_pmos_31`, the budget runs and the timing runs were made at commit 95e3eea, whose benches had the 1 Tohm shunt, and `crossing_p31` and `mismatch_p31` at commit 2042e40 with 100 Gohm.
 A run folder is `build/study/TAG`, `build/study/budget/TAG` for the budget runs, or `build/sizing/TAG` for the sizing runs, none of which are kept in the repository.
@@ -285,14 +321,9 @@ An extraction's node order differs from run to run, so the operating-point count
 | Run | Command |
 |---|---|
 | `size` | `make size SIZING=--force` (the same as `python3 -m ring_monitor.candidates --jobs 3 --force`) |
-| `stop_pmos_16_first` | `python3 study/drive.py stop stop_pmos_16_first --channel ring_pmos --set close_delay=None --set close_load=None --corners --crossings --jobs 4` |
-| `late_b` | `python3 study/drive.py stop late_b --channel ring_pmos --set 'close_load=None' --corner ss,-40,1.2 --corner ss,-40,1.08 --param first=0 --param step=0.05 --param count=2 --param tsettle=3u --jobs 2` |
-| `late_d` | `python3 study/drive.py stop late_d --channel ring_pmos --corner ss,-40,1.2 --corner ss,-40,1.08 --param first=0 --param step=0.05 --param count=2 --param tsettle=3u --jobs 2` |
-| `late_d_standby` | `python3 study/drive.py standby late_d_standby --channel ring_pmos --corner tt,27,1.2 --corner ff,125,1.2 --jobs 2` |
 | `pmos_start_chain4` | `python3 study/drive.py startup pmos_start_chain4 --channel ring_pmos --set close_delay=None --set close_load=None --corner ss,-40,1.2 --corner ss,-40,1.08 --param tstop=3000n --jobs 2` |
 | `pmos_start_load6` | `python3 study/drive.py startup pmos_start_load6 --channel ring_pmos --set close_delay=None --set close_load=None --set 'delay_load=Size(2.0,6.0)' --corner ss,-40,1.2 --corner ss,-40,1.08 --param tstop=3000n --jobs 2` |
 | `stop_pmos_16` | `python3 study/drive.py stop stop_pmos_16 --channel ring_pmos --corners --crossings --param tsettle=3u --jobs 4` |
-| `late_d_start` | `python3 study/drive.py startup late_d_start --channel ring_pmos --corner ss,-40,1.08 --corner ff,125,1.2 --corner tt,27,1.2 --param tstop=3000n --jobs 1` |
 | `faster` | `python3 -m ring_monitor.candidates faster --jobs 3` |
 | `p11` | `signoff run signoff/ring_monitor.toml` with `taskset -c 0,1` (19 min 12 s) |
 | `pmos_27_p31` | `signoff sim signoff/study.toml pmos_oscillation --corner ss_27,ff_27 -j 1 --out build/study/pmos_27_p31` |
@@ -300,7 +331,6 @@ An extraction's node order differs from run to run, so the operating-point count
 | `mismatch_p31` | `signoff sim signoff/study.toml pmos_oscillation --corner tt_27 --samples 24 -j 2 --out build/study/mismatch_p31` |
 | `time_pmos_oscillation`, `time_pmos_startup` | `signoff sim signoff/study.toml BENCH -j 1 --out build/study/time_BENCH` on one core |
 | `time_pmos_startup2` | `signoff sim signoff/study.toml pmos_startup -j 1 --out build/study/time_pmos_startup2` on one core, at commit ce9e2df |
-| `p31_noclose_cold` | `python3 study/drive.py stop p31_noclose_cold --channel ring_pmos --set close_delay=None --set close_load=None --corner ss,-40,1.2 --corner ss,-40,1.08 --corner sf,-40,1.08 --param tsettle=3u --jobs 3` |
 | `stop_pmos_31` | `python3 study/drive.py stop stop_pmos_31 --channel ring_pmos --corners --crossings --param tsettle=3u --jobs 3` |
 | `op_orders` | `python3 study/op_orders.py FOLDER/run.sp build/study/op_orders/TAG --spiceinit build/study/time_pmos_startup/spice --orders 60 --rshunt 1e11`, where FOLDER is a corner folder of a `signoff sim` run of the bench (its `spec/BENCH/CORNER`), and `--rshunt 1e12` for the old shunt |
 | budget: `p11` copies | `mkdir -p build/study/budget/netlists && cp build/signoff/ring_monitor/netlists/ring_*.spice build/signoff/ring_monitor/report.json build/study/budget/netlists/ && cp -rp build/signoff/ring_monitor/spec build/signoff/ring_monitor/faults build/study/budget/signoff_p11/` right after `p11` |
@@ -309,9 +339,14 @@ An extraction's node order differs from run to run, so the operating-point count
 | `mon_ss_m40` | as `mon_tt_27` with `mos_ss`, `.temp -40` and `tstop=550n` |
 | `bench_tt_27` | `cd build/study/budget && mkdir -p bench_tt_27 && cp signoff_p11/spec/pmos_oscillation/tt_27/{header,cells}.spice bench_tt_27/ && sed 's#^\.include .*/#.include #' signoff_p11/spec/pmos_oscillation/tt_27/oscillation.sp > bench_tt_27/oscillation.sp && cd bench_tt_27 && PDK=ihp-sg13g2 SPICE_USERINIT_DIR=.. taskset -c 7 /usr/bin/time -f '%U s user' ngspice -b oscillation.sp > run.log` |
 | `bench_ss_m40` | as `bench_tt_27` with `ss_m40` |
-| `reenable_pmos` | `make netlist layout`, then `signoff sim signoff/study.toml pmos_reenable --corner tt_27,fs_27,sf_27 -j 3 --out build/study/reenable_pmos` |
-| `reenable_pmos_more` | as `reenable_pmos` with `--corner ss_125,ff_m40 -j 2 --out build/study/reenable_pmos_more` |
-| `pmos_diag` | after `reenable_pmos`: `mkdir -p build/study/pmos_diag && cd build/study/pmos_diag && cp ../reenable_pmos/spec/pmos_reenable/tt_27/run.sp ../reenable_pmos/spec/pmos_reenable/tt_27/cells.spice ../reenable_pmos/spice/.spiceinit .`, then add `v(xdut.run) v(xdut.d) v(xdut.dlate) v(xdut.vr)` to the `save` line of `run.sp` and a `wrdata wave.txt` line of the same vectors before `.endc`, and run `SPICE_USERINIT_DIR=$PWD ngspice -b run.sp > run.log` |
-| `restart_pmos_old` | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml pmos_restart --corner tt_27 --out build/study/restart_pmos_old`, at the commit that added the bench |
 | `sch_pmos_startup` | `python3 study/drive.py startup sch_pmos_startup --channel ring_pmos --corners --param tstop=1200n --jobs 1 --runs build/study/budget` |
 | projection | `python3 study/budget_projection.py`, after `sch_pmos_startup` (`--runs FOLDER` reads `FOLDER/sch_pmos_startup` instead of `build/study/budget/sch_pmos_startup`) |
+| `restart_pmos_tt_27` | `make netlist layout`, then `signoff sim signoff/ring_monitor.toml pmos_restart --corner tt_27 --out build/study/restart_pmos_tt_27` |
+| `restart_pmos_ss_m40_108` | `signoff sim signoff/study.toml pmos_restart_cold --corner ss_m40 --at vdd=1.08 --out build/study/restart_pmos_ss_m40_108` |
+| `restart_pmos_sch` | `signoff sim signoff/ring_monitor.toml pmos_restart --schematic --corner tt_m40,tt_27,tt_125,ss_m40,ss_27,ss_125,ff_m40,ff_27,ff_125,sf_m40,sf_27,sf_125,fs_m40,fs_27,fs_125 -j 4 --out build/study/restart_pmos_sch` |
+| `restart_pmos_sch_108` | `signoff sim signoff/study.toml pmos_restart_cold --schematic --corner ss_m40,sf_m40,ff_125 --at vdd=1.08 -j 3 --out build/study/restart_pmos_sch_108` |
+| `restart_pmos_sch_132` | `signoff sim signoff/study.toml pmos_restart_cold --schematic --corner ff_125 --at vdd=1.32 --out build/study/restart_pmos_sch_132` |
+| `restart_pmos_ff_m40_10g` | after `restart_pmos_sch`: `mkdir -p build/study/restart_pmos_ff_m40_10g && cd build/study/restart_pmos_ff_m40_10g && cp ../restart_pmos_sch/spec/pmos_restart/ff_m40/cells.spice . && sed -e 's/rshunt=1e11/rshunt=1e10/' -e 's#^\.include .*cells\.spice$#.include cells.spice#' ../restart_pmos_sch/spec/pmos_restart/ff_m40/run.sp > run.sp && SPICE_USERINIT_DIR=$PWD/../restart_pmos_sch/spice ngspice -b run.sp > run.log` |
+| `flush_pmos` | `python3 study/drive.py flush flush_pmos --channel ring_pmos --corner tt,27,1.2 --corner ss,-40,1.2 --corner ff,125,1.2 --corner sf,-40,1.2 --corner fs,27,1.2 --corner ss,-40,1.08 --corner sf,-40,1.08 --corner ff,125,1.08 --corner ff,125,1.32 --jobs 3` |
+| `pmos_benches_tt_27` | `signoff sim signoff/study.toml pmos_oscillation pmos_standby pmos_startup pmos_early --corner tt_27 -j 1 --out build/study/pmos_benches_tt_27` |
+| `stop_pmos_tt_27` | `signoff sim signoff/ring_monitor.toml pmos_stop --corner tt_27 --out build/study/stop_pmos_tt_27` |
