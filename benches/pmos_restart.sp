@@ -2,8 +2,8 @@ ring_pmos channel: OUT after EN returns from a stop in the low time, against a s
 xdut vdd 0 en out ring_pmos
 * Each cycle stops the ring at a phase of a period after the third OUT rise from standby, 0.5, 0.6 or 0.75, all in
 * the low time, where a stop closes the latch at once and catches an edge in the ring. EN stays low for a fraction
-* of the start-up time: 0.1 to 0.3 while the held ring still clears, and 0.55 to 0.75 while the release chain of a
-* start from standby would still be running.
+* of the start-up time: 0.1 to 0.3 before the flush tracker has answered the stop, and 0.55 to 0.75 while the
+* release chain of a start from standby would still be running.
 .control
 compose phases values 0.5 0.6 0.75 0.5 0.6 0.75
 compose offs values 0.1 0.2 0.3 0.7 0.55 0.75

@@ -49,8 +49,6 @@ class Channel:
     shifter_n: Size = Size(0.6, 0.13)
     shifter_p: Size = Size(0.15, 0.5)
     bleeder: Size | None = None
-    close_delay: Size | None = None  # weak PMOS that holds the forced close off after d falls
-    close_load: Size | None = None  # PMOS capacitor on the held-off node, off in standby so that its gate does not leak
     clear_release: bool = False  # the release chain starts from a stop, not from EN, and a stop clears it
     idle_delay: Size | None = None  # weak PMOS that forces run closed once EN has been low for a while
     idle_load: Size | None = None  # PMOS capacitor on the idle timer's node, off in standby
@@ -270,12 +268,6 @@ def devices(channel):
     _nand(out, "set", ["req", "d"], "setb", "VDD", "VSS", *logic, "latch", 1)
     _nand(out, "lq", ["setb", "runb"], "run", "VDD", "VSS", *logic, "latch", 2)
     force = ["d"]
-    if channel.close_delay:
-        # A ring slower than the release chain is still high when d falls, so the forced close waits for a weak
-        # pull-up to charge dx. d rising discharges dx at once, so the release is not delayed. With the cleared
-        # release d falls only once run has closed, and no table has it.
-        _timer(out, "late", "d", "dx", "dlate", channel.close_delay, channel.close_load, logic, 4)
-        force = ["dlate"]
     if channel.idle_delay:
         force.append("feb")
     _nand(out, "lqb", ["clrb", "run"] + force, "runb", "VDD", "VSS", *logic, "latch", 3)

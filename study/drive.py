@@ -57,10 +57,10 @@ def netlist(table, scope):
 def header(process, temp, vdd, seed, solver, cell="ring_nmos"):
     section = f"mos_{process}" + ("_mismatch" if seed else "")
     option = " klu" if solver == "klu" else ""
-    # ring_pmos's benches shunt every node with 100 Gohm, so that the inner nodes of its PMOS stacks, with no voltage
-    # across them in standby, do not leave the operating point singular at the cold corners (design study of the
-    # PMOS-weighted channel, Operating point at the cold corners).
-    shunt = " rshunt=1e11" if cell == "ring_pmos" else ""
+    # The PMOS-weighted channel's benches shunt every node with 100 Gohm, so that the inner nodes of its PMOS stacks,
+    # with no voltage across them in standby, do not leave the operating point singular at the cold corners (design
+    # study of the PMOS-weighted channel, Operating point at the cold corners).
+    shunt = " rshunt=1e11" if sizing.CHANNELS[cell].weighted == "pmos" else ""
     return (f".lib {MODELS}/cornerMOSlv.lib {section}\n"
             f".option seed={seed or 1}{option}{shunt}\n.temp {temp}\n.param vdd={vdd}\n.include {cell}.spi\n")
 
@@ -69,8 +69,9 @@ def deck(bench, params, cell="ring_nmos"):
     """The study deck with its parameters set, written for ring_nmos and turned to the given cell."""
     text = (HERE / f"{bench}.sp").read_text()
     title, rest = re.sub(r"\bring_nmos\b", cell, text).split("\n", 1)
-    # The decks probe ring_nmos's last ring node, n50, which is n30 in ring_pmos.
-    rest = rest.replace("xdut.n50", f"xdut.{sizing.ring_node(sizing.CHANNELS[cell].stages - 1)}")
+    # The decks probe ring_nmos's last ring node, which is another node in ring_pmos.
+    written, last = (sizing.ring_node(sizing.CHANNELS[name].stages - 1) for name in ("ring_nmos", cell))
+    rest = rest.replace(f"xdut.{written}", f"xdut.{last}")
     for name, value in params.items():
         rest, count = re.subn(rf"(?m)(^\.param .*\b{name}=)\S+", rf"\g<1>{value}", rest)
         if count != 1:

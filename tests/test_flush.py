@@ -21,25 +21,20 @@ Vrun run vss pwl(0 1.2 259.95n 1.2 260.05n 0 2u 0)
 Vfl fl vss pwl({fl})
 Vfeb feb vss pwl(0 1.2 353.95n 1.2 354.05n 0 2u 0)
 Vvr vr vss 0.8
-Vn50 n50 vss pwl(0 0.8 259.95n 0.8 260.05n 0 269.95n 0 270.05n 0.8 277.95n 0.8 278.05n 0 284.95n 0 285.05n 0.8 2u 0.8)
+Vn50 n50 vss pwl({n50})
 .ends ring_nmos
 """
 OUT = pulse_points([(rise, 16.0) for rise in (100.0, 140.0, 180.0, 220.0, 260.0)], 2000.0)
-
-
+N50_RISING = "0 0.8 259.95n 0.8 260.05n 0 269.95n 0 270.05n 0.8 277.95n 0.8 278.05n 0 284.95n 0 285.05n 0.8 2u 0.8"
 # ring_pmos's last node ends low: the same crossings with the levels swapped, so the last one, at 285 ns, is a fall.
 N50_FALLING = "0 0 259.95n 0 260.05n 0.8 269.95n 0.8 270.05n 0 277.95n 0 278.05n 0.8 284.95n 0.8 285.05n 0 2u 0"
 
 
-def run_deck(tmp_path, fl="0 0 299.95n 0 300.05n 1.2 2u 1.2", n50=None):
+def run_deck(tmp_path, fl="0 0 299.95n 0 300.05n 1.2 2u 1.2", n50=N50_RISING):
     title, rest = drive.deck("flush", {"tsettle": "1u", "twait": "400n"})
     deck = tmp_path / "flush.sp"
     deck.write_text(f"{title}\n{rest}")
-    stand_in = STAND_IN.format(out=OUT, fl=fl)
-    if n50:
-        stand_in = "".join(f"Vn50 n50 vss pwl({n50})\n" if line.startswith("Vn50") else line
-                           for line in stand_in.splitlines(keepends=True))
-    lines, errors = run_channel_deck(tmp_path, deck, stand_in, ROOT, 60)
+    lines, errors = run_channel_deck(tmp_path, deck, STAND_IN.format(out=OUT, fl=fl, n50=n50), ROOT, 60)
     figures = {}
     for line in lines:
         match = VALUE.match(line)
@@ -64,7 +59,7 @@ def test_last_crossing_may_be_a_fall(tmp_path):
     assert figures["tracker_margin"] == pytest.approx(1.6, abs=0.001)
 
 
-def test_drive_probes_the_last_ring_node_of_each_channel(tmp_path):
+def test_drive_probes_the_last_ring_node_of_each_channel():
     # study/drive.py turns ring_nmos's n50 into ring_pmos's n30 before it runs the deck.
     nmos = drive.deck("flush", {})[1]
     pmos = drive.deck("flush", {}, "ring_pmos")[1]

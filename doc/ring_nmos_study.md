@@ -21,7 +21,7 @@ The schematic figures below come from `study/drive.py`, which runs the kit's mod
 Each run is written to `build/study/TAG`, and its `results.json` records the command line that made it, the commit and the table.
 The runner refuses to overwrite an existing run unless it is given `--force`.
 Every figure below names its run, and the table of runs at the end gives the command for each.
-The run latch of design review R10 came after most of these runs. The runs of the Runs table from `final_osc` to `mc_ss_m40` were made at commit e41d2b4, before the latch, and their commands remake them in a checkout of that commit. The runs that name a commit need that commit's generator, and the other stop runs the present one, except that the ring_pmos stop runs other than `stop_pmos_31` are of the 51-stage ring_pmos of commit c0527d9.
+The run latch of design review R10 came after most of these runs. The runs of the Runs table from `final_osc` to `mc_ss_m40` were made at commit e41d2b4, before the latch, and their commands remake them in a checkout of that commit. The runs that name a commit need that commit's generator, and the other stop runs the present one, except the ring_pmos stop runs: `stop_pmos_31` is of the 31-stage ring_pmos of commit 273e9b8, and the others are of the 51-stage ring_pmos of commit c0527d9.
 The stop runs that name no commit were remade at commit c0527d9, with the stop deck's two mends (Stopping the ring, The stop deck).
 Extracted figures come from `signoff sim` and `signoff run` on the Magic RC extraction of the layout.
 
